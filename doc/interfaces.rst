@@ -1,0 +1,102 @@
+Block interfaces
+================
+
+Every analog block is one subcircuit in ``analog/NAME.sp`` on a 0.7 V supply (``vdd``, ``vss``).
+The levels below are what each block must accept at its inputs and deliver at its outputs, at every
+corner, with its real next stage as the load.
+
+Netlist rules
+-------------
+
+Every FinFET is ``N<name> d g s b <type> l=20n nfin=<n>`` with junction geometry from its fin count::
+
+    asej={n*fin_area} adej={n*fin_area} psej={n*fin_perim+end_perim} pdej={n*fin_perim+end_perim}
+
+where ``n`` is the device's fin count written as a number and the three params come from
+``analog/junction.sp``. Bulks go to ``vss`` (NMOS) and ``vdd`` (PMOS). Every internal net of a
+subcircuit carries ``C<n> net vss {0.15f*wire}``. Resistors are ``{R*rfac}`` and capacitors
+``{C*cfac}``. No ideal source, switch, controlled source or behavioural element sits inside a block.
+
+Signal levels
+-------------
+
+=====================  ================  ===========================================================
+Net                    Driven by         Level
+=====================  ================  ===========================================================
+padp, padn             channel           common mode ``vcm`` (0.44 to 0.50 V), at most +-150 mV each
+vcm                    rx_bias           replica of the CTLE pair, decoupled by 5 pF
+CTLE outp, outn        rx_ctle           common mode about vdd - 140 mV
+summer outp, outn      rx_sum_*          common mode about vdd - 170 mV, linear to 340 mVppd
+refp, refn             rx_thdac          summer output common mode +-20 mV, refp - refn = threshold
+slicer qp, qn          rx_slicer         CMOS, complementary, held while the clock is low
+dp/dn, r1p/r1n, r2p/r2n  rx_lamux        CMOS, complementary
+PI dp/dn, ep/en        rx_pi             CML, at least 300 mVppd differential at slow
+ck, ckb                rx_clkbuf         CMOS rail to rail, 5 GHz, complementary
+ck2, ck4, ck8          rx_clkdiv         CMOS, 2.5 GHz, 1.25 GHz and 625 MHz
+code bits              logic (static)    0 or vdd
+=====================  ================  ===========================================================
+
+A positive decision is ``qp`` (and ``dp``) high. A slicer decides
+``(inp - inn) - (refp - refn) > 0``.
+
+Bias
+----
+
+Each ``ibias`` port is the gate and drain of a diode-connected NMOS inside its block, fed with a
+current sourced by rx_bias from ``vdd``. Blocks of one kind share one bias net, and their equal
+diodes split its current.
+
+==========  ======================================  ==========
+rx_bias     Feeds                                   Current
+==========  ======================================  ==========
+ibctle      rx_ctle                                 25 uA
+ibsum       rx_sum_data x2, rx_sum_edge x2          100 uA
+ibdac       rx_thdac x10                            250 uA
+ibpi        rx_pi                                   25 uA
+==========  ======================================  ==========
+
+Codes
+-----
+
+Tap codes ``h2``, ``h3``, ``g2`` and ``g3`` are sign and magnitude: bit 5 set makes the tap
+add ``h d(n-k)`` to the summer output, and clear makes it subtract, so a positive post-cursor is
+cancelled with bit 5 clear. Bits 4 to 0 are the magnitude. Threshold codes ``t[7:0]`` are sign
+and magnitude too, bit 7 set for a negative threshold, bits 6 to 0 in steps of 2 mV.
+
+The interpolator code k (0 to 63) puts ``k mod 16`` cells on axis ``(k div 16 + 1) mod 4`` and
+the rest on axis ``k div 16``. The axes are +I, +Q, -I, -Q in that order, and cell i is steered by
+the Gray state ``c[2i+1:2i]``: 00 for +I, 01 for +Q, 11 for -I and 10 for -Q. The cells that move
+first are the lowest numbered, so one code step moves one cell and toggles one bit. Q lags I by
+90 degrees, so a larger code is a later clock. The edge slice sees I and Q rotated by 90 degrees
+and runs 90 degrees (half a UI) after the data slice.
+
+Clock phases
+------------
+
+=========  ===============================  ====================================================
+Clock      Source                           Samples
+=========  ===============================  ====================================================
+ckd        data rx_clkbuf ck                even data bits: S+, S-, E of the even path
+ckdb       data rx_clkbuf ckb               odd data bits
+cke        edge rx_clkbuf ck                edges (n, n+1) for even n
+ckeb       edge rx_clkbuf ckb               edges (n, n+1) for odd n
+=========  ===============================  ====================================================
+
+The StrongARM slicers evaluate while their clock is high.
+
+Look-ahead taps
+---------------
+
+For data bit n on one path, the other path's decision d(n-1) selects S+ or S-. The summer taps take
+d(n-2) from the path's own mux output and d(n-3) from the other path's r2. For edge (n, n+1), the
+data decision d(n) of the same parity selects X+ or X-, g2 takes d(n-1) from the other data path's
+mux, and g3 takes d(n-2) from the same data path's r1.
+
+=============  ===========  ===========  ==============  =====================
+Path           mux select   tap 2 input  tap 3 input     clock
+=============  ===========  ===========  ==============  =====================
+data even      odd d        even d       odd r2          ckd
+data odd       even d       odd d        even r2         ckdb
+edge 90        even d       odd d        even r1         cke
+edge 270       odd d        even d       odd r1          ckeb
+=============  ===========  ===========  ==============  =====================

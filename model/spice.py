@@ -1,0 +1,138 @@
+"""ngspice runs at one corner, inside a signoff command bench or on their own."""
+
+import argparse
+import os
+import re
+import subprocess
+import sys
+import tomllib
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+LIMITS = ROOT / "signoff" / "rx.limits.toml"
+CONFIG = ROOT / "signoff" / "rx.toml"
+MODEL_FILES = {"tt": "7nm_TT.pm", "ss": "7nm_SS.pm", "ff": "7nm_FF.pm"}
+
+FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+0-9.eE]+|nan|inf|-inf)\s*$")
+FAILURE = re.compile(r"timestep too small|simulation\(s\) aborted|simulation interrupted|error on line|^error|"
+                     r"fatal|no such vector|could not find|unknown parameter|unknown subckt|singular matrix|"
+                     r"no convergence|measure .* failed|failed!|unable to open|undefined parameter", re.I)
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+def corners():
+    with open(LIMITS, "rb") as handle:
+        return {corner["name"]: corner for corner in tomllib.load(handle)["corner"]}
+
+
+def leaf_cells():
+    with open(CONFIG, "rb") as handle:
+        return tomllib.load(handle)["library"]["cells"]
+
+
+def header(corner_name, wire=None):
+    """The models, temperature and corner params, as signoff gives them to a command bench."""
+    given = os.environ.get("SIGNOFF_HEADER")
+    if given and os.environ.get("SIGNOFF_CORNER") == corner_name and wire is None:
+        return Path(given).read_text()
+    corner = corners()[corner_name]
+    params = dict(corner.get("params", {}))
+    if wire is not None:
+        params["wire"] = wire
+    pdk = os.environ.get("PDK_ROOT", "")
+    lines = [f"* {corner_name}", f".include {pdk}/asap7/models/ngspice/{MODEL_FILES[corner['process']]}",
+             ".option seed=1", f".temp {corner['temp']}", f".param vdd={corner['vdd']}"]
+    lines += [f".param {name}={value}" for name, value in params.items()]
+    lines.append(f'.include "{ROOT / "analog" / "junction.sp"}"')
+    return "\n".join(lines) + "\n"
+
+
+def netlist():
+    """The leaf cells, as signoff's cells file or from analog/."""
+    given = os.environ.get("SIGNOFF_NETLIST")
+    if given:
+        return Path(given).read_text()
+    return "\n".join((ROOT / "analog" / f"{cell}.sp").read_text() for cell in leaf_cells())
+
+
+def spiceinit(folder):
+    """Outside signoff, ngspice still needs the kit's OSDI model and one thread."""
+    if os.environ.get("SPICE_USERINIT_DIR"):
+        return
+    pdk = os.environ.get("PDK_ROOT", "")
+    (Path(folder) / ".spiceinit").write_text(
+        "set num_threads=1\nset ng_nomodcheck\nset numdgt=10\n"
+        f"osdi {pdk}/asap7/models/osdi/bsimcmg.osdi\n"
+        f"setcs sourcepath = ( $sourcepath {ROOT} )\n")
+
+
+def figures(text):
+    found = {}
+    for line in text.splitlines():
+        match = FIGURE.match(line)
+        if match:
+            found[match[1]] = float(match[2])
+    return found
+
+
+def failures(text):
+    return [line.strip() for line in text.splitlines() if FAILURE.search(line)]
+
+
+def run(body, folder, name, corner_name, wire=None, expect=(), timeout_minutes=60):
+    """Run a deck body (title first, no models or cells) and return its figures.
+
+    A run fails on any error line in the log, on a missing expected figure, and on a transient that
+    stopped before its end: the deck prints sim_end (the last time point) and sim_stop (the time asked for)."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    spiceinit(folder)
+    title, _, rest = body.partition("\n")
+    (folder / "header.spice").write_text(header(corner_name, wire))
+    (folder / "cells.spice").write_text(netlist())
+    deck = folder / f"{name}.sp"
+    deck.write_text(f"{title}\n.include header.spice\n.include cells.spice\n{rest}")
+    log = folder / f"{name}.log"
+    try:
+        result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True,
+                                timeout=timeout_minutes * 60)
+    except subprocess.TimeoutExpired as error:
+        raise SimulationError(f"{deck}: ngspice did not finish in {timeout_minutes} minutes") from error
+    text = result.stdout + result.stderr
+    log.write_text(text)
+    if result.returncode != 0:
+        raise SimulationError(f"{deck}: ngspice exit code {result.returncode}; see {log}")
+    if bad := failures(text):
+        raise SimulationError(f"{deck}: {bad[0]}; see {log}")
+    found = figures(text)
+    if missing := [figure for figure in expect if figure not in found]:
+        raise SimulationError(f"{deck}: no figure {', '.join(missing)}; see {log}")
+    if "sim_stop" in found and not found.get("sim_end", 0) >= found["sim_stop"] * (1 - 1e-6):
+        raise SimulationError(f"{deck}: transient ended at {found.get('sim_end')} of {found['sim_stop']} s; see {log}")
+    return found
+
+
+def main():
+    parser = argparse.ArgumentParser(description="run one deck at one corner, outside signoff")
+    parser.add_argument("deck")
+    parser.add_argument("--corner", default="typical")
+    parser.add_argument("--wire", type=float)
+    parser.add_argument("--folder")
+    args = parser.parse_args()
+    deck = Path(args.deck)
+    folder = Path(args.folder or ROOT / "build" / "runs" / f"{deck.stem}_{args.corner}")
+    found = run(deck.read_text(), folder, deck.stem, args.corner, args.wire)
+    for name, value in found.items():
+        print(f"{name} = {value:g}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except SimulationError as error:
+        print(f"error: {error}", file=sys.stderr)
+        sys.exit(1)
