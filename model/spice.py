@@ -55,7 +55,9 @@ def netlist():
     given = os.environ.get("SIGNOFF_NETLIST")
     if given:
         return Path(given).read_text()
-    return "\n".join((ROOT / "analog" / f"{cell}.sp").read_text() for cell in leaf_cells())
+    # a cell not written yet is left out; a deck that uses it fails in ngspice
+    files = [ROOT / "analog" / f"{cell}.sp" for cell in leaf_cells()]
+    return "\n".join(path.read_text() for path in files if path.exists())
 
 
 def spiceinit(folder):
@@ -82,7 +84,7 @@ def failures(text):
     return [line.strip() for line in text.splitlines() if FAILURE.search(line)]
 
 
-def run(body, folder, name, corner_name, wire=None, expect=(), timeout_minutes=60):
+def run(body, folder, name, corner_name, wire=None, expect=(), timeout_minutes=60, cells=None):
     """Run a deck body (title first, no models or cells) and return its figures.
 
     A run fails on any error line in the log, on a missing expected figure, and on a transient that
@@ -92,7 +94,7 @@ def run(body, folder, name, corner_name, wire=None, expect=(), timeout_minutes=6
     spiceinit(folder)
     title, _, rest = body.partition("\n")
     (folder / "header.spice").write_text(header(corner_name, wire))
-    (folder / "cells.spice").write_text(netlist())
+    (folder / "cells.spice").write_text(netlist() if cells is None else cells)
     deck = folder / f"{name}.sp"
     deck.write_text(f"{title}\n.include header.spice\n.include cells.spice\n{rest}")
     log = folder / f"{name}.log"
