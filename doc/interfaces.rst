@@ -23,9 +23,9 @@ Signal levels
 =====================  ================  ===========================================================
 Net                    Driven by         Level
 =====================  ================  ===========================================================
-padp, padn             channel           common mode ``vcm`` (0.44 to 0.50 V), at most +-150 mV each
+padp, padn             channel           common mode ``vcm`` (0.42 to 0.47 V), at most +-150 mV each
 vcm                    rx_bias           replica of the CTLE pair, decoupled by 5 pF
-CTLE outp, outn        rx_ctle           common mode about vdd - 140 mV
+CTLE outp, outn        rx_ctle           common mode about vdd - 110 mV
 summer outp, outn      rx_sum_*          common mode about vdd - 170 mV, linear to 340 mVppd
 refp, refn             rx_thdac          summer output common mode +-20 mV, refp - refn = threshold
 slicer qp, qn          rx_slicer         CMOS, complementary, held while the clock is low

@@ -1,0 +1,24 @@
+PYTHON ?= python3
+CONFIG := signoff/rx.toml
+
+.PHONY: lane test unit signoff behavioural clean
+
+# the transistor lane at the typical corner, with its eye plot
+lane:
+	signoff sim $(CONFIG) lane --corner typical
+	cp build/signoff/rx.sim.lane/spec/lane/typical/eye.png build/eye_typical.png
+
+test: unit signoff
+
+unit:
+	$(PYTHON) -m pytest -q tests
+
+signoff:
+	signoff run $(CONFIG)
+
+# the lane on the behavioural stand-ins, for closing the driver before transistors
+behavioural:
+	$(PYTHON) bench/lane.py --behavioural --folder build/lane_behavioural
+
+clean:
+	rm -rf build

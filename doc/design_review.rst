@@ -1,0 +1,80 @@
+Design review
+=============
+
+The plan was reviewed against the requirements by reviewers who had no part in it. Each finding below
+was shown with a failing case and fixed in the plan. The last column names the test or run that covers
+it, or says plainly that nothing covers it yet and which part will.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 10 34 26 26
+
+   * - No.
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - 1
+     - critical
+     - With the pads at VDD the CTLE pair's gate sits above its drain, and a long run of ones drives
+       the pair into triode, so the front end compresses by pattern.
+     - The termination returns to VCM, set by a replica of the CTLE pair in rx_bias and decoupled by
+       5 pF.
+     - Row headroom at -40 and 125 C at every corner (bench headroom). The lane at every corner.
+   * - 2
+     - critical
+     - Tap-1 thresholds adapted from their own decisions have no gradient inside the eye, and
+       calibration with the main pairs off leaves the CTLE and summer offsets, which split rising
+       and falling crossings on the edge path.
+     - The error slicer adapts three levels, from which p1 and the path offset follow. Each X
+       threshold moves on every transition, which cancels the edge path's offset.
+     - The lane carries the named mismatch seed at every corner, and its first codes include the
+       path offset measured with the main pairs on. The logic bench case with path offsets of
+       3 sigma is not built yet (logic bench).
+   * - 3
+     - critical
+     - The error level needs up to 290 mV while a 7-bit DAC stopped at 189 mV, and the offset
+       allowance left out two pairs.
+     - Signed 8-bit threshold DACs at 2 mV. The main cursor target is 100 mV, so the summer carries
+       340 mVppd. The offset figure subtracts the path offset and the summer's full swing.
+     - The lane prints the codes at full scale (row codes_in_range). Row offset_range is not built
+       yet (bench offset).
+   * - 4
+     - critical
+     - With edge taps on d(n-1) to d(n-3) no tap moves every crossing alike, so the constraint pins
+       only the reference class and leaves a crossing-spread floor.
+     - Edge taps on d(n), d(n-1) and d(n-2). The tap on d(n) is unrolled into X+ and X- and derived
+       from the others by the constraint, with the measured tap-to-threshold scale.
+     - The lane derives g1 from g2 and g3 for one reference class (rows crossing_spread). The
+       logic bench cases for class convergence and the clamp are not built yet.
+   * - 5
+     - major
+     - With a loop latency of about 4 words and whole-code steps, the bang-bang loop limit-cycles
+       over 9 codes.
+     - A phase accumulator with 4 fraction bits, a proportional step of 3/16 code, an integral
+       register and a latency of at most 5 words.
+     - Not covered yet. The logic bench (dither and mean error at +-300 ppm) and row lock_phase will.
+   * - 6
+     - major
+     - A code step across a quadrant toggles several bits and can pass through distant phases, and
+       a runt edge can slip the divider.
+     - Each of the 16 cells is steered by a 2-bit Gray state, so one step moves one cell and toggles
+       one bit.
+     - Bench pi runs every code and the wraps 15/16, 31/32, 47/48 and 63/0 while running and prints
+       the shortest half-period. The one-bit-a-step check in the logic bench is not built yet.
+   * - 7
+     - minor
+     - Eye height taken as the least of (y - T) over ones and zeros is negative for every eye.
+     - Eye height is the least of (y - T) over ones plus the least of (T - y) over zeros.
+     - Test of eye_height on a known eye, with the limiting one and zero in both orders.
+   * - 8
+     - minor
+     - One termination leg of the wrong value moves return loss by half its error and was caught at
+       one corner at most.
+     - The planted fault sizes both legs at 100 ohm.
+     - The termination fault on row return_loss at every corner.
+   * - 9
+     - minor
+     - h3 taken from r1 is sampled with a hold margin of only tl at the fast corner.
+     - h3 comes from r2, with T - tl of setup and T + tl of hold.
+     - The lane at the fast corner.
