@@ -18,8 +18,8 @@ from model import codes, measure, spice  # noqa: E402
 
 MISMATCH_SEED = "first lane mismatch"
 MISMATCH_SIGMA = 10e-3
-SETTLE_BITS = 24
-COMPARED_BITS = 140
+SETTLE_BITS = 32
+COMPARED_BITS = 135
 PULSE_CURSORS = range(-2, 13)
 STEP = 1e-12
 CTLE_PEAKING = (1, 0)
@@ -98,23 +98,67 @@ def rising_edges(time, wave, level):
     return time[index] + (level - wave[index]) / (wave[index + 1] - wave[index]) * (time[index + 1] - time[index])
 
 
+# partial decks from the lane's own instance lines
+
+def lane_instances(names, nets, mismatches):
+    """Instance lines of analog/rx_lane.sp, at the top level with some nets renamed."""
+    nets = {"vss": "0", **nets}
+    lines = []
+    for line in (ROOT / "analog" / "rx_lane.sp").read_text().splitlines():
+        if not line.startswith("X") or line.split()[0] not in names:
+            continue
+        words = [nets.get(word, word) for word in line.split()]
+        line = " ".join(words)
+        for name, value in mismatches.items():
+            line = line.replace("{" + name + "}", f"{value:.6g}")
+        lines.append(line)
+    if len(lines) != len(names):
+        raise spice.SimulationError("analog/rx_lane.sp lacks an instance that a partial deck needs")
+    return "\n".join(lines) + "\n"
+
+
+FRONT_END = ["Xbias", "Xterm", "Xctle", "Xsde", "Xsdo", "Xsxe", "Xsxo"]
+SLICERS = ["Xsspe", "Xssme", "Xsee", "Xsspo", "Xssmo", "Xseo", "Xsxpe", "Xsxme", "Xsxpo", "Xsxmo"]
+DACS = ["Xtspe", "Xtsme", "Xtee", "Xtspo", "Xtsmo", "Xteo", "Xtxpe", "Xtxme", "Xtxpo", "Xtxmo"]
+STATIC_DECISIONS = {net: ("vdd" if net.endswith("p") else "0")
+                    for net in ["dep", "den", "dop", "don", "r1ep", "r1en", "r2ep", "r2en",
+                                "r1op", "r1on", "r2op", "r2on"]}
+
+
 # pulse response
 
-def pulse_deck(bits, start, stop):
-    zero_taps = {tap: 0 for tap in ("he2", "he3", "ho2", "ho3", "ge2", "ge3", "go2", "go3")}
-    state = {"taps": zero_taps, "thresholds": {name: 0 for name in THRESHOLDS}, "pi": 0}
-    bits_on = code_bits(state)
+def other_dac_diodes(cells, count):
+    """The bias diodes of DACs left out of a partial deck, so that the rest keep their share of ibdac."""
+    body = cells[cells.index(".subckt rx_thdac"):]
+    body = body[:body.index(".ends")]
+    for line in body.splitlines():
+        words = line.split()
+        if words and words[0].startswith("N") and words[1:3] == ["ibias", "ibias"]:
+            fins = int(next(word for word in words if word.startswith("nfin="))[5:]) * count
+            model = words[5]
+            return (f"Nother ibdac ibdac 0 0 {model} l=20n nfin={fins} asej={{{fins}*fin_area}} adej={{{fins}*fin_area}} "
+                    f"psej={{{fins}*fin_perim+end_perim}} pdej={{{fins}*fin_perim+end_perim}}\n")
+    raise spice.SimulationError("rx_thdac has no diode on ibias")
+
+
+def pulse_deck(bits, start, stop, mismatches, cells):
+    """Front end and summers with every tap at zero, loaded by their slicers with the clocks at rest."""
+    state = {"taps": {tap: 0 for tap in ("he2", "he3", "ho2", "ho3", "ge2", "ge3", "go2", "go3")},
+             "thresholds": {name: 0 for name in THRESHOLDS}, "pi": 0}
+    at_rest = {**STATIC_DECISIONS, "ckd": "0", "ckdb": "0", "cke": "0", "ckeb": "0"}
+    at_rest.update({f"r{name}{side}": f"rth{side}" for name in THRESHOLDS for side in "pn"})
     return f"""pulse response of the front end
 {supply()}
 {sources.transmitter(bits, start)}
 Xch txp txn padp padn fr4_channel
-{sources.quadrature_clocks(stop)}
-{sources.code_levels(bits_on)}
-{lane_instance(mismatch())}
-.control
-save v(xlane.sdep) v(xlane.sden) v(xlane.sxep) v(xlane.sxen) v(xlane.ckd) v(xlane.cke)
-tran 0.5p {stop:.4e} 0 {STEP:.1e}
-wrdata pulse.txt v(xlane.sdep)-v(xlane.sden) v(xlane.sxep)-v(xlane.sxen) v(xlane.ckd) v(xlane.cke)
+{sources.code_levels(code_bits(state))}
+{lane_instances(FRONT_END + SLICERS, at_rest, mismatches)}
+* one threshold DAC at zero stands for the ten
+Xth reg_tspe_7 reg_tspe_6 reg_tspe_5 reg_tspe_4 reg_tspe_3 reg_tspe_2 reg_tspe_1 reg_tspe_0 rthp rthn ibdac vdd 0 rx_thdac
+{other_dac_diodes(cells, 9)}.control
+save v(sdep) v(sden) v(sxep) v(sxen)
+tran 0.5p {stop:.4e} 0 {2 * STEP:.1e}
+wrdata pulse.txt v(sdep)-v(sden) v(sxep)-v(sxen)
 let tend = time[length(time)-1]
 echo "sim_stop = {stop:.6e}"
 echo "sim_end = $&tend"
@@ -223,23 +267,33 @@ def interpolator_law(time, data_clock, edge_clock, stop_per_code, vdd):
 
 # slicer offsets and gains
 
+def slicer_clocks(stop):
+    """The four sampling clocks from the bench, CMOS levels through 50 ohm with 15 ps edges."""
+    lines = ["* bench sampling clocks"]
+    for name, delay in (("ckd", 0.0), ("ckdb", UI), ("cke", UI / 2), ("ckeb", 1.5 * UI)):
+        lines.append(f"V{name} {name}s 0 pulse(0 {{vdd}} {delay + 50e-12:.4e} 15p 15p 85p 200p)")
+        lines.append(f"R{name} {name}s {name} 50")
+    return "\n".join(lines) + "\n"
+
+
 def offset_deck(thresholds, stop, mismatches, cal=0):
-    zero_taps = {tap: 0 for tap in ("he2", "he3", "ho2", "ho3", "ge2", "ge3", "go2", "go3")}
-    state = {"taps": zero_taps, "thresholds": thresholds, "pi": 0, "cal": cal}
-    saved = " ".join(f"v(xlane.q{name}p)" for name in THRESHOLDS)
-    outputs = " ".join(f"v(xlane.{summer}p)-v(xlane.{summer}n)" for summer in ("sde", "sdo", "sxe", "sxo"))
+    """Front end at rest, summers with every tap at zero, and each slicer at its threshold code."""
+    state = {"taps": {tap: 0 for tap in ("he2", "he3", "ho2", "ho3", "ge2", "ge3", "go2", "go3")},
+             "thresholds": thresholds, "pi": 0, "cal": cal}
+    saved = " ".join(f"v(q{name}p)" for name in THRESHOLDS)
+    outputs = " ".join(f"v({summer}p)-v({summer}n)" for summer in ("sde", "sdo", "sxe", "sxo"))
     return f"""slicer thresholds at rest
 {supply()}
-Vtxp txp 0 0
-Vtxn txn 0 0
-Rtxp txp txsp 50
-Rtxn txn txsn 50
-Xch txsp txsn padp padn fr4_channel
-{sources.quadrature_clocks(stop)}
+* quiet transmitter, AC-coupled
+Rtxp txp 0 50
+Rtxn txn 0 50
+Ctxp txp padp 10n
+Ctxn txn padn 10n
+{slicer_clocks(stop)}
 {sources.code_levels(code_bits(state))}
-{lane_instance(mismatches)}
+{lane_instances(FRONT_END + DACS + SLICERS, STATIC_DECISIONS, mismatches)}
 .control
-save {saved} v(xlane.ckd) {" ".join(f"v(xlane.{s}p) v(xlane.{s}n)" for s in ("sde", "sdo", "sxe", "sxo"))}
+save {saved} {" ".join(f"v({s}p) v({s}n)" for s in ("sde", "sdo", "sxe", "sxo"))}
 tran 1p {stop:.4e} 0 2p
 wrdata decisions.txt {saved}
 wrdata summers.txt {outputs}
@@ -256,7 +310,7 @@ def search_thresholds(run, folder, mismatches):
     low = {name: -127 for name in THRESHOLDS}
     high = {name: 127 for name in THRESHOLDS}
     summer_offsets = None
-    stop = 1.4e-9
+    stop = 0.9e-9
     for step in range(8):
         middle = {name: (low[name] + high[name]) // 2 for name in THRESHOLDS}
         run(offset_deck(middle, stop, mismatches), folder / f"offset{step}", "offset")
@@ -400,6 +454,25 @@ def interleave(even, odd):
     return stream
 
 
+def eye_plot(path, time, signal, clock):
+    """The even data summer output folded on its sampling clock, two UI wide."""
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    figure, axes = plt.subplots(figsize=(5, 3.4), dpi=100)
+    for instant in clock[1:-1]:
+        span = (time > instant - UI) & (time < instant + UI)
+        axes.plot((time[span] - instant) * 1e12, signal[span] * 1e3, color="tab:blue", linewidth=0.4, alpha=0.5)
+    axes.axvline(0, color="gray", linewidth=0.8)
+    axes.set_xlabel("time from the data clock (ps)")
+    axes.set_ylabel("summer output (mV)")
+    axes.set_title("data eye at the even slicers")
+    figure.tight_layout()
+    figure.savefig(path)
+    plt.close(figure)
+
+
 def lane_figures(folder, bits, start, stop, vdd):
     """Bits, eye, crossings and energy of a finished lane run, with the codes it used."""
     saved = json.loads((folder / "codes.json").read_text())
@@ -438,6 +511,8 @@ def lane_figures(folder, bits, start, stop, vdd):
             truth.append(bits[index])
             selected.append(threshold_volts(plus if bits[index - 1] else minus))
     eye = measure.eye_height(np.array(levels), np.array(truth), np.array(selected))
+    eye_plot(folder / "eye.png", time[window], waves[window, column["sdep"]] - waves[window, column["sden"]],
+             rising_edges(time[window], waves[window, column["ckd"]], vdd / 2))
     for summer, plus, minus in (("sxe", "xpe", "xme"), ("sxo", "xpo", "xmo")):
         clock = rising_edges(time[window], waves[window, column[CLOCK_OF[summer]]], vdd / 2)
         signal = waves[:, column[summer + "p"]] - waves[:, column[summer + "n"]]
@@ -473,8 +548,10 @@ def main():
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "typical"))
     parser.add_argument("--wire", type=float, default=None)
     parser.add_argument("--folder")
-    parser.add_argument("--behavioural", action="store_true", help="stand-in blocks from bench/behavioural")
+    parser.add_argument("--behavioural", action="store_true", help="every block from bench/behavioural")
+    parser.add_argument("--stand-in", default="", help="comma-separated cells taken from bench/behavioural")
     parser.add_argument("--channel", default=str(ROOT / "channel" / "fr4_14db.sp"))
+    parser.add_argument("--codes-only", action="store_true", help="stop once the first codes are derived")
     args = parser.parse_args()
     wire = args.wire if args.wire is not None else (float(os.environ["SIGNOFF_WIRE"]) if "SIGNOFF_WIRE" in os.environ else None)
     folder = Path(args.folder or os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "lane" / args.corner)
@@ -482,22 +559,27 @@ def main():
     vdd = float(spice.corners()[args.corner]["vdd"])
 
     cells = spice.netlist()
-    if args.behavioural:
-        cells = "\n".join(path.read_text() for path in sorted((ROOT / "bench" / "behavioural").glob("*.sp")))
+    stand_ins = spice.leaf_cells() if args.behavioural else [cell for cell in args.stand_in.split(",") if cell]
+    if stand_ins:
+        if "SIGNOFF_NETLIST" in os.environ:
+            raise spice.SimulationError("a signed-off lane takes no behavioural stand-in")
+        cells = "\n".join((ROOT / ("bench/behavioural" if cell in stand_ins else "analog") / f"{cell}.sp").read_text()
+                           for cell in spice.leaf_cells())
     cells += "\n" + (ROOT / "analog" / "rx_lane.sp").read_text() + "\n" + Path(args.channel).read_text()
     header_wire = None if wire is None or "SIGNOFF_WIRE" in os.environ else wire
 
     def run(body, where, name):
+        print(f"running {Path(where).name}", file=sys.stderr, flush=True)
         return spice.run(body, where, name, args.corner, wire=header_wire, cells=cells)
 
     mismatches = mismatch()
     start = 100e-12
-    total_bits = SETTLE_BITS + COMPARED_BITS + 60
+    total_bits = SETTLE_BITS + COMPARED_BITS + 45
     bits = measure.prbs7(total_bits)
     stop = start + total_bits * UI
 
     # pulse response at the data and edge summers
-    run(pulse_deck(bits, start, stop), folder / "pulse", "pulse")
+    run(pulse_deck(bits, start, stop, mismatches, cells), folder / "pulse", "pulse")
     time, waves = vector_file(folder / "pulse" / "pulse.txt")
     pulse_times, data_pulse = fit_pulse(time, waves[:, 0], bits, start)
     _, edge_pulse = fit_pulse(time, waves[:, 1], bits, start)
@@ -546,6 +628,9 @@ def main():
     (folder / "codes.json").write_text(json.dumps({"state": state, "offsets": offsets, "summer_offsets": summer_offsets,
                                                    "threshold_volts_per_code": volts_per_code, "tap_volts": tap_volts,
                                                    "sampling_instant": instant, "pulse": p, "edge_pulse": q}, indent=1))
+
+    if args.codes_only:
+        return 0
 
     # whole lane
     run(lane_deck(bits, start, stop, state, mismatches), folder / "lane", "lane")

@@ -12,9 +12,11 @@ CLOCK_COMMON_MODE = 0.45
 IREF = 25e-6
 
 
-def pwl_points(levels, start, step, edge):
-    """Corner points of a waveform that holds each level for one step and ramps over one edge."""
-    times, values = [0.0], [levels[0]]
+def pwl_points(levels, start, step, edge, rest=0.0):
+    """Corner points of a waveform at rest until start, then each level for one step, ramping over one edge."""
+    levels = [rest] + list(levels)
+    start -= step
+    times, values = [0.0], [rest]
     for index in range(1, len(levels)):
         if levels[index] != levels[index - 1]:
             edge_start = start + index * step - edge / 2
@@ -32,7 +34,9 @@ def pwl_text(times, values):
 def transmitter(bits, start, name="tx"):
     """600 mVppd from 50 ohm per side, 200 fF of pad per side, AC-coupled into the channel.
 
-    Each side's EMF swings twice its share of the swing, so a matched load sees 600 mVppd."""
+    Each side's EMF swings twice its share of the swing, so a matched load sees 600 mVppd. The
+    source rests at the pattern's mean before it starts, because the coupling capacitors take
+    their charge from the operating point."""
     levels = np.where(np.asarray(bits) > 0, 1.0, -1.0) * TX_SWING / 2
     times, values = pwl_points(levels, start, UI, TX_EDGE)
     return f"""* bench transmitter
@@ -50,19 +54,24 @@ C{name}an {name}sn {name}n 10n
 def quadrature_clocks(stop, phase=0.0):
     """I and Q at 5 GHz through 50 ohm per side; Q lags I by a quarter period.
 
-    I rises at phase + k * PERIOD (crossing at the middle of its edge)."""
+    I rises through its common mode at phase + k * PERIOD. Both start at their common mode, because
+    the interpolator's inputs are AC-coupled and take their charge from the operating point."""
     text = ["* bench quadrature clocks"]
     for name, delay in (("i", phase), ("q", phase + PERIOD / 4)):
-        high = CLOCK_COMMON_MODE + CLOCK_SWING / 4
-        low = CLOCK_COMMON_MODE - CLOCK_SWING / 4
-        first = (delay - CLOCK_EDGE / 2) % PERIOD
-        width = PERIOD / 2 - CLOCK_EDGE
-        text.append(f"V{name}p {name}sp 0 pulse({low} {high} {first:.4e} {CLOCK_EDGE:.3e} {CLOCK_EDGE:.3e} "
-                    f"{width:.4e} {PERIOD:.4e})")
-        text.append(f"V{name}n {name}sn 0 pulse({high} {low} {first:.4e} {CLOCK_EDGE:.3e} {CLOCK_EDGE:.3e} "
-                    f"{width:.4e} {PERIOD:.4e})")
-        text.append(f"R{name}p {name}sp {name}p 50")
-        text.append(f"R{name}n {name}sn {name}n 50")
+        first_rise = delay % PERIOD
+        edges = np.arange(first_rise, stop + PERIOD, PERIOD / 2)
+        levels = [1.0 if index % 2 == 0 else -1.0 for index in range(len(edges))]
+        times, values = [0.0], [0.0]
+        previous = 0.0
+        for edge, level in zip(edges, levels):
+            begin = max(edge - CLOCK_EDGE / 2 * (1 if previous else 0), times[-1] + 1e-13)
+            times += [begin, edge + CLOCK_EDGE / 2]
+            values += [previous, level]
+            previous = level
+        for side, sign in (("p", 1), ("n", -1)):
+            wave = [CLOCK_COMMON_MODE + sign * value * CLOCK_SWING / 4 for value in values]
+            text.append(f"V{name}{side} {name}s{side} 0 {pwl_text(times, wave)}")
+            text.append(f"R{name}{side} {name}s{side} {name}{side} 50")
     return "\n".join(text) + "\n"
 
 
