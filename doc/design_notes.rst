@@ -77,3 +77,80 @@ A control-language string test took the else branch
 Analysis vectors vanish after the next analysis
    ``let`` vectors belong to one analysis, so a running worst was lost at the next ``op``. Running
    results are kept in ``set`` variables.
+
+Summers and threshold DAC
+-------------------------
+
+Fixed-gate loads with a fixed tail lost triode at slow
+   The load current at a 170 mV drop halves from typical to slow, so the PMOS loads would leave
+   triode and the output common mode would spread past what the threshold DAC follows. A replica
+   loop now sets the tail density so that a replica load drops the voltage of a resistor reference.
+
+Tap DACs that steered only the coded current moved the common mode
+   The output common mode would have moved by about 60 mV over the codes (estimated, not
+   simulated). Each bit is now two halves, both on the signed side when set and one on each side
+   when clear, so the tap current never changes.
+
+Loop amplifier output near triode
+   An slvt input pair left the amplifier's output device near triode and a 22 mV loop error. An
+   rvt pair lowers the tail to 0.19 V and leaves 8 to 12 mV.
+
+Replica sink at another drain voltage
+   The replica sink sat at 0.5 V against the main tail's 0.2 V, and the output drop came out 27 mV
+   below the replica's. A 4-fin input device holds the replica sink at the tail voltage.
+
+DAC unit bias with no supply
+   An NMOS mirror fed an NMOS diode stack, so the bias sat at 0 V and the DAC drew 6 nA. The mirror
+   now turns through a PMOS device.
+
+Tap settling over budget at slow
+   The tap time constant was 10.2 ps at slow from the drain capacitance of 12-fin and 16-fin tap
+   pairs. Pairs of 8 and 12 fins give 6.9 ps at slow with doubled wire loads.
+
+Calibration switches too small
+   8-fin calibration switches starved the current with cal high, and the common-mode drop fell to
+   125 mV. 20-fin switches give 169 mV.
+
+Interpolator and clock buffer
+-----------------------------
+
+Too many devices for the lane transient
+   The first interpolator, with four pairs a cell, had 551 devices and took 40 s for 2.2 ns.
+   One shared pair per axis, with the cell currents steered into its source, leaves 311.
+
+Staircase interpolator law
+   Fast input edges switched the mixer pairs fully and the INL was 8 to 9 degrees. 32 fF on the
+   input buffer's load makes near-linear ramps.
+
+Low swing at slow
+   The filtered input only partly switched 32-fin pairs, and the swing at slow was 212 to
+   219 mVppd. 64-fin pairs in weak inversion with 32 fF on the buffer and 15 fF on the output give
+   317 mVppd.
+
+Cell tails squeezed by the switches
+   Two 4-fin switches dropped 97 mV at slow and left the cell tails 113 mV. 8-fin switches drop
+   about 30 mV a level.
+
+Self-biased clock buffer followed the duty cycle
+   A feedback resistor around the first inverter made its bias, and so the phase, follow the
+   output duty cycle by up to 2.7 degrees. The input is now AC-coupled onto a replica's trip point.
+
+Clocks starting on an edge
+   Half a period of DC charged the AC couplings and the phase drifted for about 1 ns. The bench
+   clocks start at their common mode, with Q delayed by a quarter period.
+
+Code steps out of place at slow
+   Code 0 is about 57 ps later at slow, so a fixed step schedule went out of alignment. A first run
+   finds the data crossing and places the steps from it.
+
+A static hold read off the running law
+   The buffer's coupling holds the mean duty cycle of a running sweep, and code 0 after a static
+   hold read 1.6 degrees off. Four lead steps run before code 0.
+
+Interpolator output loaded by the buffer's bias
+   A 5 kohm coupling bias cut the swing at slow to 298 mVppd. 20 kohm and 15 fF give 317 mVppd.
+
+Lane transmitter charged its coupling capacitors from the first bit
+   The transmitter started at its first bit level, so the AC-coupling capacitors took that level's
+   charge at the operating point and the pads carried 150 mV of offset a side through the whole run.
+   The transmitter now rests at the pattern's mean until it starts.
