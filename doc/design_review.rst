@@ -2,8 +2,9 @@ Design review
 =============
 
 The plan was reviewed against the requirements by reviewers who had no part in it. Each finding below
-was shown with a failing case and fixed in the plan. The last column names the test or run that covers
-it, or says plainly that nothing covers it yet and which part will.
+was shown with a failing case and fixed in the plan. Findings 10 to 12 come from a second reading of
+the plan, in which nothing was simulated. The last column names the test or run that covers each
+finding, or says plainly that nothing covers it yet and which part will.
 
 .. list-table::
    :header-rows: 1
@@ -78,3 +79,29 @@ it, or says plainly that nothing covers it yet and which part will.
      - h3 taken from r1 is sampled with a hold margin of only tl at the fast corner.
      - h3 comes from r2, with T - tl of setup and T + tl of hold.
      - The lane at the fast corner.
+   * - 10
+     - major
+     - The demultiplexers' first stages run on their own path clocks and the later stages on the data
+       clock, and nothing fixed the order of the 24 bits. An edge path delivered one 5 GHz cycle late
+       puts each edge beside the wrong data bits, the phase detector's votes average to zero and the
+       CDR never locks, while a lane that compares only data bits still passes.
+     - The order and time index of every bit is defined in rx_demux. The lane compares each edge
+       bit between two equal data bits with that data and counts a mismatch as a bit error.
+     - The lane at every corner (edge_errors within bit_errors). Error bits are compared with the
+       model once the model exists.
+   * - 11
+     - major
+     - The eye-height optimum taken with the taps and thresholds frozen at the trained codes peaks at
+       the locked phase itself, so a lock 0.15 UI late would read as no error at all, and the
+       choice of reference pattern is misled the same way.
+     - The optimum is found by sweeping the phase with h2, h3 and the tap-1 thresholds recomputed
+       from p(t) at each phase, for both lock_phase and the choice of reference pattern.
+     - The lane's first interpolator code already takes the phase with the widest eye once taps 1
+       to 3 are recomputed at each phase. Row lock_phase is not built yet (model).
+   * - 12
+     - minor
+     - The received 16-bit word had no output port, so a user could read error counts and status
+       but never the data, and every row still passed.
+     - rx_digital gets a data[15:0] output updated every ck8 cycle, with ck8 brought out as the word
+       clock, the bit order stated and the register port synchronous to ck8.
+     - Not built yet. The logic bench will check data[15:0].
