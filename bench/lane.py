@@ -282,6 +282,7 @@ def offset_deck(thresholds, stop, mismatches, cal=0):
              "thresholds": thresholds, "pi": 0, "cal": cal}
     saved = " ".join(f"v(q{name}p)" for name in THRESHOLDS)
     outputs = " ".join(f"v({summer}p)-v({summer}n)" for summer in ("sde", "sdo", "sxe", "sxo"))
+    outputs += " (v(sdep)+v(sden))/2"
     return f"""slicer thresholds at rest
 {supply()}
 * quiet transmitter, AC-coupled
@@ -318,7 +319,8 @@ def search_thresholds(run, folder, mismatches):
         late = time > stop - 4 * PERIOD
         if summer_offsets is None:
             stime, outputs = vector_file(folder / f"offset{step}" / "summers.txt")
-            summer_offsets = dict(zip(("sde", "sdo", "sxe", "sxo"), outputs[stime > stop / 2].mean(axis=0)))
+            settled = outputs[stime > stop / 2].mean(axis=0)
+            summer_offsets = dict(zip(("sde", "sdo", "sxe", "sxo", "common_mode"), settled))
         for column, name in enumerate(THRESHOLDS):
             ones = np.mean(decisions[late, column] > 0.35)
             # decision 1 means the signal sits above the threshold, so raise it
@@ -329,7 +331,7 @@ def search_thresholds(run, folder, mismatches):
     return {name: (low[name] + high[name]) / 2 for name in THRESHOLDS}, summer_offsets
 
 
-def gain_deck(inputs, thresholds, common_mode, stop):
+def gain_deck(inputs, thresholds, common_mode, stop, cells):
     lines = ["threshold against code", supply(), "Vclk clks 0 pulse(0 {vdd} 50p 15p 15p 85p 200p)",
              "Rclk clks clk 100", "Cclk clk 0 4f"]
     for index, (level, code) in enumerate(zip(inputs, thresholds)):
@@ -343,6 +345,7 @@ def gain_deck(inputs, thresholds, common_mode, stop):
         lines.append(f"Xdac{index} {bits} rp{index} rn{index} ibdac vdd 0 rx_thdac")
         lines.append(f"Xsl{index} ip{index} in{index} rp{index} rn{index} clk qp{index} qn{index} vdd 0 rx_slicer")
     lines.append("Xbias iref vcm ibctle ibsum ibdac ibpi vdd 0 rx_bias")
+    lines.append(other_dac_diodes(cells, 10 - len(inputs)))
     lines.append(f""".control
 tran 1p {stop:.4e} 0 2p
 wrdata gain.txt {" ".join(f"v(qp{index})" for index in range(len(inputs)))}
@@ -355,14 +358,14 @@ echo "sim_end = $&tend"
     return "\n".join(lines)
 
 
-def threshold_gain(run, folder, common_mode):
+def threshold_gain(run, folder, common_mode, cells):
     """Volts at the slicer input per threshold code, from two known inputs of opposite sign."""
     inputs = (0.1, -0.1)
     low, high = [-127, -127], [127, 127]
     stop = 1.0e-9
     for step in range(8):
         middle = [(low[index] + high[index]) // 2 for index in range(2)]
-        run(gain_deck(inputs, middle, common_mode, stop), folder / f"gain{step}", "gain")
+        run(gain_deck(inputs, middle, common_mode, stop, cells), folder / f"gain{step}", "gain")
         time, decisions = vector_file(folder / f"gain{step}" / "gain.txt")
         late = time > stop - 3 * PERIOD
         for index in range(2):
@@ -426,7 +429,7 @@ Cck4 ck4 0 2f
 Cck8 ck8 0 2f
 .control
 save {vectors} i(vdd)
-tran 0.5p {stop:.4e} 0 {STEP:.1e}
+tran 0.5p {stop:.4e} 0 {2 * STEP:.1e}
 wrdata lane.txt {vectors} i(vdd)
 let tend = time[length(time)-1]
 echo "sim_stop = {stop:.6e}"
@@ -598,8 +601,8 @@ def main():
 
     # thresholds, tap gains and offsets
     offsets, summer_offsets = search_thresholds(run, folder, mismatches)
-    summer_common_mode = vdd - 0.17
-    volts_per_code = threshold_gain(run, folder, summer_common_mode)
+    summer_common_mode = summer_offsets.pop("common_mode")
+    volts_per_code = threshold_gain(run, folder, summer_common_mode, cells)
     tap_volts = {}
     for cell in ("rx_sum_data", "rx_sum_edge"):
         found = run(tap_gain_deck(cell, 31), folder / f"tap_{cell}", "tap")

@@ -154,3 +154,33 @@ Lane transmitter charged its coupling capacitors from the first bit
    The transmitter started at its first bit level, so the AC-coupling capacitors took that level's
    charge at the operating point and the pads carried 150 mV of offset a side through the whole run.
    The transmitter now rests at the pattern's mean until it starts.
+
+Slicer and look-ahead mux
+-------------------------
+
+Slow StrongARM
+   The first slicer took 62 to 77 ps from clock to Q at slow, because lvt devices and a 2-fin
+   NAND latch left each latch stage at about 20 ps. slvt devices, 4-fin NAND devices and a 16-fin
+   tail give 42 ps.
+
+Slow bench clock
+   The bench clock slewed at 60 ps into 40 fF and added about 15 ps to clock-to-Q. Its last
+   inverter is now 48/32 fins, for 15 ps at typical.
+
+Comparisons in the control language
+   In ngspice ``let`` and ``if``, ``>`` and ``<`` redirect output to a file, so comparisons were
+   silently wrong. The decks use ``gt``, ``lt``, ``ge`` and ``le``.
+
+Swapped bench inputs
+   The bench had the input pulse levels swapped, which inverted every decision. The threshold
+   search's bracket check caught it, and the deck now checks a known 10 mV delvtrand shift.
+
+Temperature undone by reset
+   ``option temp`` set before ``reset`` is undone by it, so the -40 and 125 C runs repeated the
+   corner. It is set after the reset, and the deck fails when both temperatures give equal delays.
+
+Look-ahead mux over its delay budget at slow
+   The mux waits for the slicer's late falling output and then pulls up through two PMOS in
+   series, so its clock-to-out is 81 ps at slow against 70 ps and its select-to-out 35 ps against
+   25 ps. Upsizing saved only 5 ps at typical. This is open: a differential select that starts
+   every transition from the slicer's early edge, and a lighter select load, are the next step.
