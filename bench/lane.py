@@ -20,6 +20,10 @@ MISMATCH_SEED = "first lane mismatch"
 MISMATCH_SIGMA = 10e-3
 SETTLE_BITS = 32
 COMPARED_BITS = 135
+PULSE_BITS = 100
+ISI_SPAN = 12
+DEMUX_LATENCY = 2.0e-9         # bound on the time from a bit's sampling to its word at the demux outputs
+WORD = 8 * UI
 PULSE_CURSORS = range(-2, 13)
 STEP = 1e-12
 CTLE_PEAKING = (1, 0)
@@ -157,7 +161,7 @@ Xch txp txn padp padn fr4_channel
 Xth reg_tspe_7 reg_tspe_6 reg_tspe_5 reg_tspe_4 reg_tspe_3 reg_tspe_2 reg_tspe_1 reg_tspe_0 rthp rthn ibdac vdd 0 rx_thdac
 {other_dac_diodes(cells, 9)}.control
 save v(sdep) v(sden) v(sxep) v(sxen)
-tran 0.5p {stop:.4e} 0 {2 * STEP:.1e}
+tran 1p {stop:.4e} 0 {5 * STEP:.1e}
 wrdata pulse.txt v(sdep)-v(sden) v(sxep)-v(sxen)
 let tend = time[length(time)-1]
 echo "sim_stop = {stop:.6e}"
@@ -217,52 +221,60 @@ def sampling_instant(times, values):
 
 # interpolator law
 
-def interpolator_deck(per_code, vdd):
-    """Every code in turn, each held for per_code, with the code bits stepping on real edges."""
-    stop = per_code * 64
-    lines = ["interpolator phase against code", supply(), sources.quadrature_clocks(stop)]
-    words = [codes.interpolator_bits(code) for code in range(64)]
-    for bit in range(32):
-        points = [(0.0, words[0][bit])]
-        for code in range(1, 64):
-            if words[code][bit] != words[code - 1][bit]:
-                points += [(code * per_code, words[code - 1][bit]), (code * per_code + 20e-12, words[code][bit])]
-        wave = " ".join(f"{time:.4e} {value * vdd:.3f}" for time, value in points)
-        lines.append(f"Vc{bit} cs{bit} 0 pwl({wave})")
-        lines.append(f"Rc{bit} cs{bit} c{bit} 1k")
-    cbits = " ".join(f"c{bit}" for bit in range(31, -1, -1))
-    lines += ["Xbias iref vcm ibctle ibsum ibdac ibpi vdd 0 rx_bias",
-              f"Xpi ip in qp qn {cbits} pidp pidn piep pien ibpi vdd 0 rx_pi",
-              "Xbufd pidp pidn ckd ckdb vdd 0 rx_clkbuf",
-              "Xbufe piep pien cke ckeb vdd 0 rx_clkbuf",
-              "* slicer, mux, divider and demux clock loads",
-              "Cld ckd 0 40f", "Cldb ckdb 0 40f", "Cle cke 0 30f", "Cleb ckeb 0 30f"]
-    lines.append(f""".control
+def interpolator_deck(code, stop):
+    """The interpolator and clock buffers at one static code, loaded as in the lane."""
+    bits = {f"reg_c{bit}": value for bit, value in codes.interpolator_bits(code).items()}
+    cbits = " ".join(f"reg_c{bit}" for bit in range(31, -1, -1))
+    return f"""interpolator phase at one code
+{supply()}
+{sources.quadrature_clocks(stop)}
+{sources.code_levels(bits)}
+Xbias iref vcm ibctle ibsum ibdac ibpi vdd 0 rx_bias
+Xpi ip in qp qn {cbits} pidp pidn piep pien ibpi vdd 0 rx_pi
+Xbufd pidp pidn ckd ckdb vdd 0 rx_clkbuf
+Xbufe piep pien cke ckeb vdd 0 rx_clkbuf
+* slicer, mux, divider and demux clock loads
+Cld ckd 0 40f
+Cldb ckdb 0 40f
+Cle cke 0 30f
+Cleb ckeb 0 30f
+.control
 save v(ckd) v(cke)
-tran 1p {stop:.4e} 0 2p
+tran 1p {stop:.4e} 0 3p
 wrdata law.txt v(ckd) v(cke)
 let tend = time[length(time)-1]
 echo "sim_stop = {stop:.6e}"
 echo "sim_end = $&tend"
 .endc
 .end
-""")
-    return "\n".join(lines)
+"""
 
 
-def interpolator_law(time, data_clock, edge_clock, stop_per_code, vdd):
-    """Rising-edge time of the data and edge clocks after each I rising crossing, per code."""
-    data_edges = rising_edges(time, data_clock, vdd / 2)
-    edge_edges = rising_edges(time, edge_clock, vdd / 2)
-    law = []
-    for code in range(64):
-        settled = (code + 0.5) * stop_per_code, (code + 1) * stop_per_code
-        data = data_edges[(data_edges > settled[0]) & (data_edges < settled[1])]
-        edge = edge_edges[(edge_edges > settled[0]) & (edge_edges < settled[1])]
-        if not len(data) or not len(edge):
-            raise spice.SimulationError(f"interpolator code {code}: no clock edge")
-        law.append((np.mean(data % PERIOD), np.mean(edge % PERIOD)))
-    return np.array(law)
+def clock_phase(run, folder, code, vdd):
+    """Rising-edge time of the data clock after each I rising crossing, modulo the period, once settled."""
+    stop = 2.4e-9
+    run(interpolator_deck(code, stop), folder / f"law{code}", "law")
+    time, waves = vector_file(folder / f"law{code}" / "law.txt")
+    edges = rising_edges(time, waves[:, 0], vdd / 2)
+    edges = edges[edges > stop / 2]
+    if len(edges) < 3:
+        raise spice.SimulationError(f"interpolator code {code}: the data clock does not run")
+    angle = np.angle(np.mean(np.exp(2j * np.pi * edges / PERIOD)))
+    return (angle / (2 * np.pi) * PERIOD) % PERIOD
+
+
+def interpolator_code(run, folder, target, vdd):
+    """The code whose data clock rises nearest the target, from the nominal law and two measured codes."""
+    def error(code):
+        return (clock_phase(run, folder, code, vdd) - target + PERIOD / 2) % PERIOD - PERIOD / 2
+
+    first = error(0)
+    guess = int(round(-first / (PERIOD / 64))) % 64
+    measured = {0: first, guess: error(guess)}
+    step = int(round(-measured[guess] / (PERIOD / 64)))
+    if step:
+        measured[(guess + step) % 64] = error((guess + step) % 64)
+    return min(measured, key=lambda code: abs(measured[code])), measured
 
 
 # slicer offsets and gains
@@ -295,7 +307,7 @@ Ctxn txn padn 10n
 {lane_instances(FRONT_END + DACS + SLICERS, STATIC_DECISIONS, mismatches)}
 .control
 save {saved} {" ".join(f"v({s}p) v({s}n)" for s in ("sde", "sdo", "sxe", "sxo"))}
-tran 1p {stop:.4e} 0 2p
+tran 1p {stop:.4e} 0 5p
 wrdata decisions.txt {saved}
 wrdata summers.txt {outputs}
 let tend = time[length(time)-1]
@@ -347,7 +359,7 @@ def gain_deck(inputs, thresholds, common_mode, stop, cells):
     lines.append("Xbias iref vcm ibctle ibsum ibdac ibpi vdd 0 rx_bias")
     lines.append(other_dac_diodes(cells, 10 - len(inputs)))
     lines.append(f""".control
-tran 1p {stop:.4e} 0 2p
+tran 1p {stop:.4e} 0 5p
 wrdata gain.txt {" ".join(f"v(qp{index})" for index in range(len(inputs)))}
 let tend = time[length(time)-1]
 echo "sim_stop = {stop:.6e}"
@@ -429,7 +441,7 @@ Cck4 ck4 0 2f
 Cck8 ck8 0 2f
 .control
 save {vectors} i(vdd)
-tran 0.5p {stop:.4e} 0 {2 * STEP:.1e}
+tran 1p {stop:.4e} 0 {5 * STEP:.1e}
 wrdata lane.txt {vectors} i(vdd)
 let tend = time[length(time)-1]
 echo "sim_stop = {stop:.6e}"
@@ -476,7 +488,7 @@ def eye_plot(path, time, signal, clock):
     plt.close(figure)
 
 
-def lane_figures(folder, bits, start, stop, vdd):
+def lane_figures(folder, bits, start, stop, vdd, first_compared):
     """Bits, eye, crossings and energy of a finished lane run, with the codes it used."""
     saved = json.loads((folder / "codes.json").read_text())
     state, offsets, summer_offsets = saved["state"], saved["offsets"], saved["summer_offsets"]
@@ -489,7 +501,7 @@ def lane_figures(folder, bits, start, stop, vdd):
 
     data = interleave(sampled["de"], sampled["do"])
     edges = interleave(sampled["xe"], sampled["xo"])
-    settled_words = int(np.searchsorted(instants, start + (SETTLE_BITS + 8) * UI + 2e-9))
+    settled_words = int(np.searchsorted(instants, first_compared))
     data, edges = data[settled_words * 8:], edges[settled_words * 8:]
     offset = measure.align_offset(bits, data) % 127
     errors, compared = measure.count_bit_errors(bits[:127], data, period=127)
@@ -501,7 +513,7 @@ def lane_figures(folder, bits, start, stop, vdd):
     def threshold_volts(name):
         return (state["thresholds"][name] - offsets[name]) * volts_per_code + summer_offsets[SUMMER_OF[name]]
 
-    window = (time > start + (SETTLE_BITS + 8) * UI) & (time < stop - 4 * UI)
+    window = (time > first_compared - DEMUX_LATENCY) & (time < stop - 4 * UI)
     levels, truth, selected, offsets_edge = [], [], [], []
     for summer, plus, minus in (("sde", "spe", "sme"), ("sdo", "spo", "smo")):
         clock = rising_edges(time[window], waves[window, column[CLOCK_OF[summer]]], vdd / 2)
@@ -535,7 +547,7 @@ def lane_figures(folder, bits, start, stop, vdd):
         else measure.crossing_spread_ui(offsets_edge, UI)
 
     # every lane block draws from vdd, so its current over the settled run is the lane's energy
-    steady = (start + (SETTLE_BITS + 8) * UI, stop - 4 * UI)
+    steady = (first_compared - DEMUX_LATENCY, stop - 4 * UI)
     energy = measure.energy_pj_per_bit(time, -waves[:, column["idd"]], vdd, *steady,
                                        int(round((steady[1] - steady[0]) / UI)))
     rails = sum(codes.at_rail(value, codes.TAP_BITS) for value in state["taps"].values())
@@ -577,27 +589,20 @@ def main():
 
     mismatches = mismatch()
     start = 100e-12
-    total_bits = SETTLE_BITS + COMPARED_BITS + 45
-    bits = measure.prbs7(total_bits)
-    stop = start + total_bits * UI
+    pulse_bits = measure.prbs7(SETTLE_BITS + PULSE_BITS)
+    pulse_stop = start + len(pulse_bits) * UI
 
     # pulse response at the data and edge summers
-    run(pulse_deck(bits, start, stop, mismatches, cells), folder / "pulse", "pulse")
+    run(pulse_deck(pulse_bits, start, pulse_stop, mismatches, cells), folder / "pulse", "pulse")
     time, waves = vector_file(folder / "pulse" / "pulse.txt")
-    pulse_times, data_pulse = fit_pulse(time, waves[:, 0], bits, start)
-    _, edge_pulse = fit_pulse(time, waves[:, 1], bits, start)
+    pulse_times, data_pulse = fit_pulse(time, waves[:, 0], pulse_bits, start)
+    _, edge_pulse = fit_pulse(time, waves[:, 1], pulse_bits, start)
     instant, margin = sampling_instant(pulse_times, data_pulse)
     p = {k: pulse_at(pulse_times, data_pulse, instant + k * UI) for k in range(-1, 4)}
     q = {k: pulse_at(pulse_times, edge_pulse, instant + (k - 0.5) * UI) for k in range(0, 4)}
 
     # interpolator code at the data sampling instant
-    per_code = 3 * PERIOD
-    run(interpolator_deck(per_code, vdd), folder / "law", "law")
-    law_time, law_waves = vector_file(folder / "law" / "law.txt")
-    law = interpolator_law(law_time, law_waves[:, 0], law_waves[:, 1], per_code, vdd)
-    target = (start + instant) % PERIOD
-    error = (law[:, 0] - target + PERIOD / 2) % PERIOD - PERIOD / 2
-    pi_code = int(np.argmin(np.abs(error)))
+    pi_code, clock_errors = interpolator_code(run, folder, (start + instant) % PERIOD, vdd)
 
     # thresholds, tap gains and offsets
     offsets, summer_offsets = search_thresholds(run, folder, mismatches)
@@ -630,20 +635,26 @@ def main():
 
     (folder / "codes.json").write_text(json.dumps({"state": state, "offsets": offsets, "summer_offsets": summer_offsets,
                                                    "threshold_volts_per_code": volts_per_code, "tap_volts": tap_volts,
-                                                   "sampling_instant": instant, "pulse": p, "edge_pulse": q}, indent=1))
+                                                   "sampling_instant": instant, "pulse": p, "edge_pulse": q,
+                                                   "clock_errors": {str(code): error for code, error in clock_errors.items()}},
+                                                  indent=1))
 
     if args.codes_only:
         return 0
 
-    # whole lane
+    # whole lane, long enough for the compared bits to clear the channel, the ISI span and the demux
+    first_compared = start + instant + ISI_SPAN * UI + DEMUX_LATENCY
+    stop = first_compared + COMPARED_BITS * UI + WORD + 2 * UI
+    bits = measure.prbs7(int(np.ceil((stop - start) / UI)))
     run(lane_deck(bits, start, stop, state, mismatches), folder / "lane", "lane")
-    figures = lane_figures(folder, bits, start, stop, vdd)
+    figures = lane_figures(folder, bits, start, stop, vdd, first_compared)
 
     for name, value in state["taps"].items():
         print(f"code_{name} = {value}")
     for name, value in state["thresholds"].items():
         print(f"code_t{name} = {value}")
     print(f"code_pi = {pi_code}")
+    print(f"sampling_error_ps = {clock_errors[pi_code] * 1e12:.2f}")
     print(f"pulse_p0_mv = {p[0] * 1e3:.2f}")
     print(f"pulse_p1_mv = {p[1] * 1e3:.2f}")
     print(f"pulse_p2_mv = {p[2] * 1e3:.2f}")

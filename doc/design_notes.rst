@@ -184,3 +184,23 @@ Look-ahead mux over its delay budget at slow
    series, so its clock-to-out is 81 ps at slow against 70 ps and its select-to-out 35 ps against
    25 ps. Upsizing saved only 5 ps at typical. This is open: a differential select that starts
    every transition from the slicer's early edge, and a lighter select load, are the next step.
+
+Divider and demultiplexer
+-------------------------
+
+Edge and odd paths a cycle away from their data
+   The ck2 sampler's delay matched the divider's, about 50 ps, so ck2 moved within 1 ps of the
+   data path's sampling edge and the edge and odd paths landed one 5 GHz cycle from their data
+   bits. Ten delay stages, one stacked, now put the ck2 sample between the ckeb and ckd edges.
+
+Runt from a dynamic sampler
+   A C2MOS ck2 sampler needed 25 ps of setup and left a partial level near its edge that would
+   clock the first stage with a runt. It is now a static transmission-gate flop with feedback.
+
+Slow divider
+   1-fin slave stacks driving the feedback, the next-state logic and the buffer took 50 ps from
+   clock to output. 2-fin slaves bring ck2 to 40 ps at typical.
+
+Operating point of a divider with no reset
+   The block deck's operating point returned NaN with every supply at vdd from the start.
+   Ramping the supplies from 0 in 100 ps fixed it and doubles as the divider's power-up test.
