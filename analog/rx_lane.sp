@@ -18,7 +18,7 @@
 
 .subckt rx_lane padp padn ip in qp qn iref
 + de0 de1 de2 de3 do0 do1 do2 do3 xe0 xe1 xe2 xe3
-+ xo0 xo1 xo2 xo3 ee0 ee1 ee2 ee3 eo0 eo1 eo2 eo3 ck4 ck8 vdd vss
++ xo0 xo1 xo2 xo3 ee0 ee1 ee2 ee3 eo0 eo1 eo2 eo3 ck4 ck8 vdd vddd vss
 + mm_ctle=0 mm_sde=0 mm_sdo=0 mm_sxe=0 mm_sxo=0
 + mm_spe_in=0 mm_spe_ref=0 mm_sme_in=0 mm_sme_ref=0 mm_ee_in=0 mm_ee_ref=0
 + mm_spo_in=0 mm_spo_ref=0 mm_smo_in=0 mm_smo_ref=0 mm_eo_in=0 mm_eo_ref=0
@@ -71,15 +71,16 @@ Xmxo qxpop qxpon qxmop qxmon dop don ckeb cke xop xon xr1op xr1on xr2op xr2on vd
 Xpi ip in qp qn reg_c31 reg_c30 reg_c29 reg_c28 reg_c27 reg_c26 reg_c25 reg_c24 reg_c23 reg_c22 reg_c21 reg_c20 reg_c19 reg_c18 reg_c17 reg_c16 reg_c15 reg_c14 reg_c13 reg_c12 reg_c11 reg_c10 reg_c9 reg_c8 reg_c7 reg_c6 reg_c5 reg_c4 reg_c3 reg_c2 reg_c1 reg_c0 pidp pidn piep pien ibpi vdd vss rx_pi
 Xbufd pidp pidn ckd ckdb vdd vss rx_clkbuf
 Xbufe piep pien cke ckeb vdd vss rx_clkbuf
-Xdiv ckd ckdb ck2 ck4 ck8 vdd vss rx_clkdiv
+Xdiv ckd ckdb ck2 ck4 ck8 vddd vss rx_clkdiv
 
 * demultiplexers
-Xdmde dep ckd ck2 ck4 de0 de1 de2 de3 vdd vss rx_demux
-Xdmdo dop ckdb ck2 ck4 do0 do1 do2 do3 vdd vss rx_demux
-Xdmxe xep cke ck2 ck4 xe0 xe1 xe2 xe3 vdd vss rx_demux
-Xdmxo xop ckeb ck2 ck4 xo0 xo1 xo2 xo3 vdd vss rx_demux
-Xdmee qeep ckd ck2 ck4 ee0 ee1 ee2 ee3 vdd vss rx_demux
-Xdmeo qeop ckdb ck2 ck4 eo0 eo1 eo2 eo3 vdd vss rx_demux
+* the divider and the demultiplexers have their own supply, which powers up after the analog blocks
+Xdmde dep ckd ck2 ck4 de0 de1 de2 de3 vddd vss rx_demux
+Xdmdo dop ckdb ck2 ck4 do0 do1 do2 do3 vddd vss rx_demux
+Xdmxe xep cke ck2 ck4 xe0 xe1 xe2 xe3 vddd vss rx_demux
+Xdmxo xop ckeb ck2 ck4 xo0 xo1 xo2 xo3 vddd vss rx_demux
+Xdmee qeep ckd ck2 ck4 ee0 ee1 ee2 ee3 vddd vss rx_demux
+Xdmeo qeop ckdb ck2 ck4 eo0 eo1 eo2 eo3 vddd vss rx_demux
 
 * wire load
 Cw1 vcm vss {0.15f*wire}

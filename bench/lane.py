@@ -55,7 +55,7 @@ def mismatch():
 def lane_ports():
     ports = ["padp", "padn", "ip", "in", "qp", "qn", "iref"]
     ports += [f"{path}{index}" for path in DEMUX_PATHS for index in range(4)]
-    return ports + ["ck4", "ck8", "vdd", "0"]
+    return ports + ["ck4", "ck8", "vdd", "vddd", "0"]
 
 
 def code_bits(state):
@@ -424,12 +424,14 @@ echo "tap_minus = $&minus"
 # the lane
 
 def lane_deck(bits, start, stop, state, mismatches):
+    """The whole lane; its divider and demultiplexers power up in the first 100 ps, as at start-up."""
     saved = ["xlane.sdep", "xlane.sden", "xlane.sdop", "xlane.sdon", "xlane.sxep", "xlane.sxen", "xlane.sxop",
              "xlane.sxon", "xlane.ckd", "xlane.ckdb", "xlane.cke", "xlane.ckeb", "ck4"]
     saved += [f"{path}{index}" for path in DEMUX_PATHS for index in range(4)]
     vectors = " ".join(f"v({name})" for name in saved)
     return f"""receiver lane
 {supply()}
+Vddd vddd 0 pwl(0 0 100p {{vdd}})
 {sources.transmitter(bits, start)}
 Xch txp txn padp padn fr4_channel
 {sources.quadrature_clocks(stop)}
@@ -440,9 +442,9 @@ Xch txp txn padp padn fr4_channel
 Cck4 ck4 0 2f
 Cck8 ck8 0 2f
 .control
-save {vectors} i(vdd)
+save {vectors} i(vdd) i(vddd)
 tran 1p {stop:.4e} 0 {5 * STEP:.1e}
-wrdata lane.txt {vectors} i(vdd)
+wrdata lane.txt {vectors} i(vdd)+i(vddd)
 let tend = time[length(time)-1]
 echo "sim_stop = {stop:.6e}"
 echo "sim_end = $&tend"
