@@ -6,8 +6,8 @@ Nloadp outp vss vdd vdd pmos_slvt l=20n nfin=32 asej={32*fin_area} adej={32*fin_
 Nloadn outn vss vdd vdd pmos_slvt l=20n nfin=32 asej={32*fin_area} adej={32*fin_area} psej={32*fin_perim+end_perim} pdej={32*fin_perim+end_perim}
 
 * main pair
-Ninp outn inp tail vss nmos_slvt l=20n nfin=40 asej={40*fin_area} adej={40*fin_area} psej={40*fin_perim+end_perim} pdej={40*fin_perim+end_perim} delvtrand={dvin}
-Ninn outp inn tail vss nmos_slvt l=20n nfin=40 asej={40*fin_area} adej={40*fin_area} psej={40*fin_perim+end_perim} pdej={40*fin_perim+end_perim}
+Ninp outn inp tail vss nmos_lvt l=20n nfin=40 asej={40*fin_area} adej={40*fin_area} psej={40*fin_perim+end_perim} pdej={40*fin_perim+end_perim} delvtrand={dvin}
+Ninn outp inn tail vss nmos_lvt l=20n nfin=40 asej={40*fin_area} adej={40*fin_area} psej={40*fin_perim+end_perim} pdej={40*fin_perim+end_perim}
 Ntail tail nbm vss vss nmos_rvt l=20n nfin=554 asej={554*fin_area} adej={554*fin_area} psej={554*fin_perim+end_perim} pdej={554*fin_perim+end_perim} $ same fin density as the tap sources, about 1 mA
 
 * calibration

@@ -587,7 +587,15 @@ def main():
 
     def run(body, where, name):
         print(f"running {Path(where).name}", file=sys.stderr, flush=True)
-        return spice.run(body, where, name, args.corner, wire=header_wire, cells=cells)
+        try:
+            return spice.run(body, where, name, args.corner, wire=header_wire, cells=cells)
+        except spice.SimulationError as error:
+            # a transient that stalls on a 5 ps step limit is run once more with 2 ps
+            if "timestep too small" not in str(error).lower():
+                raise
+            print(f"rerunning {Path(where).name} with a 2 ps step limit", file=sys.stderr, flush=True)
+            return spice.run(body.replace(" 0 5p\n", " 0 2p\n").replace(" 0 5.0e-12\n", " 0 2.0e-12\n"),
+                             where, name, args.corner, wire=header_wire, cells=cells)
 
     mismatches = mismatch()
     start = 100e-12

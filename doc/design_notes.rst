@@ -204,3 +204,13 @@ Slow divider
 Operating point of a divider with no reset
    The block deck's operating point returned NaN with every supply at vdd from the start.
    Ramping the supplies from 0 in 100 ps fixed it and doubles as the divider's power-up test.
+
+Summer pair out of saturation at full swing
+   With the CTLE output about 110 mV below vdd, the summer's slvt main pair lost up to 50 mV of
+   saturation margin at the top of the input swing at 125 C. An lvt pair sits higher on its gate
+   and leaves 1.7 to 60 mV over every corner and both temperature ends (bench headroom).
+
+Lane calibration transient stalled on a 5 ps step limit
+   One run of the front-end pulse deck stopped with "timestep too small" at the reference node
+   with a 5 ps step limit, though the same deck ran with 2 ps. The lane driver runs such a deck
+   once more with 2 ps.

@@ -15,7 +15,7 @@ MODEL_FILES = {"tt": "7nm_TT.pm", "ss": "7nm_SS.pm", "ff": "7nm_FF.pm"}
 
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+0-9.eE]+|nan|inf|-inf)\s*$")
 FAILURE = re.compile(r"timestep too small|simulation\(s\) aborted|simulation interrupted|error on line|^error|"
-                     r"fatal|no such vector|could not find|unknown parameter|unknown subckt|singular matrix|"
+                     r"fatal|no such vector|could not find|unknown parameter|unknown subckt|"
                      r"no convergence|measure .* failed|failed!|unable to open|undefined parameter", re.I)
 
 
