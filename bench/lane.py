@@ -297,11 +297,7 @@ def offset_deck(thresholds, stop, mismatches, cal=0):
     outputs += " (v(sdep)+v(sden))/2"
     return f"""slicer thresholds at rest
 {supply()}
-* quiet transmitter, AC-coupled
-Rtxp txp 0 50
-Rtxn txn 0 50
-Ctxp txp padp 10n
-Ctxn txn padn 10n
+* pads at rest on their termination
 {slicer_clocks(stop)}
 {sources.code_levels(code_bits(state))}
 {lane_instances(FRONT_END + DACS + SLICERS, STATIC_DECISIONS, mismatches)}
@@ -590,12 +586,14 @@ def main():
         try:
             return spice.run(body, where, name, args.corner, wire=header_wire, cells=cells)
         except spice.SimulationError as error:
-            # a transient that stalls on a 5 ps step limit is run once more with 2 ps
+            # a transient that stalls at its start after a gmin-stepped operating point is run once
+            # more with gear integration and a 2 ps step limit
             if "timestep too small" not in str(error).lower():
                 raise
-            print(f"rerunning {Path(where).name} with a 2 ps step limit", file=sys.stderr, flush=True)
-            return spice.run(body.replace(" 0 5p\n", " 0 2p\n").replace(" 0 5.0e-12\n", " 0 2.0e-12\n"),
-                             where, name, args.corner, wire=header_wire, cells=cells)
+            print(f"rerunning {Path(where).name} with gear integration", file=sys.stderr, flush=True)
+            body = body.replace(" 0 5p\n", " 0 2p\n").replace(" 0 5.0e-12\n", " 0 2.0e-12\n")
+            body = body.replace("\n.control\n", "\n.options method=gear\n.control\n", 1)
+            return spice.run(body, where, name, args.corner, wire=header_wire, cells=cells)
 
     mismatches = mismatch()
     start = 100e-12

@@ -105,10 +105,10 @@ def run(body, folder, name, corner_name, wire=None, expect=(), timeout_minutes=6
         raise SimulationError(f"{deck}: ngspice did not finish in {timeout_minutes} minutes") from error
     text = result.stdout + result.stderr
     log.write_text(text)
-    if result.returncode != 0:
-        raise SimulationError(f"{deck}: ngspice exit code {result.returncode}; see {log}")
     if bad := failures(text):
         raise SimulationError(f"{deck}: {bad[0]}; see {log}")
+    if result.returncode != 0:
+        raise SimulationError(f"{deck}: ngspice exit code {result.returncode}; see {log}")
     found = figures(text)
     if missing := [figure for figure in expect if figure not in found]:
         raise SimulationError(f"{deck}: no figure {', '.join(missing)}; see {log}")
