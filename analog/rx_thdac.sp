@@ -3,143 +3,87 @@
 * bias diode
 Ndiode ibias ibias vss vss nmos_rvt l=20n nfin=5 asej={5*fin_area} adej={5*fin_area} psej={5*fin_perim+end_perim} pdej={5*fin_perim+end_perim}
 
-* unit bias, 0.1 uA per fin
-Nunitmir pd ibias vss vss nmos_rvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perim+end_perim} pdej={1*fin_perim+end_perim}
-Nunitpd pd pd vdd vdd pmos_rvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perim+end_perim} pdej={1*fin_perim+end_perim}
-Nunitps nu pd vdd vdd pmos_rvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perim+end_perim} pdej={1*fin_perim+end_perim}
-Nunitdtop nu nu nux vss nmos_rvt l=20n nfin=50 asej={50*fin_area} adej={50*fin_area} psej={50*fin_perim+end_perim} pdej={50*fin_perim+end_perim}
-Nunitdbot nux nu vss vss nmos_rvt l=20n nfin=50 asej={50*fin_area} adej={50*fin_area} psej={50*fin_perim+end_perim} pdej={50*fin_perim+end_perim}
+* virtual ground
+* the loop holds virtual at the vgs of nsense, whose current sits near the zero-tempco density of slvt.
+* each set leg then carries that vgs over its resistor, so the range follows 1/R at every corner.
+Nsense hold virtual vss vss nmos_slvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perim+end_perim} pdej={1*fin_perim+end_perim} $ 4 uA, the zero-tempco density
+Ncas drive ibias hold vss nmos_lvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_perim+end_perim} pdej={2*fin_perim+end_perim} $ keeps hold near 0.13 V so drive has room up to full scale
+Nload drive mirror loadsource vdd pmos_slvt l=20n nfin=6 asej={6*fin_area} adej={6*fin_area} psej={6*fin_perim+end_perim} pdej={6*fin_perim+end_perim}
+Rloadsource vdd loadsource {16.7k*rfac}
+Npass sink drive virtual vss nmos_slvt l=20n nfin=12 asej={12*fin_area} adej={12*fin_area} psej={12*fin_perim+end_perim} pdej={12*fin_perim+end_perim} $ sized so drive stays in its window from code 1 to 127 at 125 C
+Cdrive drive vss {300f*cfac}
+
+* magnitude legs
+Nbit6 leg6 t6 vss vss nmos_sram l=20n nfin=64 asej={64*fin_area} adej={64*fin_area} psej={64*fin_perim+end_perim} pdej={64*fin_perim+end_perim} $ high vt keeps the clear legs' leakage below 0.1 LSB at 125 C
+Nbit5 leg5 t5 vss vss nmos_sram l=20n nfin=32 asej={32*fin_area} adej={32*fin_area} psej={32*fin_perim+end_perim} pdej={32*fin_perim+end_perim}
+Nbit4 leg4 t4 vss vss nmos_sram l=20n nfin=16 asej={16*fin_area} adej={16*fin_area} psej={16*fin_perim+end_perim} pdej={16*fin_perim+end_perim}
+Nbit3 leg3 t3 vss vss nmos_sram l=20n nfin=8 asej={8*fin_area} adej={8*fin_area} psej={8*fin_perim+end_perim} pdej={8*fin_perim+end_perim}
+Nbit2 leg2 t2 vss vss nmos_sram l=20n nfin=4 asej={4*fin_area} adej={4*fin_area} psej={4*fin_perim+end_perim} pdej={4*fin_perim+end_perim}
+Nbit1 leg1 t1 vss vss nmos_sram l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_perim+end_perim} pdej={2*fin_perim+end_perim}
+Nbit0 leg0 t0 vss vss nmos_sram l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perim+end_perim} pdej={1*fin_perim+end_perim}
+Rbit6 virtual leg6 {46.875k*rfac}
+Rbit5 virtual leg5 {93.75k*rfac}
+Rbit4 virtual leg4 {187.5k*rfac}
+Rbit3 virtual leg3 {375k*rfac}
+Rbit2 virtual leg2 {750k*rfac}
+Rbit1 virtual leg1 {1.5meg*rfac}
+Rbit0 virtual leg0 {3meg*rfac}
+
+* sign
+Nsignp refp t7 sink vss nmos_slvt l=20n nfin=32 asej={32*fin_area} adej={32*fin_area} psej={32*fin_perim+end_perim} pdej={32*fin_perim+end_perim}
+Nsignn sink t7 refn vdd pmos_rvt l=20n nfin=32 asej={32*fin_area} adej={32*fin_area} psej={32*fin_perim+end_perim} pdej={32*fin_perim+end_perim} $ rvt, an slvt switch leaks about 3 LSB at 125 C with refn high
 
 * loads
-* rc sets the common mode to the summer's, vdd less 170 mV, with rd carrying the threshold at 0.2 uA per code
-Rcm vdd top {1.69k*rfac}
-Rp top refp {10k*rfac}
-Rn top refn {10k*rfac}
+Rloadp top refp {24k*rfac}
+Rloadn top refn {24k*rfac}
+Rsensep refp sense {1meg*rfac}
+Rsensen refn sense {1meg*rfac}
+Rbleed top vss {300k*rfac} $ keeps ntop conducting at code zero
 Ckp refp vss {100f*cfac} $ holds the threshold against slicer kickback
 Ckn refn vss {100f*cfac}
 
-* sign
-Nsigninvp t7b t7 vdd vdd pmos_rvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perim+end_perim} pdej={1*fin_perim+end_perim}
-Nsigninvn t7b t7 vss vss nmos_rvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perim+end_perim} pdej={1*fin_perim+end_perim}
-Nsignp refp t7 sgn vss nmos_slvt l=20n nfin=64 asej={64*fin_area} adej={64*fin_area} psej={64*fin_perim+end_perim} pdej={64*fin_perim+end_perim}
-Nsignn refn t7b sgn vss nmos_slvt l=20n nfin=64 asej={64*fin_area} adej={64*fin_area} psej={64*fin_perim+end_perim} pdej={64*fin_perim+end_perim}
-
-* magnitude
-* each bit is two equal halves, both on the signed node when set, one on each output when clear, so the common mode never moves
-* the sources are stacked pairs to keep their current from following the output voltage
-Ninv6p tb6 t6 vdd vdd pmos_rvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perim+end_perim} pdej={1*fin_perim+end_perim}
-Ninv6n tb6 t6 vss vss nmos_rvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perim+end_perim} pdej={1*fin_perim+end_perim}
-Nsrc6x s6x nu c6x vss nmos_rvt l=20n nfin=64 asej={64*fin_area} adej={64*fin_area} psej={64*fin_perim+end_perim} pdej={64*fin_perim+end_perim}
-Nstk6x c6x nu vss vss nmos_rvt l=20n nfin=64 asej={64*fin_area} adej={64*fin_area} psej={64*fin_perim+end_perim} pdej={64*fin_perim+end_perim}
-Non6x sgn t6 s6x vss nmos_slvt l=20n nfin=64 asej={64*fin_area} adej={64*fin_area} psej={64*fin_perim+end_perim} pdej={64*fin_perim+end_perim}
-Nsrc6y s6y nu c6y vss nmos_rvt l=20n nfin=64 asej={64*fin_area} adej={64*fin_area} psej={64*fin_perim+end_perim} pdej={64*fin_perim+end_perim}
-Nstk6y c6y nu vss vss nmos_rvt l=20n nfin=64 asej={64*fin_area} adej={64*fin_area} psej={64*fin_perim+end_perim} pdej={64*fin_perim+end_perim}
-Non6y sgn t6 s6y vss nmos_slvt l=20n nfin=64 asej={64*fin_area} adej={64*fin_area} psej={64*fin_perim+end_perim} pdej={64*fin_perim+end_perim}
-Noff6x refp tb6 s6x vss nmos_slvt l=20n nfin=64 asej={64*fin_area} adej={64*fin_area} psej={64*fin_perim+end_perim} pdej={64*fin_perim+end_perim}
-Noff6y refn tb6 s6y vss nmos_slvt l=20n nfin=64 asej={64*fin_area} adej={64*fin_area} psej={64*fin_perim+end_perim} pdej={64*fin_perim+end_perim}
-Ninv5p tb5 t5 vdd vdd pmos_rvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perim+end_perim} pdej={1*fin_perim+end_perim}
-Ninv5n tb5 t5 vss vss nmos_rvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perim+end_perim} pdej={1*fin_perim+end_perim}
-Nsrc5x s5x nu c5x vss nmos_rvt l=20n nfin=32 asej={32*fin_area} adej={32*fin_area} psej={32*fin_perim+end_perim} pdej={32*fin_perim+end_perim}
-Nstk5x c5x nu vss vss nmos_rvt l=20n nfin=32 asej={32*fin_area} adej={32*fin_area} psej={32*fin_perim+end_perim} pdej={32*fin_perim+end_perim}
-Non5x sgn t5 s5x vss nmos_slvt l=20n nfin=32 asej={32*fin_area} adej={32*fin_area} psej={32*fin_perim+end_perim} pdej={32*fin_perim+end_perim}
-Nsrc5y s5y nu c5y vss nmos_rvt l=20n nfin=32 asej={32*fin_area} adej={32*fin_area} psej={32*fin_perim+end_perim} pdej={32*fin_perim+end_perim}
-Nstk5y c5y nu vss vss nmos_rvt l=20n nfin=32 asej={32*fin_area} adej={32*fin_area} psej={32*fin_perim+end_perim} pdej={32*fin_perim+end_perim}
-Non5y sgn t5 s5y vss nmos_slvt l=20n nfin=32 asej={32*fin_area} adej={32*fin_area} psej={32*fin_perim+end_perim} pdej={32*fin_perim+end_perim}
-Noff5x refp tb5 s5x vss nmos_slvt l=20n nfin=32 asej={32*fin_area} adej={32*fin_area} psej={32*fin_perim+end_perim} pdej={32*fin_perim+end_perim}
-Noff5y refn tb5 s5y vss nmos_slvt l=20n nfin=32 asej={32*fin_area} adej={32*fin_area} psej={32*fin_perim+end_perim} pdej={32*fin_perim+end_perim}
-Ninv4p tb4 t4 vdd vdd pmos_rvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perim+end_perim} pdej={1*fin_perim+end_perim}
-Ninv4n tb4 t4 vss vss nmos_rvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perim+end_perim} pdej={1*fin_perim+end_perim}
-Nsrc4x s4x nu c4x vss nmos_rvt l=20n nfin=16 asej={16*fin_area} adej={16*fin_area} psej={16*fin_perim+end_perim} pdej={16*fin_perim+end_perim}
-Nstk4x c4x nu vss vss nmos_rvt l=20n nfin=16 asej={16*fin_area} adej={16*fin_area} psej={16*fin_perim+end_perim} pdej={16*fin_perim+end_perim}
-Non4x sgn t4 s4x vss nmos_slvt l=20n nfin=16 asej={16*fin_area} adej={16*fin_area} psej={16*fin_perim+end_perim} pdej={16*fin_perim+end_perim}
-Nsrc4y s4y nu c4y vss nmos_rvt l=20n nfin=16 asej={16*fin_area} adej={16*fin_area} psej={16*fin_perim+end_perim} pdej={16*fin_perim+end_perim}
-Nstk4y c4y nu vss vss nmos_rvt l=20n nfin=16 asej={16*fin_area} adej={16*fin_area} psej={16*fin_perim+end_perim} pdej={16*fin_perim+end_perim}
-Non4y sgn t4 s4y vss nmos_slvt l=20n nfin=16 asej={16*fin_area} adej={16*fin_area} psej={16*fin_perim+end_perim} pdej={16*fin_perim+end_perim}
-Noff4x refp tb4 s4x vss nmos_slvt l=20n nfin=16 asej={16*fin_area} adej={16*fin_area} psej={16*fin_perim+end_perim} pdej={16*fin_perim+end_perim}
-Noff4y refn tb4 s4y vss nmos_slvt l=20n nfin=16 asej={16*fin_area} adej={16*fin_area} psej={16*fin_perim+end_perim} pdej={16*fin_perim+end_perim}
-Ninv3p tb3 t3 vdd vdd pmos_rvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perim+end_perim} pdej={1*fin_perim+end_perim}
-Ninv3n tb3 t3 vss vss nmos_rvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perim+end_perim} pdej={1*fin_perim+end_perim}
-Nsrc3x s3x nu c3x vss nmos_rvt l=20n nfin=8 asej={8*fin_area} adej={8*fin_area} psej={8*fin_perim+end_perim} pdej={8*fin_perim+end_perim}
-Nstk3x c3x nu vss vss nmos_rvt l=20n nfin=8 asej={8*fin_area} adej={8*fin_area} psej={8*fin_perim+end_perim} pdej={8*fin_perim+end_perim}
-Non3x sgn t3 s3x vss nmos_slvt l=20n nfin=8 asej={8*fin_area} adej={8*fin_area} psej={8*fin_perim+end_perim} pdej={8*fin_perim+end_perim}
-Nsrc3y s3y nu c3y vss nmos_rvt l=20n nfin=8 asej={8*fin_area} adej={8*fin_area} psej={8*fin_perim+end_perim} pdej={8*fin_perim+end_perim}
-Nstk3y c3y nu vss vss nmos_rvt l=20n nfin=8 asej={8*fin_area} adej={8*fin_area} psej={8*fin_perim+end_perim} pdej={8*fin_perim+end_perim}
-Non3y sgn t3 s3y vss nmos_slvt l=20n nfin=8 asej={8*fin_area} adej={8*fin_area} psej={8*fin_perim+end_perim} pdej={8*fin_perim+end_perim}
-Noff3x refp tb3 s3x vss nmos_slvt l=20n nfin=8 asej={8*fin_area} adej={8*fin_area} psej={8*fin_perim+end_perim} pdej={8*fin_perim+end_perim}
-Noff3y refn tb3 s3y vss nmos_slvt l=20n nfin=8 asej={8*fin_area} adej={8*fin_area} psej={8*fin_perim+end_perim} pdej={8*fin_perim+end_perim}
-Ninv2p tb2 t2 vdd vdd pmos_rvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perim+end_perim} pdej={1*fin_perim+end_perim}
-Ninv2n tb2 t2 vss vss nmos_rvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perim+end_perim} pdej={1*fin_perim+end_perim}
-Nsrc2x s2x nu c2x vss nmos_rvt l=20n nfin=4 asej={4*fin_area} adej={4*fin_area} psej={4*fin_perim+end_perim} pdej={4*fin_perim+end_perim}
-Nstk2x c2x nu vss vss nmos_rvt l=20n nfin=4 asej={4*fin_area} adej={4*fin_area} psej={4*fin_perim+end_perim} pdej={4*fin_perim+end_perim}
-Non2x sgn t2 s2x vss nmos_slvt l=20n nfin=4 asej={4*fin_area} adej={4*fin_area} psej={4*fin_perim+end_perim} pdej={4*fin_perim+end_perim}
-Nsrc2y s2y nu c2y vss nmos_rvt l=20n nfin=4 asej={4*fin_area} adej={4*fin_area} psej={4*fin_perim+end_perim} pdej={4*fin_perim+end_perim}
-Nstk2y c2y nu vss vss nmos_rvt l=20n nfin=4 asej={4*fin_area} adej={4*fin_area} psej={4*fin_perim+end_perim} pdej={4*fin_perim+end_perim}
-Non2y sgn t2 s2y vss nmos_slvt l=20n nfin=4 asej={4*fin_area} adej={4*fin_area} psej={4*fin_perim+end_perim} pdej={4*fin_perim+end_perim}
-Noff2x refp tb2 s2x vss nmos_slvt l=20n nfin=4 asej={4*fin_area} adej={4*fin_area} psej={4*fin_perim+end_perim} pdej={4*fin_perim+end_perim}
-Noff2y refn tb2 s2y vss nmos_slvt l=20n nfin=4 asej={4*fin_area} adej={4*fin_area} psej={4*fin_perim+end_perim} pdej={4*fin_perim+end_perim}
-Ninv1p tb1 t1 vdd vdd pmos_rvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perim+end_perim} pdej={1*fin_perim+end_perim}
-Ninv1n tb1 t1 vss vss nmos_rvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perim+end_perim} pdej={1*fin_perim+end_perim}
-Nsrc1x s1x nu c1x vss nmos_rvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_perim+end_perim} pdej={2*fin_perim+end_perim}
-Nstk1x c1x nu vss vss nmos_rvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_perim+end_perim} pdej={2*fin_perim+end_perim}
-Non1x sgn t1 s1x vss nmos_slvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_perim+end_perim} pdej={2*fin_perim+end_perim}
-Nsrc1y s1y nu c1y vss nmos_rvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_perim+end_perim} pdej={2*fin_perim+end_perim}
-Nstk1y c1y nu vss vss nmos_rvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_perim+end_perim} pdej={2*fin_perim+end_perim}
-Non1y sgn t1 s1y vss nmos_slvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_perim+end_perim} pdej={2*fin_perim+end_perim}
-Noff1x refp tb1 s1x vss nmos_slvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_perim+end_perim} pdej={2*fin_perim+end_perim}
-Noff1y refn tb1 s1y vss nmos_slvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_perim+end_perim} pdej={2*fin_perim+end_perim}
-Ninv0p tb0 t0 vdd vdd pmos_rvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perim+end_perim} pdej={1*fin_perim+end_perim}
-Ninv0n tb0 t0 vss vss nmos_rvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perim+end_perim} pdej={1*fin_perim+end_perim}
-Nsrc0x s0x nu c0x vss nmos_rvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perim+end_perim} pdej={1*fin_perim+end_perim}
-Nstk0x c0x nu vss vss nmos_rvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perim+end_perim} pdej={1*fin_perim+end_perim}
-Non0x sgn t0 s0x vss nmos_slvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perim+end_perim} pdej={1*fin_perim+end_perim}
-Nsrc0y s0y nu c0y vss nmos_rvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perim+end_perim} pdej={1*fin_perim+end_perim}
-Nstk0y c0y nu vss vss nmos_rvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perim+end_perim} pdej={1*fin_perim+end_perim}
-Non0y sgn t0 s0y vss nmos_slvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perim+end_perim} pdej={1*fin_perim+end_perim}
-Noff0x refp tb0 s0x vss nmos_slvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perim+end_perim} pdej={1*fin_perim+end_perim}
-Noff0y refn tb0 s0y vss nmos_slvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perim+end_perim} pdej={1*fin_perim+end_perim}
+* common-mode loop
+* the selected side pulls its output down, so ntop lifts top until the output common mode matches target.
+Ntop top control vdd vdd pmos_rvt l=20n nfin=32 asej={32*fin_area} adej={32*fin_area} psej={32*fin_perim+end_perim} pdej={32*fin_perim+end_perim}
+Czero control zero {1.5p*cfac} $ miller pole around ntop, the resistor moves its zero into the left half plane
+Rzero zero top {50k*rfac}
+Rtarget vdd target {32.5k*rfac} $ copy of the summer's reference, trimmed to its output common mode at typical
+Ntarget target ibias vss vss nmos_rvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perim+end_perim} pdej={1*fin_perim+end_perim}
+Ninp error sense tail vss nmos_rvt l=20n nfin=4 asej={4*fin_area} adej={4*fin_area} psej={4*fin_perim+end_perim} pdej={4*fin_perim+end_perim}
+Ninn mirror target tail vss nmos_rvt l=20n nfin=4 asej={4*fin_area} adej={4*fin_area} psej={4*fin_perim+end_perim} pdej={4*fin_perim+end_perim}
+Ntail tail ibias vss vss nmos_rvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perim+end_perim} pdej={1*fin_perim+end_perim}
+Nmirror mirror mirror mirrorsource vdd pmos_slvt l=20n nfin=4 asej={4*fin_area} adej={4*fin_area} psej={4*fin_perim+end_perim} pdej={4*fin_perim+end_perim}
+Nout error mirror outsource vdd pmos_slvt l=20n nfin=4 asej={4*fin_area} adej={4*fin_area} psej={4*fin_perim+end_perim} pdej={4*fin_perim+end_perim}
+Rmirrorsource vdd mirrorsource {25k*rfac}
+Routsource vdd outsource {25k*rfac}
+Ngain control error gainsource vss nmos_sram l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perim+end_perim} pdej={1*fin_perim+end_perim}
+Rgainsource gainsource vss {270k*rfac} $ lowers the second stage gm so the miller loop stays stable
+Rgain vdd control {800k*rfac}
 
 * wire load
-C1 refp vss {0.15f*wire}
-C2 refn vss {0.15f*wire}
-C3 pd vss {0.15f*wire}
-C4 nu vss {0.15f*wire}
-C5 nux vss {0.15f*wire}
-C6 top vss {0.15f*wire}
-C7 t7b vss {0.15f*wire}
-C8 sgn vss {0.15f*wire}
-C9 tb6 vss {0.15f*wire}
-C10 s6x vss {0.15f*wire}
-C11 s6y vss {0.15f*wire}
-C12 c6x vss {0.15f*wire}
-C13 c6y vss {0.15f*wire}
-C14 tb5 vss {0.15f*wire}
-C15 s5x vss {0.15f*wire}
-C16 s5y vss {0.15f*wire}
-C17 c5x vss {0.15f*wire}
-C18 c5y vss {0.15f*wire}
-C19 tb4 vss {0.15f*wire}
-C20 s4x vss {0.15f*wire}
-C21 s4y vss {0.15f*wire}
-C22 c4x vss {0.15f*wire}
-C23 c4y vss {0.15f*wire}
-C24 tb3 vss {0.15f*wire}
-C25 s3x vss {0.15f*wire}
-C26 s3y vss {0.15f*wire}
-C27 c3x vss {0.15f*wire}
-C28 c3y vss {0.15f*wire}
-C29 tb2 vss {0.15f*wire}
-C30 s2x vss {0.15f*wire}
-C31 s2y vss {0.15f*wire}
-C32 c2x vss {0.15f*wire}
-C33 c2y vss {0.15f*wire}
-C34 tb1 vss {0.15f*wire}
-C35 s1x vss {0.15f*wire}
-C36 s1y vss {0.15f*wire}
-C37 c1x vss {0.15f*wire}
-C38 c1y vss {0.15f*wire}
-C39 tb0 vss {0.15f*wire}
-C40 s0x vss {0.15f*wire}
-C41 s0y vss {0.15f*wire}
-C42 c0x vss {0.15f*wire}
-C43 c0y vss {0.15f*wire}
+C1 hold vss {0.15f*wire}
+C2 drive vss {0.15f*wire}
+C3 loadsource vss {0.15f*wire}
+C4 virtual vss {0.15f*wire}
+C5 sink vss {0.15f*wire}
+C6 leg6 vss {0.15f*wire}
+C7 leg5 vss {0.15f*wire}
+C8 leg4 vss {0.15f*wire}
+C9 leg3 vss {0.15f*wire}
+C10 leg2 vss {0.15f*wire}
+C11 leg1 vss {0.15f*wire}
+C12 leg0 vss {0.15f*wire}
+C13 refp vss {0.15f*wire}
+C14 refn vss {0.15f*wire}
+C15 top vss {0.15f*wire}
+C16 sense vss {0.15f*wire}
+C17 control vss {0.15f*wire}
+C18 zero vss {0.15f*wire}
+C19 target vss {0.15f*wire}
+C20 tail vss {0.15f*wire}
+C21 mirror vss {0.15f*wire}
+C22 error vss {0.15f*wire}
+C23 mirrorsource vss {0.15f*wire}
+C24 outsource vss {0.15f*wire}
+C25 gainsource vss {0.15f*wire}
 .ends
