@@ -1,9 +1,9 @@
 Design review
 =============
 
-The plan was reviewed against the requirements by reviewers who had no part in it. Each finding below
-was shown with a failing case and fixed in the plan. Findings 10 to 12 come from a second reading of
-the plan, in which nothing was simulated. The last column names the test or run that covers each
+These findings came from a review of the plan against the requirements. Each was shown with a failing
+case and fixed in the plan. Findings 10 to 12 come from a second reading of the plan, in which nothing
+was simulated. The last column names the test or run that covers each
 finding, or says plainly that nothing covers it yet and which part will.
 
 .. list-table::

@@ -46,7 +46,8 @@ are not met yet are listed with their reasons in `signoff/pending`, which CI pri
 |---|---|
 | analog/ | one block a file, and rx_lane.sp, the hierarchy of the lane |
 | channel/ | the FR4 channel ladders and their generator |
-| bench/ | ngspice decks, the lane driver and the bench sources; behavioural/ holds the stand-ins the lane was first closed on |
+| bench/ | ngspice decks, the lane driver and the bench sources |
+| bench/behavioural/ | stand-ins with the blocks' ports, on which the lane driver was first closed; their demultiplexer word timing and divider phase are not the transistor cells' |
 | model/ | measurements, code words and the ngspice runner |
 | doc/ | block interfaces, the design review, design notes and plots |
 | tests/ | short tests of the measurement code, and planted faults in tests/faults/ |
