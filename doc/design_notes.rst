@@ -214,3 +214,31 @@ Lane calibration transient stalled on a 5 ps step limit
    One run of the front-end pulse deck stopped with "timestep too small" at the reference node
    with a 5 ps step limit, though the same deck ran with 2 ps. The lane driver runs such a deck
    once more with 2 ps.
+
+Threshold DAC cost the lane a third of its run time
+   The first DAC had 80 FinFET instances, and ten of them made a third of the lane's transient
+   time although their outputs are static. ngspice's time follows the instance count, not the fin
+   count, so the DAC was redrawn with one switch a bit weighted by nfin and binary resistor legs,
+   22 instances in all. A transient of five DACs and five slicers went from 199 s to 48 s.
+
+DAC common mode off at the temperature ends
+   An slvt top PMOS leaked about 1 uA at 125 C and the common-mode amplifier's output hit its
+   rail. An rvt top PMOS, 1 Mohm sense resistors, a bleed resistor and a second gain stage hold
+   the common mode within 9 mV of the summer's.
+
+DAC bit current moved over the codes
+   The source feeding the reference device lost current as its drain swung, which left about
+   1 LSB of INL at slow. An lvt cascode, a degenerated load and a 12-fin pass device leave 0.37 LSB.
+
+DAC common-mode loop with a right-half-plane zero
+   A Miller capacitor around a weak second stage let the common mode fall 200 mV in a step
+   instead of recovering. The capacitor sits around the top PMOS with 50 kohm in series.
+
+Leaky DAC switches at slow
+   slvt bit switches put code 0 at +34 mV and an slvt PMOS sign switch pulled the negative end
+   in. sram bit switches and an rvt PMOS sign switch fix both.
+
+Calibration and lane transients stalled at their start
+   After a gmin-stepped operating point, several transients at fast stopped in their first 50 ps
+   with "timestep too small". The lane driver reruns such a deck with gear integration and a 2 ps
+   step limit, which is slower but completes.
