@@ -19,7 +19,25 @@ are plain ngspice decks driven by Python, and the measurements are Python.
 
 ## Results
 
-RESULTS_TABLE
+| Row | Limit | typical | slow | fast | slow, doubled wire loads |
+|---|---|---|---|---|---|
+| PRBS7 bit errors, data and edge bits | 0 | 0 | 0 | 0 | 19, all edge-270 bits |
+| Bits compared | at least 127 | 152 | 152 | 152 | 152 |
+| Data eye height at the slicer input | at least 50 mV | 186 mV | 212 mV | 142 mV | 210 mV |
+| Crossing spread at the edge summers | at most 0.2 UI | 0.122 UI | 0.119 UI | 0.149 UI | 0.120 UI |
+| Energy of the lane blocks | at most 3.0 pJ/bit | 0.71 pJ/bit | 0.55 pJ/bit | 0.89 pJ/bit | 0.56 pJ/bit |
+| Codes at full scale | 0 | 0 | 0 | 0 | 0 |
+| Return loss, 100 MHz to 5 GHz | at least 12 dB | 15.8 dB | 14.0 dB | 16.1 dB | |
+| Headroom, worse of -40 and 125 C | at least 0 mV | 11.1 mV | 5.9 mV | 1.7 mV | |
+| Interpolator INL | at most 15 degrees | 4.3 | 3.7 | 7.4 | 3.8 |
+| Interpolator steps not positive | 0 | 0 | 0 | 0 | |
+
+Every figure above is from the schematic, made by `signoff run signoff/rx.toml` (benches lane, term,
+headroom and pi). The lane figures come from one transistor run a corner of PRBS7 through the 14 dB
+channel, each over 152 compared bits, with codes derived from transistor block runs at the same corner.
+The codes are not trained yet: the logic and the model, and with them the rows lock_time, lock_phase,
+offset_range, the model's agreement and the logic's bench and slack, are not built yet and stand in
+`signoff/pending`. Energy counts every lane block, the divider and demultiplexers included.
 
 A figure from the schematic is an ngspice transient of the transistor netlists with the kit's
 BSIM-CMG models, the corner's supply, temperature and passive spread, estimated wire loads and the
