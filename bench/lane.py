@@ -36,10 +36,6 @@ DEMUX_PATHS = ["de", "do", "xe", "xo", "ee", "eo"]
 DEMUX_SAMPLE_DELAY = 400e-12   # after the ck4 rising edge, inside the valid window of q0..q3
 
 
-def bus(name, width):
-    return [f"{name}_{bit}" for bit in range(width - 1, -1, -1)]
-
-
 def seeded_generator(name):
     return np.random.default_rng(int.from_bytes(hashlib.sha256(name.encode()).digest()[:8], "little"))
 
