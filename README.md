@@ -39,6 +39,10 @@ The codes are not trained yet: the logic and the model, and with them the rows l
 offset_range, the model's agreement and the logic's bench and slack, are not built yet and stand in
 `signoff/pending`. Energy counts every lane block, the divider and demultiplexers included.
 
+![Data eye at the even slicers, typical corner](doc/eye_typical.png)
+
+The eye above is the even data summer's output in the same typical run, folded on the data clock.
+
 A figure from the schematic is an ngspice transient of the transistor netlists with the kit's
 BSIM-CMG models, the corner's supply, temperature and passive spread, estimated wire loads and the
 named mismatch seed. ngspice's devices are silent in transient, so a bit count from the lane proves no
