@@ -1,6 +1,9 @@
 .subckt rx_demux d ck ckb ckd ckdb ck2 ck4 q0 q1 q2 q3 vdd vss
 
 * retiming into the data clock
+* ck is the path's own sampling clock. t1 closes on its rising edge and t3 opens on ckdb, so all six
+* paths change together one latch delay after ckdb, clear of both edges of ck2.
+* every latch here is static, so a stopped clock or a late divider leaves no node floating
 Nt1in d ckb t1x vss nmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perim+end_perim} pdej={1*fin_perim+end_perim}
 Nt1ip d ck t1x vdd pmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perim+end_perim} pdej={1*fin_perim+end_perim}
 Nt1fp t1y t1x vdd vdd pmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perim+end_perim} pdej={1*fin_perim+end_perim}
@@ -27,8 +30,7 @@ Nt3kn t3z ckd t3x vss nmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} 
 Nt3kp t3z ckdb t3x vdd pmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perim+end_perim} pdej={1*fin_perim+end_perim}
 
 * ck2 stage
-* p0 takes r on the falling and p1 on the rising edge of ck2, and p2 holds p0 across the rising edge,
-* so the ck4 stage sees a pair that stays put for 200 ps either side of every rising edge of ck2
+* p2 carries p0's bit across the rising edge of ck2, where the ck4 stage takes both
 Nc2p c2b ck2 vdd vdd pmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perim+end_perim} pdej={1*fin_perim+end_perim}
 Nc2n c2b ck2 vss vss nmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perim+end_perim} pdej={1*fin_perim+end_perim}
 Np0in t3y ck2 p0x vss nmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perim+end_perim} pdej={1*fin_perim+end_perim}
@@ -57,7 +59,7 @@ Np2kn p2z ck2 p2x vss nmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} 
 Np2kp p2z c2b p2x vdd pmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perim+end_perim} pdej={1*fin_perim+end_perim}
 
 * ck4 stage
-* h0 and h1 hold the older pair from the falling edge of ck4, so all four outputs change on its rising edge
+* h0 and h1 take the older pair on the falling edge of ck4, so all four outputs move on its rising edge
 Nc4ip c4b ck4 vdd vdd pmos_lvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_perim+end_perim} pdej={2*fin_perim+end_perim}
 Nc4in c4b ck4 vss vss nmos_lvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_perim+end_perim} pdej={2*fin_perim+end_perim}
 Nc4op c4 c4b vdd vdd pmos_lvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_perim+end_perim} pdej={2*fin_perim+end_perim}
@@ -112,7 +114,7 @@ Nm3kn m3z c4 m3x vss nmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} p
 Nm3kp m3z c4b m3x vdd pmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perim+end_perim} pdej={1*fin_perim+end_perim}
 Ns0in m0y c4 s0x vss nmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perim+end_perim} pdej={1*fin_perim+end_perim}
 Ns0ip m0y c4b s0x vdd pmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perim+end_perim} pdej={1*fin_perim+end_perim}
-Ns0fp q0 s0x vdd vdd pmos_lvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_perim+end_perim} pdej={2*fin_perim+end_perim}   $ drives the logic
+Ns0fp q0 s0x vdd vdd pmos_lvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_perim+end_perim} pdej={2*fin_perim+end_perim}   $ 2 fins for the logic input and route
 Ns0fn q0 s0x vss vss nmos_lvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_perim+end_perim} pdej={2*fin_perim+end_perim}
 Ns0bp s0z q0 vdd vdd pmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perim+end_perim} pdej={1*fin_perim+end_perim}
 Ns0bn s0z q0 vss vss nmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perim+end_perim} pdej={1*fin_perim+end_perim}

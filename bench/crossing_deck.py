@@ -42,15 +42,19 @@ def sampling_clock(path):
     return ("ckd", "ckdb") if path in EVEN_PATHS else ("ckdb", "ckd")
 
 
+def sampling_instant(path, slot):
+    """The path's clock edge of slot j, at the middle of the source's ramp."""
+    return FIRST_CLOCK + CLOCK_EDGE / 2 + slot * PERIOD + PATHS[path]["lag"]
+
+
 def stream_source(path):
     """Bit j leaves the path's mux at td after the path's clock edge of slot j, through 200 ohm."""
-    lag = PATHS[path]["lag"]
     points = ["0 0"]
     level = 0
     for slot, bit in enumerate(pattern(path)):
         if bit == level:
             continue
-        instant = FIRST_CLOCK + CLOCK_EDGE / 2 + slot * PERIOD + lag - DATA_EDGE / 2
+        instant = sampling_instant(path, slot) - DATA_EDGE / 2
         points.append(f"{{td+{instant:.4e}}} {{{level}*vdd}}")
         points.append(f"{{td+{instant + DATA_EDGE:.4e}}} {{{bit}*vdd}}")
         level = bit
@@ -61,7 +65,8 @@ def stream_source(path):
 
 def probes(path):
     name = f"x{path}"
-    return [f"d_{path}", f"{name}.t3y", f"{name}.c2b", f"{name}.p2y", f"{name}.p1y", f"{name}.c4", f"{name}.c4b"] + [f"q{index}_{path}" for index in range(4)]
+    nodes = [f"d_{path}"] + [f"{name}.{node}" for node in ("t3y", "c2b", "p2y", "p1y", "c4", "c4b")]
+    return nodes + [f"q{index}_{path}" for index in range(4)]
 
 
 def columns():

@@ -162,13 +162,36 @@ def order_errors(words):
     return best
 
 
+def word_timing(time, waves, vdd, instants, first):
+    """Latest output change after the ck4 edge of its word, and latest word from a bit's sampling edge."""
+    rising = instants - SAMPLE_DELAY
+    delays = []
+    for path in crossing_deck.PATHS:
+        for index in range(4):
+            for instant in crossings(time, waves[f"q{index}_{path}"], vdd / 2):
+                earlier = rising[(rising <= instant) & (rising > instant - SAMPLE_DELAY)]
+                if earlier.size:
+                    delays.append(instant - earlier[-1])
+    if not delays:
+        raise BenchError("no output changes within a word of a ck4 edge")
+    delay = max(delays)
+    latency = 0.0
+    for word, edge in enumerate(rising):
+        for path in crossing_deck.PATHS:
+            for slot in range(first + 4 * word, first + 4 * word + 4):
+                if 0 <= slot < crossing_deck.SLOTS:
+                    latency = max(latency, edge + delay - crossing_deck.sampling_instant(path, slot))
+    return delay, latency
+
+
 def figures(folder, vdd):
     time, waves = read_waves(Path(folder) / WAVES, crossing_deck.columns())
     if waves["ckd"].max() < 0.8 * vdd:
         raise BenchError("ckd never reaches the supply")
     stages = stage_margins(time, waves, vdd)
-    _, words = sampled_words(time, waves, vdd)
-    errors, compared, _ = order_errors(words)
+    instants, words = sampled_words(time, waves, vdd)
+    errors, compared, first = order_errors(words)
+    delay, latency = word_timing(time, waves, vdd, instants, first)
     values = {}
     for stage, (setup, hold) in stages.items():
         values[f"{stage}_setup_min_ps"] = setup * 1e12
@@ -177,6 +200,8 @@ def figures(folder, vdd):
     values["hold_min_ps"] = min(hold for _, hold in stages.values()) * 1e12
     values["order_errors"] = errors
     values["bits_compared"] = compared
+    values["word_delay_max_ps"] = delay * 1e12
+    values["latency_max_ps"] = latency * 1e12
     return values
 
 

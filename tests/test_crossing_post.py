@@ -100,3 +100,30 @@ def test_missing_and_garbled_waves_fail(tmp_path, monkeypatch, capsys):
     (tmp_path / crossing_post.WAVES).write_text("time v(ckd)\n0 0\n1e-12 0.7\n")
     assert crossing_post.main(["post", str(tmp_path)]) == 1
     assert "error" in capsys.readouterr().err
+
+
+def stepped_outputs(steps):
+    time = np.arange(0, 3001) * PS
+    waves = {f"q{index}_{path}": np.zeros_like(time) for path in crossing_deck.PATHS for index in range(4)}
+    for name, instant in steps:
+        waves[name] = np.where(time > instant, 0.7, 0.0)
+    return time, waves
+
+
+@pytest.mark.parametrize("steps", [[("q0_data_even", 1030 * PS), ("q2_edge_270", 1850 * PS)],
+                                   [("q0_data_even", 1050 * PS), ("q2_edge_270", 1830 * PS)]])
+def test_word_timing_takes_the_latest_output_and_the_oldest_bit(steps):
+    time, waves = stepped_outputs(steps)
+    instants = np.array([1000, 1800]) * PS + crossing_post.SAMPLE_DELAY
+    delay, latency = crossing_post.word_timing(time, waves, 0.7, instants, 0)
+    assert delay == pytest.approx(50 * PS, abs=0.6 * PS)
+    # word 0 holds slot 0, whose even bits were sampled at 307.5 ps
+    oldest = crossing_deck.sampling_instant("data_even", 0)
+    assert oldest == pytest.approx(307.5 * PS)
+    assert latency == pytest.approx(1000 * PS + delay - oldest)
+
+
+def test_word_timing_without_output_changes_fails():
+    time, waves = stepped_outputs([])
+    with pytest.raises(crossing_post.BenchError):
+        crossing_post.word_timing(time, waves, 0.7, np.array([1400]) * PS, 0)
