@@ -75,12 +75,12 @@ Xdiv ckd ckdb ck2 ck4 ck8 vddd vss rx_clkdiv
 
 * demultiplexers
 * the divider and the demultiplexers have their own supply, which powers up after the analog blocks
-Xdmde dep ckd ck2 ck4 de0 de1 de2 de3 vddd vss rx_demux
-Xdmdo dop ckdb ck2 ck4 do0 do1 do2 do3 vddd vss rx_demux
-Xdmxe xep cke ck2 ck4 xe0 xe1 xe2 xe3 vddd vss rx_demux
-Xdmxo xop ckeb ck2 ck4 xo0 xo1 xo2 xo3 vddd vss rx_demux
-Xdmee qeep ckd ck2 ck4 ee0 ee1 ee2 ee3 vddd vss rx_demux
-Xdmeo qeop ckdb ck2 ck4 eo0 eo1 eo2 eo3 vddd vss rx_demux
+Xdmde dep ckd ckdb ckd ckdb ck2 ck4 de0 de1 de2 de3 vddd vss rx_demux
+Xdmdo dop ckdb ckd ckd ckdb ck2 ck4 do0 do1 do2 do3 vddd vss rx_demux
+Xdmxe xep ckd ckdb ckd ckdb ck2 ck4 xe0 xe1 xe2 xe3 vddd vss rx_demux
+Xdmxo xop ckdb ckd ckd ckdb ck2 ck4 xo0 xo1 xo2 xo3 vddd vss rx_demux
+Xdmee qeep ckd ckdb ckd ckdb ck2 ck4 ee0 ee1 ee2 ee3 vddd vss rx_demux
+Xdmeo qeop ckdb ckd ckd ckdb ck2 ck4 eo0 eo1 eo2 eo3 vddd vss rx_demux
 
 * wire load
 Cw1 vcm vss {0.15f*wire}
