@@ -127,3 +127,61 @@ def test_word_timing_without_output_changes_fails():
     time, waves = stepped_outputs([])
     with pytest.raises(crossing_post.BenchError):
         crossing_post.word_timing(time, waves, 0.7, np.array([1400]) * PS, 0)
+
+
+def toggling(time, instants, start=0.0, vdd=0.7, ramp=4 * PS):
+    """A level that toggles at each instant, crossing vdd/2 exactly there."""
+    corners, values, level = [0.0], [start], start
+    for instant in sorted(instants):
+        corners += [instant - ramp / 2, instant + ramp / 2]
+        values += [level, vdd - level]
+        level = vdd - level
+    corners.append(time[-1] + 1 * PS)
+    values.append(level)
+    return np.interp(time, corners, values)
+
+
+def every(period, offset, stop=6000 * PS):
+    return np.arange(offset, stop, period)
+
+
+def bench_waves(late_path):
+    """Clocks on an ideal schedule, and data that leave known margins at every stage.
+
+    late_path's p1y changes 40 ps before the falling edge of its local ck4, the least setup of all."""
+    time = np.arange(0, 6001) * PS
+    waves = {"ckd": toggling(time, np.sort(np.r_[every(200 * PS, 0), every(200 * PS, 100 * PS)])),
+             "ckdb": toggling(time, np.sort(np.r_[every(200 * PS, 0), every(200 * PS, 100 * PS)]), 0.7),
+             "ck2": toggling(time, np.sort(np.r_[every(400 * PS, 50 * PS), every(400 * PS, 250 * PS)])),
+             "ck4": toggling(time, np.sort(np.r_[every(800 * PS, 50 * PS), every(800 * PS, 450 * PS)]))}
+    for path in crossing_deck.PATHS:
+        even = path in crossing_deck.EVEN_PATHS
+        inner = f"x{path}"
+        # even inputs change 40 ps after ckd rises, odd ones 30 ps after ckdb rises
+        waves[f"d_{path}"] = toggling(time, every(200 * PS, (40 if even else 130) * PS))
+        waves[f"{inner}.t3y"] = toggling(time, every(200 * PS, 140 * PS))
+        waves[f"{inner}.c2b"] = toggling(time, np.sort(np.r_[every(400 * PS, 60 * PS), every(400 * PS, 260 * PS)]),
+                                         0.7)
+        waves[f"{inner}.c4"] = toggling(time, np.sort(np.r_[every(800 * PS, 70 * PS), every(800 * PS, 470 * PS)]))
+        waves[f"{inner}.c4b"] = toggling(time, np.sort(np.r_[every(800 * PS, 60 * PS), every(800 * PS, 460 * PS)]),
+                                         0.7)
+        waves[f"{inner}.p2y"] = toggling(time, every(800 * PS, 300 * PS))
+        waves[f"{inner}.p1y"] = toggling(time, every(800 * PS, (420 if path == late_path else 300) * PS))
+    return time, waves
+
+
+@pytest.mark.parametrize("late_path", ["data_even", "error_odd"])
+def test_stage_margins_on_a_known_schedule(late_path):
+    time, waves = bench_waves(late_path)
+    stages = crossing_post.stage_margins(time, waves, 0.7)
+    assert stages["retime"] == pytest.approx([160 * PS, 30 * PS], abs=0.5 * PS)
+    assert stages["ck2"] == pytest.approx([110 * PS, 80 * PS], abs=0.5 * PS)
+    # p1y of the late path: 460 - 420 ps of setup; hold is 230 ps after the rising edge for every path
+    assert stages["ck4"] == pytest.approx([40 * PS, 230 * PS], abs=0.5 * PS)
+
+
+def test_a_clock_that_stops_fails():
+    time, waves = bench_waves("data_even")
+    waves["xedge_90.c2b"] = np.full_like(time, 0.7)
+    with pytest.raises(crossing_post.BenchError):
+        crossing_post.stage_margins(time, waves, 0.7)
