@@ -100,3 +100,46 @@ data odd       even d       odd d        even r2         ckdb
 edge 90        even d       odd d        even r1         cke
 edge 270       odd d        even d       odd r1          ckeb
 =============  ===========  ===========  ==============  =====================
+
+Demultiplexers
+--------------
+
+Each rx_demux takes one path's decisions and delivers them four at a time, as CMOS levels that
+change together shortly after the rising edge of ``ck4`` and stay for one ``ck4`` period. The input
+is first caught on the path's own sampling clock and handed to a latch that opens on ``ckdb``, so
+the six streams change together, clear of both edges of ``ck2``. The later stages run from ``ck2``
+and ``ck4`` of rx_clkdiv. Every latch is static.
+
+==========  ====================================================================================
+Port        Connection
+==========  ====================================================================================
+d           the path's mux output (``dep``, ``dop``, ``xep``, ``xop``) or error slicer ``qp``
+ck, ckb     the path's sampling clock and its complement: ``ckd ckdb`` for even data, even error
+            and edge 90, ``ckdb ckd`` for odd data, odd error and edge 270
+ckd, ckdb   the data clock, from the data rx_clkbuf
+ck2, ck4    rx_clkdiv
+q0 to q3    the logic, q0 the oldest bit
+==========  ====================================================================================
+
+The edge demultiplexers are clocked by the data clock, not by ``cke`` or ``ckeb``. Edge 90 is caught
+on the rising edge of ``ckd``, 150 ps after its own clock, and edge 270 on the rising edge of
+``ckdb``, 150 ps after its own.
+
+In one word, with d(m) the even data bit in q0, the 24 bits are:
+
+=================  ==========  ============  ============  ============  ============
+Path               Outputs     q0            q1            q2            q3
+=================  ==========  ============  ============  ============  ============
+data even          de0..de3    d(m)          d(m+2)        d(m+4)        d(m+6)
+data odd           do0..do3    d(m+1)        d(m+3)        d(m+5)        d(m+7)
+edge 90            xe0..xe3    x(m, m+1)     x(m+2, m+3)   x(m+4, m+5)   x(m+6, m+7)
+edge 270           xo0..xo3    x(m+1, m+2)   x(m+3, m+4)   x(m+5, m+6)   x(m+7, m+8)
+error even         ee0..ee3    e(m)          e(m+2)        e(m+4)        e(m+6)
+error odd          eo0..eo3    e(m+1)        e(m+3)        e(m+5)        e(m+7)
+=================  ==========  ============  ============  ============  ============
+
+Here x(n, n+1) is the edge sample between data bits n and n+1, and e(n) the error slicer's decision
+on bit n. The outputs of a word change at most 31.5 ps after the rising edge of ``ck4`` at fast and
+65.4 ps at slow with doubled wire loads, and a bit reaches them at most 1.13 ns after the clock edge
+that sampled it (crossing bench, fast with wire 1 and slow with wire 2, schematic). The lane reads
+every word 400 ps after the rising edge of ``ck4`` and allows 1.4 ns of latency.
