@@ -111,10 +111,11 @@ def stage_margins(time, waves, vdd):
         worst("ck2", margins(retimed, *paired(edges("ck2", -1), edges(f"{inner}.c2b", 1), span)))
         falling = paired(edges(f"{inner}.c4", -1), edges(f"{inner}.c4b", 1), span)
         rising = paired(edges(f"{inner}.c4", 1), edges(f"{inner}.c4b", -1), span)
+        # h0 and h1 close on the falling edge, m2 and m3 on the rising one, all fed by p2 and p1
         for node in ("p2y", "p1y"):
-            worst("ck4", margins(data(f"{inner}.{node}"), *falling))
-        for node in ("p2y", "p1y"):
-            worst("ck4", margins(data(f"{inner}.{node}"), *rising))
+            pair = data(f"{inner}.{node}")
+            worst("ck4", margins(pair, *falling))
+            worst("ck4", margins(pair, *rising))
     if any(not np.isfinite(value) for pair in result.values() for value in pair):
         raise BenchError("a stage saw no data transition on one side of its clock")
     return result
