@@ -69,7 +69,11 @@ latency                1111        1129        1063        1071
 =====================  ==========  ==========  ==========  ==========
 
 These are schematic figures from ``signoff sim signoff/rx.toml crossing`` at each corner, with
-342 to 354 bits compared in each run. The typical corner and the crossed cases were not run.
+342 to 354 bits compared in each run. At the fast corner at 125 C and 0.665 V the least setup
+was 82.0 ps and the least hold 67.9 ps, with no order error, at both wire loads. The bench takes the
+slow mux delay there, because it sets the delay from the supply. At the slow corner at -40 C with
+wire 1 the least setup was 82.0 ps and the least hold 67.9 ps, with no order error. The typical
+corner was not run.
 
 The bench's mux delay is 70 ps at slow and 30 ps at fast, while the mux bench measured 81.2 ps and
 46.1 ps. The slow setup of the two edge paths in the lane is therefore about 11 ps less than the
