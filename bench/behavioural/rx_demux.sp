@@ -1,9 +1,9 @@
-.subckt rx_demux d dclk ck2 ck4 q0 q1 q2 q3 vdd vss
-* first stage holds each bit for a full dclk period
-Bam vss am i='(v(dclk)>0.35)*1m*(v(d)-v(am))'
+.subckt rx_demux d ck ckb ckd ckdb ck2 ck4 q0 q1 q2 q3 vdd vss
+* first stage holds each bit for a full path clock period
+Bam vss am i='(v(ck)>0.35)*1m*(v(d)-v(am))'
 Cam am vss 1f
 Ram_hold am vss 1g
-Ba vss a i='(v(dclk)<0.35)*1m*(v(am)-v(a))'
+Ba vss a i='(v(ck)<0.35)*1m*(v(am)-v(a))'
 Ca a vss 1f
 Ra_hold a vss 1g
 * two phases of ck2, both handed on at its falling edge, clear of the ck4 edges
