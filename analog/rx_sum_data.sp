@@ -2,7 +2,7 @@
 
 * loads
 * the gates sit at vss so the loads stay in triode over the whole swing
-Nloadp outp vss vdd vdd pmos_slvt l=20n nfin=32 asej={32*fin_area} adej={32*fin_area} psej={32*fin_perim+end_perim} pdej={32*fin_perim+end_perim} $ 0.7 mA per side at the 170 mV drop
+Nloadp outp vss vdd vdd pmos_slvt l=20n nfin=32 asej={32*fin_area} adej={32*fin_area} psej={32*fin_perim+end_perim} pdej={32*fin_perim+end_perim} $ about 0.6 mA per side at the 140 mV drop of typical
 Nloadn outn vss vdd vdd pmos_slvt l=20n nfin=32 asej={32*fin_area} adej={32*fin_area} psej={32*fin_perim+end_perim} pdej={32*fin_perim+end_perim}
 
 * main pair
@@ -141,8 +141,12 @@ Nrepin rep ref repx vss nmos_slvt l=20n nfin=4 asej={4*fin_area} adej={4*fin_are
 Nrepsink repx nb vss vss nmos_rvt l=20n nfin=27 asej={27*fin_area} adej={27*fin_area} psej={27*fin_perim+end_perim} pdej={27*fin_perim+end_perim}
 
 * common-mode reference
-Rref vdd ref {30k*rfac} $ about 5 uA from the mirror, trimmed for a 170 mV output drop at typical
-Nrefsrc ref ibias vss vss nmos_rvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perim+end_perim} pdej={1*fin_perim+end_perim}
+* the output drop is a fixed fraction of the vgs of a main-pair replica whose gate sits at vdd, the top of the input swing
+* the drop then falls with vt at fast and hot, where the pair would otherwise leave saturation, and no longer follows rfac
+Npairrep vdd vdd base vss nmos_lvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_perim+end_perim} pdej={2*fin_perim+end_perim}
+Rrefupper vdd ref {85k*rfac}
+Rreflower ref base {115k*rfac}
+Nbasesink base ibias vss vss nmos_rvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_perim+end_perim} pdej={2*fin_perim+end_perim}
 
 * bias diode
 Ndiode ibias ibias vss vss nmos_rvt l=20n nfin=5 asej={5*fin_area} adej={5*fin_area} psej={5*fin_perim+end_perim} pdej={5*fin_perim+end_perim}
@@ -208,4 +212,5 @@ C48 ref vss {0.15f*wire}
 C49 otam vss {0.15f*wire}
 C50 otas vss {0.15f*wire}
 C51 nb vss {0.15f*wire}
+C52 base vss {0.15f*wire}
 .ends

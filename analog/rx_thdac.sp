@@ -42,13 +42,19 @@ Rbleed top vss {300k*rfac} $ keeps ntop conducting at code zero
 Ckp refp vss {100f*cfac} $ holds the threshold against slicer kickback
 Ckn refn vss {100f*cfac}
 
+* target
+* a copy of the summer's reference, so the target follows the same main-pair replica
+* the tap is moved up the divider so the target lands on the summer output common mode at typical
+Npairrep vdd vdd base vss nmos_lvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_perim+end_perim} pdej={2*fin_perim+end_perim}
+Rtargetupper vdd target {87k*rfac}
+Rtargetlower target base {113k*rfac}
+Nbasesink base ibias vss vss nmos_rvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_perim+end_perim} pdej={2*fin_perim+end_perim}
+
 * common-mode loop
 * the selected side pulls its output down, so ntop lifts top until the output common mode matches target.
 Ntop top control vdd vdd pmos_rvt l=20n nfin=32 asej={32*fin_area} adej={32*fin_area} psej={32*fin_perim+end_perim} pdej={32*fin_perim+end_perim}
 Czero control zero {1.5p*cfac} $ miller pole around ntop, the resistor moves its zero into the left half plane
 Rzero zero top {50k*rfac}
-Rtarget vdd target {32.5k*rfac} $ copy of the summer's reference, trimmed to its output common mode at typical
-Ntarget target ibias vss vss nmos_rvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perim+end_perim} pdej={1*fin_perim+end_perim}
 Ninp error sense tail vss nmos_rvt l=20n nfin=4 asej={4*fin_area} adej={4*fin_area} psej={4*fin_perim+end_perim} pdej={4*fin_perim+end_perim}
 Ninn mirror target tail vss nmos_rvt l=20n nfin=4 asej={4*fin_area} adej={4*fin_area} psej={4*fin_perim+end_perim} pdej={4*fin_perim+end_perim}
 Ntail tail ibias vss vss nmos_rvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perim+end_perim} pdej={1*fin_perim+end_perim}
@@ -86,4 +92,5 @@ C22 error vss {0.15f*wire}
 C23 mirrorsource vss {0.15f*wire}
 C24 outsource vss {0.15f*wire}
 C25 gainsource vss {0.15f*wire}
+C26 base vss {0.15f*wire}
 .ends

@@ -19,21 +19,21 @@ Xsxe ctlep ctlen sxep sxen high 0 high 0 0 0 0 0 0 0 0 0 0 0 0 0 0 ibsum vdd 0 r
 Xsxo ctlep ctlen sxop sxon high 0 high 0 0 0 0 0 0 0 0 0 0 0 0 0 0 ibsum vdd 0 rx_sum_edge
 
 * slicers, clock low
-* the thresholds come from a stand-in for rx_thdac at 170 mV below vdd
-Vthreshold threshold high -0.17
-Xslicer1 sdep sden threshold threshold 0 q1p q1n vdd 0 rx_slicer
-Xslicer2 sdep sden threshold threshold 0 q2p q2n vdd 0 rx_slicer
-Xslicer3 sdep sden threshold threshold 0 q3p q3n vdd 0 rx_slicer
-Xslicer4 sdop sdon threshold threshold 0 q4p q4n vdd 0 rx_slicer
-Xslicer5 sdop sdon threshold threshold 0 q5p q5n vdd 0 rx_slicer
-Xslicer6 sdop sdon threshold threshold 0 q6p q6n vdd 0 rx_slicer
-Xslicer7 sxep sxen threshold threshold 0 q7p q7n vdd 0 rx_slicer
-Xslicer8 sxep sxen threshold threshold 0 q8p q8n vdd 0 rx_slicer
-Xslicer9 sxop sxon threshold threshold 0 q9p q9n vdd 0 rx_slicer
-Xslicer10 sxop sxon threshold threshold 0 q10p q10n vdd 0 rx_slicer
+* one threshold dac at code zero drives every threshold pair, and diodes stand for the other nine on ibdac
+Xdac 0 0 0 0 0 0 0 0 thresholdp thresholdn ibdac vdd 0 rx_thdac
+Xslicer1 sdep sden thresholdp thresholdn 0 q1p q1n vdd 0 rx_slicer
+Xslicer2 sdep sden thresholdp thresholdn 0 q2p q2n vdd 0 rx_slicer
+Xslicer3 sdep sden thresholdp thresholdn 0 q3p q3n vdd 0 rx_slicer
+Xslicer4 sdop sdon thresholdp thresholdn 0 q4p q4n vdd 0 rx_slicer
+Xslicer5 sdop sdon thresholdp thresholdn 0 q5p q5n vdd 0 rx_slicer
+Xslicer6 sdop sdon thresholdp thresholdn 0 q6p q6n vdd 0 rx_slicer
+Xslicer7 sxep sxen thresholdp thresholdn 0 q7p q7n vdd 0 rx_slicer
+Xslicer8 sxep sxen thresholdp thresholdn 0 q8p q8n vdd 0 rx_slicer
+Xslicer9 sxop sxon thresholdp thresholdn 0 q9p q9n vdd 0 rx_slicer
+Xslicer10 sxop sxon thresholdp thresholdn 0 q10p q10n vdd 0 rx_slicer
 
 * stand-in loads on the other bias outputs
-Ndacdiode ibdac ibdac 0 0 nmos_lvt l=20n nfin=160 asej={160*fin_area} adej={160*fin_area} psej={160*fin_perim+end_perim} pdej={160*fin_perim+end_perim}
+Ndacdiode ibdac ibdac 0 0 nmos_rvt l=20n nfin=45 asej={45*fin_area} adej={45*fin_area} psej={45*fin_perim+end_perim} pdej={45*fin_perim+end_perim}
 Npidiode ibpi ibpi 0 0 nmos_lvt l=20n nfin=16 asej={16*fin_area} adej={16*fin_area} psej={16*fin_perim+end_perim} pdej={16*fin_perim+end_perim}
 
 * wire load as in the lane
@@ -52,6 +52,8 @@ Cw12 sxep 0 {0.15f*wire}
 Cw13 sxen 0 {0.15f*wire}
 Cw14 sxop 0 {0.15f*wire}
 Cw15 sxon 0 {0.15f*wire}
+Cw16 thresholdp 0 {0.15f*wire}
+Cw17 thresholdn 0 {0.15f*wire}
 
 * pads at vcm +-150 mV from 50 ohm sources
 * each source loop returns to vcm, so the drive adds no current to it, as with the ac-coupled transmitter

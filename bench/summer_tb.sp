@@ -93,6 +93,10 @@ echo "data_supply_ma = $&a_supply"
 echo "edge_supply_ma = $&b_supply"
 echo "data_out_cm_drop_mv = $&a_drop"
 echo "edge_out_cm_drop_mv = $&b_drop"
+let a_tail = @n.xasum.ntail[ids]*1e6
+let b_tail = @n.xbsum.ntail[ids]*1e6
+echo "data_tail_ua = $&a_tail"
+echo "edge_tail_ua = $&b_tail"
 
 * dc gain, 20 mV each way
 alterparam vin = 0.02
