@@ -27,7 +27,7 @@ Rload vdd drain {2.2k*rfac}
 Nload drain iref loadstack vss nmos_lvt l=20n nfin=16 asej={16*fin_area} adej={16*fin_area} psej={16*fin_perim+end_perim} pdej={16*fin_perim+end_perim}
 Nloads loadstack iref vss vss nmos_lvt l=20n nfin=16 asej={16*fin_area} adej={16*fin_area} psej={16*fin_perim+end_perim} pdej={16*fin_perim+end_perim}
 Rupper drain mid {7.8k*rfac}
-Rlower mid vss {5.1k*rfac}
+Rlower mid vss {5.1k*rfac} $ a little below midway, since the pair runs out first at fast, 125 C, low supply and high resistors
 
 * vcm
 * mid sits near half the replica drain, so vcm lands midway between the tails' limit and the pair's limit
