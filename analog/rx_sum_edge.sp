@@ -144,8 +144,8 @@ Nrepsink repx nb vss vss nmos_rvt l=20n nfin=27 asej={27*fin_area} adej={27*fin_
 * the output drop is a fixed fraction of the vgs of a main-pair replica whose gate sits at vdd, the top of the input swing
 * the drop then falls with vt at fast and hot, where the pair would otherwise leave saturation, and no longer follows rfac
 Npairrep vdd vdd base vss nmos_lvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_perim+end_perim} pdej={2*fin_perim+end_perim}
-Rrefupper vdd ref {85k*rfac}
-Rreflower ref base {115k*rfac}
+Rrefupper vdd ref {98k*rfac}
+Rreflower ref base {102k*rfac}
 Nbasesink base ibias vss vss nmos_rvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_perim+end_perim} pdej={2*fin_perim+end_perim}
 
 * bias diode
@@ -153,12 +153,19 @@ Ndiode ibias ibias vss vss nmos_rvt l=20n nfin=5 asej={5*fin_area} adej={5*fin_a
 
 * common-mode loop
 * sets the tail density so the replica drops the reference voltage, which fixes the output common mode and the swing per unit over corners
-Notap otam rep otas vss nmos_rvt l=20n nfin=4 asej={4*fin_area} adej={4*fin_area} psej={4*fin_perim+end_perim} pdej={4*fin_perim+end_perim}
-Notan nb ref otas vss nmos_rvt l=20n nfin=4 asej={4*fin_area} adej={4*fin_area} psej={4*fin_perim+end_perim} pdej={4*fin_perim+end_perim}
-Notaloadp otam otam vdd vdd pmos_slvt l=20n nfin=4 asej={4*fin_area} adej={4*fin_area} psej={4*fin_perim+end_perim} pdej={4*fin_perim+end_perim}
-Notaloadn nb otam vdd vdd pmos_slvt l=20n nfin=4 asej={4*fin_area} adej={4*fin_area} psej={4*fin_perim+end_perim} pdej={4*fin_perim+end_perim}
-Notatail otas ibias vss vss nmos_rvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_perim+end_perim} pdej={2*fin_perim+end_perim}
+* the amplifier drives a pmos matched to its own mirror, so both mirror sides sit at one voltage and leave no systematic offset
+Notap otam ref otas vss nmos_rvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_perim+end_perim} pdej={2*fin_perim+end_perim}
+Notan control rep otas vss nmos_rvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_perim+end_perim} pdej={2*fin_perim+end_perim}
+Notaloadp otam otam otamstack vdd pmos_slvt l=20n nfin=4 asej={4*fin_area} adej={4*fin_area} psej={4*fin_perim+end_perim} pdej={4*fin_perim+end_perim}
+Notaloadps otamstack otam vdd vdd pmos_slvt l=20n nfin=4 asej={4*fin_area} adej={4*fin_area} psej={4*fin_perim+end_perim} pdej={4*fin_perim+end_perim}
+Notaloadn control otam controlstack vdd pmos_slvt l=20n nfin=4 asej={4*fin_area} adej={4*fin_area} psej={4*fin_perim+end_perim} pdej={4*fin_perim+end_perim}
+Notaloadns controlstack otam vdd vdd pmos_slvt l=20n nfin=4 asej={4*fin_area} adej={4*fin_area} psej={4*fin_perim+end_perim} pdej={4*fin_perim+end_perim}
+Notatail otas ibias vss vss nmos_rvt l=20n nfin=6 asej={6*fin_area} adej={6*fin_area} psej={6*fin_perim+end_perim} pdej={6*fin_perim+end_perim}
+Nfeed nb control feedstack vdd pmos_slvt l=20n nfin=4 asej={4*fin_area} adej={4*fin_area} psej={4*fin_perim+end_perim} pdej={4*fin_perim+end_perim}
+Nfeeds feedstack control vdd vdd pmos_slvt l=20n nfin=4 asej={4*fin_area} adej={4*fin_area} psej={4*fin_perim+end_perim} pdej={4*fin_perim+end_perim}
+Nbiasdiode nb nb vss vss nmos_rvt l=20n nfin=10 asej={10*fin_area} adej={10*fin_area} psej={10*fin_perim+end_perim} pdej={10*fin_perim+end_perim}
 Cnb nb vss {200f*cfac} $ keeps tap and tail switching off the bias line
+Ccontrol control vdd {200f*cfac} $ dominant pole of the loop, well below the diode's pole on nb
 
 * wire load
 C1 outp vss {0.15f*wire}
@@ -213,4 +220,8 @@ C49 otam vss {0.15f*wire}
 C50 otas vss {0.15f*wire}
 C51 nb vss {0.15f*wire}
 C52 base vss {0.15f*wire}
+C53 otamstack vss {0.15f*wire}
+C54 controlstack vss {0.15f*wire}
+C55 control vss {0.15f*wire}
+C56 feedstack vss {0.15f*wire}
 .ends

@@ -38,16 +38,16 @@ Rloadp top refp {24k*rfac}
 Rloadn top refn {24k*rfac}
 Rsensep refp sense {1meg*rfac}
 Rsensen refn sense {1meg*rfac}
-Rbleed top vss {300k*rfac} $ keeps ntop conducting at code zero
+Rbleed top vss {50k*rfac} $ keeps ntop conducting at code zero, above its leakage at fast and 125 C
 Ckp refp vss {100f*cfac} $ holds the threshold against slicer kickback
 Ckn refn vss {100f*cfac}
 
 * target
 * a copy of the summer's reference, so the target follows the same main-pair replica
-* the tap is moved up the divider so the target lands on the summer output common mode at typical
+* the tap sits 1% nearer vdd than the summer's, because the summer output settles a few mV above its own reference
 Npairrep vdd vdd base vss nmos_lvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_perim+end_perim} pdej={2*fin_perim+end_perim}
-Rtargetupper vdd target {87k*rfac}
-Rtargetlower target base {113k*rfac}
+Rtargetupper vdd target {97k*rfac}
+Rtargetlower target base {103k*rfac}
 Nbasesink base ibias vss vss nmos_rvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_perim+end_perim} pdej={2*fin_perim+end_perim}
 
 * common-mode loop
@@ -55,8 +55,8 @@ Nbasesink base ibias vss vss nmos_rvt l=20n nfin=2 asej={2*fin_area} adej={2*fin
 Ntop top control vdd vdd pmos_rvt l=20n nfin=32 asej={32*fin_area} adej={32*fin_area} psej={32*fin_perim+end_perim} pdej={32*fin_perim+end_perim}
 Czero control zero {1.5p*cfac} $ miller pole around ntop, the resistor moves its zero into the left half plane
 Rzero zero top {50k*rfac}
-Ninp error sense tail vss nmos_rvt l=20n nfin=4 asej={4*fin_area} adej={4*fin_area} psej={4*fin_perim+end_perim} pdej={4*fin_perim+end_perim}
-Ninn mirror target tail vss nmos_rvt l=20n nfin=4 asej={4*fin_area} adej={4*fin_area} psej={4*fin_perim+end_perim} pdej={4*fin_perim+end_perim}
+Ninp error sense tail vss nmos_sram l=20n nfin=4 asej={4*fin_area} adej={4*fin_area} psej={4*fin_perim+end_perim} pdej={4*fin_perim+end_perim} $ high vt drops the tail, so error can fall to what ngain needs at fast and 125 C
+Ninn mirror target tail vss nmos_sram l=20n nfin=4 asej={4*fin_area} adej={4*fin_area} psej={4*fin_perim+end_perim} pdej={4*fin_perim+end_perim}
 Ntail tail ibias vss vss nmos_rvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perim+end_perim} pdej={1*fin_perim+end_perim}
 Nmirror mirror mirror mirrorsource vdd pmos_slvt l=20n nfin=4 asej={4*fin_area} adej={4*fin_area} psej={4*fin_perim+end_perim} pdej={4*fin_perim+end_perim}
 Nout error mirror outsource vdd pmos_slvt l=20n nfin=4 asej={4*fin_area} adej={4*fin_area} psej={4*fin_perim+end_perim} pdej={4*fin_perim+end_perim}

@@ -26,7 +26,7 @@ Net                    Driven by         Level
 padp, padn             channel           common mode ``vcm`` (0.39 to 0.47 V), at most +-150 mV each
 vcm                    rx_bias           replica of the CTLE pair, decoupled by 5 pF
 CTLE outp, outn        rx_ctle           common mode about vdd - 110 mV
-summer outp, outn      rx_sum_*          common mode about vdd - 140 mV from a main-pair replica, linear to 340 mVppd
+summer outp, outn      rx_sum_*          common mode about vdd - 155 mV from a main-pair replica, linear to 340 mVppd
 refp, refn             rx_thdac          summer output common mode +-20 mV, refp - refn = threshold
 slicer qp, qn          rx_slicer         CMOS, complementary, held while the clock is low
 dp/dn, r1p/r1n, r2p/r2n  rx_lamux        CMOS, complementary
