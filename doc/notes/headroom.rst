@@ -1,23 +1,38 @@
 Front-end headroom
 ==================
 
+Design
+------
+
 The summers' output common mode is set by a replica of their main input pair. Each rx_sum_data
-and rx_sum_edge holds a 2-fin lvt device with its gate and drain at ``vdd``, which stands for the
-main pair's gate at the top of the CTLE output swing, and sinks about 8 uA from it (about 4 uA a
-fin). A divider from ``vdd`` to the replica's source (85k and 115k, both scaled by rfac) puts the
-reference ``ref`` at 0.425 of the replica's Vgs below ``vdd``. The common-mode loop then sets the
-tail current so that the load replica drops exactly ``ref``, as before. Because the divider is a
-ratio, the drop no longer follows rfac, and because the replica is a main-pair device at a low
-density, the drop falls with Vt at fast and hot, which is where the pair would leave saturation.
+and rx_sum_edge holds a 2-fin lvt device, the flavour of the main pair, with its gate and drain at
+``vdd``, which stands for the main pair's gate at the top of the CTLE output swing. It sinks about
+8 uA (about 4 uA a fin) from the bias mirror. A divider from ``vdd`` to the replica's source (98k
+over 102k, both scaled by rfac) puts the reference ``ref`` at 0.49 of the replica's Vgs below
+``vdd``. The common-mode loop sets the tail current so that the load replica drops ``ref``, as
+before. The divider is a ratio, so the drop no longer follows rfac, and the replica runs at a low
+density, so the drop falls with Vt at fast and hot, which is where the pair would leave saturation.
+The drop is about 160 mV at typical and ranges from 140 to 172 mV over the cases below.
 
-Each rx_thdac holds a copy of the same replica for its target (87k and 113k), so the threshold
-common mode follows the summer output. The tap is 2% higher on the divider than in the summer,
-because the summer's output common mode sits a few mV below its own reference.
+The common-mode amplifier now drives a stacked PMOS (``nfeed``) matched to its own stacked mirror,
+which feeds a 10-fin diode on ``nb``. Both sides of the mirror then sit at one voltage. The old
+amplifier drove ``nb`` from its mirror output, so its output could not fall below its own input
+pair's source, and at fast and 125 C the output common mode settled 40 to 60 mV below ``ref``. The loop
+now holds the load replica within 3 mV of ``ref`` at every case below. ``ccontrol`` (200 fF to
+``vdd``) is the loop's dominant pole.
 
-The termination common mode ``vcm`` was also moved down by about 5 mV (``Rlower`` in rx_bias from
-5.3k to 5.1k), which lifts the CTLE pair's margin at fast, 125 C, 0.665 V with the resistors 15%
-high from 7.1 to 11.9 mV. The CTLE tail on the low side of the swing loses about as much, and it
-is then the limit at slow (13.8 mV).
+Each rx_thdac holds a copy of the same replica for its target (97k over 103k). Its tap sits 1%
+nearer ``vdd`` than the summer's, because the summer output settles a few mV above its reference.
+The DAC's error amplifier now has sram inputs, which lower its tail, and ``Rbleed`` is 50k, which
+keeps ``ntop`` above its leakage at code zero. Without both, the DAC's loop ran out of range at
+typical and fast at 125 C, where the target sits nearest ``vdd``.
+
+The termination common mode ``vcm`` is about 5 mV lower than before (``Rlower`` in rx_bias from
+5.3k to 5.1k). This lifts the CTLE pair's margin at fast, 125 C, 0.665 V and rfac 1.15 from 7.1
+to 11.9 mV. The CTLE margin at slow, 125 C moves from 14.1 to 13.8 mV, because the tail on the
+low side of the swing sets it there.
+
+No port of any cell changed.
 
 Cause
 -----
@@ -25,103 +40,110 @@ Cause
 The old reference was a resistor of 30k x rfac fed with a mirrored 5 uA, so the summer output sat
 about 170 mV x rfac below ``vdd`` while the CTLE output sat 110 mV x rfac below it. The summer
 pair's drain-source voltage at the top of the swing is the difference of these two drops less the
-pair's Vgs, so it fell with rfac and with Vt. Fast transistors at 125 C and the resistors 15% high
-gave -19.0 mV of margin.
+pair's Vgs, so it fell with rfac and with Vt. Fast transistors at 125 C with the resistors 15% high
+gave -19.0 mV of margin. The loop's offset at fast and 125 C, about 40 mV, was part of that figure.
 
-Figures
--------
+Headroom
+--------
 
-Every figure is from the schematic, bench ``headroom`` (an operating point at +-150 mV on the pads,
-both polarities), run as ``signoff sim -j 1 signoff/rx.toml headroom --corner CORNER --at temp=T
---at vdd=V --at rfac=R``. The margin is the least of the CTLE and summer input pairs and tails, in
-mV. cfac is not set, because no capacitor moves an operating point and signoff refuses it for
-this deck.
+Every figure in this table is from the schematic, bench ``headroom`` (an operating point with the
+pads at ``vcm`` +-150 mV, both polarities), run one case at a time as ``signoff sim -j 1
+signoff/rx.toml headroom --corner CORNER --at temp=T --at vdd=V --at rfac=R``. The margin is the
+least of the CTLE and summer input pairs and tails, in mV. cfac is not set, because signoff refuses
+a parameter that the deck never uses, and no capacitor moves an operating point.
 
-=========  ======  =======  =====  ===========  =============  ==========  =============  ===========
-Corner     Temp    Supply   rfac   CTLE before  Summer before  CTLE after  Summer after   Margin after
-=========  ======  =======  =====  ===========  =============  ==========  =============  ===========
-typical    -40     0.70     1.00   55.7         48.4           50.9        64.7           50.9
-typical    125     0.70     1.00   39.8         11.1           35.2        35.9           35.2
-slow       -40     0.665    1.15   33.4         26.8           29.0        49.2           29.0
-slow       125     0.665    1.15   14.1         5.9            13.8        46.2           13.8
-fast       -40     0.735    0.85   79.2         59.9           74.0        62.8           62.8
-fast       125     0.735    0.85   61.6         1.7            56.5        11.2           11.2
-fast       125     0.665    0.85   40.3         18.8           36.0        31.6           31.6
-fast       125     0.665    1.15   7.1          -15.6          11.9        46.0           11.9
-fast       125     0.735    1.15   41.5         -19.0          38.0        26.9           26.9
-fast       -40     0.735    1.15   58.8         5.8            53.6        75.0           53.6
-slow       125     0.665    0.85   37.5         44.8           33.3        36.0           33.3
-slow       -40     0.665    0.85   55.3         91.7           50.8        53.0           50.8
-typical    125     0.665    1.15   11.1         -5.9           16.0        47.1           16.0
-=========  ======  =======  =====  ===========  =============  ==========  =============  ===========
+=========  ======  =======  ======  ============  ==============  ===========  =============  =============
+Corner     Temp    Supply   rfac    CTLE before   Summer before   CTLE after   Summer after   Margin after
+=========  ======  =======  ======  ============  ==============  ===========  =============  =============
+typical    -40     0.70     1.00    55.7          48.4            50.9         40.5           40.5
+typical    125     0.70     1.00    39.8          11.1            35.2         47.5           35.2
+slow       -40     0.665    1.15    33.4          26.8            29.0         22.1           22.1
+slow       125     0.665    1.15    14.1          5.9             13.8         38.3           13.8
+fast       -40     0.735    0.85    79.2          59.9            74.0         47.8           47.8
+fast       125     0.735    0.85    61.6          1.7             56.5         52.4           52.4
+fast       125     0.665    0.85    40.3          18.8            36.0         43.9           36.0
+fast       125     0.665    1.15    7.1           -15.6           11.9         58.3           11.9
+fast       125     0.735    1.15    41.5          -19.0           38.0         69.6           38.0
+fast       -40     0.735    1.15    58.8          5.8             53.6         58.7           53.6
+slow       125     0.665    0.85    37.5          44.8            33.3         29.2           29.2
+slow       -40     0.665    0.85    55.3          91.7            50.8         20.6           20.6
+typical    125     0.665    1.15    11.1          -5.9            16.0         48.9           16.0
+=========  ======  =======  ======  ============  ==============  ===========  =============  =============
 
-The first six rows are the locked corners at both ends of the temperature range. The rest are the
-crossed cases. The least margin is 11.2 mV, on the edge summer's pair at fast and 125 C.
-
-The headroom deck now drives the ten slicers' threshold pairs from one real rx_thdac at code zero,
-with diodes on ``ibdac`` for the other nine, in place of a fixed source 170 mV below ``vdd``. The
-margins did not move with it, because the threshold gates draw no current at the operating point.
+The first six rows are the locked corners at both ends of the temperature range, the rest are the
+crossed cases. The headroom deck now drives the ten slicers' threshold pairs from one rx_thdac at
+code zero, with diodes on ``ibdac`` for the other nine, in place of a fixed source 170 mV below
+``vdd``. The margins did not move with it, because the threshold gates draw no current at the
+operating point.
 
 Summer gain and swing
 ---------------------
 
-The lower drop lowers the tail current, so the summer's gain falls with it. From the schematic,
-``python3 model/spice.py bench/summer_tb.sp --corner CORNER`` (inputs at ``vdd`` - 140 mV through
-200 ohm, bias 25 uA, taps at zero):
+From the schematic, ``python3 model/spice.py bench/summer_tb.sp --corner CORNER`` (inputs at
+``vdd`` - 140 mV through 200 ohm, 25 uA of bias, taps at zero), data summer and edge summer:
 
-========================================  ==============  =============  ===========  ==========
-Figure (data summer, edge summer)         Typical before  Typical after  Slow before  Slow after
-========================================  ==============  =============  ===========  ==========
-Output common-mode drop (mV)              162, 165        143, 146       186, 191     150, 153
-Main tail current (uA)                    934, 849        851, 772       674, 617     575, 523
-DC gain at +-20 mV                        1.13, 1.11      1.04, 1.02     1.25, 1.23   1.06, 1.04
-Output at +-150 mV in (mV)                167, 163        153, 148       181, 177     155, 149
-Tap 2 LSB (mV)                            1.88, 2.85      1.61, 2.44     2.27, 3.46   1.71, 2.59
-Input step time constant (ps)             4.3, 5.2        3.9, 4.2       12.2, 16.7   5.7, 7.8
-Tap 2 step time constant (ps)             2.9, 3.3        2.6, 3.0       6.1, 6.6     4.3, 4.8
-========================================  ==============  =============  ===========  ==========
+===============================  ===============  ==============  ============  ===========
+Figure                           Typical before   Typical after   Slow before   Slow after
+===============================  ===============  ==============  ============  ===========
+Output common-mode drop (mV)     162, 165         155, 157        186, 191      156, 160
+Main tail current (uA)           934, 849         903, 821        674, 617      594, 541
+DC gain at +-20 mV               1.13, 1.11       1.09, 1.08      1.25, 1.23    1.09, 1.07
+Output at 150 mV input (mV)      167, 163         162, 158        181, 177      160, 155
+Tap 2 LSB (mV)                   1.88, 2.85       1.77, 2.69      2.27, 3.46    1.80, 2.74
+Tap 2 full scale (mV)            57.4, 87.2       54.3, 82.4      68.1, 103.7   55.0, 83.5
+Input step time constant (ps)    4.3, 5.2         4.1, 4.7        12.2, 16.7    6.4, 9.3
+Tap 2 step time constant (ps)    2.9, 3.3         2.8, 3.2        6.1, 6.6      4.5, 5.0
+===============================  ===============  ==============  ============  ===========
 
-At slow the tail current, gain and swing fall by about 15% and the tap LSB by 25%, while the input
-time constant falls from 12.2 to 5.7 ps, because the main pair no longer sits at the edge of
-triode. The tap range and the slow eye must be checked on the lane before the change is taken as
-closed.
+At typical the tail current and gain fall by about 3%. At slow they fall by 12% and the tap LSB
+by 21%, because the old drop grew with rfac (186 mV at slow against 162 mV at typical) and the new
+one does not. Slow now sits close to typical, and the tap range at slow (55 mV full scale on h2)
+is about that of typical. The time constants at slow are shorter, because the main pair now
+keeps more drain-source voltage there.
 
 Threshold DAC common mode
 -------------------------
 
-The threshold DAC's output common mode less the summer output common mode was taken from the
-schematic at code zero, with the circuit of ``bench/thdac_tb.sp`` (one rx_sum_data with its inputs
-at ``vdd`` - 140 mV, one slicer as the load) and a single operating point in place of its code
-sweep. That one-point deck was a design aid and is not kept.
+The DAC's output common mode less the summer output common mode, from the schematic. The code
+sweep of ``bench/thdac_tb.sp`` (257 codes, one slicer as the load, one rx_sum_data with its inputs
+at ``vdd`` - 140 mV for the reference) was run at the three corners with
+``python3 model/spice.py bench/thdac_tb.sp --corner CORNER``:
 
-=========  ======  =======  =====  ===========
-Corner     Temp    Supply   rfac   Offset (mV)
-=========  ======  =======  =====  ===========
-typical    -40     0.70     1.00   -4.2
-typical    25      0.70     1.00   2.6
-slow       -40     0.665    1.15   -10.4
-slow       125     0.665    1.15   13.7
-fast       -40     0.735    0.85   1.7
-slow       125     0.665    0.85   13.7
-slow       -40     0.665    0.85   -10.4
-fast       -40     0.735    1.15   1.5
-typical    125     0.70     1.00   47.2
-fast       125     0.735    0.85   161.3
-fast       125     0.665    0.85   42.9
-fast       125     0.665    1.15   51.6
-fast       125     0.735    1.15   169.9
-typical    125     0.665    1.15   26.5
-=========  ======  =======  =====  ===========
+=========  ========  ===============  ==========  ===============  ========================
+Corner     LSB (mV)  Range (mV)       INL (LSB)   Offset (mV)      DAC supply, most (uA)
+=========  ========  ===============  ==========  ===============  ========================
+typical    2.00      -254.0, +254.0   0.10        -4.2 to -3.0     42.3
+slow       1.96      -249.2, +249.7   0.32        -2.0 to +0.6     37.8
+fast       1.99      -252.7, +252.7   0.09        -4.3 to -3.7     47.9
+=========  ========  ===============  ==========  ===============  ========================
 
-The window of +-20 mV holds at the locked corners and wherever the transistors are slow or cold.
-It fails with typical or fast transistors at 125 C, and it failed there before this change as well
-(20.5 mV at typical, 125 C and 125.8 mV at fast, 125 C with the old target). The cause is in the
-DAC's own common-mode loop, not in the target. At code zero the outputs carry only the bleed
-current, the gain stage's ``control`` node cannot rise past about 0.53 V, and ``ntop`` then holds
-``top`` near ``vdd`` (718 mV at fast, 125 C). This is still open.
+The crossed cases were taken from the same circuit with two operating points, at code 0 and at
+code +127, in place of the sweep. That one-point deck was a design aid and is not kept.
+
+=========  ======  =======  ======  =============  ===============
+Corner     Temp    Supply   rfac    Code 0 (mV)    Code 127 (mV)
+=========  ======  =======  ======  =============  ===============
+typical    -40     0.70     1.00    -4.9           -5.6
+typical    25      0.70     1.00    -3.0           -4.2
+slow       -40     0.665    1.15    -7.8           -8.7
+slow       125     0.665    1.15    0.6            -2.0
+fast       -40     0.735    0.85    -3.7           -4.3
+fast       125     0.735    0.85    8.4            3.6
+fast       125     0.665    0.85    2.6            -0.4
+fast       125     0.665    1.15    2.4            0.0
+fast       125     0.735    1.15    9.0            4.2
+fast       -40     0.735    1.15    -3.7           -4.2
+slow       125     0.665    0.85    0.7            -3.2
+slow       -40     0.665    0.85    -8.2           -9.5
+typical    125     0.665    1.15    1.8            -0.6
+=========  ======  =======  ======  =============  ===============
+
+The offset stays within +-10 mV everywhere. With the old target and loop it was 20.5 mV at
+typical, 125 C and 125.8 mV at fast, 125 C (code 0, same method), because the DAC's loop ran out
+of range there. The 50k bleed adds about 8 uA to each DAC.
 
 Not run
 -------
 
-The lane was not run with these changes, so the eye height at slow is not measured yet. The
-threshold DAC's code sweep (``bench/thdac_tb.sp``) was run at typical only.
+The lane was not run with these changes, so the slow eye height, the trained tap codes and the
+crossing spread are not measured yet.
