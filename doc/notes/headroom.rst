@@ -21,6 +21,12 @@ pair's source, and at fast and 125 C the output common mode settled 40 to 60 mV 
 now holds the load replica within 3 mV of ``ref`` at every case below. ``ccontrol`` (200 fF to
 ``vdd``) is the loop's dominant pole.
 
+The loop was checked with a step of 40 mV in 50 ps on the summer's input common mode (one
+rx_sum_data, inputs through 200 ohm, one slicer as the load, a transient design aid that is not
+kept). The output common mode is within 0.8 mV of its final value 1 ns after the step at fast,
+at -40 and 125 C, and within 7 mV at slow, -40 C. It has settled by 8 ns at all four cases run
+(fast at -40 and 125 C, slow at -40 and 125 C).
+
 Each rx_thdac holds a copy of the same replica for its target (97k over 103k). Its tap sits 1%
 nearer ``vdd`` than the summer's, because the summer output settles a few mV above its reference.
 The DAC's error amplifier now has sram inputs, which lower its tail, and ``Rbleed`` is 50k, which
