@@ -20,21 +20,21 @@ subcircuit carries ``C<n> net vss {0.15f*wire}``. Resistors are ``{R*rfac}`` and
 Signal levels
 -------------
 
-=====================  ================  ============================================================================
-Net                    Driven by         Level
-=====================  ================  ============================================================================
-padp, padn             channel           common mode ``vcm`` (0.39 to 0.47 V), at most +-150 mV each
-vcm                    rx_bias           replica of the CTLE pair, decoupled by 5 pF
-CTLE outp, outn        rx_ctle           common mode about vdd - 110 mV
-summer outp, outn      rx_sum_*          common mode about vdd - 155 mV from a main-pair replica, linear to 340 mVppd
-refp, refn             rx_thdac          summer output common mode +-20 mV, refp - refn = threshold
-slicer qp, qn          rx_slicer         CMOS, complementary, held while the clock is low
-dp/dn, r1p/r1n, r2p/r2n  rx_lamux        CMOS, complementary
-PI dp/dn, ep/en        rx_pi             CML, at least 300 mVppd differential at slow
-ck, ckb                rx_clkbuf         CMOS rail to rail, 5 GHz, complementary
-ck2, ck4, ck8          rx_clkdiv         CMOS, 2.5 GHz, 1.25 GHz and 625 MHz
-code bits              logic (static)    0 or vdd
-=====================  ================  ============================================================================
+=========================  ================  ============================================================================
+Net                        Driven by         Level
+=========================  ================  ============================================================================
+padp, padn                 channel           common mode ``vcm`` (0.39 to 0.47 V), at most +-150 mV each
+vcm                        rx_bias           replica of the CTLE pair, decoupled by 5 pF
+CTLE outp, outn            rx_ctle           common mode about vdd - 110 mV
+summer outp, outn          rx_sum_*          common mode about vdd - 155 mV from a main-pair replica, linear to 340 mVppd
+refp, refn                 rx_thdac          summer output common mode +-20 mV, refp - refn = threshold
+slicer qp, qn              rx_slicer         CMOS, complementary, held while the clock is low
+dp/dn, r1p/r1n, r2p/r2n    rx_lamux          CMOS, complementary
+PI dp/dn, ep/en            rx_pi             CML, at least 300 mVppd differential at slow
+ck, ckb                    rx_clkbuf         CMOS rail to rail, 5 GHz, complementary
+ck2, ck4, ck8              rx_clkdiv         CMOS, 2.5 GHz, 1.25 GHz and 625 MHz
+code bits                  logic (static)    0 or vdd
+=========================  ================  ============================================================================
 
 A positive decision is ``qp`` (and ``dp``) high. A slicer decides
 ``(inp - inn) - (refp - refn) > 0``.
