@@ -30,14 +30,17 @@ SUMMER_SWING = 0.340
 WINDOW = (0.05, 0.45)
 WIDE_PLAN = (11, 9, 7)
 
-# mismatch cases that fit each side's flip point as a quadratic in dvin and dvref
+# cases that fit each side's flip point as a quadratic in dvin and dvref and a line in the input common mode,
+# as steps of DELTA in (dvin, dvref, common mode)
 DELTA = 20e-3
-CASES = {"nominal": (0, 0), "inplus": (1, 0), "inminus": (-1, 0), "refplus": (0, 1), "refminus": (0, -1),
-         "both": (1, 1)}
+CASES = {"nominal": (0, 0, 0), "inplus": (1, 0, 0), "inminus": (-1, 0, 0), "refplus": (0, 1, 0),
+         "refminus": (0, -1, 0), "both": (1, 1, 0), "common": (0, 0, 1)}
 
-# each seed's staircase about its predicted flip point
+# each seed's staircase about its predicted flip point, then a wider one where a slicer misses it
 FINE_HALF_WIDTH = 2.5e-3
 FINE_LEVELS = 4
+RETRY_HALF_WIDTH = 15e-3
+RETRY_PLAN = (7, 5)
 SOURCE_OHMS = 200
 CLOCK_RISE = 50e-12
 LEVEL_CHANGE = 130e-12    # after the clock's rising edge, inside precharge
@@ -304,7 +307,7 @@ def search(run, folder, copies, windows, vdd, cells, plan, nodesets="", operatin
 # prediction
 
 def fit_reach(flips, delta=DELTA):
-    """Quadratic of one side's flip point in dvin and dvref, with a cross term, from the six cases."""
+    """One side's flip point as a quadratic in dvin and dvref with a cross term, and a line in the common mode."""
     missing = [case for case in CASES if case not in flips]
     if missing:
         raise ValueError(f"no flip point for {', '.join(missing)}")
@@ -314,13 +317,14 @@ def fit_reach(flips, delta=DELTA):
     linear_ref = (flips["refplus"] - flips["refminus"]) / (2 * delta)
     square_ref = (flips["refplus"] + flips["refminus"] - 2 * nominal) / (2 * delta ** 2)
     cross = (flips["both"] - nominal - (linear_in + linear_ref) * delta - (square_in + square_ref) * delta ** 2) / delta ** 2
+    linear_common = (flips["common"] - nominal) / delta
     return {"nominal": nominal, "linear_in": linear_in, "square_in": square_in, "linear_ref": linear_ref,
-            "square_ref": square_ref, "cross": cross}
+            "square_ref": square_ref, "cross": cross, "linear_common": linear_common}
 
 
-def predict(fit, dvin, dvref):
+def predict(fit, dvin, dvref, common_step=0.0):
     return (fit["nominal"] + fit["linear_in"] * dvin + fit["square_in"] * dvin ** 2 + fit["linear_ref"] * dvref
-            + fit["square_ref"] * dvref ** 2 + fit["cross"] * dvin * dvref)
+            + fit["square_ref"] * dvref ** 2 + fit["cross"] * dvin * dvref + fit["linear_common"] * common_step)
 
 
 # margin
@@ -397,9 +401,9 @@ def main():
     common = float(np.mean([value for by_summer in commons for value in by_summer.values()]))
 
     # flip point against mismatch from the wide window, rising, and the nominal slicer falling too
-    cases = {f"{case}{side}": {"side": side, "dvin": DELTA * unit_in, "dvref": DELTA * unit_ref, "common": common,
-                               "rising": True}
-             for side in SIDES for case, (unit_in, unit_ref) in CASES.items()}
+    cases = {f"{case}{side}": {"side": side, "dvin": DELTA * unit_in, "dvref": DELTA * unit_ref,
+                               "common": common + DELTA * unit_common, "rising": True}
+             for side in SIDES for case, (unit_in, unit_ref, unit_common) in CASES.items()}
     cases.update({f"falling{side}": {"side": side, "dvin": 0.0, "dvref": 0.0, "common": common, "rising": False}
                   for side in SIDES})
     brackets, nominal_dac = search(run, folder / "cases", cases, {name: mirrored(WINDOW, copy["side"])
@@ -410,29 +414,31 @@ def main():
     rising = conservative_direction(history)
     template = node_template((folder / "cases" / "reach0" / "nodes.txt").read_text(), cases)
 
-    # every seed's slicers about their predicted flip points, or from the wide window where one misses
-    results, by_seed, resolution, wide_runs = {}, {}, 0.0, 0
+    # every seed's slicers about their predicted flip points, in wider windows where one misses
+    results, by_seed, resolution, retries = {}, {}, 0.0, 0
     for index, seed in enumerate(seeds):
         draw = draws[seed]
         copies = {f"{slicer}{side}": {"side": side, "dvin": draw[f"mm_{slicer}_in"], "dvref": draw[f"mm_{slicer}_ref"],
                                       "common": commons[index][SUMMER_OF[slicer]], "rising": rising[side]}
                   for side in SIDES for slicer in SLICERS}
-        predicted = {name: predict(fits[copy["side"]], copy["dvin"], copy["dvref"])
+        predicted = {name: predict(fits[copy["side"]], copy["dvin"], copy["dvref"], copy["common"] - common)
                      + (0.0 if rising[copy["side"]] else history[copy["side"]]) for name, copy in copies.items()}
         where = folder / f"seed{index + 1:02d}"
         nodesets = nodeset_lines(template, copies)
-        try:
-            if args.wide:
-                raise spice.SimulationError("the flip lies outside the fine window, by request")
-            windows = {name: (value - FINE_HALF_WIDTH, value + FINE_HALF_WIDTH) for name, value in predicted.items()}
-            brackets, dac = search(run, where, copies, windows, vdd, cells, (FINE_LEVELS,), nodesets)
-        except spice.SimulationError as error:
-            if "flip lies outside" not in str(error):
-                raise
-            print(f"{seed}: {error}; searching from the wide window", file=sys.stderr, flush=True)
-            wide_runs += 1
-            windows = {name: mirrored(WINDOW, copy["side"]) for name, copy in copies.items()}
-            brackets, dac = search(run, where / "wide", copies, windows, vdd, cells, WIDE_PLAN, nodesets)
+        attempts = [(FINE_HALF_WIDTH, (FINE_LEVELS,)), (RETRY_HALF_WIDTH, RETRY_PLAN), (None, WIDE_PLAN)]
+        for attempt, (half_width, plan) in enumerate(attempts[2:] if args.wide else attempts):
+            if half_width is None:
+                windows = {name: mirrored(WINDOW, copy["side"]) for name, copy in copies.items()}
+            else:
+                windows = {name: (value - half_width, value + half_width) for name, value in predicted.items()}
+            try:
+                brackets, dac = search(run, where / f"attempt{attempt}", copies, windows, vdd, cells, plan, nodesets)
+                break
+            except spice.SimulationError as error:
+                if "flip lies outside" not in str(error) or half_width is None:
+                    raise
+                print(f"{seed}: {error}; searching a wider window", file=sys.stderr, flush=True)
+                retries += 1
         reach = {name: sum(bracket) / 2 for name, bracket in brackets.items()}
         resolution = max([resolution] + [(high - low) / 2 for low, high in brackets.values()])
         by_seed[seed] = margins(reach, offsets[index])
@@ -456,7 +462,7 @@ def main():
                "reach_up_nominal_mv": fits["up"]["nominal"] * 1e3, "reach_down_nominal_mv": fits["down"]["nominal"] * 1e3,
                "dac_up_mv": nominal_dac["up"] * 1e3, "dac_down_mv": nominal_dac["down"] * 1e3,
                "history_up_mv": history["up"] * 1e3, "history_down_mv": history["down"] * 1e3,
-               "prediction_error_max_mv": max(errors) * 1e3, "wide_searches": wide_runs}
+               "prediction_error_max_mv": max(errors) * 1e3, "retries": retries}
     for name, number in figures.items():
         print(f"{name} = {number:.6g}")
     return 0

@@ -90,13 +90,13 @@ def test_read_past_the_waveform_fails():
 
 def test_quadratic_is_recovered_from_the_cases():
     truth = {"nominal": 0.25, "linear_in": -1.3, "square_in": 0.5, "linear_ref": 1.2, "square_ref": -0.4,
-             "cross": 0.8}
-    flips = {case: offset.predict(truth, unit_in * offset.DELTA, unit_ref * offset.DELTA)
-             for case, (unit_in, unit_ref) in offset.CASES.items()}
+             "cross": 0.8, "linear_common": -0.1}
+    flips = {case: offset.predict(truth, *(unit * offset.DELTA for unit in units))
+             for case, units in offset.CASES.items()}
     fit = offset.fit_reach(flips)
     for name, value in truth.items():
         assert fit[name] == pytest.approx(value, rel=1e-9)
-    assert offset.predict(fit, 0.013, -0.021) == pytest.approx(offset.predict(truth, 0.013, -0.021))
+    assert offset.predict(fit, 0.013, -0.021, 0.004) == pytest.approx(offset.predict(truth, 0.013, -0.021, 0.004))
 
 
 def test_missing_case_fails():
