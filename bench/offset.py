@@ -41,6 +41,8 @@ FINE_HALF_WIDTH = 2.5e-3
 FINE_LEVELS = 4
 RETRY_HALF_WIDTH = 15e-3
 RETRY_PLAN = (7, 5)
+
+# staircase timing on the 5 GHz slicer clock
 SOURCE_OHMS = 200
 CLOCK_RISE = 50e-12
 LEVEL_CHANGE = 130e-12    # after the clock's rising edge, inside precharge
@@ -85,8 +87,6 @@ def front_end_deck(draws, cells, nodesets="", operating_point=False):
             lines.append(f'echo "seed{index}_{summer}_offset = $&offset"')
             lines.append(f"let common = (v({summer}p)+v({summer}n))/2")
             lines.append(f'echo "seed{index}_{summer}_common = $&common"')
-        lines.append("let bias = vcm")
-        lines.append(f'echo "seed{index}_vcm = $&bias"')
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
 
@@ -278,30 +278,39 @@ def nodeset_lines(template, copies):
     return "\n".join(lines)
 
 
-def search(run, folder, copies, windows, vdd, cells, plan, nodesets="", operating_point=False):
+def search(run, folder, copies, windows, vdd, cells, plan, template=None, operating_point=False):
     """Flip point brackets of every copy, run after run, each run a staircase of plan's level counts.
 
-    The first run's staircase includes the window ends, so a flip outside the window is an error."""
-    brackets = dict(windows)
+    The first run's staircase includes the window ends. A copy whose flip lies outside its window is
+    returned among the missed and dropped from later runs."""
+    brackets, missed, active = dict(windows), [], dict(copies)
     found = {}
     for step, count in enumerate(plan):
-        for name, copy in copies.items():
+        for name, copy in active.items():
             levels = staircase(*brackets[name], count, ends=step == 0)
             copy["applied"] = applied_levels(levels, copy["rising"], *brackets[name])
         instants = read_instants(count + 1)
         where = folder / f"reach{step}"
-        found = run(reach_deck(copies, instants[-1] + 10e-12, cells, nodesets, operating_point and step == 0),
+        nodesets = nodeset_lines(template, active) if template else ""
+        found = run(reach_deck(active, instants[-1] + 10e-12, cells, nodesets, operating_point and step == 0),
                     where, "reach")
         time, waves = lane.vector_file(where / "reach.txt")
-        if waves.shape[1] != len(copies):
-            raise spice.SimulationError(f"{where}: {waves.shape[1]} decisions written for {len(copies)} slicers")
-        for column, (name, copy) in enumerate(copies.items()):
+        if waves.shape[1] != len(active):
+            raise spice.SimulationError(f"{where}: {waves.shape[1]} decisions written for {len(active)} slicers")
+        for column, (name, copy) in enumerate(list(active.items())):
             try:
                 decisions = decisions_at(time, waves[:, column], instants, vdd)
                 brackets[name] = flip_bracket(copy["applied"][1:], decisions, *brackets[name], copy["rising"])
             except ValueError as error:
+                if step == 0 and "flip lies outside" in str(error):
+                    print(f"{where}: slicer {name}: {error}", file=sys.stderr, flush=True)
+                    missed.append(name)
+                    del active[name], brackets[name]
+                    continue
                 raise spice.SimulationError(f"{where}: slicer {name}: {error}") from error
-    return brackets, {side: found[f"dac_{side}"] for side in SIDES if f"dac_{side}" in found}
+        if not active:
+            break
+    return brackets, {side: found[f"dac_{side}"] for side in SIDES if f"dac_{side}" in found}, missed
 
 
 # prediction
@@ -367,6 +376,10 @@ def conservative_direction(history):
     return {"up": history["up"] >= 0, "down": history["down"] < 0}
 
 
+def with_gear(body):
+    return body.replace(" 0 5p\n", " 0 2p\n").replace("\n.control\n", "\n.options method=gear\n.control\n", 1)
+
+
 def mirrored(window, side):
     return window if side == "up" else (-window[1], -window[0])
 
@@ -384,9 +397,23 @@ def main():
     seeds = SEEDS[:args.seeds]
     cells = spice.netlist()
 
+    gear = []
+
     def run(body, where, name):
         print(f"running {Path(where).relative_to(folder)}", file=sys.stderr, flush=True)
-        return spice.run(body, where, name, args.corner, cells=cells)
+        if gear and "\ntran " in body:
+            body = with_gear(body)
+        try:
+            return spice.run(body, where, name, args.corner, cells=cells)
+        except spice.SimulationError as error:
+            # a transient that stalls on a bias block's gate node is run once more with gear integration and
+            # a 2 ps step limit, as the lane does, and so is every later transient of the corner
+            if "timestep too small" not in str(error).lower() or "\ntran " not in body or gear:
+                raise
+            gear.append(where)
+            print(f"rerunning {Path(where).relative_to(folder)} and the rest with gear integration",
+                  file=sys.stderr, flush=True)
+            return spice.run(with_gear(body), where, name, args.corner, cells=cells)
 
     draws = {seed: mismatch(seed) for seed in seeds}
     (folder / "seeds.json").write_text(json.dumps({"sigma_v": MISMATCH_SIGMA, "draws": draws}, indent=1))
@@ -406,9 +433,11 @@ def main():
              for side in SIDES for case, (unit_in, unit_ref, unit_common) in CASES.items()}
     cases.update({f"falling{side}": {"side": side, "dvin": 0.0, "dvref": 0.0, "common": common, "rising": False}
                   for side in SIDES})
-    brackets, nominal_dac = search(run, folder / "cases", cases, {name: mirrored(WINDOW, copy["side"])
-                                                                  for name, copy in cases.items()},
-                                   vdd, cells, WIDE_PLAN, operating_point=True)
+    brackets, nominal_dac, missed = search(run, folder / "cases", cases, {name: mirrored(WINDOW, copy["side"])
+                                                                          for name, copy in cases.items()},
+                                           vdd, cells, WIDE_PLAN, operating_point=True)
+    if missed:
+        raise spice.SimulationError(f"the flip of {', '.join(missed)} lies outside the search window")
     fits = {side: fit_reach({case: sum(brackets[f"{case}{side}"]) / 2 for case in CASES}) for side in SIDES}
     history = {side: sum(brackets[f"falling{side}"]) / 2 - fits[side]["nominal"] for side in SIDES}
     rising = conservative_direction(history)
@@ -424,21 +453,24 @@ def main():
         predicted = {name: predict(fits[copy["side"]], copy["dvin"], copy["dvref"], copy["common"] - common)
                      + (0.0 if rising[copy["side"]] else history[copy["side"]]) for name, copy in copies.items()}
         where = folder / f"seed{index + 1:02d}"
-        nodesets = nodeset_lines(template, copies)
         attempts = [(FINE_HALF_WIDTH, (FINE_LEVELS,)), (RETRY_HALF_WIDTH, RETRY_PLAN), (None, WIDE_PLAN)]
+        brackets, dac, remaining = {}, {}, dict(copies)
         for attempt, (half_width, plan) in enumerate(attempts[2:] if args.wide else attempts):
             if half_width is None:
-                windows = {name: mirrored(WINDOW, copy["side"]) for name, copy in copies.items()}
+                windows = {name: mirrored(WINDOW, copy["side"]) for name, copy in remaining.items()}
             else:
-                windows = {name: (value - half_width, value + half_width) for name, value in predicted.items()}
-            try:
-                brackets, dac = search(run, where / f"attempt{attempt}", copies, windows, vdd, cells, plan, nodesets)
+                windows = {name: (predicted[name] - half_width, predicted[name] + half_width) for name in remaining}
+            found, found_dac, missed = search(run, where / f"attempt{attempt}", remaining, windows, vdd, cells, plan,
+                                              template)
+            brackets.update(found)
+            dac = dac or found_dac
+            if not missed:
                 break
-            except spice.SimulationError as error:
-                if "flip lies outside" not in str(error) or half_width is None:
-                    raise
-                print(f"{seed}: {error}; searching a wider window", file=sys.stderr, flush=True)
-                retries += 1
+            if half_width is None:
+                raise spice.SimulationError(f"{seed}: the flip of {', '.join(missed)} lies outside the search window")
+            retries += len(missed)
+            remaining = {name: copies[name] for name in missed}
+        brackets = {name: brackets[name] for name in copies}
         reach = {name: sum(bracket) / 2 for name, bracket in brackets.items()}
         resolution = max([resolution] + [(high - low) / 2 for low, high in brackets.values()])
         by_seed[seed] = margins(reach, offsets[index])
@@ -462,7 +494,7 @@ def main():
                "reach_up_nominal_mv": fits["up"]["nominal"] * 1e3, "reach_down_nominal_mv": fits["down"]["nominal"] * 1e3,
                "dac_up_mv": nominal_dac["up"] * 1e3, "dac_down_mv": nominal_dac["down"] * 1e3,
                "history_up_mv": history["up"] * 1e3, "history_down_mv": history["down"] * 1e3,
-               "prediction_error_max_mv": max(errors) * 1e3, "retries": retries}
+               "prediction_error_max_mv": max(errors) * 1e3, "retries": retries, "gear": int(bool(gear))}
     for name, number in figures.items():
         print(f"{name} = {number:.6g}")
     return 0
