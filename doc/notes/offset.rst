@@ -94,7 +94,7 @@ DAC output at +127 (mV)             256.8     252.9     255.5
 Largest path offset (mV)            27.3      29.5      25.0
 Previous-decision shift (mV)        2.5       4.0       1.0
 Slicers searched again              0         0         5
-CPU time (s)                        220       272       448
+CPU time (s)                        220       200       448
 ==================================  ========  ========  ========
 
 The worst case is the same at every corner: seed 16 (``offset seed 16``), the X- slicer of the edge 90
