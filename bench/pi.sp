@@ -11,6 +11,10 @@ interpolator law over 64 codes with a running code step
 .csparam lead={lead}
 .csparam windows={windows}
 
+* the cells' resistor and capacitor spread, echoed to the log to show which one a run was made at
+.csparam rfac={rfac}
+.csparam cfac={cfac}
+
 * supplies
 Vpi vddpi 0 {vdd}
 Vbufd vddbufd 0 {vdd}
@@ -142,6 +146,7 @@ tran 1p $&tstop 0 3p
 let tend = time[length(time)-1]
 echo "sim_stop = $&tstop"
 echo "sim_end = $&tend"
+echo "passives at rfac $&rfac and cfac $&cfac"
 
 * supply current over the sweep
 meas tran pi_current avg i(vpi) from=$&first to=$&tstop

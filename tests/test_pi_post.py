@@ -44,7 +44,7 @@ def clock_from_law(time, law, lag):
 
 
 def write_bench(folder, data_law=IDEAL, edge_law=IDEAL + 90, data_swing=0.4, edge_swing=0.4, runt_at=None,
-                step=1 * PS):
+                weak_window=None, step=1 * PS):
     time = np.arange(0.0, FIRST + (LEAD + 66) * HOLD, step)
     vi = square(time, 0.0, -0.2, 0.2)
     vckd = clock_from_law(time, np.asarray(data_law, dtype=float), DATA_LAG)
@@ -53,6 +53,10 @@ def write_bench(folder, data_law=IDEAL, edge_law=IDEAL + 90, data_swing=0.4, edg
     vcke = clock_from_law(time, np.asarray(edge_law, dtype=float), EDGE_LAG)
     vd = data_swing / 2 * np.sin(2 * np.pi * time / PERIOD)
     ve = edge_swing / 2 * np.cos(2 * np.pi * time / PERIOD)
+    if weak_window is not None:
+        # half the data swing over one window, counted from the first lead code
+        start = FIRST + weak_window * HOLD + DATA_LAG
+        vd = np.where((time >= start) & (time < start + HOLD), vd / 2, vd)
     table = np.column_stack((time, vi, vckd, vcke, vd, ve))
     np.savetxt(folder / pi_post.WAVES, table, header=" ".join(pi_post.COLUMNS), comments=" ", fmt="%.10e")
     (folder / pi_post.SCHEDULE).write_text(schedule_text())
@@ -145,6 +149,17 @@ def test_swing_is_the_smaller_slice(tmp_path, swap):
     swings = (0.3, 0.5) if swap else (0.5, 0.3)
     write_bench(tmp_path, data_swing=swings[0], edge_swing=swings[1])
     assert pi_post.figures(tmp_path)["swing_min_mvppd"] == pytest.approx(300.0, abs=1.0)
+
+
+@pytest.mark.parametrize("code", [3, 60])
+def test_swing_is_the_least_over_codes(tmp_path, code):
+    write_bench(tmp_path, weak_window=LEAD + code)
+    assert pi_post.figures(tmp_path)["swing_min_mvppd"] == pytest.approx(200.0, abs=1.0)
+
+
+def test_swing_of_a_lead_code_is_not_counted(tmp_path):
+    write_bench(tmp_path, weak_window=LEAD - 2)
+    assert pi_post.figures(tmp_path)["swing_min_mvppd"] == pytest.approx(400.0, abs=1.0)
 
 
 # broken inputs
