@@ -137,7 +137,7 @@ fast, high RC  4.83        0            90.5 to 91.6    491          1324
 Every case meets the 8-degree INL target, the 90 +- 5 degree spacing and 300 mVppd. The project's
 configuration holds the crossed cases as rows (``pi_inl_*``, ``pi_monotonic_*`` and ``pi_swing_*``
 with the settings above), and ``pi_swing`` and ``pi_swing_wire2x`` hold 300 mVppd at the slow
-corner. ``signoff sim signoff/rx.toml pi`` met every row on the schematic. The swing
-still differs between the two slow cases (322 and 345 mVppd) because the load and buffer time
-constants follow rfac and cfac. The lane, the clock jitter from ``.noise`` and the doubled wire
-load at the crossed cases were not run after the change.
+corner. ``signoff sim signoff/rx.toml pi`` met every row on the schematic. The swing still differs
+between the two slow cases (322 and 345 mVppd) because the load and buffer time constants follow
+rfac and cfac. The lane, the clock jitter from ``.noise`` and the doubled wire load at the crossed
+cases were not run after the change.
