@@ -81,7 +81,7 @@ def lane_instance(mismatches):
 
 
 def supply():
-    return "Vdd vdd 0 {vdd}\nVbench vbench 0 {vdd}\n" + sources.reference_current().replace("vdd", "vbench")
+    return "Vdd vdd 0 {vdd}\nVbench vbench 0 {vdd}\n" + sources.reference_current("vbench")
 
 
 def vector_file(path):
@@ -436,6 +436,7 @@ Cck8 ck8 0 2f
 .control
 save {vectors} i(vdd) i(vddd)
 tran 1p {stop:.4e} 0 {5 * STEP:.1e}
+rusage trantime
 wrdata lane.txt {vectors} i(vdd)+i(vddd)
 let tend = time[length(time)-1]
 echo "sim_stop = {stop:.6e}"
@@ -561,6 +562,9 @@ def main():
     parser.add_argument("--stand-in", default="", help="comma-separated cells taken from bench/behavioural")
     parser.add_argument("--channel", default=str(ROOT / "channel" / "fr4_14db.sp"))
     parser.add_argument("--codes-only", action="store_true", help="stop once the first codes are derived")
+    parser.add_argument("--short", type=float, metavar="STOP",
+                        help="run the lane deck to STOP seconds with the codes of an earlier --codes-only run "
+                             "in the same folder, and print its cost only")
     args = parser.parse_args()
     wire = args.wire if args.wire is not None else (float(os.environ["SIGNOFF_WIRE"]) if "SIGNOFF_WIRE" in os.environ else None)
     folder = Path(args.folder or os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "lane" / args.corner)
@@ -579,20 +583,19 @@ def main():
 
     def run(body, where, name):
         print(f"running {Path(where).name}", file=sys.stderr, flush=True)
-        try:
-            return spice.run(body, where, name, args.corner, wire=header_wire, cells=cells)
-        except spice.SimulationError as error:
-            # a transient that stalls at its start after a gmin-stepped operating point is run once
-            # more with gear integration and a 2 ps step limit
-            if "timestep too small" not in str(error).lower():
-                raise
-            print(f"rerunning {Path(where).name} with gear integration", file=sys.stderr, flush=True)
-            body = body.replace(" 0 5p\n", " 0 2p\n").replace(" 0 5.0e-12\n", " 0 2.0e-12\n")
-            body = body.replace("\n.control\n", "\n.options method=gear\n.control\n", 1)
-            return spice.run(body, where, name, args.corner, wire=header_wire, cells=cells)
+        return spice.run(body, where, name, args.corner, wire=header_wire, cells=cells)
 
     mismatches = mismatch()
     start = 100e-12
+
+    if args.short:
+        state = json.loads((folder / "codes.json").read_text())["state"]
+        bits = measure.prbs7(int(np.ceil((args.short - start) / UI)) + 1)
+        run(lane_deck(bits, start, args.short, state, mismatches), folder / "lane_short", "lane")
+        cpu = spice.transient_seconds((folder / "lane_short" / "lane.log").read_text())
+        print(f"cpu_s_per_ui = {cpu / (args.short / UI):.3g}")
+        return 0
+
     pulse_bits = measure.prbs7(SETTLE_BITS + PULSE_BITS)
     pulse_stop = start + len(pulse_bits) * UI
 
@@ -651,6 +654,7 @@ def main():
     stop = first_compared + COMPARED_BITS * UI + WORD + 2 * UI
     bits = measure.prbs7(int(np.ceil((stop - start) / UI)))
     run(lane_deck(bits, start, stop, state, mismatches), folder / "lane", "lane")
+    cpu = spice.transient_seconds((folder / "lane" / "lane.log").read_text())
     figures = lane_figures(folder, bits, start, stop, vdd, first_compared)
 
     for name, value in state["taps"].items():
@@ -668,6 +672,7 @@ def main():
     print(f"edge_tap_lsb_mv = {tap_volts['rx_sum_edge'] * 1e3:.3f}")
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
+    print(f"cpu_s_per_ui = {cpu / (stop / UI):.3g}")
     return 0
 
 

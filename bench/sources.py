@@ -10,6 +10,8 @@ CLOCK_SWING = 0.4       # differential peak to peak at the interpolator input
 CLOCK_EDGE = 20e-12
 CLOCK_COMMON_MODE = 0.45
 IREF = 25e-6
+IREF_RESISTANCE = 1e6
+IREF_NODE = 0.355       # iref at typical, where the source gives exactly IREF
 
 
 def pwl_points(levels, start, step, edge, rest=0.0):
@@ -25,10 +27,15 @@ def pwl_points(levels, start, step, edge, rest=0.0):
     return times, values
 
 
-def pwl_text(times, values):
-    pairs = [f"{time:.4e} {value:.5g}" for time, value in zip(times, values)]
-    lines = [" ".join(pairs[index:index + 6]) for index in range(0, len(pairs), 6)]
-    return "pwl(\n+ " + "\n+ ".join(lines) + ")"
+def pwl_source(name, node, times, values):
+    """A voltage of time given by its corners, as a B source.
+
+    A PWL V source puts a breakpoint on every corner, and ngspice restarts the step at a tenth of
+    the gap after each one. The lane's transmitter and clocks have four corners a UI, which made
+    two fifths of its time points."""
+    pairs = [f"{time:.4e}, {value:.5g}" for time, value in zip(times, values)]
+    lines = [", ".join(pairs[index:index + 6]) for index in range(0, len(pairs), 6)]
+    return f"B{name} {node} 0 v=pwl(time,\n+ " + ",\n+ ".join(lines) + ")"
 
 
 def transmitter(bits, start, name="tx"):
@@ -40,8 +47,8 @@ def transmitter(bits, start, name="tx"):
     levels = np.where(np.asarray(bits) > 0, 1.0, -1.0) * TX_SWING / 2
     times, values = pwl_points(levels, start, UI, TX_EDGE)
     return f"""* bench transmitter
-V{name}p {name}ep 0 {pwl_text(times, values)}
-V{name}n {name}en 0 {pwl_text(times, [-value for value in values])}
+{pwl_source(f"{name}p", f"{name}ep", times, values)}
+{pwl_source(f"{name}n", f"{name}en", times, [-value for value in values])}
 R{name}p {name}ep {name}sp 50
 R{name}n {name}en {name}sn 50
 C{name}pp {name}sp 0 200f
@@ -70,13 +77,19 @@ def quadrature_clocks(stop, phase=0.0):
             previous = level
         for side, sign in (("p", 1), ("n", -1)):
             wave = [CLOCK_COMMON_MODE + sign * value * CLOCK_SWING / 4 for value in values]
-            text.append(f"V{name}{side} {name}s{side} 0 {pwl_text(times, wave)}")
+            text.append(pwl_source(f"{name}{side}", f"{name}s{side}", times, wave))
             text.append(f"R{name}{side} {name}s{side} {name}{side} 50")
     return "\n".join(text) + "\n"
 
 
-def reference_current():
-    return f"* bench reference current\nIref vdd iref {IREF}\n"
+def reference_current(supply="vdd"):
+    """IREF from a current source with 1 Mohm across it, trimmed to give IREF at the typical iref.
+
+    An ideal source left the transients after a gmin-stepped operating point prone to stall. The
+    node sits between 0.31 and 0.39 V over the corners, so the current stays within 0.1 uA of IREF."""
+    trimmed = f"{IREF:g}-(vdd-{IREF_NODE:g})/{IREF_RESISTANCE:g}"
+    return (f"* bench reference current\nIref {supply} iref {{{trimmed}}}\n"
+            f"Rref {supply} iref {IREF_RESISTANCE:g}\n")
 
 
 def code_levels(codes):

@@ -17,6 +17,12 @@ FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+0-9.eE]+|nan|inf|-inf)\s*$")
 FAILURE = re.compile(r"timestep too small|simulation\(s\) aborted|simulation interrupted|error on line|^error|"
                      r"fatal|no such vector|could not find|unknown parameter|unknown subckt|"
                      r"no convergence|measure .* failed|failed!|unable to open|undefined parameter", re.I)
+TRANSIENT = re.compile(r"^\s*\.?tran\s", re.I | re.M)
+NOISE = re.compile(r"^\s*\.?noise\s", re.I | re.M)
+SOLVER = re.compile(r"^\s*\.options?\b.*\b(klu|sparse)\b", re.I | re.M)
+STALL = re.compile(r"timestep too small", re.I)
+STEP_LIMIT = re.compile(r"^(\s*\.?tran\s+\S+\s+\S+\s+\S+\s+)\S+", re.I | re.M)
+TRANSIENT_TIME = re.compile(r"^\s*Transient analysis time\s*=\s*(\S+)\s*$", re.M)
 
 
 class SimulationError(RuntimeError):
@@ -84,6 +90,44 @@ def failures(text):
     return [line.strip() for line in text.splitlines() if FAILURE.search(line)]
 
 
+def solver(body):
+    """The solver line a deck gets: KLU for a transient, unless the deck names its own.
+
+    KLU breaks .noise, so a deck with a noise analysis keeps ngspice's default."""
+    if TRANSIENT.search(body) and not NOISE.search(body) and not SOLVER.search(body):
+        return ".options klu\n"
+    return ""
+
+
+def transient_seconds(text):
+    """CPU seconds of the one transient in a log, from ngspice's own report (rusage trantime)."""
+    found = TRANSIENT_TIME.findall(text)
+    if len(found) != 1:
+        raise SimulationError(f"the log has {len(found)} transient times, not one")
+    try:
+        seconds = float(found[0])
+    except ValueError as error:
+        raise SimulationError(f"unreadable transient time {found[0]!r}") from error
+    if not seconds > 0:
+        raise SimulationError(f"transient time {seconds} is not positive")
+    return seconds
+
+
+def stall_rerun(body):
+    """The deck with gear integration and a 2 ps step limit, for a transient that stalled."""
+    body = STEP_LIMIT.sub(r"\g<1>2p", body)
+    return re.sub(r"^\.control\s*$", ".options method=gear\n.control", body, count=1, flags=re.M)
+
+
+def simulate(deck, timeout_minutes):
+    try:
+        result = subprocess.run(["ngspice", "-b", deck.name], cwd=deck.parent, capture_output=True, text=True,
+                                timeout=timeout_minutes * 60)
+    except subprocess.TimeoutExpired as error:
+        raise SimulationError(f"{deck}: ngspice did not finish in {timeout_minutes} minutes") from error
+    return result.stdout + result.stderr, result.returncode
+
+
 def run(body, folder, name, corner_name, wire=None, expect=(), timeout_minutes=60, cells=None):
     """Run a deck body (title first, no models or cells) and return its figures.
 
@@ -96,19 +140,24 @@ def run(body, folder, name, corner_name, wire=None, expect=(), timeout_minutes=6
     (folder / "header.spice").write_text(header(corner_name, wire))
     (folder / "cells.spice").write_text(netlist() if cells is None else cells)
     deck = folder / f"{name}.sp"
-    deck.write_text(f"{title}\n.include header.spice\n.include cells.spice\n{rest}")
+    deck.write_text(f"{title}\n.include header.spice\n.include cells.spice\n{solver(rest)}{rest}")
     log = folder / f"{name}.log"
-    try:
-        result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True,
-                                timeout=timeout_minutes * 60)
-    except subprocess.TimeoutExpired as error:
-        raise SimulationError(f"{deck}: ngspice did not finish in {timeout_minutes} minutes") from error
-    text = result.stdout + result.stderr
+    text, code = simulate(deck, timeout_minutes)
+
+    # a transient can stall in its first picoseconds after a gmin-stepped operating point, at a node
+    # that changes from run to run; it is run once more with gear integration and a 2 ps step
+    if STALL.search(text) and TRANSIENT.search(rest):
+        (folder / f"{name}_stalled.log").write_text(text)
+        print(f"{deck}: {failures(text)[0]}; rerunning it with gear integration and a 2 ps step",
+              file=sys.stderr, flush=True)
+        rest = stall_rerun(rest)
+        deck.write_text(f"{title}\n.include header.spice\n.include cells.spice\n{solver(rest)}{rest}")
+        text, code = simulate(deck, timeout_minutes)
     log.write_text(text)
     if bad := failures(text):
         raise SimulationError(f"{deck}: {bad[0]}; see {log}")
-    if result.returncode != 0:
-        raise SimulationError(f"{deck}: ngspice exit code {result.returncode}; see {log}")
+    if code != 0:
+        raise SimulationError(f"{deck}: ngspice exit code {code}; see {log}")
     found = figures(text)
     if missing := [figure for figure in expect if figure not in found]:
         raise SimulationError(f"{deck}: no figure {', '.join(missing)}; see {log}")

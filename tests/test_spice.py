@@ -1,0 +1,101 @@
+import pytest
+
+from model import spice
+from model.spice import SimulationError, solver, stall_rerun, transient_seconds
+
+TRANSIENT = "lane\n.control\ntran 1p 2e-9 0 5p\nwrdata lane.txt v(a)\n.endc\n.end\n"
+REPORT = """Total analysis time (seconds) = 163.146
+Matrix load time = 122.073
+Transient analysis time = 102.045
+Transient load time = 79.9009
+"""
+
+
+# solver
+
+def test_transient_gets_klu():
+    assert solver(TRANSIENT) == ".options klu\n"
+    assert solver("lane\n.tran 1p 2n\n.end\n") == ".options klu\n"
+
+
+def test_noise_and_operating_point_keep_the_default():
+    assert solver("noise\n.control\ntran 1p 1n\nnoise v(out) vin dec 10 1e6 1e10\n.endc\n") == ""
+    assert solver("tap gain\n.control\nop\nprint v(outp)\n.endc\n") == ""
+
+
+def test_own_solver_is_kept():
+    assert solver("lane\n.options klu=0\n.control\ntran 1p 1n\n.endc\n") == ""
+    assert solver("lane\n.option sparse\n.control\ntran 1p 1n\n.endc\n") == ""
+
+
+def test_a_vector_named_like_tran_is_no_transient():
+    assert solver("lane\n.control\nop\nlet trantime = 1\n.endc\n") == ""
+
+
+# transient time
+
+def test_transient_time_not_total_time():
+    assert transient_seconds(REPORT) == pytest.approx(102.045)
+    assert transient_seconds("Transient analysis time = 4.5e+01\n") == pytest.approx(45.0)
+
+
+def test_missing_transient_time_fails():
+    with pytest.raises(SimulationError):
+        transient_seconds("Total analysis time (seconds) = 163.146\n")
+    with pytest.raises(SimulationError):
+        transient_seconds("")
+
+
+def test_garbled_or_repeated_transient_time_fails():
+    with pytest.raises(SimulationError):
+        transient_seconds("Transient analysis time = 1O2.0\n")
+    with pytest.raises(SimulationError):
+        transient_seconds("Transient analysis time = 0\n")
+    with pytest.raises(SimulationError):
+        transient_seconds(REPORT + REPORT)
+
+
+# stalled transients
+
+GOOD = "sim_stop = 9.000000e-10\nsim_end = 9.0E-10\nhold = 0.25\n"
+STALLED = ("doAnalyses: TRAN:  Timestep too small; time = 3.387e-11, timestep = 6.25e-24: trouble with node \"iref\"\n"
+           "sim_stop = 9.000000e-10\nsim_end = 3.387E-11\n")
+
+
+def test_rerun_takes_gear_and_a_2_ps_step():
+    body = stall_rerun("\nV1 a 0 1\n.control\ntran 1p 9.0000e-10 0 5p\n.endc\n.end\n")
+    assert "tran 1p 9.0000e-10 0 2p\n" in body
+    assert body.index(".options method=gear") < body.index(".control")
+    assert "0 2p" in stall_rerun("\n.control\ntran 1p 2.1e-08 0 5.0e-12\n.endc\n")
+
+
+def fake_ngspice(monkeypatch, answers):
+    decks = []
+
+    def simulate(deck, timeout_minutes):
+        decks.append(deck.read_text())
+        return answers[len(decks) - 1], 0
+
+    monkeypatch.setattr(spice, "simulate", simulate)
+    return decks
+
+
+def test_a_stalled_transient_is_run_once_more(monkeypatch, tmp_path):
+    decks = fake_ngspice(monkeypatch, [STALLED, GOOD])
+    found = spice.run(TRANSIENT, tmp_path, "lane", "typical", cells="")
+    assert found["hold"] == 0.25
+    assert len(decks) == 2 and "method=gear" not in decks[0] and "method=gear" in decks[1]
+    assert (tmp_path / "lane_stalled.log").read_text() == STALLED
+
+
+def test_a_rerun_that_stalls_again_fails(monkeypatch, tmp_path):
+    fake_ngspice(monkeypatch, [STALLED, STALLED, GOOD])
+    with pytest.raises(SimulationError, match="Timestep too small"):
+        spice.run(TRANSIENT, tmp_path, "lane", "typical", cells="")
+
+
+def test_an_operating_point_is_not_rerun(monkeypatch, tmp_path):
+    decks = fake_ngspice(monkeypatch, [STALLED, GOOD])
+    with pytest.raises(SimulationError):
+        spice.run("tap gain\n.control\nop\n.endc\n.end\n", tmp_path, "tap", "typical", cells="")
+    assert len(decks) == 1
