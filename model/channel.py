@@ -562,7 +562,7 @@ def simulated_pulse(netlist, subckt, folder, amplitude=1.0, pad=0.0, width=UI, e
 
     body = "\n".join(["channel pulse response", *bench_front(netlist, subckt, pad),
                       f"Vsourcep sp 0 pwl({source(amplitude / 2)})", f"Vsourcen sn 0 pwl({source(-amplitude / 2)})",
-                      ".control", f"tran {spice_value(step)} {spice_value(stop)} 0 {spice_value(step)}",
+                      ".options klu", ".control", f"tran {spice_value(step)} {spice_value(stop)} 0 {spice_value(step)}",
                       "let tend = time[length(time) - 1]", f'echo "sim_stop = {spice_value(stop)}"',
                       'echo "sim_end = $&tend"', "set wr_singlescale",
                       "wrdata pulse.txt v(outp) - v(outn)", ".endc", ".end", ""])
