@@ -83,10 +83,10 @@ def quadrature_clocks(stop, phase=0.0):
 
 
 def reference_current(supply="vdd"):
-    """IREF from a current source with 1 Mohm across it, trimmed to give IREF at the typical iref.
+    """IREF from a current source with 1 Mohm across it, trimmed to give exactly IREF at the typical iref.
 
-    An ideal source left the transients after a gmin-stepped operating point prone to stall. The
-    node sits between 0.31 and 0.39 V over the corners, so the current stays within 0.1 uA of IREF."""
+    iref sits between 0.315 and 0.386 V over the corners and the crossed cases, where the current
+    is within 0.04 uA of IREF."""
     trimmed = f"{IREF:g}-(vdd-{IREF_NODE:g})/{IREF_RESISTANCE:g}"
     return (f"* bench reference current\nIref {supply} iref {{{trimmed}}}\n"
             f"Rref {supply} iref {IREF_RESISTANCE:g}\n")

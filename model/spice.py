@@ -144,8 +144,8 @@ def run(body, folder, name, corner_name, wire=None, expect=(), timeout_minutes=6
     log = folder / f"{name}.log"
     text, code = simulate(deck, timeout_minutes)
 
-    # a transient can stall in its first picoseconds after a gmin-stepped operating point, at a node
-    # that changes from run to run; it is run once more with gear integration and a 2 ps step
+    # a transient can stall in its first 0.3 ns after a gmin-stepped operating point, at a node that
+    # changes from run to run, so it is run once more with gear integration and a 2 ps step
     if STALL.search(text) and TRANSIENT.search(rest):
         (folder / f"{name}_stalled.log").write_text(text)
         print(f"{deck}: {failures(text)[0]}; rerunning it with gear integration and a 2 ps step",

@@ -1,0 +1,176 @@
+Lane simulation cost
+====================
+
+The transistor lane (bench ``lane``) is one ngspice transient of about 2,500 FinFETs with the kit's
+BSIM-CMG models through OSDI, the 5,166-element channel ladder and the bench sources. Loading the
+devices takes 78 to 90% of its transient time, so the cost is the number of Newton iterations
+times the cost of one iteration, which is 27 to 37 ms at typical on this machine. A time point
+takes four to six iterations.
+
+Every figure below is from the schematic. Each run is the first 2 ns (20 UI) of the lane deck at
+typical, with the codes of ``python3 bench/lane.py --corner typical --codes-only``, one run at a
+time with one thread. The lane driver writes such a run with
+``python3 bench/lane.py --corner typical --folder FOLDER --short 2e-9`` after a ``--codes-only`` run
+in the same folder. The diagnostic decks (blocks left out, other options) were edits of that deck
+and are not kept in the repository.
+
+Note that CPU time on the shared machine is not repeatable. The same deck took 86 s and 64 s of
+transient time in two runs, so the iteration counts are the figures to compare, and CPU times
+within about 25% of each other cannot be told apart.
+
+Where the time goes
+-------------------
+
+==========================================================  ===========  ==========  ==============  =========
+Deck (first 2 ns at typical)                                Time points  Iterations  Transient CPU   CPU a UI
+==========================================================  ===========  ==========  ==============  =========
+Sparse 1.3, PWL sources, 5 ps step (the lane as it was)     664          2,808       102 s           5.1 s
+KLU, PWL sources                                            664          2,807       93 s            4.7 s
+KLU, B sources                                              416          2,349       64 to 86 s      3.2 to 4.3 s
+KLU, B sources, divider and demultiplexers left out         418          2,245       56 s            2.8 s
+KLU, B sources, threshold DACs held by bench sources        416          2,360       85 s            4.3 s
+KLU, B sources, ``reltol=2e-3``                             413          2,072       73 s            3.6 s
+KLU, B sources, ``abstol=1e-9``                             416          2,329       91 s            4.5 s
+KLU, B sources, ``bypass=1``                                416          2,349       69 s            3.5 s
+KLU, PWL sources, 2 ps step (accuracy reference)            1,260        4,661       125 s           6.3 s
+Channel ladder alone, B transmitter, 50 ohm loads           410          818         0.69 s          0.03 s
+==========================================================  ===========  ==========  ==============  =========
+
+The lane as it is now (KLU, B sources and IREF through 1 Mohm) took 52 s for the same 2 ns, or
+2.6 s a UI, in a ``--short`` run.
+
+The operating point before the transient took 61 s with Sparse 1.3 and 17 s with KLU. KLU gives
+exactly the same waveforms as Sparse 1.3 (within 1 uV), so most of its gain is in the operating
+point and the rest is in the factorization.
+
+The time points were set by the source breakpoints, not by the truncation error. A PWL source puts a
+breakpoint on every corner, and after each one ngspice cuts the step to a tenth of the gap to the
+next breakpoint and doubles it back up to the 5 ps limit. The transmitter and the I clock have their
+corners at 10 ps either side of each bit boundary and the Q clock 50 ps later, so every UI had four
+breakpoints, spaced 20 and 30 ps, and 32 time points where the 5 ps limit alone gives 20. The same
+corners as B sources (``v=pwl(time, ...)``) set no breakpoints. That removes 37% of the time points
+but only 16% of the iterations, because a longer step needs more iterations to converge.
+
+By device count the divider and demultiplexers are 954 of the lane's 2,509 FinFETs (38%), and
+leaving them out removed 35% of the transient time. The threshold DACs are 220 FinFETs (9%) and the
+static tap switches and their current sources 352 (14%). Holding the DAC outputs with bench sources
+changed the transient time by less than the spread between repeated runs. The deck without the tap
+switches found no operating point, so their share was not measured. The channel ladder costs about
+0.85 ms an iteration on its own, which is 2 to 3% of the lane.
+
+``reltol=2e-3`` saves 12% of the iterations, but it eases a tolerance, so it is not used.
+``abstol`` and ``bypass`` left the iterations unchanged, and ``bypass`` gave identical waveforms,
+so it does nothing for these models. A 10 ps or 20 ps step limit stalled in the first 100 ps (see
+below), so the limit stays at 5 ps.
+
+Accuracy
+--------
+
+The lane figures come from the summer outputs at the sampling clocks, the edge summers' crossings
+and the supply current. The table compares those signals over the last 0.6 ns of the 2 ns runs,
+where the start-up has settled. The 5 ps step itself is as far from the 2 ps reference as any of
+the settings is from the 5 ps run, so a change smaller than that is within the noise of the figures.
+
+===================================  ===============  ================  ===========  ==========
+Runs compared                        Summer outputs   Summers at their  Clock edges  Supply
+                                                      sampling clock                 current
+===================================  ===============  ================  ===========  ==========
+Sparse against KLU                   1 uV             1 uV              0.001 ps     0.0001%
+B against PWL sources                0.9 mV           0.57 mV           0.23 ps      0.004%
+``reltol=2e-3`` against default      0.37 mV          0.15 mV           0.22 ps      0.1%
+PWL, 5 ps against 2 ps step          2.6 mV           1.6 mV            0.71 ps      0.3%
+B, 5 ps against PWL, 2 ps step       3.4 mV           2.2 mV            0.59 ps      0.3%
+===================================  ===============  ================  ===========  ==========
+
+Every run took the same sign at every sampling clock as the reference.
+
+Settings of the lane decks
+--------------------------
+
+``model/spice.py`` adds ``.options klu`` to every deck that runs a transient, unless the deck names
+its own solver or runs ``.noise``, which KLU breaks. Operating-point decks (the tap gain) keep
+Sparse 1.3, because an operating point can fail under KLU. The lane's transmitter and quadrature
+clocks are B sources of time with the same corners as before. The maximum step stays at 5 ps. The
+lane prints ``cpu_s_per_ui``, the transient CPU seconds that ngspice reports (``rusage trantime``)
+over the UI simulated.
+
+The deck benches that signoff runs directly (``bench/*.sp``) are not written by the lane driver and
+are unchanged.
+
+Transient stalls
+----------------
+
+Lane and calibration transients stopped in their first 0.3 ns with "timestep too small", with the
+step cut to 1e-23 s. The runs below were made to find the cause.
+
+=========================================================  =======  =================================
+Deck                                                       Corner   Result
+=========================================================  =======  =================================
+Lane, Sparse 1.3, PWL sources, ideal IREF                  fast     stalled at 252 ps, node iref
+Lane, KLU, B sources, ideal IREF                           fast     ran to 0.5 ns
+Lane, Sparse 1.3, PWL sources, IREF with 1 Mohm            fast     stalled at 17.5 ps, node iref
+Lane, KLU, B sources, 10 ps step, ideal IREF               typical  stalled at 10 ps, node iref
+Lane, KLU, B sources, 10 ps step, IREF with 1 Mohm         typical  stalled at 76 ps, node iref
+Lane, KLU, B sources, 20 ps step, IREF with 1 Mohm         typical  stalled at 26 ps, node iref
+Lane, KLU, B sources, gear, 5 ps step                      typical  stalled at 25 ps, a channel node
+Offset search (steps 4 and 7), Sparse 1.3, ideal IREF      typical  stalled at 34 ps, nodes iref and ckd
+The same with KLU, or with IREF through 1 Mohm             typical  ran to 0.9 ns
+Offset search (step 0), KLU, IREF with 1 Mohm              fast     stalled at 54 ps, node iref
+The same with ``rshunt=1e9``                               fast     ran to 0.9 ns
+The same with ``rshunt=1e10``, ``1e11`` or ``gmin=1e-9``   fast     stalled at 54 to 273 ps
+The same with a ``.nodeset`` of every slicer output        fast     stalled at 54 ps
+Offset search (step 0), KLU, IREF with 1 Mohm              typical  stalled at 34 ps
+The same with a ``.nodeset`` of every slicer output        typical  ran to 0.9 ns
+=========================================================  =======  =================================
+
+The stall is not caused by the ideal reference current. ngspice reports the first node that fails
+its convergence test, and iref is the first free node of every deck, so the report names iref
+in most runs wherever the trouble starts. The stalling time and node change with any change of
+solver, source or step, and none of the changes tried removes it everywhere. Every one of these
+decks found its operating point only by gmin stepping, after singular-matrix warnings at internal
+nodes of FinFETs (the ``#t`` and ``#di`` nodes of the OSDI instances). In the typical offset deck
+that operating point left the slicers' NAND latches at their metastable point, with both outputs
+at vdd/2, and they resolve together about 30 ps later. A ``.nodeset`` that starts every latch
+decided removed the typical stall but not the fast one, and a 1 Gohm resistor from every node to
+ground removed the fast one while weaker ones did not. The cause was not found further.
+
+The reference current is now a current source with 1 Mohm across it, trimmed so that it gives
+exactly 25 uA at 0.355 V, the typical operating point of iref. The node sits between 0.315 V (fast,
+125 C, 0.665 V) and 0.386 V (slow, -40 C), where the current is within 0.04 uA of 25 uA. This gives
+the bench a real source impedance but does not remove the stall.
+
+A transient that stalls is run once more with gear integration and a 2 ps step limit, now by
+``model/spice.py`` for every deck, and a rerun that stalls again fails. The stalled log is kept
+beside the deck as ``NAME_stalled.log``. In the typical lane run below, the pulse deck and three
+of the eight offset decks stalled at 34 ps and completed on the rerun, and the lane transient
+itself did not stall.
+
+Full lane at typical
+--------------------
+
+The lane was run once at typical with the settings above
+(``signoff sim signoff/rx.toml lane --corner typical --at wire=1 -j 1``). Its transient ran to
+19.76 ns (198 UI) in 542 s of CPU. The eye plot needs matplotlib, which was missing from the
+machine, so the run stopped after the transient. matplotlib was installed and the figures were
+computed with the lane driver's own ``lane_figures`` from that run's waveforms and codes.
+
+============================  ============  ===================
+Figure                        This run      Earlier typical run
+============================  ============  ===================
+Bit errors, data and edge     0             0
+Bits compared                 152           152
+Data eye height               185.7 mV      186 mV
+Crossing spread               0.1247 UI     0.122 UI
+Energy                        0.707 pJ/bit  0.71 pJ/bit
+Codes at full scale           0             0
+CPU a UI (``cpu_s_per_ui``)   2.74 s        about 5 s
+============================  ============  ===================
+
+The slow and fast lanes were not run. The 2 s a UI is not met at typical, and it is not shown at
+any other corner.
+
+Channel
+-------
+
+The channel ladder is 2 to 3% of the lane's time, so it is kept as it is, and the vector fit with a
+T line was not tried.
