@@ -7,7 +7,7 @@ devices takes 78 to 90% of its transient time, so the cost is the number of Newt
 times the cost of one iteration, which is 27 to 37 ms at typical on this machine. A time point
 takes four to six iterations.
 
-Every figure below is from the schematic. Each run is the first 2 ns (20 UI) of the lane deck at
+Every figure below is from the schematic. Each cost run is the first 2 ns (20 UI) of the lane deck at
 typical, with the codes of ``python3 bench/lane.py --corner typical --codes-only``, one run at a
 time with one thread. The lane driver writes such a run with
 ``python3 bench/lane.py --corner typical --folder FOLDER --short 2e-9`` after a ``--codes-only`` run
@@ -121,6 +121,7 @@ The same with ``rshunt=1e10``, ``1e11`` or ``gmin=1e-9``   fast     stalled at 5
 The same with a ``.nodeset`` of every slicer output        fast     stalled at 54 ps
 Offset search (step 0), KLU, IREF with 1 Mohm              typical  stalled at 34 ps
 The same with a ``.nodeset`` of every slicer output        typical  ran to 0.9 ns
+Lane as it is now (``--short 2e-9``, typical codes)        fast     stalled at 14.5 ps, node iref
 =========================================================  =======  =================================
 
 The stall is not caused by the ideal reference current. ngspice reports the first node that fails
@@ -143,7 +144,8 @@ A transient that stalls is run once more with gear integration and a 2 ps step l
 ``model/spice.py`` for every deck, and a rerun that stalls again fails. The stalled log is kept
 beside the deck as ``NAME_stalled.log``. In the typical lane run below, the pulse deck and three
 of the eight offset decks stalled at 34 ps and completed on the rerun, and the lane transient
-itself did not stall.
+itself did not stall. The first 2 ns of the lane deck at fast stalled and completed on the
+rerun in 104 s of CPU, 5.2 s a UI, so a fast lane that stalls costs about twice as much.
 
 Full lane at typical
 --------------------
@@ -166,8 +168,8 @@ Codes at full scale           0             0
 CPU a UI (``cpu_s_per_ui``)   2.74 s        about 5 s
 ============================  ============  ===================
 
-The slow and fast lanes were not run. The 2 s a UI is not met at typical, and it is not shown at
-any other corner.
+The slow and fast lanes were not run. The 2 s a UI is not met at typical, and the first 2 ns at
+fast took 5.2 s a UI with its rerun.
 
 Channel
 -------
