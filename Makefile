@@ -5,8 +5,8 @@ CONFIG := signoff/rx.toml
 
 # the transistor lane at the typical corner, with its eye plot
 lane:
-	signoff sim $(CONFIG) lane --corner typical
-	cp build/signoff/rx.sim.lane/spec/lane/typical/eye.png build/eye_typical.png
+	$(PYTHON) bench/lane.py --corner typical --folder build/lane/typical
+	cp build/lane/typical/eye.png build/eye_typical.png
 
 test: unit signoff
 
