@@ -34,17 +34,32 @@ def leaf_cells():
 
 
 def header(corner_name, wire=None):
-    """The models, temperature and corner params, as signoff gives them to a command bench."""
+    """The models, temperature and corner params, as signoff gives them to a command bench.
+
+    A name such as fast:temp=125,vdd=0.665,rfac=1.15 keeps the corner's process and sets the temp, vdd
+    and params after the colon over the corner's own."""
     given = os.environ.get("SIGNOFF_HEADER")
     if given and os.environ.get("SIGNOFF_CORNER") == corner_name and wire is None:
         return Path(given).read_text()
-    corner = corners()[corner_name]
-    params = dict(corner.get("params", {}))
+    name, _, rest = corner_name.partition(":")
+    settings = {}
+    for item in filter(None, rest.split(",")):
+        key, equals, value = item.partition("=")
+        try:
+            settings[key] = float(value)
+        except ValueError:
+            equals = ""
+        if not equals or not key:
+            raise ValueError(f"corner {corner_name!r}: expected NAME=NUMBER, found {item!r}")
+    corner = corners()[name]
+    temp = settings.pop("temp", corner["temp"])
+    vdd = settings.pop("vdd", corner["vdd"])
+    params = dict(corner.get("params", {})) | settings
     if wire is not None:
         params["wire"] = wire
     pdk = os.environ.get("PDK_ROOT", "")
     lines = [f"* {corner_name}", f".include {pdk}/asap7/models/ngspice/{MODEL_FILES[corner['process']]}",
-             ".option seed=1", f".temp {corner['temp']}", f".param vdd={corner['vdd']}"]
+             ".option seed=1", f".temp {temp}", f".param vdd={vdd}"]
     lines += [f".param {name}={value}" for name, value in params.items()]
     lines.append(f'.include "{ROOT / "analog" / "junction.sp"}"')
     return "\n".join(lines) + "\n"
@@ -122,11 +137,28 @@ def main():
     parser.add_argument("deck")
     parser.add_argument("--corner", default="typical")
     parser.add_argument("--wire", type=float)
+    parser.add_argument("--temp", type=float, help="temperature in C over the corner's")
+    parser.add_argument("--vdd", type=float, help="supply in V over the corner's")
+    parser.add_argument("--param", action="append", default=[], metavar="NAME=VALUE",
+                        help="a corner param over the corner's, such as rfac=1.15; repeat for more")
     parser.add_argument("--folder")
     args = parser.parse_args()
+    params = {}
+    for item in args.param:
+        name, equals, value = item.partition("=")
+        try:
+            params[name] = float(value)
+        except ValueError:
+            parser.error(f"--param {item}: expected NAME=NUMBER")
+        if not equals or not name or name in ("temp", "vdd"):
+            parser.error(f"--param {item}: expected NAME=NUMBER with a param's name")
+    settings = {"temp": args.temp, "vdd": args.vdd} | params
+    given = ",".join(f"{name}={value:g}" for name, value in settings.items() if value is not None)
+    corner = f"{args.corner}:{given}" if given else args.corner
     deck = Path(args.deck)
-    folder = Path(args.folder or ROOT / "build" / "runs" / f"{deck.stem}_{args.corner}")
-    found = run(deck.read_text(), folder, deck.stem, args.corner, args.wire)
+    folder_name = f"{deck.stem}_{corner}".replace(":", "_").replace(",", "_").replace("=", "")
+    folder = Path(args.folder or ROOT / "build" / "runs" / folder_name)
+    found = run(deck.read_text(), folder, deck.stem, corner, args.wire)
     for name, value in found.items():
         print(f"{name} = {value:g}")
     return 0
