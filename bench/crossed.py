@@ -1,9 +1,5 @@
 #!/usr/bin/env python3
-"""Every block's shortest bench at the locked corners and at the crossed cases, into one table.
-
-The crossed cases are settings that the specification's ranges allow and that no locked corner holds.
-Runs go one after another, one ngspice at a time. With --from-logs the table is made again from the
-run folders of an earlier run, and nothing is simulated."""
+"""Every block's shortest bench at the locked corners and at the crossed cases, into one table."""
 
 import argparse
 import math
@@ -90,8 +86,8 @@ class Check:
         return self.low > -math.inf or self.high < math.inf
 
 
-# budgets from the architecture's Blocks, Timing and Clocks sections; a stated slow-corner budget
-# is held at every case, and a typical one at typical alone
+# budgets from the architecture's Blocks, Levels, Timing and Clocks sections, held at every case
+# except the return loss budget, which is stated for typical alone
 BUDGETS = (
     Check("rx_term", "term", "rl_min_db", "return loss (dB)", low=14, source="budget", typical_only=True),
     Check("front end", "headroom", "ctle_margin_mv_positive", "CTLE margin (mV)"),
@@ -149,7 +145,6 @@ BUDGETS = (
 ROW_BLOCKS = {"term": "rx_term", "headroom": "front end", "pi": "rx_pi"}
 BLOCK_ORDER = ("rx_term", "front end", "rx_ctle", "rx_sum_data", "rx_sum_edge", "rx_slicer", "rx_thdac",
                "rx_lamux", "rx_pi", "rx_clkbuf", "rx_demux")
-BLOCK_BENCHES = {"rx_clkbuf": ("pi",), "rx_demux": ("demux_tb",)}
 
 
 def row_checks(limits_path=LIMITS):
@@ -178,8 +173,8 @@ class Result:
 def read_logs(runs):
     """Figures and failures from the logs of one bench's runs at one case, each run a list of logs.
 
-    A bench that signoff runs at two temperatures leaves two runs, so every figure keeps a value
-    from each. A run whose log is missing, or that printed no figure, is a failure."""
+    A bench that signoff runs at two temperatures or wire loads leaves a run for each, and every
+    figure keeps a value from each. A run whose log is missing, or that printed no figure, fails."""
     result = Result()
     if not runs:
         result.problems.append("no run log")
@@ -218,7 +213,7 @@ def worst(values, check):
 
 
 def verdict(value, check):
-    """'met', 'missed' or 'n/a' for a figure that has no limit."""
+    """'met' or 'missed', and 'n/a' for a figure that has no limit."""
     if not check.judged:
         return "n/a"
     if math.isnan(value):
@@ -334,8 +329,9 @@ def cell(result, check, case):
     if check.figure not in result.values:
         return "missing"
     values = result.values[check.figure]
-    if not check.judged and min(values) != max(values):
-        return f"{min(values):.4g} to {max(values):.4g}"
+    least, most = f"{min(values):.4g}", f"{max(values):.4g}"
+    if not check.judged and least != most:
+        return f"{least} to {most}"
     value = worst(values, check)
     text = f"{value:.4g}"
     held = not (check.typical_only and case.name != "typical")
@@ -416,9 +412,12 @@ def document(results, checks):
               "Blocks",
               "------",
               "",
-              "A row of the limits file (row) is held at every case, as is a budget stated for the slow corner.",
-              "A budget stated for typical is held at typical alone. A figure printed by a bench at two",
-              "temperatures gives its worse value. A missed figure is in bold, and a bench whose run failed,",
+              "A row of the limits file (row) and a budget of the architecture (budget) are held at every case,",
+              "except a budget marked typical, which is held at typical alone. signoff runs the headroom bench at -40",
+              "and 125 C unless the case sets the temperature, and the pi bench at wire 1 and 2, as their rows",
+              "ask. A figure with a limit then gives its worse value and one without gives its range. The",
+              "slicer and mux decks rerun their clock to Q at -40 and 125 C whatever the case, with the case's",
+              "process, supply and passives. A missed figure is in bold, and a bench whose run failed,",
               "or that printed no such figure, shows failed or missing, and a run that has not taken place",
               "shows not run. A block works when its benches ran and printed every figure listed for it.",
               ""]

@@ -112,6 +112,7 @@ def test_cell_marks_a_miss_and_never_leaves_a_blank():
 def test_figure_without_a_limit_shows_its_range():
     assert cell(Result(values={"ctle_current_ma": [1.03, 0.98]}), CURRENT, TYPICAL) == "0.98 to 1.03"
     assert cell(Result(values={"ctle_current_ma": [1.0, 1.0]}), CURRENT, TYPICAL) == "1"
+    assert cell(Result(values={"ctle_current_ma": [1.55101, 1.55099]}), CURRENT, TYPICAL) == "1.551"
 
 
 def test_typical_budget_is_not_held_elsewhere():
