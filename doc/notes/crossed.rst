@@ -37,8 +37,13 @@ signoff refused --at for rfac and cfac
 Results
 -------
 
-The table in ``doc/crossed_corners.rst`` holds every figure. The failures and missed budgets met in
-the first run are listed below with the run that showed them. Every figure is from the schematic.
+The table in ``doc/crossed_corners.rst`` holds every figure. The first run covered every bench at
+every crossed case and at typical and slow, and at the fast corner the term, headroom, ctle_ac,
+summer_tb and pi benches. thdac_tb, slicer_tb, lamux_tb and demux_tb at fast and demux_tb at slow
+were not run, for time. A run takes 3 to 28 s (term, headroom, ctle_ac), 32 to 91 s (summer_tb),
+2 to 5 minutes (pi at two wire loads, thdac_tb, slicer_tb, lamux_tb) and 5 to 8 minutes
+(demux_tb), about 2 hours for the whole table on one core. The failures and missed budgets are listed below with the run that showed them. Every
+figure is from the schematic.
 
 rx_slicer, fast hot low
    The slicer deck's own check stops the run: 10 mV of delvtrand on the inp device moves the
@@ -79,7 +84,11 @@ rx_pi
    follows the load resistors. INL (5.3 degrees) and monotonicity hold there, and INL stays at or
    below 5.5 degrees at every crossed case (``signoff sim``, bench pi, wire 1 and 2).
 
-rx_term holds its row at every crossed case, with 13.86 dB at fast with passives high as its least.
-The summers' time constants stay at or below 8.1 ps. rx_clkbuf's slew budget of 15 ps into 40 fF is
+rx_sum_data and rx_sum_edge
+   At the locked slow corner the input step's time constant is 12.2 ps (data) and 16.7 ps (edge)
+   against the 10 ps budget (``bench/summer_tb.sp``). At every crossed case the summers' time
+   constants stay at or below 8.1 ps.
+
+rx_term holds its row at every crossed case, with 13.86 dB at fast with passives high as its least. rx_clkbuf's slew budget of 15 ps into 40 fF is
 measured by no bench, so the table gives its shortest half period and current from the pi bench
 instead. No block was changed for a crossed case.
