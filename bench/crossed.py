@@ -20,7 +20,7 @@ LIMITS = ROOT / "signoff" / "rx.limits.toml"
 FOLDER = ROOT / "build" / "crossed"
 TABLE = ROOT / "doc" / "crossed_corners.rst"
 TIMEOUT_MINUTES = 90
-LONG_BENCH = "demux_tb"
+LONG_BENCH = "crossing"
 
 
 @dataclass(frozen=True)
@@ -66,7 +66,8 @@ BENCHES = (
     Bench("thdac_tb", "bench/thdac_tb.sp", False),
     Bench("slicer_tb", "bench/slicer_tb.sp", False),
     Bench("lamux_tb", "bench/lamux_tb.sp", False),
-    Bench("demux_tb", "bench/demux_tb.sp", False),
+    Bench("sumslice", "bench/sumslice.sp", True),
+    Bench("crossing", "bench/crossing.sp", True),
 )
 
 
@@ -130,21 +131,23 @@ BUDGETS = (
     Check("rx_pi", "pi", "pi_current_ua", "current (uA)"),
     Check("rx_clkbuf", "pi", "min_half_period_ps", "shortest half period (ps)"),
     Check("rx_clkbuf", "pi", "clkbuf_current_ua", "current, data buffer (uA)"),
-    Check("rx_demux", "demux_tb", "mismatch_all", "bits not as sent", high=0, source="budget"),
-    Check("rx_demux", "demux_tb", "order_ok", "word order right", low=1, source="budget"),
-    Check("rx_demux", "demux_tb", "first_setup_min_ps", "first stage setup (ps)", low=0, source="budget"),
-    Check("rx_demux", "demux_tb", "first_hold_min_ps", "first stage hold (ps)", low=0, source="budget"),
-    Check("rx_demux", "demux_tb", "ck2_setup_min_ps", "ck2 stage setup (ps)", low=0, source="budget"),
-    Check("rx_demux", "demux_tb", "ck2_hold_min_ps", "ck2 stage hold (ps)", low=0, source="budget"),
-    Check("rx_demux", "demux_tb", "ck4_setup_min_ps", "ck4 stage setup (ps)", low=0, source="budget"),
-    Check("rx_demux", "demux_tb", "ck4_hold_min_ps", "ck4 stage hold (ps)", low=0, source="budget"),
-    Check("rx_demux", "demux_tb", "demux_current_six_ua", "six demultiplexers (uA)"),
+    Check("data path", "sumslice", "clk_to_q_ps", "slicer clock to Q, 10 mV (ps)", high=45, source="budget"),
+    Check("data path", "sumslice", "mux_td_ps", "mux td (ps)", high=70, source="budget"),
+    Check("data path", "sumslice", "select_to_out_ps", "select to out (ps)", high=25, source="budget"),
+    Check("data path", "sumslice", "tau_ps", "summer tau (ps)", high=10, source="budget"),
+    Check("data path", "sumslice", "tap_settling_pct", "tap settled at setup (%)", low=95, source="budget"),
+    Check("data path", "sumslice", "tap1_setup_ps", "tap-1 loop setup (ps)", low=0, source="budget"),
+    Check("data path", "sumslice", "g1_setup_ps", "g1 loop setup (ps)", low=0, source="budget"),
+    Check("data path", "sumslice", "g2_setup_ps", "g2 loop setup (ps)", low=0, source="budget"),
+    Check("rx_demux", "crossing", "setup_min_ps", "least setup (ps)", low=40, source="budget"),
+    Check("rx_demux", "crossing", "hold_min_ps", "least hold (ps)", low=20, source="budget"),
+    Check("rx_demux", "crossing", "order_errors", "bits out of order", high=0, source="budget"),
 )
 
 # which block owns the rows of the limits file that these benches print
 ROW_BLOCKS = {"term": "rx_term", "headroom": "front end", "pi": "rx_pi"}
 BLOCK_ORDER = ("rx_term", "front end", "rx_ctle", "rx_sum_data", "rx_sum_edge", "rx_slicer", "rx_thdac",
-               "rx_lamux", "rx_pi", "rx_clkbuf", "rx_demux")
+               "rx_lamux", "data path", "rx_pi", "rx_clkbuf", "rx_demux")
 
 
 def row_checks(limits_path=LIMITS):
@@ -468,6 +471,8 @@ def main(argv=None):
     parser.add_argument("--table", default=str(TABLE), help="the table to write")
     parser.add_argument("--from-logs", action="store_true", help="read the run folders of an earlier run")
     parser.add_argument("--resume", action="store_true", help="keep every run that finished before")
+    parser.add_argument("--bench", action="append", choices=[bench.name for bench in BENCHES],
+                        help="run only this bench, and keep the others' earlier runs (repeatable)")
     args = parser.parse_args(argv)
     checks = row_checks() + BUDGETS
     if not args.from_logs:
@@ -477,7 +482,8 @@ def main(argv=None):
 
     for case, bench in run_order():
         finished = collect(bench, case, args.folder)
-        if args.from_logs or (args.resume and "not run" not in finished.problems):
+        chosen = not args.bench or bench.name in args.bench
+        if args.from_logs or not chosen or (args.resume and "not run" not in finished.problems):
             results[bench.name, case.name] = finished
             continue
         print(f"{bench.name} at {case.name}", flush=True)
