@@ -50,24 +50,24 @@ Csumn sumn 0 {0.15f*wire}
 * threshold dacs, sign and magnitude codes held by the logic
 Xdacplus plus7 plus6 plus5 plus4 plus3 plus2 plus1 plus0 plusrefp plusrefn ibdac vdd 0 rx_thdac
 Xdacminus minus7 minus6 minus5 minus4 minus3 minus2 minus1 minus0 minusrefp minusrefn ibdac vdd 0 rx_thdac
-Xdacerror error7 error6 error5 error4 error3 error2 error1 error0 errorrefp errorrefn ibdac vdd 0 rx_thdac
+Xdacerror ecode7 ecode6 ecode5 ecode4 ecode3 ecode2 ecode1 ecode0 erefp erefn ibdac vdd 0 rx_thdac
 Cplusrefp plusrefp 0 {0.15f*wire}
 Cplusrefn plusrefn 0 {0.15f*wire}
 Cminusrefp minusrefp 0 {0.15f*wire}
 Cminusrefn minusrefn 0 {0.15f*wire}
-Cerrorrefp errorrefp 0 {0.15f*wire}
-Cerrorrefn errorrefn 0 {0.15f*wire}
+Cerefp erefp 0 {0.15f*wire}
+Cerefn erefn 0 {0.15f*wire}
 
 * slicers
 Xplus sump sumn plusrefp plusrefn ckd plusqp plusqn vdd 0 rx_slicer
 Xminus sump sumn minusrefp minusrefn ckd minusqp minusqn vdd 0 rx_slicer
-Xerror sump sumn errorrefp errorrefn ckd errorqp errorqn vdd 0 rx_slicer
+Xerror sump sumn erefp erefn ckd eqp eqn vdd 0 rx_slicer
 Cplusqp plusqp 0 {0.15f*wire}
 Cplusqn plusqn 0 {0.15f*wire}
 Cminusqp minusqp 0 {0.15f*wire}
 Cminusqn minusqn 0 {0.15f*wire}
-Cerrorqp errorqp 0 {0.15f*wire}
-Cerrorqn errorqn 0 {0.15f*wire}
+Ceqp eqp 0 {0.15f*wire}
+Ceqn eqn 0 {0.15f*wire}
 
 * look-ahead mux, selected by the odd path's decision
 Xmux plusqp plusqn minusqp minusqn oddp oddn ckd ckdb dp dn r1p r1n r2p r2n vdd 0 rx_lamux
@@ -120,7 +120,7 @@ Cr2p r2p 0 {0.15f*wire}
 Cr2n r2n 0 {0.15f*wire}
 
 * error slicer to its demultiplexer
-Xloaderror errorqp vdd demuxinput
+Xloaderror eqp vdd demuxinput
 
 * odd path outputs, driven like rx_lamux's output stages
 .subckt muxoutput a y vdd
@@ -180,14 +180,14 @@ Vminus3 minus3 0 {vdd*bit(minus,3)}
 Vminus2 minus2 0 {vdd*bit(minus,2)}
 Vminus1 minus1 0 {vdd*bit(minus,1)}
 Vminus0 minus0 0 {vdd*bit(minus,0)}
-Verror7 error7 0 {vdd*bit(error,7)}
-Verror6 error6 0 {vdd*bit(error,6)}
-Verror5 error5 0 {vdd*bit(error,5)}
-Verror4 error4 0 {vdd*bit(error,4)}
-Verror3 error3 0 {vdd*bit(error,3)}
-Verror2 error2 0 {vdd*bit(error,2)}
-Verror1 error1 0 {vdd*bit(error,1)}
-Verror0 error0 0 {vdd*bit(error,0)}
+Verror7 ecode7 0 {vdd*bit(error,7)}
+Verror6 ecode6 0 {vdd*bit(error,6)}
+Verror5 ecode5 0 {vdd*bit(error,5)}
+Verror4 ecode4 0 {vdd*bit(error,4)}
+Verror3 ecode3 0 {vdd*bit(error,3)}
+Verror2 ecode2 0 {vdd*bit(error,2)}
+Verror1 ecode1 0 {vdd*bit(error,1)}
+Verror0 ecode0 0 {vdd*bit(error,0)}
 
 * the dac loops start near their operating point, which keeps the op off source stepping
 .options noopiter
