@@ -225,7 +225,10 @@ Look-ahead mux at slow
 
 rx_lamux already drives its select devices from both selp and seln, with no inverter, and every
 mux of the lane is wired to both rails of the other path's mux output. The select is therefore
-differential already, and the figures above are with it.
+differential already, and the figures above are with it. The mux's own bench, with fixed
+thresholds and its own loads, gives 81.2 ps of clock to out and 35.3 ps of select to out at slow,
+and 86.1 and 37.1 ps at slow with doubled wire loads (``python3 model/spice.py bench/lamux_tb.sp
+--corner slow``, with ``--wire 2`` for the second pair).
 
 The select cannot bring the tap-1 margin to 30 ps in any case. While the loop has positive margin
 the select settles before the slicer outputs arrive, so the mux output of bit n is set by the clock
