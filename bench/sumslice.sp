@@ -251,6 +251,30 @@ set level = "$&level"
 alterparam in8 = $level
 alterparam selstart = 1
 alterparam selmove = 0
+
+* the mux edges leave a residue of up to about 1 mV on the summer output through the h2 pair at
+* code 0, which the operating point cannot show, so bits 3 to 8 are moved by what two runs read
+set targets = ( 0.01 -0.01 0.001 -0.001 0.0001 -0.0001 )
+set corrections = ( 0 0 0 0 0 0 )
+foreach pass 1 2
+  reset
+  tran 0.5p 1.85n
+  let sampled = v(sump) - v(sumn) - v(plusrefp) + v(plusrefn)
+  foreach case 1 2 3 4 5 6
+    let bit = $case + 2
+    set bit = "$&bit"
+    let rise = bit + 1
+    meas tran clockstart when v(ckd)=$&vddc*0.1 rise=$&rise
+    meas tran input find sampled at=$&clockstart
+    let correction = $corrections[$case] + input - $targets[$case]
+    set correction$case = "$&correction"
+    let level = ($threshold + $targets[$case] - $offset - correction)/$gain
+    set level = "$&level"
+    alterparam in$bit = $level
+  end
+  set corrections = ( $correction1 $correction2 $correction3 $correction4 $correction5 $correction6 )
+  destroy all
+end
 reset
 tran 0.5p 1.85n
 let sampled = v(sump) - v(sumn) - v(plusrefp) + v(plusrefn)
