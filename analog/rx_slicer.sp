@@ -26,7 +26,8 @@ Nprecharge4 integn clk vdd vdd pmos_slvt l=20n nfin=2 asej={2*fin_area} adej={2*
 
 * sr latch
 * the falling output is pulled down from the inverted setb or resetb at the same time as the other
-* rises, so the second nand no longer adds a gate delay, and the nand is left as a small keeper
+* rises, so the second nand no longer adds a gate delay
+* keep the nand at 4 fins: at 2 fins the threshold search followed the previous decision by 1.6 mV
 Nsetup qp setb vdd vdd pmos_slvt l=20n nfin=4 asej={4*fin_area} adej={4*fin_area} psej={4*fin_perim+end_perim} pdej={4*fin_perim+end_perim}
 Nsetkeep qp qn vdd vdd pmos_slvt l=20n nfin=4 asej={4*fin_area} adej={4*fin_area} psej={4*fin_perim+end_perim} pdej={4*fin_perim+end_perim}
 Nsetdown qp qn stackp vss nmos_slvt l=20n nfin=4 asej={4*fin_area} adej={4*fin_area} psej={4*fin_perim+end_perim} pdej={4*fin_perim+end_perim}
