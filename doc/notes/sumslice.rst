@@ -84,8 +84,8 @@ Results
 -------
 
 Every figure below is from the schematic, made by ``signoff sim signoff/rx.toml sumslice`` at the
-corner named, with ``--at wire=2`` for doubled wire loads. The typical run gives wire 1 and wire 2
-in one command. The slicer is the one with the direct pull-downs described under Slicer latch.
+corner named, with ``--at wire=2`` for doubled wire loads. The slicer is the one with the direct
+pull-downs described under Slicer latch. The typical corner was not run with it in this bench.
 
 .. list-table::
    :header-rows: 1
@@ -101,93 +101,93 @@ in one command. The slicer is the one with the direct pull-downs described under
      - 45 at slow
      - not run
      - not run
-     - not run
+     - 34.9
      - 38.8
-     - not run
+     - 21.6
    * - mux_td_ps
      - 70 at slow
      - not run
      - not run
-     - not run
+     - 70.6
      - 76.9
-     - not run
+     - 43.4
    * - select_to_out_ps
      - 25 at slow
      - not run
      - not run
-     - not run
+     - 35.4
      - 37.9
-     - not run
+     - 21.5
    * - slicer_extra_ps
      -
      - not run
      - not run
-     - not run
+     - 12.0
      - 13.0
-     - not run
+     - 8.0
    * - regeneration_ps
      -
      - not run
      - not run
-     - not run
+     - 1.20
      - 1.29
-     - not run
+     - 0.86
    * - least_input_uv
      -
      - not run
      - not run
-     - not run
+     - below 0.001
      - 0.00392
-     - not run
+     - below 0.001
    * - tap1_setup_ps
      - 0, plan 30
      - not run
      - not run
-     - not run
+     - 17.4
      - 10.1
-     - not run
+     - 48.7
    * - g1_setup_ps
      - 0, plan 25
      - not run
      - not run
-     - not run
+     - 14.3
      - 11.9
-     - not run
+     - 28.2
    * - g2_setup_ps
      - 0, plan 80
      - not run
      - not run
-     - not run
+     - 79.4
      - 73.1
-     - not run
+     - 106.6
    * - tau_ps
      - 10 at slow, wire 2
      - not run
      - not run
-     - not run
+     - 5.1
      - 5.4
-     - not run
+     - 3.5
    * - tap_settling_pct
      - 95
      - not run
      - not run
-     - not run
+     - 100.4
      - 100.3
-     - not run
+     - 99.9
    * - clock_slew_ps
      -
      - not run
      - not run
-     - not run
      - 16.4
-     - not run
+     - 16.4
+     - 7.1
 
 The tap-1 loop closes at every case run, with 10.1 ps at slow with doubled wire loads against the 30
-ps of the plan. The slicer meets its 45 ps budget at every case run. The mux delay is 76.9 ps at
-slow with doubled wire loads, against its 70 ps budget. Note that in normal operation the selected
-slicer's input lies outside an eye at least 50 mV high with the threshold near its middle, so the 10
-uV case needs a nearly closed eye or a threshold at the edge of the eye. The crossed cases were not
-rerun with the new latch.
+ps of the plan. The slicer meets its 45 ps budget at every case run. The mux delay is 70.6 ps at
+slow and 76.9 ps at slow with doubled wire loads, against its 70 ps budget. Note that in normal
+operation the selected slicer's input lies outside an eye at least 50 mV high with the threshold
+near its middle, so the 10 uV case needs a nearly closed eye or a threshold at the edge of the eye.
+The crossed cases were not rerun with the new latch.
 
 Slicer latch
 ------------
@@ -293,13 +293,13 @@ levels, and its g1 and g2 margins at fast with doubled wire loads were not run.
      - 100.6
    * - attempt 2
      - slow
-     - not run
-     - not run
-     - not run
-     - not run
-     - not run
-     - not run
-     - not run
+     - 34.9
+     - 70.6
+     - 35.4
+     - 12.0
+     - 17.4
+     - 14.3
+     - 79.4
    * - attempt 2
      - slow, w2
      - 38.8
@@ -311,13 +311,13 @@ levels, and its g1 and g2 margins at fast with doubled wire loads were not run.
      - 73.1
    * - attempt 2
      - fast, w2
-     - not run
-     - not run
-     - not run
-     - not run
-     - not run
-     - not run
-     - not run
+     - 21.6
+     - 43.4
+     - 21.5
+     - 8.0
+     - 48.7
+     - 28.2
+     - 106.6
    * - attempt 2
      - typical
      - not run
@@ -340,7 +340,8 @@ fins. It moved the threshold by 9.9 mV in the same screening, and it is the desi
 
 At typical the slicer bench gives 33.7 uA per slicer with the decisions toggling, against 28.5 uA
 before (``python3 model/spice.py bench/slicer_tb.sp --corner typical``), so ten slicers take 52 uA
-more. The mux bench was not rerun at typical after the change.
+more. The mux bench at typical gives 77.8 uA for the mux with its own slicers toggling, against 78.1
+uA before, from the same command with ``bench/lamux_tb.sp``.
 
 Look-ahead mux
 --------------
@@ -380,22 +381,22 @@ and ``bench/lamux_tb.sp`` at each corner. The mux bench drives the mux from two 
      - 32.9
      - 38.0
    * - Mux clock to out, td (ps)
-     - not run
-     - not run
-     - not run
+     - 52.6
+     - 71.1
+     - 41.4
    * - Mux select to out (ps)
-     - not run
-     - not run
-     - not run
+     - 26.0
+     - 35.3
+     - 20.5
    * - Mux hold after clock (ps)
-     - not run
-     - not run
-     - not run
+     - 15.9
+     - 19.9
+     - 12.9
    * - Mux r2 valid (ps)
-     - not run
-     - not run
-     - not run
+     - 214.0
+     - 218.8
+     - 210.7
    * - Mux current, toggling (uA)
-     - not run
-     - not run
-     - not run
+     - 77.8
+     - 77.0
+     - 87.8
