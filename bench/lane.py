@@ -436,7 +436,7 @@ Cck8 ck8 0 2f
 .control
 save {vectors} i(vdd) i(vddd)
 tran 1p {stop:.4e} 0 {5 * STEP:.1e}
-rusage trantime
+rusage trantime traniter tranpoints
 wrdata lane.txt {vectors} i(vdd)+i(vddd)
 let tend = time[length(time)-1]
 echo "sim_stop = {stop:.6e}"
