@@ -92,7 +92,8 @@ its own solver or runs ``.noise``, which KLU breaks. Operating-point decks (the 
 Sparse 1.3, because an operating point can fail under KLU. The lane's transmitter and quadrature
 clocks are B sources of time with the same corners as before. The maximum step stays at 5 ps. The
 lane prints ``cpu_s_per_ui``, the transient CPU seconds that ngspice reports (``rusage trantime``)
-over the UI simulated.
+over the UI simulated. Its log also holds the transient's Newton iterations and time points
+(``rusage traniter tranpoints``).
 
 The deck benches that signoff runs directly (``bench/*.sp``) are not written by the lane driver and
 are unchanged.
@@ -146,6 +147,82 @@ beside the deck as ``NAME_stalled.log``. In the typical lane run below, the puls
 of the eight offset decks stalled at 34 ps and completed on the rerun, and the lane transient
 itself did not stall. The first 2 ns of the lane deck at fast stalled and completed on the
 rerun in 104 s of CPU, 5.2 s a UI, so a fast lane that stalls costs about twice as much.
+
+Step limit and integration
+--------------------------
+
+These runs are the first 2 ns of the lane deck at typical with the 134-FinFET demultiplexer, the
+summer reference that tracks Vt and the replica-biased interpolator, all from the schematic. They
+use the codes of a ``--codes-only`` run made before those blocks were merged, which is enough for a
+cost and accuracy comparison. Each was an edit of the deck that ``bench/lane.py --short 2e-9``
+writes, with KLU and B sources, run one at a time.
+
+=====================================  ========  ========  ==========  ===========  =============  ==================================
+Deck (first 2 ns at typical)           Accepted  Rejected  Iterations  Iterations   Transient CPU  Result
+                                       points    points                a point
+=====================================  ========  ========  ==========  ===========  =============  ==================================
+5 ps step (the lane as it is)          413       0         2,003       4.85         48 s           ran to 2 ns
+2 ps step (accuracy reference)         1,012     0         3,704       3.66         118 s          ran to 2 ns
+6 ps step                              349       1         2,562       7.34         57 s           ran to 2 ns
+7 ps step                              159       17        6,934       43.6         141 s          stalled at 0.97 ns, node xch.p750
+8 ps step                              13        14        2,896       223          52 s           stalled at 18 ps, node xch.p753
+Gear, ``maxord=2``, 5 ps step          430       10        2,958       6.88         66 s           ran to 2 ns
+Trapezoidal, ``xmu=0.3``, 5 ps step    423       5         2,744       6.49         62 s           ran to 2 ns
+=====================================  ========  ========  ==========  ===========  =============  ==================================
+
+The completed runs were compared with the 2 ps reference over the last 0.6 ns, as in the accuracy
+table above. The decisions are the 48 demultiplexer outputs sampled at the ck4 words.
+
+===============================  ==============  ================  ===========  =======  =========
+Run against the 2 ps reference   Summer outputs  Summers at their  Clock edges  Supply   Decisions
+                                                 sampling clock                 current  differing
+===============================  ==============  ================  ===========  =======  =========
+5 ps step                        3.2 mV          2.1 mV            0.81 ps      0.3%     0
+6 ps step                        4.0 mV          3.0 mV            1.48 ps      0.2%     0
+Gear, 5 ps step                  6.9 mV          5.7 mV            0.48 ps      0.3%     0
+``xmu=0.3``, 5 ps step           23 mV           21 mV             2.1 ps       0.5%     0
+===============================  ==============  ================  ===========  =======  =========
+
+A longer step gives fewer points, but each needs more Newton iterations. The 6 ps step saves 15% of
+the points and costs 28% more iterations, and it moves the clock edges by 1.5 ps, about twice the
+5 ps step's own error. The 7 and 8 ps steps stalled at nodes of the channel ladder. Each ladder cell
+is 155 pH and 40 fF, a delay of 2.5 ps, so the ladder's highest modes have periods below 8 ps, which
+the trapezoidal rule does not damp. This is the likely reason why the step cannot grow past 5 ps
+with this ladder, but a ladder with longer cells was not tried.
+
+Gear integration and ``xmu=0.3`` each raise the iterations by 37 to 48% and move the summer outputs
+by more than the 5 ps step's own error (with ``xmu=0.3``, one edge summer took the other sign at its
+clock). The lane therefore keeps trapezoidal integration and the 5 ps step.
+
+Start-up stall trials
+---------------------
+
+The trials used the first 2 ns of the lane at fast, where the stall is most frequent, with the codes
+of a fast ``--codes-only`` run made before the merge. Each deck was run once without the gear rerun.
+The latch nodes were set to 0 on one node of each latch pair, in one consistent decided state: the
+slicer output qn, and in each mux the outputs dn, r1n and r2n and the internal nodes holdp, copy1p
+and copy2p. The divider and demultiplexers were not set, because they sit on vddd, which is 0 at the
+operating point and rises over the first 100 ps.
+
+======================================================  ========  ========  ==========  ================================
+Deck (first 2 ns at fast)                               Accepted  Rejected  Iterations  Result
+                                                        points    points
+======================================================  ========  ========  ==========  ================================
+The lane as it is                                       229       16        3,920       stalled at 1.05 ns, node iref
+``.nodeset`` at 0 on one node of every latch            13        14        138         stalled at 15 ps, node iref
+I and Q clocks held at their common mode to 40 ps       96        16        1,598       stalled at 390 ps, node xch.p755
+Both of the above                                       103       19        2,456       stalled at 392 ps, node iref
+``.ic`` without ``uic`` on the same latch nodes         90        17        1,776       stalled at 349 ps, node iref
+``.options rshunt=1e9``                                 183       19        3,482       stalled at 791 ps, node iref
+======================================================  ========  ========  ==========  ================================
+
+Every fast deck that ran past 0.3 ns took 17 to 24 iterations for each accepted point, against 4.85
+at typical, and every fast deck stalled within its first 1.1 ns. The fast stall is therefore not a start-up event of
+balanced latches, and none of these changes removes it. At typical the same ``.nodeset`` lines gave
+exactly the point and iteration counts of the deck without them, and the same waveforms within
+0.1 uV, so the typical operating point did not change either. None of the changes is kept, and the
+gear rerun in ``model/spice.py`` stays. The slow corner and the pulse and offset decks were not
+tried on their own.
 
 Full lane at typical
 --------------------
