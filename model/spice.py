@@ -21,6 +21,7 @@ TRANSIENT = re.compile(r"^\s*\.?tran\s", re.I | re.M)
 NOISE = re.compile(r"^\s*\.?noise\s", re.I | re.M)
 SOLVER = re.compile(r"^\s*\.options?\b.*\b(klu|sparse)\b", re.I | re.M)
 STALL = re.compile(r"timestep too small", re.I)
+OPERATING_POINT_FAILED = re.compile(r"transient op failed|operating point could not be simulated", re.I)
 STEP_LIMIT = re.compile(r"^(\s*\.?tran\s+\S+\s+\S+\s+\S+\s+)\S+", re.I | re.M)
 TRANSIENT_TIME = re.compile(r"^\s*Transient analysis time\s*=\s*(\S+)\s*$", re.M)
 
@@ -143,6 +144,15 @@ def run(body, folder, name, corner_name, wire=None, expect=(), timeout_minutes=6
     deck.write_text(f"{title}\n.include header.spice\n.include cells.spice\n{solver(rest)}{rest}")
     log = folder / f"{name}.log"
     text, code = simulate(deck, timeout_minutes)
+
+    # KLU can miss an operating point that Sparse 1.3 finds (the threshold gain deck at fast), so the
+    # transient is run once more with Sparse 1.3
+    if OPERATING_POINT_FAILED.search(text) and solver(rest):
+        (folder / f"{name}_klu.log").write_text(text)
+        print(f"{deck}: no operating point with KLU; rerunning it with Sparse 1.3", file=sys.stderr, flush=True)
+        rest = ".options sparse\n" + rest
+        deck.write_text(f"{title}\n.include header.spice\n.include cells.spice\n{rest}")
+        text, code = simulate(deck, timeout_minutes)
 
     # a transient can stall in its first 0.3 ns after a gmin-stepped operating point, at a node that
     # changes from run to run, so it is run once more with gear integration and a 2 ps step

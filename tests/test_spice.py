@@ -99,3 +99,33 @@ def test_an_operating_point_is_not_rerun(monkeypatch, tmp_path):
     with pytest.raises(SimulationError):
         spice.run("tap gain\n.control\nop\n.endc\n.end\n", tmp_path, "tap", "typical", cells="")
     assert len(decks) == 1
+
+
+# operating points that KLU misses
+
+NO_OPERATING_POINT = ("Warning: source stepping failed\nError: Transient op failed, timestep too small\n"
+                      "doAnalyses: TRAN:  Timestep too small; initial timepoint: trouble with node \"iref\"\n")
+
+
+def test_a_failed_operating_point_is_run_once_more_with_sparse(monkeypatch, tmp_path):
+    decks = fake_ngspice(monkeypatch, [NO_OPERATING_POINT, GOOD])
+    found = spice.run(TRANSIENT, tmp_path, "gain", "fast", cells="")
+    assert found["hold"] == 0.25
+    assert len(decks) == 2
+    assert ".options klu" in decks[0] and ".options sparse" not in decks[0]
+    assert ".options sparse" in decks[1] and ".options klu" not in decks[1] and "method=gear" not in decks[1]
+    assert (tmp_path / "gain_klu.log").read_text() == NO_OPERATING_POINT
+
+
+def test_no_operating_point_with_either_solver_fails(monkeypatch, tmp_path):
+    decks = fake_ngspice(monkeypatch, [NO_OPERATING_POINT, NO_OPERATING_POINT, NO_OPERATING_POINT, GOOD])
+    with pytest.raises(SimulationError, match="Transient op failed"):
+        spice.run(TRANSIENT, tmp_path, "gain", "fast", cells="")
+    assert len(decks) == 3 and "method=gear" in decks[2]
+
+
+def test_a_deck_with_its_own_solver_is_not_switched(monkeypatch, tmp_path):
+    own = "gain\n.options sparse\n.control\ntran 1p 1n 0 5p\n.endc\n.end\n"
+    decks = fake_ngspice(monkeypatch, [NO_OPERATING_POINT, GOOD])
+    spice.run(own, tmp_path, "gain", "fast", cells="")
+    assert decks[1].count(".options sparse") == 1 and "method=gear" in decks[1]
