@@ -149,7 +149,8 @@ def run(body, folder, name, corner_name, wire=None, expect=(), timeout_minutes=6
     # transient is run once more with Sparse 1.3
     if OPERATING_POINT_FAILED.search(text) and solver(rest):
         (folder / f"{name}_klu.log").write_text(text)
-        print(f"{deck}: no operating point with KLU; rerunning it with Sparse 1.3", file=sys.stderr, flush=True)
+        print(f"{deck}: no operating point with KLU, see {name}_klu.log; rerunning it with Sparse 1.3",
+              file=sys.stderr, flush=True)
         rest = ".options sparse\n" + rest
         deck.write_text(f"{title}\n.include header.spice\n.include cells.spice\n{rest}")
         text, code = simulate(deck, timeout_minutes)
@@ -158,7 +159,8 @@ def run(body, folder, name, corner_name, wire=None, expect=(), timeout_minutes=6
     # changes from run to run, so it is run once more with gear integration and a 2 ps step
     if STALL.search(text) and TRANSIENT.search(rest):
         (folder / f"{name}_stalled.log").write_text(text)
-        print(f"{deck}: {failures(text)[0]}; rerunning it with gear integration and a 2 ps step",
+        # signoff takes any ngspice failure text in the output for a failed run, so the notice quotes none
+        print(f"{deck}: stalled, see {name}_stalled.log; rerunning it with gear integration and a 2 ps step",
               file=sys.stderr, flush=True)
         rest = stall_rerun(rest)
         deck.write_text(f"{title}\n.include header.spice\n.include cells.spice\n{solver(rest)}{rest}")

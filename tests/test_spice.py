@@ -129,3 +129,12 @@ def test_a_deck_with_its_own_solver_is_not_switched(monkeypatch, tmp_path):
     decks = fake_ngspice(monkeypatch, [NO_OPERATING_POINT, GOOD])
     spice.run(own, tmp_path, "gain", "fast", cells="")
     assert decks[1].count(".options sparse") == 1 and "method=gear" in decks[1]
+
+
+def test_rerun_notices_quote_no_failure_text(monkeypatch, tmp_path, capsys):
+    fake_ngspice(monkeypatch, [STALLED, GOOD, NO_OPERATING_POINT, GOOD])
+    spice.run(TRANSIENT, tmp_path / "stall", "lane", "typical", cells="")
+    spice.run(TRANSIENT, tmp_path / "klu", "gain", "fast", cells="")
+    notices = capsys.readouterr().err.lower()
+    assert "lane_stalled.log" in notices and "gain_klu.log" in notices
+    assert "too small" not in notices and "error" not in notices and "failed" not in notices

@@ -142,7 +142,11 @@ exactly 25 uA at 0.355 V, the typical operating point of iref. The node sits bet
 the bench a real source impedance but does not remove the stall.
 
 A transient that stalls is run once more with gear integration and a 2 ps step limit, now by
-``model/spice.py`` for every deck, and a rerun that stalls again fails. The stalled log is kept
+``model/spice.py`` for every deck, and a rerun that stalls again fails. A transient whose operating
+point fails under KLU (gmin and source stepping both fail) is first run once more with Sparse 1.3.
+The threshold gain deck at fast (second step of the code search) needs this. Its operating point
+failed under KLU and was found by Sparse 1.3 with dynamic gmin stepping, and the gear rerun alone
+does not help, because it changes only the transient. The KLU log is kept as ``NAME_klu.log``. The stalled log is kept
 beside the deck as ``NAME_stalled.log``. In the typical lane run below, the pulse deck and three
 of the eight offset decks stalled at 34 ps and completed on the rerun, and the lane transient
 itself did not stall. The first 2 ns of the lane deck at fast stalled and completed on the
@@ -224,32 +228,46 @@ exactly the point and iteration counts of the deck without them, and the same wa
 gear rerun in ``model/spice.py`` stays. The slow corner and the pulse and offset decks were not
 tried on their own.
 
-Full lane at typical
---------------------
+Full lane runs
+--------------
 
-The lane was run once at typical with the settings above
-(``signoff sim signoff/rx.toml lane --corner typical --at wire=1 -j 1``). Its transient ran to
-19.76 ns (198 UI) in 542 s of CPU. The eye plot needs matplotlib, which was missing from the
-machine, so the run stopped after the transient. matplotlib was installed and the figures were
-computed with the lane driver's own ``lane_figures`` from that run's waveforms and codes.
+The lane was run at typical and fast with the settings above and the merged blocks, one corner at a
+time (``signoff sim signoff/rx.toml lane --corner CORNER --at wire=1 -j 1``). Every figure is from
+the schematic. The earlier typical run was made before the merge, and its eye figures were computed
+afterwards from its waveforms, because matplotlib was then missing from the machine.
 
-============================  ============  ===================
-Figure                        This run      Earlier typical run
-============================  ============  ===================
-Bit errors, data and edge     0             0
-Bits compared                 152           152
-Data eye height               185.7 mV      186 mV
-Crossing spread               0.1247 UI     0.122 UI
-Energy                        0.707 pJ/bit  0.71 pJ/bit
-Codes at full scale           0             0
-CPU a UI (``cpu_s_per_ui``)   2.74 s        about 5 s
-============================  ============  ===================
+===============================  ============  ============  =====================
+Figure                           Typical       Fast          Typical, before merge
+===============================  ============  ============  =====================
+Bit errors, data and edge        0             0             0
+Bits compared                    144           144           152
+Data eye height                  183.5 mV      146.7 mV      185.7 mV
+Crossing spread                  0.1240 UI     0.1531 UI     0.1247 UI
+Energy                           0.708 pJ/bit  0.945 pJ/bit  0.707 pJ/bit
+Codes at full scale              0             0             0
+Transient simulated              19.16 ns      19.16 ns      19.76 ns
+Transient CPU                    533 s         1,197 s       542 s
+Newton iterations                19,598        38,477        not recorded
+Time points                      3,855         9,592         not recorded
+CPU a UI (``cpu_s_per_ui``)      2.78 s        6.25 s        2.74 s
+===============================  ============  ============  =====================
 
-The slow and fast lanes were not run. The 2 s a UI is not met at typical, and the first 2 ns at
-fast took 5.2 s a UI with its rerun.
+At fast the lane transient stalled at 255 ps (node iref, after 82 time points, 1,244 iterations
+and 39 s) and completed on the gear rerun with the 2 ps step, whose counts and CPU time are those in
+the table. ``cpu_s_per_ui`` counts the rerun only. Every offset deck of that run stalled at 53 to
+57 ps, during the first edge of the bench slicer clocks, and so did two threshold gain decks. All
+completed on the rerun. Three threshold gain decks found no operating point under KLU and found one
+with Sparse 1.3. signoff reported the fast figures as not measured, because the rerun notice quoted
+ngspice's "Timestep too small" line, which signoff takes for a failed run. The notice now quotes no
+failure text, and the figures above are those the lane printed in that run. The fast lane was not
+run again after the change.
+
+The slow lane was not run. The 2 s a UI is not met at typical or fast.
 
 Channel
 -------
 
 The channel ladder is 2 to 3% of the lane's time, so it is kept as it is, and the vector fit with a
-T line was not tried.
+T line was not tried. Its 2.5 ps cells are the likely bound on the step limit, as described under
+the step limit trials above, so a ladder with fewer and longer cells may allow a longer step. That
+ladder was not generated.
