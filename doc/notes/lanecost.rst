@@ -144,9 +144,9 @@ the bench a real source impedance but does not remove the stall.
 A transient that stalls is run once more with gear integration and a 2 ps step limit, now by
 ``model/spice.py`` for every deck, and a rerun that stalls again fails. A transient whose operating
 point fails under KLU (gmin and source stepping both fail) is first run once more with Sparse 1.3.
-The threshold gain deck at fast (second step of the code search) needs this. Its operating point
-failed under KLU and was found by Sparse 1.3 with dynamic gmin stepping, and the gear rerun alone
-does not help, because it changes only the transient. The KLU log is kept as ``NAME_klu.log``. The stalled log is kept
+Three of the eight threshold gain decks of the fast lane run need this. Their operating point
+failed under KLU and was found by Sparse 1.3 with dynamic gmin stepping. The gear rerun alone does
+not help, because it changes only the transient. The KLU log is kept as ``NAME_klu.log``. The stalled log is kept
 beside the deck as ``NAME_stalled.log``. In the typical lane run below, the pulse deck and three
 of the eight offset decks stalled at 34 ps and completed on the rerun, and the lane transient
 itself did not stall. The first 2 ns of the lane deck at fast stalled and completed on the
