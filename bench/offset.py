@@ -376,10 +376,6 @@ def conservative_direction(history):
     return {"up": history["up"] >= 0, "down": history["down"] < 0}
 
 
-def with_gear(body):
-    return body.replace(" 0 5p\n", " 0 2p\n").replace("\n.control\n", "\n.options method=gear\n.control\n", 1)
-
-
 def mirrored(window, side):
     return window if side == "up" else (-window[1], -window[0])
 
@@ -397,23 +393,9 @@ def main():
     seeds = SEEDS[:args.seeds]
     cells = spice.netlist()
 
-    gear = []
-
     def run(body, where, name):
         print(f"running {Path(where).relative_to(folder)}", file=sys.stderr, flush=True)
-        if gear and "\ntran " in body:
-            body = with_gear(body)
-        try:
-            return spice.run(body, where, name, args.corner, cells=cells)
-        except spice.SimulationError as error:
-            # a transient that stalls on a bias block's gate node is run once more with gear integration and
-            # a 2 ps step limit, as the lane does, and so is every later transient of the corner
-            if "timestep too small" not in str(error).lower() or "\ntran " not in body or gear:
-                raise
-            gear.append(where)
-            print(f"rerunning {Path(where).relative_to(folder)} and the rest with gear integration",
-                  file=sys.stderr, flush=True)
-            return spice.run(with_gear(body), where, name, args.corner, cells=cells)
+        return spice.run(body, where, name, args.corner, cells=cells)
 
     draws = {seed: mismatch(seed) for seed in seeds}
     (folder / "seeds.json").write_text(json.dumps({"sigma_v": MISMATCH_SIGMA, "draws": draws}, indent=1))
@@ -494,7 +476,7 @@ def main():
                "reach_up_nominal_mv": fits["up"]["nominal"] * 1e3, "reach_down_nominal_mv": fits["down"]["nominal"] * 1e3,
                "dac_up_mv": nominal_dac["up"] * 1e3, "dac_down_mv": nominal_dac["down"] * 1e3,
                "history_up_mv": history["up"] * 1e3, "history_down_mv": history["down"] * 1e3,
-               "prediction_error_max_mv": max(errors) * 1e3, "retries": retries, "gear": int(bool(gear))}
+               "prediction_error_max_mv": max(errors) * 1e3, "retries": retries}
     for name, number in figures.items():
         print(f"{name} = {number:.6g}")
     return 0

@@ -1,7 +1,20 @@
 Design notes
 ============
 
-Each failure met while designing the lane, with its cause and fix.
+Each failure met while designing the lane, with its cause and fix. The notes of later changes are
+kept beside the design and figures of the block they concern, in ``doc/notes/``:
+
+=====================  ==============================================================================
+Notes                  Contents
+=====================  ==============================================================================
+``demux.rst``          the demultiplexer retimed into the data clock, and the crossing bench
+``headroom.rst``       the summer reference that follows Vt, the DAC target, headroom at every case
+``pi.rst``             the interpolator tails biased against a resistor replica
+``sumslice.rst``       the summer-and-slicer bench, the loop setup margins and the faster slicer latch
+``offset.rst``         the offset bench over 20 named seeds
+``lanecost.rst``       the lane's simulation cost and the start-up stall
+``crossed.rst``        the crossed corners and their table
+=====================  ==============================================================================
 
 Lane and simulation
 -------------------
@@ -182,8 +195,11 @@ Temperature undone by reset
 Look-ahead mux over its delay budget at slow
    The mux waits for the slicer's late falling output and then pulls up through two PMOS in
    series, so its clock-to-out is 81 ps at slow against 70 ps and its select-to-out 35 ps against
-   25 ps. Upsizing saved only 5 ps at typical. This is open: a differential select that starts
-   every transition from the slicer's early edge, and a lighter select load, are the next step.
+   25 ps. Upsizing saved only 5 ps at typical. The mux already takes both select rails, so a
+   differential select gains nothing. The slicer's SR latch now pulls its falling output down
+   straight from the StrongARM node of the other side, which takes a NAND delay out of the later
+   rail and brings td at slow to 71 ps (see ``doc/notes/sumslice.rst``). Select to out is still
+   35 ps at slow.
 
 Divider and demultiplexer
 -------------------------

@@ -3,8 +3,11 @@ Design review
 
 These findings came from a review of the plan against the requirements. Each was shown with a failing
 case and fixed in the plan. Findings 10 to 12 come from a second reading of the plan, in which nothing
-was simulated. The last column names the test or run that covers each
-finding, or says plainly that nothing covers it yet and which part will.
+was simulated. Findings 13 to 16 come from a reading of the first transistor lane (its netlists, the
+lane driver, the decks and the waveforms of every lane case), with short benches run at one corner to
+settle what the waveforms suggested, and findings 17 to 20 from a reading of the fixes of 13 to 15 with
+short crossing and headroom runs. The last column names the test or run that covers each finding, or
+says plainly that nothing covers it yet and which part will.
 
 .. list-table::
    :header-rows: 1
@@ -38,8 +41,8 @@ finding, or says plainly that nothing covers it yet and which part will.
        allowance left out two pairs.
      - Signed 8-bit threshold DACs at 2 mV. The main cursor target is 100 mV, so the summer carries
        340 mVppd. The offset figure subtracts the path offset and the summer's full swing.
-     - The lane prints the codes at full scale (row codes_in_range). Row offset_range is not built
-       yet (bench offset).
+     - The lane prints the codes at full scale (row codes_in_range). Row offset_range (bench
+       offset, 20 named seeds at every corner).
    * - 4
      - critical
      - With edge taps on d(n-1) to d(n-3) no tap moves every crossing alike, so the constraint pins
@@ -105,3 +108,76 @@ finding, or says plainly that nothing covers it yet and which part will.
      - rx_digital gets a data[15:0] output updated every ck8 cycle, with ck8 brought out as the word
        clock, the bit order stated and the register port synchronous to ck8.
      - Not built yet. The logic bench will check data[15:0].
+   * - 13
+     - critical
+     - At slow with doubled wire loads the edge-270 demultiplexer sampled ck2 through a 1-fin delay
+       chain that grew from 117 to 152 ps, while ck2 moved only 52 to 65 ps after ckd. The sampler
+       closed inside ck2's edge, read the same level on both edges, and the stages behind it floated
+       at mid-rail, so 19 edge bits mismatched. At wire 1 it closed at ck2's 50% point.
+     - Each path's mux output is retimed into the data clock first, and every later stage runs from
+       ck2 and ck4 of the data divider with no untracked delay chain.
+     - Bench crossing (rx_clkdiv and the six rx_demux as in the lane) at slow and fast, wire 1 and 2,
+       with rows demux_setup, demux_hold and demux_order. Row prbs_wire2x (lane at slow with doubled
+       wire loads).
+   * - 14
+     - major
+     - At the crossed cases the summer input pair went into triode (-19.0 mV at fast, 125 C, 0.735 V
+       and resistors 15% high), because its drain-source voltage was the difference of two resistor
+       drops that did not track. The interpolator swing followed its load resistors down to about
+       240 mVppd at slow with resistors 15% low.
+     - The summer gap below the CTLE output is set from a replica of the summer input pair (finding
+       18). The interpolator tails are biased against a resistor replica.
+     - Bench headroom at the crossed cases (rows headroom_fast_hot, headroom_passives_crossed,
+       headroom_passives_crossed_fast and headroom_typical_hot_low). Bench pi at the crossed cases
+       (rows pi_inl_*, pi_monotonic_* and pi_swing_*, and pi_swing at slow).
+   * - 15
+     - major
+     - The reference transition (+1, +1) of the first lane is the class farthest from the eye-height
+       optimum at every corner, so a CDR locked on it lands 0.11 to 0.15 UI away, while (-1, -1)
+       sits 0.01 to 0.04 UI away. The lane sampled at a searched optimum that no CDR would hold,
+       with a pulse fitted while the slicer clocks were stopped.
+     - The model's sweep picks the reference class and its reset value. The lane runs at the code
+       the logic's CDR found on the model, with the pulse fitted while the clocks run.
+     - Not covered yet. Row lock_phase and the lane on trained codes need the model and the logic
+       (listed in signoff/pending under model and rtl).
+   * - 16
+     - minor
+     - Every demultiplexer stage after the ck2 sampler was C2MOS with no keeper, so a stopped or late
+       clock, or start-up before the divider ran, left mid-rail nodes at the logic inputs.
+     - Keepers or static storage on every demultiplexer node (with finding 13).
+     - Bench crossing, whose word-order check fails on any bit that is not as sent. Every latch of
+       rx_demux holds its level with clocked feedback.
+   * - 17
+     - major
+     - Retiming the even streams on ckd alone moves the race rather than removing it, because ck2
+       also changes on the ckd edge, a few ps after a ckd flop's output lands.
+     - Every ckd flop is followed by a ckdb latch, so all six streams change at ckdb plus the clock
+       to Q, well away from both ck2 edges. The word slot is {d(m), d(m+1), e(m, m+1),
+       e(m+1, m+2)} at every corner.
+     - Bench crossing at slow and fast, wire 1 and 2, which measures setup and hold at every retiming
+       stage and checks the word order (rows demux_setup, demux_hold and demux_order).
+   * - 18
+     - major
+     - A summer reference that tracked only the CTLE load's resistor drop left -11.2 mV at fast,
+       125 C, 0.735 V and resistors 15% high, and took the fast corner at 125 C from +1.7 to
+       -3.1 mV, because the summer pair's limit there is its threshold voltage.
+     - The gap is set from a replica of the summer input pair held at the top of the swing, so it
+       follows the threshold voltage.
+     - Row headroom at every corner and the project's headroom rows at the crossed cases, among them
+       fast at 125 C with resistors 15% high at 0.665 and 0.735 V.
+   * - 19
+     - minor
+     - The threshold DAC's target was a copy of the old summer reference, 9 mV off the summer output
+       at the resistor extremes and further off once the gap tracks the threshold voltage.
+     - The DAC takes its target from the summer's new reference node.
+     - Bench thdac_tb at the three corners and the crossed-corner table (doc/crossed_corners.rst),
+       which hold the DAC's common mode within 20 mV of the summer's. Bench offset measures every
+       slicer's reach with the DAC as the slicer sees it.
+   * - 20
+     - major
+     - With (-1, -1) as the reference, lock_phase keeps about 0.001 UI on the plan's own
+       allowances (class offset, data-to-edge spacing and mean tracking error), so any reading that
+       includes the code dither fails.
+     - A signed phase-trim register g0 in the constraint moves the lock point onto the eye-height
+       optimum.
+     - Not covered yet. Row lock_phase with the dither in its reading needs the model and the logic.

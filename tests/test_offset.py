@@ -200,10 +200,3 @@ def test_failed_simulation_exits_non_zero(tmp_path):
                             capture_output=True, text=True)
     assert result.returncode != 0
     assert "cal_margin_mv" not in result.stdout
-
-
-def test_gear_rerun_tightens_the_step():
-    body = "title\nV1 a 0 1\n.control\ntran 1p 1.0e-09 0 5p\n.endc\n.end\n"
-    rerun = offset.with_gear(body)
-    assert "tran 1p 1.0e-09 0 2p\n" in rerun
-    assert rerun.index(".options method=gear") < rerun.index(".control")

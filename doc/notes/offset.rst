@@ -104,7 +104,9 @@ takes the rest. At +127 the reach moves by 1.29 to 1.33 mV for each millivolt of
 slicer pair, and at -127 by 0.68 to 0.74 mV, so the slicer alone contributes about 18 mV sigma at +127.
 
 The fast corner costs more than the others because its slicer runs stall with trapezoidal integration
-and are all run with gear integration at a 2 ps step limit.
+and are run again with gear integration at a 2 ps step limit. The CPU times above were taken while the
+bench kept gear integration for every run after the first stall of a corner; it now leaves that rerun
+to the ngspice runner, run by run.
 
 Failures met
 ------------
@@ -127,6 +129,5 @@ Prediction misses at slow
 
 Transient stalls at fast
    At fast a slicer run stopped with a time step too small on the gate node of a bias block, and with
-   gear integration at a 5 ps limit on a latch node. As in the lane, such a run is repeated with gear
-   integration and a 2 ps step limit, and every later run of the corner uses them too, because at fast
-   every seed's run stalled once otherwise.
+   gear integration at a 5 ps limit on a latch node. The ngspice runner (``model/spice.py``) reruns
+   such a run with gear integration and a 2 ps step limit, as it does for the lane.
