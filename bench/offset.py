@@ -181,7 +181,7 @@ def input_source(name, common, levels, edge=10e-12):
     lines = []
     for side, sign in (("p", 1), ("n", -1)):
         points = [common + sign * value / 2 for value in values]
-        lines.append(f"V{name}{side} {name}s{side} 0 {sources.pwl_text(times, points)}")
+        lines.append(sources.pwl_source(f"{name}{side}", f"{name}s{side}", times, points))
         lines.append(f"R{name}{side} {name}s{side} {name}{side} {SOURCE_OHMS}")
     return "\n".join(lines)
 

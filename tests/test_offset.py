@@ -200,3 +200,10 @@ def test_failed_simulation_exits_non_zero(tmp_path):
                             capture_output=True, text=True)
     assert result.returncode != 0
     assert "cal_margin_mv" not in result.stdout
+
+
+def test_staircase_source_steps_both_sides_apart():
+    plus, minus = offset.input_source("in", 0.5, [0.0, 0.02]).split("Binn")
+    assert plus.startswith("Binp insp 0 v=pwl(time,") and "Rinp insp inp 200" in plus
+    assert minus.startswith(" insn 0 v=pwl(time,") and "Rinn insn inn 200" in minus
+    assert "0.5, 1.9000e-10, 0.51)" in plus and "0.5, 1.9000e-10, 0.49)" in minus
