@@ -22,7 +22,7 @@ NOISE = re.compile(r"^\s*\.?noise\s", re.I | re.M)
 SOLVER = re.compile(r"^\s*\.options?\b.*\b(klu|sparse)\b", re.I | re.M)
 STALL = re.compile(r"timestep too small", re.I)
 OPERATING_POINT_FAILED = re.compile(r"transient op failed|operating point could not be simulated", re.I)
-STEP_LIMIT = re.compile(r"^(\s*\.?tran\s+\S+\s+\S+\s+\S+\s+)\S+", re.I | re.M)
+STEP_LIMIT = re.compile(r"^([ \t]*\.?tran[ \t]+\S+[ \t]+\S+)(?:[ \t]+(\S+))?(?:[ \t]+\S+)?[ \t]*$", re.I | re.M)
 TRANSIENT_TIME = re.compile(r"^\s*Transient analysis time\s*=\s*(\S+)\s*$", re.M)
 
 
@@ -131,7 +131,7 @@ def transient_seconds(text):
 
 def stall_rerun(body):
     """The deck with gear integration and a 2 ps step limit, for a transient that stalled."""
-    body = STEP_LIMIT.sub(r"\g<1>2p", body)
+    body = STEP_LIMIT.sub(lambda line: f"{line[1]} {line[2] or 0} 2p", body)
     return re.sub(r"^\.control\s*$", ".options method=gear\n.control", body, count=1, flags=re.M)
 
 

@@ -138,3 +138,9 @@ def test_rerun_notices_quote_no_failure_text(monkeypatch, tmp_path, capsys):
     notices = capsys.readouterr().err.lower()
     assert "lane_stalled.log" in notices and "gain_klu.log" in notices
     assert "too small" not in notices and "error" not in notices and "failed" not in notices
+
+
+def test_stall_rerun_limits_a_short_tran_line_alone():
+    body = stall_rerun("\n.control\ntran 0.25p 300p\nlet half = 2\nmeas tran t0 when v(a)=half fall=1\n.endc\n")
+    assert "\ntran 0.25p 300p 0 2p\nlet half = 2\n" in body
+    assert "meas tran t0 when v(a)=half fall=1" in body
