@@ -46,31 +46,70 @@ Block results
 -------------
 
 Every figure below is from the schematic: an ngspice run of the transistor netlist with the kit's
-BSIM-CMG models, estimated wire loads and junction areas. The deck named in each row made it.
+BSIM-CMG models, estimated wire loads and junction areas. The bench named in each row made it, at the
+corner of its column, in the runs that made ``doc/crossed_corners.rst`` (``make crossed``) or, for the
+benches of ``signoff/rx.toml``, in ``signoff run``.
 
 ====================================  ========  ========  ========  ==================================
-Figure                                typical   slow      fast      deck
+Figure                                typical   slow      fast      bench
 ====================================  ========  ========  ========  ==================================
-Return loss, 100 MHz to 5 GHz (dB)    15.80     13.95     16.07     bench/term.sp
-Headroom, worse temperature end (mV)  11.05     5.91      1.72      bench/headroom.sp
-CTLE current (mA)                     1.00      1.00      1.03      bench/ctle_ac.sp
-CTLE DC gain (dB)                     -5.19     -5.41     -5.04     bench/ctle_ac.sp
-CTLE peaking at 5 GHz, code 2 (dB)    7.23      7.79      6.07      bench/ctle_ac.sp
-Summer current, data (mA)             1.41      1.07      1.85      bench/summer_tb.sp
-Summer tap LSB, h2 and h3 (mV)        1.88      2.29      1.54      bench/summer_tb.sp
-Slicer clock to Q at 10 mV (ps)       31.1      42.2      24.1      bench/slicer_tb.sp
-Mux clock to out, td (ps)             59.6      81.2      46.1      bench/lamux_tb.sp
+Return loss, 100 MHz to 5 GHz (dB)    15.80     13.95     16.07     term
+Headroom, worse temperature end (mV)  35.2      13.8      47.8      headroom
+CTLE current (mA)                     1.00      0.99      1.03      bench/ctle_ac.sp
+CTLE DC gain (dB)                     -5.18     -5.40     -5.04     bench/ctle_ac.sp
+CTLE peaking at 5 GHz, code 2 (dB)    7.22      7.79      6.07      bench/ctle_ac.sp
+Summer current, data (mA)             1.40      0.93      1.95      bench/summer_tb.sp
+Summer tap LSB, h2 and h3 (mV)        1.77      1.80      1.66      bench/summer_tb.sp
+Summer input time constant (ps)       4.1       6.4       3.6       bench/summer_tb.sp
+Slicer clock to Q at 10 mV (ps)       25.1      33.9      19.4      bench/slicer_tb.sp
+Mux clock to out, td (ps)             52.6      71.1      41.4      bench/lamux_tb.sp
 Mux select to out (ps)                26.0      35.3      20.5      bench/lamux_tb.sp
-Interpolator INL (degrees)            4.26      3.70      7.40      bench/pi.sp
-Interpolator steps not positive       0         0         0         bench/pi.sp
-Data to edge spacing (degrees)        90.3-91.5 90.9-92.2 90.3-91.7 bench/pi.sp
-Interpolator output swing (mVppd)     424       317       454       bench/pi.sp
-Six demultiplexers (uA)               244       233       269       bench/demux_tb.sp
+Threshold DAC LSB (mV)                2.00      1.96      1.99      bench/thdac_tb.sp
+Threshold DAC range (mV)              +-254     +-249     +-253     bench/thdac_tb.sp
+Offset calibration margin (mV)        26.3     17.5     28.6     offset, 20 seeds
+Interpolator INL (degrees)            3.91  3.47  6.96  pi
+Interpolator steps not positive       0         0         0         pi
+Interpolator output swing (mVppd)     465   322   547   pi
 ====================================  ========  ========  ========  ==================================
 
-The summer's slow and fast figures were taken before its main pair moved from slvt to lvt for
-headroom, and its typical figures after. The slow-corner mux misses its 70 ps budget for td and its 25 ps budget for select to out, which
-leaves 19 ps of setup in the tap-1 loop against the 30 ps planned.
+The threshold DAC's fast figures come from a run of the same deck before the slicer's latch was
+changed, and the interpolator's from ``signoff run``. The slow-corner mux still misses its 70 ps budget for td with doubled wire loads (76.5 ps in the
+summer-and-slicer bench) and its 25 ps budget for select to out at slow (35 to 38 ps). The tap-1
+loop closes all the same, with the margins below. The offset margin is the least over the ten
+slicers and 20 named seeds of each threshold DAC's reach, as the slicer sees it, less the path
+offset and half the summer's 340 mVppd swing.
+
+Margins at every corner and crossed case
+----------------------------------------
+
+The crossed cases keep a locked corner's process and move the rest: slow at -40 C, fast at 125 C and
+0.665 V, slow with resistors and capacitors 15% and 10% low, and fast with them high. Headroom is the
+least saturation margin of the CTLE and summer input pairs and tails at +-150 mV of input, the worse
+of -40 and 125 C where no temperature is named (bench headroom). The loop margins are setup times at
+doubled wire loads from the summer-and-slicer bench: the tap-1 loop is T - td less the slicer's
+extra time from 10 mV down to 10 uV of input, g1 is T/2 + tcq - td and g2 is 1.5T - td. The
+demultiplexer figures are the least setup and hold over every retiming stage of the crossing bench
+(rx_clkdiv and six rx_demux), at doubled wire loads. All are from the schematic.
+
+=========================  ========  ========  ========  ========  ========  ========  ========  ========
+Case                       Headroom  Tap 1     g1        g2        Mux td    Select    Demux     Demux
+                           (mV)      (ps)      (ps)      (ps)      (ps)      (ps)      setup     hold
+=========================  ========  ========  ========  ========  ========  ========  ========  ========
+typical                    35.2      35.0      22.4      94.2      55.8      27.5      85.9      47.9
+slow                       13.8      11.7      11.9      73.5      76.5      37.8      75.1      58.9
+fast                       47.8      48.6      28.2      106.6     43.4      20.5      91.6      27.9
+slow, -40 C                22.1      19.6      19.0      85.8      64.2      30.9      79.5      67.9
+fast, 125 C, 0.665 V       36.0      37.1      22.6      94.9      55.1      27.1      82.0      67.9
+slow, passives low         20.6      12.2      11.9      73.5      76.5      37.8      75.1      58.9
+fast, passives high        37.9      48.5      28.2      106.7     43.4      21.5      91.6      27.9
+=========================  ========  ========  ========  ========  ========  ========  ========  ========
+
+At fast the summer-and-slicer deck's second transient (tap settling and select to out) stalls, so the
+fast select-to-out figure is the mux bench's (``bench/lamux_tb.sp``). The least headroom found is 11.9
+mV, at fast, 125 C, 0.665 V with the resistors 15% high, where the CTLE pair sets it. Typical at 125 C
+and 0.665 V with the resistors high keeps 16.0 mV. The tap-1 loop keeps 11.7 ps at slow with doubled
+wire loads against the 30 ps planned, because the mux's clock to out is 76.5 ps there and the slicer
+takes 13 ps more to resolve 10 uV than 10 mV.
 
 Lane results
 ------------
@@ -83,21 +122,22 @@ pulse response, h2 and h3 from the data pulse, the slicer thresholds from each s
 offset plus the first post-cursor or the error level, g2 and g3 from the edge pulse, and g1 from them
 by the constraint of the reference transition (rho_1, rho_2) = (+1, +1). The logic and the model do not
 exist yet, so no code was trained. These are schematic figures from ``signoff run`` (bench lane), each
-over 152 compared bits, the alignment bits included.
+over 144 compared bits, the alignment bits included.
 
 =====================================  ===========  ========  ========  ========  =============
 Figure                                 limit        typical   slow      fast      slow, 2x wire
 =====================================  ===========  ========  ========  ========  =============
-PRBS7 bit errors (data and edge)       0            0         0         0         19
-Data eye height (mV)                   at least 50  186       212       142       210
-Crossing spread (UI)                   at most 0.2  0.122     0.119     0.149     0.120
-Energy (pJ/bit)                        at most 3.0  0.71      0.55      0.89      0.56
-Codes at full scale                    0            0         0         0         0
-Interpolator code                                   58        53        63        52
-Main cursor p0 at the summer (mV)                   114       131       89        131
+PRBS7 bit errors (data and edge)       0            0    0    0    0
+Data eye height (mV)                   at least 50  184  193  150  191
+Crossing spread (UI)                   at most 0.2  0.127    0.112    0.154    0.113
+Energy (pJ/bit)                        at most 3.0  0.71   0.53   0.95   0.53
+Codes at full scale                    0            0    0    0    0
+Interpolator code                                   57   52   62   51
+Main cursor p0 at the summer (mV)                   111   119   92   119
+CPU time of the transient (s a UI)                  3.19  2.67  6.20  2.64
 =====================================  ===========  ========  ========  ========  =============
 
-The lane's codes at typical were h2 = h3 = 3, g2 = 3 and g3 = 2, data tap-1 thresholds of 5 and -3
-(even path) and 9 and 2 (odd path), and error levels of 64 and 48, none at full scale. Every data bit and every edge bit between two equal data bits matched what was sent, except at slow
-with doubled wire loads, where the edge-270 path's demultiplexed bits stay at one after start-up and
-19 edge bits mismatch. Its data bits are error-free there. The cause has not been found yet.
+Every data bit and every edge bit between two equal data bits matched what was sent at every
+corner, with doubled wire loads too. The lane's transient costs more than the 2 CPU seconds a UI
+aimed at. At fast every lane and calibration transient stalls in its first 0.3 ns and is run again
+with gear integration and a 2 ps step limit, which the fast figure above includes.

@@ -256,5 +256,7 @@ Leaky DAC switches at slow
 
 Calibration and lane transients stalled at their start
    After a gmin-stepped operating point, several transients at fast stopped in their first 50 ps
-   with "timestep too small". The lane driver reruns such a deck with gear integration and a 2 ps
-   step limit, which is slower but completes.
+   with "timestep too small". The ngspice runner (``model/spice.py``) reruns such a deck with gear
+   integration and a 2 ps step limit, which is slower but completes. At fast every lane transient
+   now stalls this way, with 17 to 24 Newton iterations a point, and the cause is still open (see
+   ``doc/notes/lanecost.rst``).

@@ -37,58 +37,63 @@ signoff refused --at for rfac and cfac
 Results
 -------
 
-The table in ``doc/crossed_corners.rst`` holds every figure. The first run covered every bench at
-every crossed case and at typical and slow, and at the fast corner the term, headroom, ctle_ac,
-summer_tb and pi benches. thdac_tb, slicer_tb, lamux_tb and demux_tb at fast and demux_tb at slow
-were not run, for time. A run takes 3 to 28 s (term, headroom, ctle_ac), 32 to 91 s (summer_tb),
-2 to 5 minutes (pi at two wire loads, thdac_tb, slicer_tb, lamux_tb) and 5 to 8 minutes
-(demux_tb), about 2 hours for the whole table on one core. The failures and missed budgets are listed below with the run that showed them. Every
-figure is from the schematic.
+The table in ``doc/crossed_corners.rst`` holds every figure of the last run, made after the
+demultiplexer, summer reference, interpolator bias and slicer latch changes. Every figure is from
+the schematic. The crossed cases were run for every bench. At the locked corners, which
+``signoff run`` also covers for the benches of ``signoff/rx.toml``, the runs that had not finished
+when the table was made are marked not run. A run takes 3 to 28 s (term, headroom, ctle_ac), about a
+minute (summer_tb), 2 to 5 minutes (pi, thdac_tb, slicer_tb, lamux_tb) and 5 to 10 minutes
+(sumslice, crossing), so the whole table takes about 2 hours on one core.
+
+Front end
+   Headroom holds at every crossed case, at least 11.9 mV (fast at 125 C and 0.665 V with the
+   resistors high, set by the CTLE). The summer pair, which failed by 19 mV before its reference
+   followed Vt, keeps at least 20.6 mV.
+
+rx_ctle
+   Peaking at code 2 is 8.63 dB at slow cold and 8.93 dB at fast with passives high, and 5.55 dB at
+   fast hot low and 5.33 dB at slow with passives low, against the budget of 6 to 8 dB. The DC gain
+   at slow with passives low is -6.31 dB against -3 to -6 dB (``bench/ctle_ac.sp``). The peaking
+   follows the degeneration's RC, and the 2-bit peaking code spans about 2.3 dB at each case, so
+   these are left to the choice of code and the block is not changed.
 
 rx_slicer, fast hot low
    The slicer deck's own check stops the run: 10 mV of delvtrand on the inp device moves the
-   threshold by -8.25 mV, where the deck expects -10 +- 1 mV, and the same on the refp device moves
-   it by +11.28 mV (``python3 model/spice.py bench/slicer_tb.sp --corner fast --temp 125 --vdd 0.665``).
-   The slicer still decides in 31.6 ps at 10 mV, with a threshold gain of 1.008 and 0.42 mV of
-   offset, but the threshold bow is 2.2 mV against 0.22 mV at typical. At slow cold the two moves
-   are -10.01 and +10.16 mV. The cause has not been found, and the slicer is not changed.
-
-Front end, fast with passives high
-   The headroom row fails: at 125 C the summer main pair has -18.98 mV of saturation margin (5.83 mV
-   at -40 C), while the CTLE keeps 41.5 mV (``signoff sim``, bench headroom, corner
-   ``fast_passives_high``). The summer pair's drain voltage is the difference of two resistor drops,
-   which grows short as rfac rises, and its Vt is lowest at the fast process and 125 C. A summer
-   reference set from a replica of the summer input pair, so that the gap follows Vt, is planned for
-   this case and is not in this design yet. Every other crossed case keeps at least 18.8 mV (fast hot
-   low).
-
-rx_ctle
-   Peaking at code 2 is 8.65 dB at slow cold and 8.93 dB at fast with passives high, and 5.56 dB at
-   fast hot low and 5.35 dB at slow with passives low, against the budget of 6 to 8 dB. The DC gain
-   at slow with passives low is -6.32 dB against -3 to -6 dB (``bench/ctle_ac.sp``).
+   threshold by -11.33 mV, where the deck expects -10 +- 1 mV (``python3 model/spice.py
+   bench/slicer_tb.sp --corner fast --temp 125 --vdd 0.665``). The slicer decides in 24.9 ps at
+   10 mV there. The offset bench measures each slicer's reach with its mismatch as the slicer sees
+   it, so the larger sensitivity is carried into row offset_range at the locked corners. Not
+   changed.
 
 rx_thdac
-   At fast hot low codes +127 and -127 reach only 220.5 and -219.9 mV, short of the 230 mV that the
-   error slicer needs, and the output common mode sits up to 24.6 mV above the summer output. At slow
-   cold it sits 20.3 mV below (``bench/thdac_tb.sp``).
+   At fast hot low codes +127 and -127 reach 217.8 and -217.1 mV (LSB 1.71 mV), short of the 230 mV
+   that the error slicer needs at 4 sigma of offset. The output common mode now stays within 9 mV of
+   the summer output at every case run. At fast with passives high the DAC deck found no DC solution at 9 of its 255 codes, among them
+   +127, so that case has no figure at +127 (-127 reaches -252.5 mV). Not changed.
 
-rx_lamux
-   Select to out misses its 25 ps budget at typical (26.0 ps, 28.8 ps at 125 C), at slow cold
-   (28.9 ps, and 35.3 ps in the deck's own rerun at 125 C), at fast hot low (26.2 ps) and at slow
-   with passives low (35.3 ps). Clock to out reaches 81.2 ps against 70 ps wherever the slow process
-   runs at 125 C, the slow corner's known miss. The mux deck has no resistor, so slow with passives
-   low repeats the slow corner (``bench/lamux_tb.sp``).
+Summer-and-slicer path
+   Every loop closes at every case, the tap-1 loop with at least 11.7 ps at doubled wire loads (slow
+   and slow with passives low). Select to out misses its 25 ps budget at slow cold (30.9 ps), fast
+   hot low (27.1 ps) and slow with passives low (37.8 ps), and the mux's clock to out is 76.5 ps at
+   slow with passives low and doubled wire loads against 70 ps (bench sumslice).
 
-rx_pi
-   The output swing at slow with passives low is 267 mVppd against the 300 mVppd budget, because it
-   follows the load resistors. INL (5.3 degrees) and monotonicity hold there, and INL stays at or
-   below 5.5 degrees at every crossed case (``signoff sim``, bench pi, wire 1 and 2).
+rx_pi and rx_clkbuf
+   INL stays at or below 6.96 degrees with every step positive, and the swing at or above 320 mVppd,
+   at every case (bench pi).
 
-rx_sum_data and rx_sum_edge
-   At the locked slow corner the input step's time constant is 12.2 ps (data) and 16.7 ps (edge)
-   against the 10 ps budget (``bench/summer_tb.sp``). At every crossed case the summers' time
-   constants stay at or below 8.1 ps.
+rx_demux
+   The crossing bench keeps at least 75.1 ps of setup and 27.9 ps of hold with no word-order error
+   at every case, at both wire loads.
 
-rx_term holds its row at every crossed case, with 13.86 dB at fast with passives high as its least. rx_clkbuf's slew budget of 15 ps into 40 fF is
-measured by no bench, so the table gives its shortest half period and current from the pi bench
-instead. No block was changed for a crossed case.
+rx_term holds its row at every crossed case, with 13.86 dB at fast with passives high as its least.
+rx_clkbuf's slew budget of 15 ps into 40 fF is measured by no bench, so the table gives its shortest
+half period and current from the pi bench instead.
+
+The first run of the table, on the design before these changes, also found the summer pair at
+-19.0 mV of headroom at fast with passives high and the interpolator swing at 267 mVppd at slow with
+passives low. Both are mended (``doc/notes/headroom.rst`` and ``doc/notes/pi.rst``).
+
+Runner fault found by the table
+   The summer deck at slow cold stalled, and the rerun with a 2 ps step limit wrote the limit across
+   the line after its ``tran 0.25p 300p``, so the deck failed with a bad variable name. The rerun
+   now edits the tran line alone and adds the limit where the line has none.

@@ -85,9 +85,6 @@ with a larger input.
 Lane
 ----
 
-The slow lane with doubled wire loads (``signoff sim signoff/rx.toml lane --corner slow --at
-wire=2``, transistors) compared 144 data bits with no data or edge error, where the first cell lost
-19 edge bits. Its eye was 210.8 mV high, its crossing spread 0.121 UI and its energy 0.548 pJ/bit.
-The command stopped at the eye plot, because matplotlib was missing on the machine that ran it, so
-these figures were computed from the same run's waveforms by the lane driver's own ``lane_figures``
-with the plot left out.
+The slow lane with doubled wire loads (``signoff run``, bench lane, transistors) compared 144 bits
+with no data or edge error, where the first cell lost 19 edge bits. Its eye was 191 mV high and
+its crossing spread 0.113 UI.

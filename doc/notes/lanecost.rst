@@ -233,8 +233,9 @@ Full lane runs
 
 The lane was run at typical and fast with the settings above and the merged blocks, one corner at a
 time (``signoff sim signoff/rx.toml lane --corner CORNER --at wire=1 -j 1``). Every figure is from
-the schematic. The earlier typical run was made before the merge, and its eye figures were computed
-afterwards from its waveforms, because matplotlib was then missing from the machine.
+the schematic. The earlier typical run was made before the merge, and its figures were computed
+afterwards from its waveforms by the lane driver's own ``lane_figures``, because the run stopped at
+the eye plot.
 
 ===============================  ============  ============  =====================
 Figure                           Typical       Fast          Typical, before merge

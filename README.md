@@ -21,23 +21,30 @@ are plain ngspice decks driven by Python, and the measurements are Python.
 
 | Row | Limit | typical | slow | fast | slow, doubled wire loads |
 |---|---|---|---|---|---|
-| PRBS7 bit errors, data and edge bits | 0 | 0 | 0 | 0 | 19, all edge-270 bits |
-| Bits compared | at least 127 | 152 | 152 | 152 | 152 |
-| Data eye height at the slicer input | at least 50 mV | 186 mV | 212 mV | 142 mV | 210 mV |
-| Crossing spread at the edge summers | at most 0.2 UI | 0.122 UI | 0.119 UI | 0.149 UI | 0.120 UI |
-| Energy of the lane blocks | at most 3.0 pJ/bit | 0.71 pJ/bit | 0.55 pJ/bit | 0.89 pJ/bit | 0.56 pJ/bit |
+| PRBS7 bit errors, data and edge bits | 0 | 0 | 0 | 0 | 0 |
+| Bits compared | at least 127 | 144 | 144 | 144 | 144 |
+| Data eye height at the slicer input | at least 50 mV | 184 mV | 193 mV | 150 mV | 191 mV |
+| Crossing spread at the edge summers | at most 0.2 UI | 0.127 UI | 0.112 UI | 0.154 UI | 0.113 UI |
+| Energy of the lane blocks | at most 3.0 pJ/bit | 0.71 pJ/bit | 0.53 pJ/bit | 0.95 pJ/bit | 0.53 pJ/bit |
 | Codes at full scale | 0 | 0 | 0 | 0 | 0 |
 | Return loss, 100 MHz to 5 GHz | at least 12 dB | 15.8 dB | 14.0 dB | 16.1 dB | |
-| Headroom, worse of -40 and 125 C | at least 0 mV | 11.1 mV | 5.9 mV | 1.7 mV | |
-| Interpolator INL | at most 15 degrees | 4.3 | 3.7 | 7.4 | 3.8 |
-| Interpolator steps not positive | 0 | 0 | 0 | 0 | |
+| Headroom, worse of -40 and 125 C | at least 0 mV | 35.2 mV | 13.8 mV | 47.8 mV | |
+| Interpolator INL | at most 15 degrees | 3.91 | 3.47 | 6.96 | 3.42 |
+| Interpolator steps not positive | 0 | 0 | 0 | 0 | 0 |
+| Offset calibration margin, 20 seeds | at least 0 mV | 26.3 mV | 17.5 mV | 28.6 mV | |
 
 Every figure above is from the schematic, made by `signoff run signoff/rx.toml` (benches lane, term,
-headroom and pi). The lane figures come from one transistor run a corner of PRBS7 through the 14 dB
-channel, each over 152 compared bits, with codes derived from transistor block runs at the same corner.
-The codes are not trained yet: the logic and the model, and with them the rows lock_time, lock_phase,
-offset_range, the model's agreement and the logic's bench and slack, are not built yet and stand in
+headroom, pi and offset). The lane figures come from one transistor run a corner of PRBS7 through the
+14 dB channel, each over 144 compared bits, with codes derived from transistor block runs at the same
+corner. The codes are not trained yet: the logic and the model, and with them the rows lock_time,
+lock_phase, the model's agreement and the logic's bench and slack, are not built yet and stand in
 `signoff/pending`. Energy counts every lane block, the divider and demultiplexers included.
+
+The project's own rows hold the front end's headroom, the interpolator and the tap-1 loop at the
+crossed cases that the specification's ranges allow (slow at -40 C, fast at 125 C and 0.665 V, and
+the passives against the transistors), the demultiplexers' retiming margins and word order at slow
+and fast with both wire loads, and the loop setup margins at slow. `make crossed` runs every block's
+shortest bench at the locked corners and the crossed cases into `doc/crossed_corners.rst`.
 
 ![Data eye at the even slicers, typical corner](doc/eye_typical.png)
 
@@ -53,6 +60,7 @@ error rate: it is the count of bits that came through.
 ```
 make          # the transistor lane at the typical corner, with its eye plot in build/
 make test     # the short tests, then signoff run on signoff/rx.toml
+make crossed  # every block's shortest bench at the crossed corners, about 2 CPU hours
 ```
 
 `bash .ci/run` installs what the project needs on a fresh machine and runs `make test`.
