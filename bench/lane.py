@@ -25,7 +25,11 @@ ISI_SPAN = 12
 DEMUX_LATENCY = 1.4e-9         # bound on the time from a bit's sampling to its word at the demux outputs
 WORD = 8 * UI
 PULSE_CURSORS = range(-2, 13)
-STEP = 1e-12
+STEP = 1e-12                   # grid of the fitted pulse and of the phase search
+# largest transient step of every deck with slicers: at fast and -40 C the slicers regenerate well
+# inside a 5 ps step, so Newton took 8.5 iterations a point there and the offset decks stalled;
+# 4 ps takes fewer iterations at typical and fast and stalled in none of them (doc/notes/lanecost.rst)
+MAX_STEP = 4e-12
 CTLE_PEAKING = (1, 0)
 EDGE_REFERENCE = (1, 1)        # (rho_1, rho_2) of the reference transition
 THRESHOLDS = ["spe", "sme", "ee", "spo", "smo", "eo", "xpe", "xme", "xpo", "xmo"]
@@ -157,7 +161,7 @@ Xch txp txn padp padn fr4_channel
 Xth reg_tspe_7 reg_tspe_6 reg_tspe_5 reg_tspe_4 reg_tspe_3 reg_tspe_2 reg_tspe_1 reg_tspe_0 rthp rthn ibdac vdd 0 rx_thdac
 {other_dac_diodes(cells, 9)}.control
 save v(sdep) v(sden) v(sxep) v(sxen)
-tran 1p {stop:.4e} 0 {5 * STEP:.1e}
+tran 1p {stop:.4e} 0 {MAX_STEP:.1e}
 wrdata pulse.txt v(sdep)-v(sden) v(sxep)-v(sxen)
 let tend = time[length(time)-1]
 echo "sim_stop = {stop:.6e}"
@@ -299,7 +303,7 @@ def offset_deck(thresholds, stop, mismatches, cal=0):
 {lane_instances(FRONT_END + DACS + SLICERS, STATIC_DECISIONS, mismatches)}
 .control
 save {saved} {" ".join(f"v({s}p) v({s}n)" for s in ("sde", "sdo", "sxe", "sxo"))}
-tran 1p {stop:.4e} 0 5p
+tran 1p {stop:.4e} 0 {MAX_STEP:.1e}
 wrdata decisions.txt {saved}
 wrdata summers.txt {outputs}
 let tend = time[length(time)-1]
@@ -351,7 +355,7 @@ def gain_deck(inputs, thresholds, common_mode, stop, cells):
     lines.append("Xbias iref vcm ibctle ibsum ibdac ibpi vdd 0 rx_bias")
     lines.append(other_dac_diodes(cells, 10 - len(inputs)))
     lines.append(f""".control
-tran 1p {stop:.4e} 0 5p
+tran 1p {stop:.4e} 0 {MAX_STEP:.1e}
 wrdata gain.txt {" ".join(f"v(qp{index})" for index in range(len(inputs)))}
 let tend = time[length(time)-1]
 echo "sim_stop = {stop:.6e}"
@@ -435,7 +439,7 @@ Cck4 ck4 0 2f
 Cck8 ck8 0 2f
 .control
 save {vectors} i(vdd) i(vddd)
-tran 1p {stop:.4e} 0 {5 * STEP:.1e}
+tran 1p {stop:.4e} 0 {MAX_STEP:.1e}
 rusage trantime traniter tranpoints
 wrdata lane.txt {vectors} i(vdd)+i(vddd)
 let tend = time[length(time)-1]

@@ -224,7 +224,7 @@ def reach_deck(copies, stop, cells, nodesets="", operating_point=False):
         lines += ["op", "print all > nodes.txt"]
     first = {copy["side"]: name for name, copy in reversed(copies.items())}
     lines += [f"save {' '.join(saved)} " + " ".join(f"v(refp{name}) v(refn{name})" for name in first.values()),
-              f"tran 1p {stop:.4e} 0 5p", f"wrdata reach.txt {' '.join(saved)}",
+              f"tran 1p {stop:.4e} 0 {lane.MAX_STEP:.1e}", f"wrdata reach.txt {' '.join(saved)}",
               "let tend = time[length(time)-1]", f'echo "sim_stop = {stop:.6e}"', 'echo "sim_end = $&tend"']
     for side, name in first.items():
         lines += [f"let dac = v(refp{name})-v(refn{name})", "let dacstart = dac[0]", f'echo "dac_{side} = $&dacstart"']

@@ -258,5 +258,8 @@ Calibration and lane transients stalled at their start
    After a gmin-stepped operating point, several transients at fast stopped in their first 50 ps
    with "timestep too small". The ngspice runner (``model/spice.py``) reruns such a deck with gear
    integration and a 2 ps step limit, which is slower but completes. At fast every lane transient
-   now stalls this way, with 17 to 24 Newton iterations a point, and the cause is still open (see
-   ``doc/notes/lanecost.rst``).
+   stalled this way, with 8 to 24 Newton iterations a point. The cause was the 5 ps step limit: at
+   fast and -40 C the slicers' latches regenerate well inside one step (behavioural slicers halved
+   the fast lane's iterations). The lane's decks and the offset bench now take at most 4 ps, and
+   no deck of the lane driver stalled at typical, slow or fast (``doc/notes/lanecost.rst``). The
+   rerun stays in the runner for a deck that still stalls.

@@ -90,7 +90,8 @@ Settings of the lane decks
 ``model/spice.py`` adds ``.options klu`` to every deck that runs a transient, unless the deck names
 its own solver or runs ``.noise``, which KLU breaks. Operating-point decks (the tap gain) keep
 Sparse 1.3, because an operating point can fail under KLU. The lane's transmitter and quadrature
-clocks are B sources of time with the same corners as before. The maximum step stays at 5 ps. The
+clocks are B sources of time with the same corners as before. The maximum step is 4 ps (it was
+5 ps until the step trials at the fast corner below). The
 lane prints ``cpu_s_per_ui``, the transient CPU seconds that ngspice reports (``rusage trantime``)
 over the UI simulated. Its log also holds the transient's Newton iterations and time points
 (``rusage traniter tranpoints``).
@@ -265,10 +266,88 @@ run again after the change.
 
 The slow lane was not run. The 2 s a UI is not met at typical or fast.
 
+Step limit at the fast corner
+-----------------------------
+
+These runs are edits of the decks that the lane driver wrote on the design as it is in the
+repository: the first 1 ns of the lane deck at fast and the first 2 ns at typical, each with the codes
+of a ``--codes-only`` run at its own corner, and the threshold-search deck that stalled first in the
+fast ``--codes-only`` run (step 0 of the offset search, 0.9 ns, front end, summers, ten DACs and ten
+slicers, no channel and no clock path). Every run used KLU and trapezoidal integration, one at a
+time per core, with up to eight runs on the machine at once, so only the counts are compared.
+
+========================================  =====================  ======================  ============================
+Step limit or setting                     Lane, fast, 1 ns       Lane, typical, 2 ns     Offset search deck, fast
+                                          (points, iterations)   (points, iterations)    (points, iterations)
+========================================  =====================  ======================  ============================
+5 ps (the lane as it was)                 233, 1,992             423, 2,445              stalled at 472.5 ps, 4,716
+4 ps                                      269, 1,608             513, 2,258              358, 1,761
+3 ps                                      346, 1,482             679, 2,744              417, 1,477
+2.5 ps                                    412, 1,626             812, 3,135              not run
+2 ps                                      512, 1,915             not run                 544, 1,847
+5 ps, ``trtol=3``                         stalled at 504 ps      453, 2,453              not run
+5 ps, ``trtol=1``                         stalled at 15 ps       726, 2,902              not run
+5 ps, vddd at full supply from the start  no operating point     no operating point      not run
+========================================  =====================  ======================  ============================
+
+At fast the 5 ps step took 8.5 iterations a point against 5.8 at typical, and the offset search
+deck stalled with it as it did in the ``--codes-only`` run; at 4 ps the fast lane took 6.0
+iterations a point and 19% fewer in all, and the same search deck and the three others of that run
+that had stalled (steps 2, 6 and 7) ran to the end. The same edits with behavioural slicers in place
+of the transistor ones (``--stand-in rx_slicer``, 5 ps) took the fast lane from 1,992 to 1,084
+iterations, and behavioural divider and demultiplexers only to 1,687. The slicers are therefore
+the cause at fast: at -40 C and fast transistors their two latches regenerate in a small part of a
+5 ps step, and Newton has to find the decided state from the state of the last point. A shorter
+step follows the regeneration, so each point converges in fewer iterations. At typical the slicers'
+share was 239 iterations (2,206 with behavioural slicers), the divider and demultiplexers' none
+(2,454), and the interpolator and clock buffers' 607 (1,838). The vddd ramp of the first 100 ps stays,
+because the operating point with the divider and demultiplexers powered from the start was not found.
+
+The step limit of every lane deck and of the offset bench is now 4 ps. It takes fewer iterations than
+5 ps at both corners and moves every waveform towards the 2 ps reference, so it changes no figure by
+more than the 5 ps step's own error. 3 ps is cheaper still at fast but dearer at typical, and one
+limit for every corner was kept. The gear rerun in ``model/spice.py`` stays for a transient that
+still stalls.
+
+The whole lane driver was then run at 4 ps at typical, slow and fast (``python3 bench/lane.py
+--corner CORNER``, three runs on the machine at once, schematic, 144 compared bits a lane):
+
+=================================  ============  ============  ============
+Figure                             Typical       Slow          Fast
+=================================  ============  ============  ============
+Bit errors, data and edge          0             0             0
+Data eye height                    180.3 mV      190.5 mV      149.9 mV
+Crossing spread                    0.1205 UI     0.1174 UI     0.1517 UI
+Energy                             0.709 pJ/bit  0.525 pJ/bit  0.949 pJ/bit
+Newton iterations                  22,262        20,304        30,188
+Time points                        4,804         4,805         4,924
+Transient CPU                      657 s         610 s         839 s
+CPU a UI (``cpu_s_per_ui``)        3.43 s        3.18 s        4.38 s
+Decks that stalled                 none          none          none
+=================================  ============  ============  ============
+
+No deck of the three runs stalled, so none needed the gear rerun. At fast the pulse deck and one
+offset deck found no operating point under KLU and found it with Sparse 1.3. The fast lane took
+30,188 iterations against 39,721 for the stalled attempt and its gear rerun at 5 ps, and 4.38 s a
+UI against 6.25. At typical the whole lane took 14% more iterations than the 5 ps run above
+(19,598), so in the steady state after the first 2 ns the 4 ps limit costs more there; the limit
+was kept for every corner because the 5 ps decks at typical also stalled in the pulse and offset
+decks. The 2 s a UI is still not met at any corner.
+
 Channel
 -------
 
 The channel ladder is 2 to 3% of the lane's time, so it is kept as it is, and the vector fit with a
-T line was not tried. Its 2.5 ps cells are the likely bound on the step limit, as described under
-the step limit trials above, so a ladder with fewer and longer cells may allow a longer step. That
-ladder was not generated.
+T line was not tried. Its 2.5 ps cells bound the step limit at about 6 ps, as described under the
+step limit trials above, but the slicers now bound it at 4 ps, so a ladder with fewer and longer
+cells would not allow a longer step. That ladder was not generated.
+
+What is left
+------------
+
+At 4 ps the lane takes 4.2 to 6.1 iterations a time point and 28 to 30 ms an iteration (three runs
+on the machine at once), about 105 to 160 iterations a UI, and loading the BSIM-CMG instances is 78 to 90% of each iteration. Reaching 2 s a
+UI at typical needs about a third fewer iterations or device evaluations. The divider and
+demultiplexers are 35% of the transient time through their device count, and the interpolator and
+clock buffers 25% of the iterations at typical; neither can be left out of the lane, and a redesign
+of either for simulation cost was not made. ``reltol=2e-3`` would save 12% and is not used.
