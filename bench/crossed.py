@@ -360,7 +360,8 @@ def findings(results, checks):
             for bench in benches:
                 result = results[bench, case.name]
                 for problem in dict.fromkeys(result.problems):
-                    text = f"{bench} was not run" if problem == "not run" else f"{bench} failed: {problem}"
+                    # ngspice's own text goes in as a literal, so that its asterisks are not read as emphasis
+                    text = f"{bench} was not run" if problem == "not run" else f"{bench} failed: ``{problem}``"
                     found.append((block, case.name, text))
             for check in block_checks:
                 if check.typical_only and case.name != "typical":

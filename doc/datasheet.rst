@@ -66,10 +66,10 @@ Mux clock to out, td (ps)             52.6      71.1      41.4      bench/lamux_
 Mux select to out (ps)                26.0      35.3      20.5      bench/lamux_tb.sp
 Threshold DAC LSB (mV)                2.00      1.96      1.99      bench/thdac_tb.sp
 Threshold DAC range (mV)              +-254     +-249     +-253     bench/thdac_tb.sp
-Offset calibration margin (mV)        26.3     17.5     28.6     offset, 20 seeds
-Interpolator INL (degrees)            3.91  3.47  6.96  pi
+Offset calibration margin (mV)        27.4      21.5      29.8      offset, 20 seeds
+Interpolator INL (degrees)            3.91      3.47      6.96      pi
 Interpolator steps not positive       0         0         0         pi
-Interpolator output swing (mVppd)     465   322   547   pi
+Interpolator output swing (mVppd)     465       322       547       pi
 ====================================  ========  ========  ========  ==================================
 
 The threshold DAC's fast figures come from a run of the same deck before the slicer's latch was
@@ -127,17 +127,19 @@ over 144 compared bits, the alignment bits included.
 =====================================  ===========  ========  ========  ========  =============
 Figure                                 limit        typical   slow      fast      slow, 2x wire
 =====================================  ===========  ========  ========  ========  =============
-PRBS7 bit errors (data and edge)       0            0    0    0    0
-Data eye height (mV)                   at least 50  184  193  150  191
-Crossing spread (UI)                   at most 0.2  0.127    0.112    0.154    0.113
-Energy (pJ/bit)                        at most 3.0  0.71   0.53   0.95   0.53
-Codes at full scale                    0            0    0    0    0
-Interpolator code                                   57   52   62   51
-Main cursor p0 at the summer (mV)                   111   119   92   119
-CPU time of the transient (s a UI)                  3.19  2.67  6.20  2.64
+PRBS7 bit errors (data and edge)       0            0         0         0         0
+Data eye height (mV)                   at least 50  180       191       150       196
+Crossing spread (UI)                   at most 0.2  0.120     0.117     0.152     0.120
+Energy (pJ/bit)                        at most 3.0  0.71      0.52      0.95      0.53
+Codes at full scale                    0            0         0         0         0
+Interpolator code                                   56        51        61        51
+Main cursor p0 at the summer (mV)                   110       118       91        118
+CPU time of the transient (s a UI)                  4.58      4.09      5.99      4.15
+Newton iterations of the transient                  22,262    20,304    30,188    20,250
 =====================================  ===========  ========  ========  ========  =============
 
 Every data bit and every edge bit between two equal data bits matched what was sent at every
 corner, with doubled wire loads too. The lane's transient costs more than the 2 CPU seconds a UI
-aimed at. At fast every lane and calibration transient stalls in its first 0.3 ns and is run again
-with gear integration and a 2 ps step limit, which the fast figure above includes.
+aimed at. Its CPU time was taken with eight simulations on the machine at once and is about a quarter
+lower with three (``doc/notes/lanecost.rst``); the iteration counts do not depend on the load. Every
+transient runs with a step limit of 4 ps, and no lane or calibration transient stalled at any corner.

@@ -23,15 +23,15 @@ are plain ngspice decks driven by Python, and the measurements are Python.
 |---|---|---|---|---|---|
 | PRBS7 bit errors, data and edge bits | 0 | 0 | 0 | 0 | 0 |
 | Bits compared | at least 127 | 144 | 144 | 144 | 144 |
-| Data eye height at the slicer input | at least 50 mV | 184 mV | 193 mV | 150 mV | 191 mV |
-| Crossing spread at the edge summers | at most 0.2 UI | 0.127 UI | 0.112 UI | 0.154 UI | 0.113 UI |
-| Energy of the lane blocks | at most 3.0 pJ/bit | 0.71 pJ/bit | 0.53 pJ/bit | 0.95 pJ/bit | 0.53 pJ/bit |
+| Data eye height at the slicer input | at least 50 mV | 180 mV | 191 mV | 150 mV | 196 mV |
+| Crossing spread at the edge summers | at most 0.2 UI | 0.120 UI | 0.117 UI | 0.152 UI | 0.120 UI |
+| Energy of the lane blocks | at most 3.0 pJ/bit | 0.71 pJ/bit | 0.52 pJ/bit | 0.95 pJ/bit | 0.53 pJ/bit |
 | Codes at full scale | 0 | 0 | 0 | 0 | 0 |
 | Return loss, 100 MHz to 5 GHz | at least 12 dB | 15.8 dB | 14.0 dB | 16.1 dB | |
 | Headroom, worse of -40 and 125 C | at least 0 mV | 35.2 mV | 13.8 mV | 47.8 mV | |
 | Interpolator INL | at most 15 degrees | 3.91 | 3.47 | 6.96 | 3.42 |
 | Interpolator steps not positive | 0 | 0 | 0 | 0 | 0 |
-| Offset calibration margin, 20 seeds | at least 0 mV | 26.3 mV | 17.5 mV | 28.6 mV | |
+| Offset calibration margin, 20 seeds | at least 0 mV | 27.4 mV | 21.5 mV | 29.8 mV | |
 
 Every figure above is from the schematic, made by `signoff run signoff/rx.toml` (benches lane, term,
 headroom, pi and offset). The lane figures come from one transistor run a corner of PRBS7 through the
