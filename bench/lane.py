@@ -28,7 +28,8 @@ PULSE_CURSORS = range(-2, 13)
 STEP = 1e-12                   # grid of the fitted pulse and of the phase search
 # largest transient step of every deck with slicers: at fast and -40 C the slicers regenerate well
 # inside a 5 ps step, so Newton took 8.5 iterations a point there and the offset decks stalled;
-# 4 ps takes fewer iterations at typical and fast and stalled in none of them (doc/notes/lanecost.rst)
+# at 4 ps the fast lane took a quarter fewer iterations, the typical one 14% more, and no deck
+# stalled at any corner (doc/notes/lanecost.rst)
 MAX_STEP = 4e-12
 CTLE_PEAKING = (1, 0)
 EDGE_REFERENCE = (1, 1)        # (rho_1, rho_2) of the reference transition
