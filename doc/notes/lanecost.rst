@@ -135,7 +135,15 @@ nodes of FinFETs (the ``#t`` and ``#di`` nodes of the OSDI instances). In the ty
 that operating point left the slicers' NAND latches at their metastable point, with both outputs
 at vdd/2, and they resolve together about 30 ps later. A ``.nodeset`` that starts every latch
 decided removed the typical stall but not the fast one, and a 1 Gohm resistor from every node to
-ground removed the fast one while weaker ones did not. The cause was not found further.
+ground removed the fast one while weaker ones did not. The cause was not found further then; the
+step trials at the fast corner below found it in the 5 ps step limit.
+
+Those internal nodes are the drain and source behind the model's series resistance. The kit's cards
+set ``rdsmod = 0`` with zero sheet resistance, so every FinFET carries two extra nodes tied to its
+terminals through a resistance of the order of a milliohm. In a one-device operating point at fast
+(drain at vdd, source at ground) the node that ngspice names ``#t`` sat at vdd and the one it names
+``#di`` at 6.5 nV, so the names do not follow the nodes' roles. The nodes are the kit's and are left
+as they are.
 
 The reference current is now a current source with 1 Mohm across it, trimmed so that it gives
 exactly 25 uA at 0.355 V, the typical operating point of iref. The node sits between 0.315 V (fast,
