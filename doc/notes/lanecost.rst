@@ -311,10 +311,13 @@ share was 239 iterations (2,206 with behavioural slicers), the divider and demul
 (2,454), and the interpolator and clock buffers' 607 (1,838). The vddd ramp of the first 100 ps stays,
 because the operating point with the divider and demultiplexers powered from the start was not found.
 
-The step limit of every lane deck and of the offset bench is now 4 ps. It takes fewer iterations than
-5 ps at both corners and moves every waveform towards the 2 ps reference, so it changes no figure by
-more than the 5 ps step's own error. 3 ps is cheaper still at fast but dearer at typical, and one
-limit for every corner was kept. The gear rerun in ``model/spice.py`` stays for a transient that
+The step limit of the lane driver's pulse, offset search, threshold gain and lane decks and of the
+offset bench is now 4 ps; the interpolator deck keeps its 3 ps. In these short runs it takes fewer
+iterations than 5 ps at both corners. The waveforms were not compared with the 2 ps reference again;
+against the clean-clone ``signoff run`` at 5 ps on the same design, the lane figures of the 4 ps
+``signoff run`` moved by at most 4.9 mV of eye height (slow with doubled wire loads, 191 to 196 mV)
+and 0.007 UI of crossing spread, with no bit error at either. 3 ps is cheaper still at fast but
+dearer at typical, and one limit for every corner was kept. The gear rerun in ``model/spice.py`` stays for a transient that
 still stalls.
 
 The whole lane driver was then run at 4 ps at typical, slow and fast (``python3 bench/lane.py
