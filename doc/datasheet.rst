@@ -142,4 +142,5 @@ Every data bit and every edge bit between two equal data bits matched what was s
 corner, with doubled wire loads too. The lane's transient costs more than the 2 CPU seconds a UI
 aimed at. Its CPU time was taken with eight simulations on the machine at once and is about a quarter
 lower with three (``doc/notes/lanecost.rst``); the iteration counts do not depend on the load. Every
-transient runs with a step limit of 4 ps, and no lane or calibration transient stalled at any corner.
+lane and calibration transient runs with a step limit of 4 ps (the interpolator deck 3 ps), and
+none of them stalled at any corner.
