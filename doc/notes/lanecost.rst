@@ -317,8 +317,8 @@ iterations than 5 ps at both corners. The waveforms were not compared with the 2
 against the clean-clone ``signoff run`` at 5 ps on the same design, the lane figures of the 4 ps
 ``signoff run`` moved by at most 4.9 mV of eye height (slow with doubled wire loads, 191 to 196 mV)
 and 0.007 UI of crossing spread, with no bit error at either. 3 ps is cheaper still at fast but
-dearer at typical, and one limit for every corner was kept. The gear rerun in ``model/spice.py`` stays for a transient that
-still stalls.
+dearer at typical, and one limit for every corner was kept. The gear rerun in ``model/spice.py``
+stays for a transient that still stalls.
 
 The whole lane driver was then run at 4 ps at typical, slow and fast (``python3 bench/lane.py
 --corner CORNER``, three runs on the machine at once, schematic, 144 compared bits a lane):
@@ -339,8 +339,8 @@ Decks that stalled                 none          none          none
 
 No deck of the three runs stalled, so none needed the gear rerun. At fast the pulse deck and one
 offset deck found no operating point under KLU and found it with Sparse 1.3. The fast lane took
-30,188 iterations against 39,721 for the stalled attempt and its gear rerun at 5 ps, and 4.38 s a
-UI against 6.25. At typical the whole lane took 14% more iterations than the 5 ps run above
+30,188 iterations against 39,721 for the stalled attempt at 5 ps and its gear rerun at 2 ps, and
+4.38 s a UI against 6.25. At typical the whole lane took 14% more iterations than the 5 ps run above
 (19,598), so in the steady state after the first 2 ns the 4 ps limit costs more there; the limit
 was kept for every corner because the 5 ps decks at typical also stalled in the pulse and offset
 decks. The 2 s a UI is still not met at any corner.
@@ -357,8 +357,8 @@ What is left
 ------------
 
 At 4 ps the lane takes 4.2 to 6.1 iterations a time point and 28 to 30 ms an iteration (three runs
-on the machine at once), about 105 to 160 iterations a UI, and loading the BSIM-CMG instances is 78 to 90% of each iteration. Reaching 2 s a
-UI at typical needs about a third fewer iterations or device evaluations. The divider and
+on the machine at once), about 105 to 160 iterations a UI, and loading the BSIM-CMG instances is
+78 to 90% of each iteration. Reaching 2 s a UI at typical needs about a third fewer iterations or device evaluations. The divider and
 demultiplexers are 35% of the transient time through their device count, and the interpolator and
 clock buffers 25% of the iterations at typical; neither can be left out of the lane, and a redesign
 of either for simulation cost was not made. ``reltol=2e-3`` would save 12% and is not used.
