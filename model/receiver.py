@@ -1,0 +1,304 @@
+"""Bit-by-bit model of the receiver lane, one ck8 word of every lane at a time."""
+
+import hashlib
+
+import numpy as np
+
+from model import blocks as blocks_module
+from model import measure, optimum
+
+WORD_BITS = 16
+HALF_BITS = 8
+TAPS = ("he2", "he3", "ho2", "ho3", "ge2", "ge3", "go2", "go3")
+THRESHOLDS = ("tspe", "tsme", "tee", "tspo", "tsmo", "teo", "txpe", "txme", "txpo", "txmo")
+CODE_KEYS = ("pi", "cal") + TAPS + THRESHOLDS
+TAP_LIMIT = 31
+THRESHOLD_LIMIT = 127
+NOISE_V = 1.0e-3
+JITTER_S = 0.3e-12
+PATHS = ("de", "do", "xe", "xo", "ee", "eo")
+SLOTS = np.arange(WORD_BITS)
+MIDDLE = (WORD_BITS - 1) / 2
+SIGNS = np.array([-1.0, 1.0])
+SUMMER_BASE = np.array([0, 1])[:, None, None]
+SLICER_ROW = {name: row for row, name in enumerate(blocks_module.SLICERS)}
+PLUS = [SLICER_ROW["spe"], SLICER_ROW["spo"]]
+MINUS = [SLICER_ROW["sme"], SLICER_ROW["smo"]]
+ERROR = [SLICER_ROW["ee"], SLICER_ROW["eo"]]
+XPLUS = [SLICER_ROW["xpe"], SLICER_ROW["xpo"]]
+XMINUS = [SLICER_ROW["xme"], SLICER_ROW["xmo"]]
+# columns of (slicer levels, taps) per slot: S-, S+, E, X+, X-, h2, h3, g2, g3
+SLOT_COLUMNS = np.array([[pair[slot % 2] for slot in range(16)] for pair in
+                         (MINUS, PLUS, ERROR, XPLUS, XMINUS, [10, 11], [12, 13], [14, 15], [16, 17])])
+# taps in the order h2, h3, g2, g3, each (even, odd)
+TAP_ORDER = ("he2", "ho2", "he3", "ho3", "ge2", "go2", "ge3", "go3")
+TAP_ROWS = [CODE_KEYS.index(name) for name in TAP_ORDER]
+CODE_LOW = np.array([[0], [0]] + [[-TAP_LIMIT]] * len(TAPS) + [[-THRESHOLD_LIMIT]] * len(THRESHOLDS))
+CODE_HIGH = np.array([[63], [1]] + [[TAP_LIMIT]] * len(TAPS) + [[THRESHOLD_LIMIT]] * len(THRESHOLDS))
+THRESHOLD_ROWS = [CODE_KEYS.index("t" + name) for name in blocks_module.SLICERS]
+# column of each demux bit in data[0:16], edge[16:32], error[32:48]
+# look-ahead state s = d(n-1) + 2 d(n-2) + 4 d(n-3), bits 1 for a decision of +1
+STATE = np.arange(8)
+STATE_D1 = STATE & 1
+STATE_D2 = np.where(STATE & 2, 1.0, -1.0)
+STATE_D3 = np.where(STATE & 4, 1.0, -1.0)
+STATE_WEIGHT = (1 << STATE).astype(float)
+
+
+def _next_states():
+    """State after two slots, from the state and the two slots' masks: index state + 8 (m0 + 256 m1)."""
+    state, first, second = np.meshgrid(STATE, np.arange(256), np.arange(256), indexing="ij")
+    for mask in (first, second):
+        state = ((state << 1) & 6) | ((mask >> state) & 1)
+    table = np.empty(8 * 256 * 256, dtype=np.int64)
+    table[STATE[:, None, None] + 8 * (first + 256 * second)] = state
+    return table
+
+
+NEXT_STATE = _next_states()
+DEMUX_ORDER = np.array([16 * stream + 8 * half + 2 * index + parity
+                        for half in (0, 1) for stream, parity in ((0, 0), (0, 1), (1, 0), (1, 1), (2, 0), (2, 1))
+                        for index in range(4)])
+
+def seeded_generator(name):
+    return np.random.default_rng(int.from_bytes(hashlib.sha256(name.encode()).digest()[:8], "little"))
+
+
+class Receiver:
+    """Lanes of the receiver driven by one PRBS pattern, each with its own ppm offset and start code.
+
+    noise_v is the rms input-referred noise added at every slicer decision and jitter_s the rms jitter
+    of every sampling clock edge. Both are assumptions until benches measure them. path_offsets_v
+    adds volts to what a slicer sees while the summer's main pair is on (calibration can't see it),
+    slicer_offsets_v adds volts to a slicer's own offset (calibration sees it). Both take slicer names
+    (spe ... xmo) or summer names (sde ... sxo, meaning its every slicer), each a scalar or one value
+    per lane. A positive ppm is a transmitter faster than the receiver's reference clock."""
+
+    def __init__(self, params, lanes=1, ppm=0.0, start_code=0, seed="model lane noise", noise_v=NOISE_V,
+                 jitter_s=JITTER_S, pattern=None, path_offsets_v=None, slicer_offsets_v=None, optimum_s=None):
+        self.blocks = blocks_module.load(params)
+        blocks = self.blocks
+        if int(lanes) != lanes or lanes < 1:
+            raise ValueError("lanes must be a positive whole number")
+        self.lanes = int(lanes)
+        self.noise_v = float(noise_v)
+        self.jitter_s = float(jitter_s)
+        if self.noise_v < 0 or self.jitter_s < 0:
+            raise ValueError("noise and jitter must not be negative")
+        self.seed = str(seed)
+        self.generator = seeded_generator(self.seed)
+        self.rows = np.arange(self.lanes)
+
+        # sent bits
+        pattern = measure.prbs7(127) if pattern is None else np.asarray(pattern)
+        if pattern.ndim != 1 or pattern.size < 4 or not np.all((pattern == 0) | (pattern == 1)):
+            raise ValueError("pattern must be a 1-D array of 0 and 1, at least 4 bits")
+        self.pattern = pattern.astype(np.int8)
+        self.symbols = np.where(self.pattern > 0, 1.0, -1.0)
+        self.ppm = self._per_lane("ppm", ppm)
+        self.transmitter_ui = blocks.ui / (1 + self.ppm * 1e-6)
+
+        # interpolator state, the data clock phase unwrapped across the 63 -> 0 wrap
+        start_code = self._per_lane("start_code", start_code)
+        if np.any(start_code != np.round(start_code)) or np.any(start_code < 0) or np.any(start_code > 63):
+            raise ValueError("start_code must be whole codes 0 to 63")
+        self.code = start_code.astype(int)
+        self.clock_phase = blocks.law_data[self.code].copy()
+        self.code_jumps = np.zeros(self.lanes, dtype=int)
+
+        # offsets in volts, (slicer, lane) in the order of blocks.SLICERS
+        path = self._slicer_volts("path_offsets_v", path_offsets_v)
+        extra = self._slicer_volts("slicer_offsets_v", slicer_offsets_v)
+        summer = np.array([[blocks.summer_offsets[blocks_module.SUMMER_OF[name]]] for name in blocks_module.SLICERS])
+        codes_at_rest = np.array([[blocks.offset_codes[name]] for name in blocks_module.SLICERS])
+        # a slicer flips at code o with the summer at its resting offset s, so its own offset is s - o lsb
+        self.path_volts = summer + path
+        self.slicer_volts = summer - codes_at_rest * blocks.threshold_lsb + extra
+        self.tap_volts = np.array([blocks.tap_lsb["data" if name.startswith("h") else "edge"] for name in TAP_ORDER])
+
+        # pulse table: p then q, each zero two UI before its span and four after, value and slope per sample
+        self.cursors = int(np.ceil((blocks.pulse_last - blocks.pulse_first) / blocks.ui)) + 2
+        self.lead = int(np.ceil(2 * blocks.ui / blocks.pulse_step))
+        tail = np.zeros(int(np.ceil(4 * blocks.ui / blocks.pulse_step)))
+        pulses = np.stack([np.concatenate((np.zeros(self.lead), values, tail))
+                           for values in (blocks.data_pulse, blocks.edge_pulse)])
+        self.samples = pulses.shape[1]
+        self.values = np.append(pulses.reshape(-1), 0.0)
+        self.slopes = np.append(np.gradient(pulses, blocks.pulse_step, axis=1).reshape(-1), 0.0)
+        self.value_steps, self.slope_steps = np.diff(self.values), np.diff(self.slopes)
+        self.cursor_ui = (np.arange(self.cursors) - 1)[None, None, :] * self.transmitter_ui[None, :, None]
+
+        # bit windows: windows[r, j, i] = b(r + i - j + 1), cursor j - 1 and slot i
+        period = self.pattern.size
+        shift = np.arange(WORD_BITS)[None, :] - np.arange(self.cursors)[:, None] + 1
+        self.windows = self.symbols[(np.arange(period)[:, None, None] + shift[None]) % period]
+
+        self.optimum = optimum.eye_optimum(blocks)["phase_s"] if optimum_s is None else float(optimum_s)
+        self.word = 0
+        # decisions before the first word are taken as zeros (-1)
+        self.history = np.zeros(self.lanes, dtype=np.int64)
+        self.decisions = -np.ones((self.lanes, 3))
+        self.sent = self.bit_index = self.phase_s = self.data_instants = self.edge_instants = None
+
+    # inputs
+
+    def _per_lane(self, name, value):
+        array = np.asarray(value, dtype=float)
+        if array.ndim == 0:
+            array = np.full(self.lanes, float(array))
+        if array.shape != (self.lanes,) or not np.all(np.isfinite(array)):
+            raise ValueError(f"{name} must be a scalar or one finite value per lane")
+        return array
+
+    def _slicer_volts(self, name, given):
+        volts = np.zeros((len(blocks_module.SLICERS), self.lanes))
+        for key, value in (given or {}).items():
+            if key in blocks_module.SUMMERS:
+                targets = [slicer for slicer in blocks_module.SLICERS if blocks_module.SUMMER_OF[slicer] == key]
+            elif key in blocks_module.SLICERS:
+                targets = [key]
+            else:
+                raise ValueError(f"{name}: {key} is neither a slicer nor a summer")
+            for slicer in targets:
+                volts[SLICER_ROW[slicer]] += self._per_lane(f"{name}.{key}", value)
+        return volts
+
+    def _codes(self, codes):
+        """(code, lane) integers in the order of CODE_KEYS, each checked against its range."""
+        try:
+            values = [codes[key] for key in CODE_KEYS]
+        except KeyError as error:
+            raise ValueError(f"codes lack {error.args[0]}") from error
+        try:
+            stacked = np.array(values)
+            if stacked.shape != (len(CODE_KEYS), self.lanes):
+                stacked = np.array([np.broadcast_to(value, (self.lanes,)) for value in values])
+        except ValueError as error:
+            raise ValueError(f"every code must be a scalar or one value per lane: {error}") from error
+        found = stacked.astype(np.int64)
+        if stacked.dtype.kind not in "iub" and not np.array_equal(found, stacked):
+            raise ValueError("codes must be whole numbers")
+        outside = (found < CODE_LOW) | (found > CODE_HIGH)
+        if outside.any():
+            rows = np.nonzero(outside.any(axis=1))[0]
+            raise ValueError(f"codes outside their range: {', '.join(CODE_KEYS[row] for row in rows)}")
+        return found
+
+    # signal path
+
+    def _cursors(self, offset):
+        """p, q, then their slopes, at offset + (j - 1) T after a bit's start: (lane, 4, cursor j)."""
+        blocks = self.blocks
+        position = (offset[:, :, None] + self.cursor_ui - blocks.pulse_first) / blocks.pulse_step + self.lead
+        np.clip(position, 0, self.samples - 1, out=position)
+        index = position.astype(np.intp)
+        fraction = position - index
+        index += SUMMER_BASE * self.samples
+        value = np.take(self.values, index) + fraction * np.take(self.value_steps, index)
+        slope = np.take(self.slopes, index) + fraction * np.take(self.slope_steps, index)
+        return np.concatenate((value, slope)).transpose(1, 0, 2)
+
+    def step(self, codes):
+        """The 48 demultiplexer bits of the next word, half 0 first, each half in demux order."""
+        blocks = self.blocks
+        lanes = self.lanes
+        codes = self._codes(codes)
+        main_pair = 1.0 - codes[1]
+
+        # interpolator: the code moves the data clock by the law's step, taken the short way round
+        code = codes[0]
+        self.code_jumps += np.abs((code - self.code + 32) % 64 - 32) > 1
+        self.clock_phase = self.clock_phase + (blocks.law_data[code] - blocks.law_data[self.code]
+                                               + blocks.period / 2) % blocks.period - blocks.period / 2
+        self.code = code
+        spacing = blocks.spacing[code]
+
+        # data slot i of the word on ckd (even) or ckdb (odd), its edge slot the law's spacing later
+        first_clock = blocks.clock_origin + self.word * WORD_BITS * blocks.ui + self.clock_phase
+        clock = first_clock[:, None] + SLOTS * blocks.ui
+        jitter = self.generator.standard_normal((2, lanes, WORD_BITS)) * self.jitter_s
+        noise = self.generator.standard_normal((3, lanes, WORD_BITS)) * self.noise_v
+        self.data_instants = clock + jitter[0]
+        self.edge_instants = self.data_instants + (spacing[:, None] + jitter[1] - jitter[0])
+
+        # the sent bit of each data slot and its phase from the optimum, on the clock without jitter
+        after = clock - (blocks.transmitter_start + self.optimum)
+        self.bit_index = np.round(after / self.transmitter_ui[:, None]).astype(np.int64)
+        self.phase_s = after - self.bit_index * self.transmitter_ui[:, None]
+        self.sent = self.pattern[self.bit_index % self.pattern.size]
+
+        # untapped summers: y(i) = sum_j b(n_i - j) p(x + jT) with bit n_i = n_0 + i and x taken at the
+        # word's middle slot. Jitter and the ppm drift inside a word move a slot by picoseconds, so they
+        # enter through the pulse's slope, which keeps the pulse look-up to one per lane and cursor.
+        drift = blocks.ui - self.transmitter_ui
+        middle = first_clock - (blocks.transmitter_start + blocks.pulse_first) + MIDDLE * drift
+        newest = np.floor(middle / self.transmitter_ui)
+        offset = blocks.pulse_first + middle - newest * self.transmitter_ui
+        pulses = self._cursors(np.stack((offset, offset + spacing)))
+        windows = np.take(self.windows, newest.astype(np.int64) % self.pattern.size, axis=0)
+        summed = np.matmul(pulses, windows)
+        moved = (SLOTS - MIDDLE) * drift[:, None] + jitter
+        data_summer = main_pair[:, None] * (summed[:, 0] + moved[0] * summed[:, 2])
+        edge_summer = main_pair[:, None] * (summed[:, 1] + moved[1] * summed[:, 3])
+
+        # every slicer's input offset less its threshold and every tap in volts, per slot: (kind, lane, slot)
+        level = (main_pair * self.path_volts - (codes[THRESHOLD_ROWS] * blocks.threshold_lsb
+                                                 + self.slicer_volts)).T
+        taps = codes[TAP_ROWS].T * self.tap_volts
+        minus, plus, error_level, xplus, xminus, h2, h3, g2, g3 = \
+            np.take(np.concatenate((level, taps), axis=1), SLOT_COLUMNS, axis=1).transpose(1, 0, 2)
+
+        # look-ahead: each slot's decision for every state (d(n-3), d(n-2), d(n-1)) as one bit of a
+        # mask, then a walk through the word two slots a step
+        speculative = np.stack((data_summer + minus, data_summer + plus)) + noise[0]
+        feedback = -(h2 * STATE_D2[:, None, None] + h3 * STATE_D3[:, None, None])
+        margins = speculative[STATE_D1] + feedback
+        masks = (STATE_WEIGHT @ (margins > 0).reshape(8, -1)).astype(np.int64).reshape(lanes, HALF_BITS, 2)
+        pairs = (masks[:, :, 0] + 256 * masks[:, :, 1]).T * 8
+        state = self.history
+        states = np.empty((HALF_BITS, lanes), dtype=np.int64)
+        for index in range(HALF_BITS):
+            state = np.take(NEXT_STATE, pairs[index] + state)
+            states[index] = state
+        self.history = state
+        decided = np.stack(((states >> 1) & 1, states & 1), axis=2).transpose(1, 0, 2).reshape(lanes, WORD_BITS)
+
+        data = 2.0 * decided - 1
+        older = np.concatenate((self.decisions, data), axis=1)
+        self.decisions = older[:, -3:]
+        d1, d2, d3 = older[:, 2:-1], older[:, 1:-2], older[:, :-3]
+
+        # error slicer on the tapped data summer
+        error = data_summer - h2 * d2 - h3 * d3 + error_level + noise[1] > 0
+
+        # edge (n, n+1): taps on d(n-1) and d(n-2), X+ or X- selected by d(n)
+        edge = edge_summer - g2 * d1 - g3 * d2 + np.where(decided > 0, xplus, xminus) + noise[2] > 0
+
+        self.word += 1
+        streams = np.concatenate((decided, edge, error), axis=1)
+        return streams[:, DEMUX_ORDER].astype(np.uint8)
+
+    def assumptions(self):
+        return {"noise_v": self.noise_v, "jitter_s": self.jitter_s, "seed": self.seed}
+
+
+def demux_word(data, edge, error):
+    """(lanes, 48): two ck4 halves of 24 bits, demux[4 p + j] = path p's q_j."""
+    streams = {"de": data[:, 0::2], "do": data[:, 1::2], "xe": edge[:, 0::2], "xo": edge[:, 1::2],
+               "ee": error[:, 0::2], "eo": error[:, 1::2]}
+    halves = [np.concatenate([streams[path][:, 4 * half:4 * half + 4] for path in PATHS], axis=1)
+              for half in (0, 1)]
+    return np.concatenate(halves, axis=1)
+
+
+def word_streams(word):
+    """data, edge and error (lanes, 16) of a 48-bit word, index i = bit m + i."""
+    word = np.asarray(word)
+    halves = word.reshape(word.shape[0], 2, len(PATHS), 4)
+    found = {}
+    for name, even, odd in (("data", 0, 1), ("edge", 2, 3), ("error", 4, 5)):
+        stream = np.empty((word.shape[0], WORD_BITS), dtype=word.dtype)
+        stream[:, 0::2] = halves[:, :, even, :].reshape(word.shape[0], -1)
+        stream[:, 1::2] = halves[:, :, odd, :].reshape(word.shape[0], -1)
+        found[name] = stream
+    return found
