@@ -138,7 +138,7 @@ class Receiver:
         # decisions before the first word are taken as zeros (-1)
         self.history = np.zeros(self.lanes, dtype=np.int64)
         self.decisions = -np.ones((self.lanes, 3))
-        self.sent = self.bit_index = self.phase_s = self.data_instants = self.edge_instants = None
+        self.sent = self.bit_index = self.phase_s = self.data_instants = self.edge_instants = self.levels = None
 
     # inputs
 
@@ -269,7 +269,8 @@ class Receiver:
         d1, d2, d3 = older[:, 2:-1], older[:, 1:-2], older[:, :-3]
 
         # error slicer on the tapped data summer
-        error = data_summer - h2 * d2 - h3 * d3 + error_level + noise[1] > 0
+        self.levels = data_summer - h2 * d2 - h3 * d3
+        error = self.levels + error_level + noise[1] > 0
 
         # edge (n, n+1): taps on d(n-1) and d(n-2), X+ or X- selected by d(n)
         edge = edge_summer - g2 * d1 - g3 * d2 + np.where(decided > 0, xplus, xminus) + noise[2] > 0
