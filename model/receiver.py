@@ -27,22 +27,20 @@ MINUS = [SLICER_ROW["sme"], SLICER_ROW["smo"]]
 ERROR = [SLICER_ROW["ee"], SLICER_ROW["eo"]]
 XPLUS = [SLICER_ROW["xpe"], SLICER_ROW["xpo"]]
 XMINUS = [SLICER_ROW["xme"], SLICER_ROW["xmo"]]
-# columns of (slicer levels, taps) per slot: S-, S+, E, X+, X-, h2, h3, g2, g3
-SLOT_COLUMNS = np.array([[pair[slot % 2] for slot in range(16)] for pair in
-                         (MINUS, PLUS, ERROR, XPLUS, XMINUS, [10, 11], [12, 13], [14, 15], [16, 17])])
+# slicer levels in the order S-, S+, E, X+, X-, each (even, odd)
+PARITY_COLUMNS = MINUS + PLUS + ERROR + XPLUS + XMINUS
 # taps in the order h2, h3, g2, g3, each (even, odd)
 TAP_ORDER = ("he2", "ho2", "he3", "ho3", "ge2", "go2", "ge3", "go3")
 TAP_ROWS = [CODE_KEYS.index(name) for name in TAP_ORDER]
 CODE_LOW = np.array([[0], [0]] + [[-TAP_LIMIT]] * len(TAPS) + [[-THRESHOLD_LIMIT]] * len(THRESHOLDS))
 CODE_HIGH = np.array([[63], [1]] + [[TAP_LIMIT]] * len(TAPS) + [[THRESHOLD_LIMIT]] * len(THRESHOLDS))
 THRESHOLD_ROWS = [CODE_KEYS.index("t" + name) for name in blocks_module.SLICERS]
-# column of each demux bit in data[0:16], edge[16:32], error[32:48]
 # look-ahead state s = d(n-1) + 2 d(n-2) + 4 d(n-3), bits 1 for a decision of +1
 STATE = np.arange(8)
-STATE_D1 = STATE & 1
-STATE_D2 = np.where(STATE & 2, 1.0, -1.0)
-STATE_D3 = np.where(STATE & 4, 1.0, -1.0)
 STATE_WEIGHT = (1 << STATE).astype(float)
+# h2 d(n-2) and h3 d(n-3) over (d(n-3), d(n-2)), each -1 then +1
+TAP_D2 = SIGNS[None, :, None, None]
+TAP_D3 = SIGNS[:, None, None, None]
 
 
 def _next_states():
@@ -50,15 +48,17 @@ def _next_states():
     state, first, second = np.meshgrid(STATE, np.arange(256), np.arange(256), indexing="ij")
     for mask in (first, second):
         state = ((state << 1) & 6) | ((mask >> state) & 1)
-    table = np.empty(8 * 256 * 256, dtype=np.int64)
+    table = np.empty(8 * 256 * 256, dtype=np.int8)
     table[STATE[:, None, None] + 8 * (first + 256 * second)] = state
     return table
 
 
 NEXT_STATE = _next_states()
+# column of each demux bit in data[0:16], edge[16:32], error[32:48]
 DEMUX_ORDER = np.array([16 * stream + 8 * half + 2 * index + parity
                         for half in (0, 1) for stream, parity in ((0, 0), (0, 1), (1, 0), (1, 1), (2, 0), (2, 1))
                         for index in range(4)])
+
 
 def seeded_generator(name):
     return np.random.default_rng(int.from_bytes(hashlib.sha256(name.encode()).digest()[:8], "little"))
@@ -87,7 +87,6 @@ class Receiver:
             raise ValueError("noise and jitter must not be negative")
         self.seed = str(seed)
         self.generator = seeded_generator(self.seed)
-        self.rows = np.arange(self.lanes)
 
         # sent bits
         pattern = measure.prbs7(127) if pattern is None else np.asarray(pattern)
@@ -116,7 +115,7 @@ class Receiver:
         self.slicer_volts = summer - codes_at_rest * blocks.threshold_lsb + extra
         self.tap_volts = np.array([blocks.tap_lsb["data" if name.startswith("h") else "edge"] for name in TAP_ORDER])
 
-        # pulse table: p then q, each zero two UI before its span and four after, value and slope per sample
+        # pulse table: p then q, each zero two UI before its span and four after
         self.cursors = int(np.ceil((blocks.pulse_last - blocks.pulse_first) / blocks.ui)) + 2
         self.lead = int(np.ceil(2 * blocks.ui / blocks.pulse_step))
         tail = np.zeros(int(np.ceil(4 * blocks.ui / blocks.pulse_step)))
@@ -124,8 +123,7 @@ class Receiver:
                            for values in (blocks.data_pulse, blocks.edge_pulse)])
         self.samples = pulses.shape[1]
         self.values = np.append(pulses.reshape(-1), 0.0)
-        self.slopes = np.append(np.gradient(pulses, blocks.pulse_step, axis=1).reshape(-1), 0.0)
-        self.value_steps, self.slope_steps = np.diff(self.values), np.diff(self.slopes)
+        self.value_steps = np.diff(self.values)
         self.cursor_ui = (np.arange(self.cursors) - 1)[None, None, :] * self.transmitter_ui[None, :, None]
 
         # bit windows: windows[r, j, i] = b(r + i - j + 1), cursor j - 1 and slot i
@@ -135,7 +133,7 @@ class Receiver:
 
         self.optimum = optimum.eye_optimum(blocks)["phase_s"] if optimum_s is None else float(optimum_s)
         self.word = 0
-        # decisions before the first word are taken as zeros (-1)
+        # the transmitter has sent its pattern for ever, and decisions before the first word are zeros
         self.history = np.zeros(self.lanes, dtype=np.int64)
         self.decisions = -np.ones((self.lanes, 3))
         self.sent = self.bit_index = self.phase_s = self.data_instants = self.edge_instants = self.levels = None
@@ -194,9 +192,9 @@ class Receiver:
         index = position.astype(np.intp)
         fraction = position - index
         index += SUMMER_BASE * self.samples
-        value = np.take(self.values, index) + fraction * np.take(self.value_steps, index)
-        slope = np.take(self.slopes, index) + fraction * np.take(self.slope_steps, index)
-        return np.concatenate((value, slope)).transpose(1, 0, 2)
+        steps = np.take(self.value_steps, index)
+        return np.concatenate((np.take(self.values, index) + fraction * steps,
+                               steps / blocks.pulse_step)).transpose(1, 0, 2)
 
     def step(self, codes):
         """The 48 demultiplexer bits of the next word, half 0 first, each half in demux order."""
@@ -245,15 +243,16 @@ class Receiver:
         level = (main_pair * self.path_volts - (codes[THRESHOLD_ROWS] * blocks.threshold_lsb
                                                  + self.slicer_volts)).T
         taps = codes[TAP_ROWS].T * self.tap_volts
+        per_parity = np.concatenate((level[:, PARITY_COLUMNS], taps), axis=1).reshape(lanes, 9, 1, 2)
         minus, plus, error_level, xplus, xminus, h2, h3, g2, g3 = \
-            np.take(np.concatenate((level, taps), axis=1), SLOT_COLUMNS, axis=1).transpose(1, 0, 2)
+            np.broadcast_to(per_parity.transpose(1, 0, 2, 3), (9, lanes, HALF_BITS, 2)).reshape(9, lanes, WORD_BITS)
 
         # look-ahead: each slot's decision for every state (d(n-3), d(n-2), d(n-1)) as one bit of a
         # mask, then a walk through the word two slots a step
         speculative = np.stack((data_summer + minus, data_summer + plus)) + noise[0]
-        feedback = -(h2 * STATE_D2[:, None, None] + h3 * STATE_D3[:, None, None])
-        margins = speculative[STATE_D1] + feedback
-        masks = (STATE_WEIGHT @ (margins > 0).reshape(8, -1)).astype(np.int64).reshape(lanes, HALF_BITS, 2)
+        feedback = h2 * TAP_D2 + h3 * TAP_D3
+        decisions = (speculative[None, None, :] > feedback[:, :, None]).reshape(8, -1)
+        masks = (STATE_WEIGHT @ decisions).astype(np.int64).reshape(lanes, HALF_BITS, 2)
         pairs = (masks[:, :, 0] + 256 * masks[:, :, 1]).T * 8
         state = self.history
         states = np.empty((HALF_BITS, lanes), dtype=np.int64)
