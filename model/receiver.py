@@ -214,8 +214,9 @@ class Receiver:
         # data slot i of the word on ckd (even) or ckdb (odd), its edge slot the law's spacing later
         first_clock = blocks.clock_origin + self.word * WORD_BITS * blocks.ui + self.clock_phase
         clock = first_clock[:, None] + SLOTS * blocks.ui
-        jitter = self.generator.standard_normal((2, lanes, WORD_BITS)) * self.jitter_s
-        noise = self.generator.standard_normal((3, lanes, WORD_BITS)) * self.noise_v
+        random = self.generator.standard_normal((5, lanes, WORD_BITS))
+        jitter = random[:2] * self.jitter_s
+        noise = random[2:] * self.noise_v
         self.data_instants = clock + jitter[0]
         self.edge_instants = self.data_instants + (spacing[:, None] + jitter[1] - jitter[0])
 
