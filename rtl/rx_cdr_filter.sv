@@ -1,0 +1,92 @@
+module rx_cdr_filter (
+  input  logic               ck8,
+  input  logic               reset_n,
+  input  logic               run,
+  input  logic [4:0]         early_count,
+  input  logic [4:0]         late_count,
+  output logic [15:0]        phase,
+  output logic signed [11:0] integral,
+  output logic [31:0]        pi_cells,
+  output logic               in_lock
+);
+
+  // phase is 6 code bits over 10 fraction bits, integral is in 1/1024 code per word
+  localparam int PROPORTIONAL = 192;
+  localparam int INTEGRAL_LIMIT = 511;
+  localparam int WINDOW_BITS = 8;
+
+  logic signed [1:0]  vote;
+  logic signed [11:0] integral_next;
+  logic [15:0]        phase_next;
+
+  function automatic logic [31:0] cells_of(input logic [5:0] code);
+    logic [1:0]  axis;
+    logic [31:0] cells;
+    for (int slot = 0; slot < 16; slot++) begin
+      axis = (slot < code[3:0]) ? code[5:4] + 2'd1 : code[5:4];
+      cells[2 * slot +: 2] = {axis[1], axis[1] ^ axis[0]};
+    end
+    return cells;
+  endfunction
+
+  always_comb begin
+    if (early_count > late_count)      vote = 2'sd1;
+    else if (early_count < late_count) vote = -2'sd1;
+    else                               vote = 2'sd0;
+
+    integral_next = integral;
+    phase_next    = phase;
+    if (run) begin
+      if (vote > 0 && integral < INTEGRAL_LIMIT)  integral_next = integral + 12'sd1;
+      if (vote < 0 && integral > -INTEGRAL_LIMIT) integral_next = integral - 12'sd1;
+      phase_next = phase + 16'(integral_next) + ((vote > 0) ? 16'(PROPORTIONAL) :
+                                                 (vote < 0) ? -16'(PROPORTIONAL) : 16'd0);
+    end
+  end
+
+  always_ff @(posedge ck8 or negedge reset_n)
+    if (!reset_n) begin
+      phase    <= '0;
+      integral <= '0;
+      pi_cells <= '0;
+    end else begin
+      phase    <= phase_next;
+      integral <= integral_next;
+      pi_cells <= cells_of(phase_next[15:10]);
+    end
+
+  // lock test: early and late votes within a quarter of each other over a window
+  logic [WINDOW_BITS-1:0] window_count;
+  logic [12:0]            early_total;
+  logic [12:0]            late_total;
+  logic [12:0]            difference;
+  logic [13:0]            total;
+
+  always_comb begin
+    difference = (early_total > late_total) ? early_total - late_total : late_total - early_total;
+    total      = 14'(early_total) + 14'(late_total);
+  end
+
+  always_ff @(posedge ck8 or negedge reset_n)
+    if (!reset_n) begin
+      window_count <= '0;
+      early_total  <= '0;
+      late_total   <= '0;
+      in_lock      <= 1'b0;
+    end else if (!run) begin
+      window_count <= '0;
+      early_total  <= '0;
+      late_total   <= '0;
+      in_lock      <= 1'b0;
+    end else if (&window_count) begin
+      window_count <= '0;
+      early_total  <= 13'(early_count);
+      late_total   <= 13'(late_count);
+      in_lock      <= (total >= 14'(1 << WINDOW_BITS)) && ({difference, 2'b00} <= 15'(total));
+    end else begin
+      window_count <= window_count + 1'b1;
+      early_total  <= early_total + 13'(early_count);
+      late_total   <= late_total + 13'(late_count);
+    end
+
+endmodule

@@ -1,0 +1,238 @@
+module rx_digital (
+  input  logic        ck4,
+  input  logic        ck8,
+  input  logic        rst_n,
+  input  logic [23:0] demux,
+  input  logic [5:0]  addr,
+  input  logic [15:0] wdata,
+  input  logic        we,
+  output logic [15:0] rdata,
+  output logic [15:0] data,
+  output logic [1:0]  pk,
+  output logic        cal,
+  output logic [5:0]  he2, he3, ho2, ho3,
+  output logic [5:0]  ge2, ge3, go2, go3,
+  output logic [7:0]  tspe, tsme, tee, tspo, tsmo, teo,
+  output logic [7:0]  txpe, txme, txpo, txmo,
+  output logic [31:0] pi_cells,
+  output logic        locked
+);
+
+  function automatic logic [7:0] threshold_bits(input logic signed [7:0] value);
+    threshold_bits = {value < 0, 7'(value < 0 ? -value : value)};
+  endfunction
+
+  function automatic logic [5:0] tap_bits(input logic signed [5:0] value);
+    tap_bits = {value < 0, 5'(value < 0 ? -value : value)};
+  endfunction
+
+  // reset release on ck8
+  logic [1:0] reset_sync;
+  logic       reset_n;
+
+  always_ff @(posedge ck8 or negedge rst_n)
+    if (!rst_n) reset_sync <= 2'b00;
+    else        reset_sync <= {reset_sync[0], 1'b1};
+
+  assign reset_n = reset_sync[1];
+
+  // words
+  logic [47:0] word48;
+  logic [15:0] data_now, edge_now, error_now;
+  logic [15:0] data_word, edge_word, error_word;
+  logic [2:0]  context_bits;
+  logic [19:0] data_ext;
+
+  rx_deser2 deser2 (.ck4, .ck8, .rst_n, .demux, .word48);
+
+  always_comb
+    for (int h = 0; h < 2; h++)
+      for (int j = 0; j < 4; j++) begin
+        data_now[8 * h + 2 * j]      = word48[24 * h + j];
+        data_now[8 * h + 2 * j + 1]  = word48[24 * h + 4 + j];
+        edge_now[8 * h + 2 * j]      = word48[24 * h + 8 + j];
+        edge_now[8 * h + 2 * j + 1]  = word48[24 * h + 12 + j];
+        error_now[8 * h + 2 * j]     = word48[24 * h + 16 + j];
+        error_now[8 * h + 2 * j + 1] = word48[24 * h + 20 + j];
+      end
+
+  // each word is processed one word late, when the first bit of the next one is known
+  logic [15:0] edge_next, error_next;
+
+  always_ff @(posedge ck8 or negedge reset_n)
+    if (!reset_n) begin
+      data         <= '0;
+      edge_next    <= '0;
+      error_next   <= '0;
+      data_word    <= '0;
+      edge_word    <= '0;
+      error_word   <= '0;
+      context_bits <= '0;
+    end else begin
+      data         <= data_now;
+      edge_next    <= edge_now;
+      error_next   <= error_now;
+      data_word    <= data;
+      edge_word    <= edge_next;
+      error_word   <= error_next;
+      context_bits <= data_word[15:13];
+    end
+
+  assign data_ext = {data[0], data_word, context_bits};
+
+  // registers
+  logic              train_enable, restart, taps_zero, long_pattern, freeze, prbs_clear;
+  logic              r1_negative, r2_negative;
+  logic signed [7:0] g0;
+  logic [63:0][15:0] readback;
+
+  rx_regs regs (
+    .ck8, .reset_n, .addr, .wdata, .we, .rdata, .readback,
+    .train_enable, .restart, .taps_zero, .long_pattern, .freeze, .prbs_clear,
+    .pk, .r1_negative, .r2_negative, .g0
+  );
+
+  // sequencer
+  logic [2:0]  step, failed_step;
+  logic [3:0]  status_code;
+  logic        clear, cal_now, offset_cal, scale_mode, scale_adapt, derived;
+  logic        cdr_run, offset_run, data_adapt, edge_adapt, coarse, slow;
+  logic [1:0]  target;
+  logic        locked_now, in_lock;
+  logic [15:0] lock_words;
+  logic        offset_at_rail, search_at_rail, scale_ok, level_at_rail, edge_at_rail;
+
+  rx_sequencer sequencer (
+    .ck8, .reset_n, .enable(train_enable), .restart, .freeze, .in_lock,
+    .offset_at_rail, .search_at_rail, .scale_ok, .level_at_rail, .edge_at_rail,
+    .step, .failed_step, .status_code, .clear, .cal(cal_now), .offset_cal, .scale_mode, .scale_adapt,
+    .derived, .cdr_run, .offset_run, .data_adapt, .edge_adapt, .coarse, .slow, .target,
+    .locked(locked_now), .lock_words
+  );
+
+  // clock recovery
+  logic [4:0]         early_count, late_count;
+  logic [15:0]        phase;
+  logic signed [11:0] integral;
+
+  rx_bbpd bbpd (.ck8, .reset_n, .data_ext, .edge_bits(edge_word), .early_count, .late_count);
+
+  rx_cdr_filter cdr_filter (
+    .ck8, .reset_n, .run(cdr_run), .early_count, .late_count,
+    .phase, .integral, .pi_cells, .in_lock
+  );
+
+  // data paths, even then odd
+  logic signed [7:0] t_plus [2], t_minus [2], t_error [2];
+  logic signed [7:0] cal_plus [2], cal_minus [2], cal_error [2];
+  logic signed [7:0] level_pp [2], level_pm [2], level_mm [2];
+  logic signed [5:0] h2 [2], h3 [2];
+  logic [1:0]        data_rail;
+
+  for (genvar p = 0; p < 2; p++) begin : data_path
+    rx_lms_data #(.ODD(p)) lms (
+      .ck8, .reset_n, .clear, .offset_cal, .adapt(data_adapt), .coarse, .slow, .target,
+      .data_ext, .error_bits(error_word),
+      .t_plus(t_plus[p]), .t_minus(t_minus[p]), .t_error(t_error[p]), .h2(h2[p]), .h3(h3[p]),
+      .cal_plus(cal_plus[p]), .cal_minus(cal_minus[p]), .cal_error(cal_error[p]),
+      .level_pp(level_pp[p]), .level_pm(level_pm[p]), .level_mm(level_mm[p]),
+      .level_at_rail(data_rail[p])
+    );
+  end
+
+  // edge paths, 90 then 270
+  logic signed [7:0] x_plus [2], x_minus [2], x_cal_plus [2], x_cal_minus [2], x_offset [2];
+  logic signed [5:0] g2 [2], g3 [2];
+  logic signed [9:0] g1 [2];
+  logic [8:0]        scale [2];
+  logic [1:0]        edge_search_rail, edge_scale_ok;
+
+  for (genvar p = 0; p < 2; p++) begin : edge_path
+    rx_lms_edge #(.ODD(p)) lms (
+      .ck8, .reset_n, .clear, .offset_cal, .scale_mode, .scale_adapt, .derived, .offset_run,
+      .adapt(edge_adapt), .coarse, .slow, .taps_zero, .r1_negative, .r2_negative, .g0,
+      .data_ext, .edge_bits(edge_word),
+      .t_plus(x_plus[p]), .t_minus(x_minus[p]), .g2(g2[p]), .g3(g3[p]),
+      .cal_plus(x_cal_plus[p]), .cal_minus(x_cal_minus[p]), .offset(x_offset[p]), .g1(g1[p]),
+      .scale(scale[p]), .search_at_rail(edge_search_rail[p]), .scale_ok(edge_scale_ok[p])
+    );
+  end
+
+  // codes in port order
+  logic signed [7:0] thresholds [10];
+  logic signed [7:0] calibrated [10];
+  logic signed [5:0] taps [8];
+  logic [9:0]        threshold_full;
+  logic [7:0]        tap_full;
+
+  always_comb begin
+    thresholds = '{t_plus[0], t_minus[0], t_error[0], t_plus[1], t_minus[1], t_error[1],
+                   x_plus[0], x_minus[0], x_plus[1], x_minus[1]};
+    calibrated = '{cal_plus[0], cal_minus[0], cal_error[0], cal_plus[1], cal_minus[1], cal_error[1],
+                   x_cal_plus[0], x_cal_minus[0], x_cal_plus[1], x_cal_minus[1]};
+    taps       = '{h2[0], h3[0], h2[1], h3[1], g2[0], g3[0], g2[1], g3[1]};
+    for (int k = 0; k < 10; k++) threshold_full[k] = thresholds[k] == 127 || thresholds[k] == -127;
+    for (int k = 0; k < 8; k++)  tap_full[k] = taps[k] == 31 || taps[k] == -31;
+
+    offset_at_rail = 1'b0;
+    for (int k = 0; k < 10; k++)
+      if (calibrated[k] == 127 || calibrated[k] == -127) offset_at_rail = 1'b1;
+    search_at_rail = |edge_search_rail;
+    scale_ok       = &edge_scale_ok;
+    level_at_rail  = |data_rail;
+    edge_at_rail   = |threshold_full[9:6];
+  end
+
+  // prbs checker
+  logic        prbs_sync;
+  logic [15:0] prbs_errors;
+
+  rx_prbs prbs (
+    .ck8, .reset_n, .long_pattern, .clear(prbs_clear), .data, .sync(prbs_sync), .error_count(prbs_errors)
+  );
+
+  // read-back map
+  always_comb begin
+    readback       = '0;
+    readback[6'h01] = {1'b0, failed_step, status_code, 2'b00, in_lock, |{threshold_full, tap_full}, locked_now, step};
+    readback[6'h02] = 16'(threshold_full);
+    readback[6'h03] = 16'(tap_full);
+    readback[6'h06] = phase;
+    readback[6'h07] = 16'(integral);
+    readback[6'h08] = prbs_errors;
+    readback[6'h09] = {15'd0, prbs_sync};
+    readback[6'h0a] = lock_words;
+    for (int k = 0; k < 10; k++) readback[6'h10 + k] = 16'(thresholds[k]);
+    for (int k = 0; k < 8; k++)  readback[6'h1a + k] = 16'(taps[k]);
+    for (int k = 0; k < 10; k++) readback[6'h22 + k] = 16'(calibrated[k]);
+    for (int p = 0; p < 2; p++) begin
+      readback[6'h2c + 3 * p]     = 16'(level_pp[p]);
+      readback[6'h2d + 3 * p]     = 16'(level_pm[p]);
+      readback[6'h2e + 3 * p]     = 16'(level_mm[p]);
+      readback[6'h32 + p] = 16'(x_offset[p]);
+      readback[6'h34 + p] = 16'(g1[p]);
+      readback[6'h36 + p] = 16'(scale[p]);
+    end
+  end
+
+  // outputs, registered so every code changes cleanly once a word
+  always_ff @(posedge ck8 or negedge reset_n)
+    if (!reset_n) begin
+      cal      <= 1'b0;
+      locked   <= 1'b0;
+      {he2, he3, ho2, ho3, ge2, ge3, go2, go3} <= '0;
+      {tspe, tsme, tee, tspo, tsmo, teo, txpe, txme, txpo, txmo} <= '0;
+    end else begin
+      cal      <= cal_now;
+      locked   <= locked_now;
+      {he2, he3, ho2, ho3} <= {tap_bits(taps[0]), tap_bits(taps[1]), tap_bits(taps[2]), tap_bits(taps[3])};
+      {ge2, ge3, go2, go3} <= {tap_bits(taps[4]), tap_bits(taps[5]), tap_bits(taps[6]), tap_bits(taps[7])};
+      {tspe, tsme, tee, tspo, tsmo} <= {threshold_bits(thresholds[0]), threshold_bits(thresholds[1]),
+                                        threshold_bits(thresholds[2]), threshold_bits(thresholds[3]),
+                                        threshold_bits(thresholds[4])};
+      {teo, txpe, txme, txpo, txmo} <= {threshold_bits(thresholds[5]), threshold_bits(thresholds[6]),
+                                        threshold_bits(thresholds[7]), threshold_bits(thresholds[8]),
+                                        threshold_bits(thresholds[9])};
+    end
+
+endmodule

@@ -1,0 +1,81 @@
+module rx_prbs (
+  input  logic        ck8,
+  input  logic        reset_n,
+  input  logic        long_pattern,
+  input  logic        clear,
+  input  logic [15:0] data,
+  output logic        sync,
+  output logic [15:0] error_count
+);
+
+  // sequence[k] holds bit m + k - 31 of the reference, sequence[30:0] from earlier words
+  localparam int LOCK_WORDS = 4;
+  localparam int LOSS_WORDS = 4;
+  localparam int LOSS_ERRORS = 4;
+
+  logic [30:0] history;
+  logic [46:0] sequence_bits;
+  logic [15:0] predicted;
+  logic [15:0] mismatch;
+  logic [4:0]  mismatch_count;
+  logic [2:0]  good_words;
+  logic [2:0]  bad_words;
+  logic        pattern_was_long;
+  logic        clean;
+
+  always_comb begin
+    sequence_bits = {16'd0, history};
+    for (int i = 0; i < 16; i++) begin
+      if (long_pattern) predicted[i] = sequence_bits[i + 31 - 28] ^ sequence_bits[i];
+      else              predicted[i] = sequence_bits[i + 31 - 6] ^ sequence_bits[i + 31 - 7];
+      sequence_bits[i + 31] = sync ? predicted[i] : data[i];
+    end
+    mismatch = data ^ predicted;
+    mismatch_count = '0;
+    for (int i = 0; i < 16; i++) mismatch_count = mismatch_count + 5'(mismatch[i]);
+
+    // an all-zero stream also satisfies the recurrence, so it never counts as clean
+    clean = mismatch_count == 0 && |sequence_bits[46:16];
+  end
+
+  // generator and checker: received bits seed the reference until it predicts LOCK_WORDS words in a row
+  always_ff @(posedge ck8 or negedge reset_n)
+    if (!reset_n) begin
+      history          <= '0;
+      sync             <= 1'b0;
+      good_words       <= '0;
+      bad_words        <= '0;
+      pattern_was_long <= 1'b0;
+    end else begin
+      history          <= sequence_bits[46:16];
+      pattern_was_long <= long_pattern;
+      if (long_pattern != pattern_was_long) begin
+        sync       <= 1'b0;
+        good_words <= '0;
+        bad_words  <= '0;
+      end else if (!sync) begin
+        good_words <= clean ? good_words + 1'b1 : 3'd0;
+        if (clean && good_words == 3'(LOCK_WORDS - 1)) begin
+          sync      <= 1'b1;
+          bad_words <= '0;
+        end
+      end else begin
+        bad_words <= (mismatch_count >= 5'(LOSS_ERRORS)) ? bad_words + 1'b1 : 3'd0;
+        if (mismatch_count >= 5'(LOSS_ERRORS) && bad_words == 3'(LOSS_WORDS - 1)) begin
+          sync       <= 1'b0;
+          good_words <= '0;
+        end
+      end
+    end
+
+  // saturating error counter, counted while in sync
+  logic [16:0] error_sum;
+
+  assign error_sum = 17'(error_count) + 17'(mismatch_count);
+
+  always_ff @(posedge ck8 or negedge reset_n)
+    if (!reset_n)      error_count <= '0;
+    else if (clear)    error_count <= '0;
+    else if (sync)     error_count <= error_sum[16] ? 16'hffff : error_sum[15:0];
+
+endmodule
