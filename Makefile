@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIG := signoff/rx.toml
 
-.PHONY: lane test unit signoff behavioural crossed clean
+.PHONY: lane test unit signoff behavioural crossed reset synth clean
 
 # the transistor lane at the typical corner, with its eye plot
 lane:
@@ -23,6 +23,18 @@ behavioural:
 # each block's shortest bench at the locked corners and the crossed cases, one run at a time
 crossed:
 	$(PYTHON) bench/crossed.py
+
+# the logic from reset with unknown and random inputs, failing on any unknown output bit
+reset:
+	mkdir -p build
+	iverilog -g2012 -o build/reset_test.vvp -s reset_test tb/reset_test.sv rtl/*.sv
+	vvp -n build/reset_test.vvp | tee build/reset_test.log
+	grep -qx 'unknown_outputs = 0' build/reset_test.log
+
+# generic synthesis of the logic, failing on an error, a logic loop or a latch
+synth:
+	mkdir -p build
+	yosys -q -l build/synth.log -p 'read_slang rtl/*.sv; synth -top rx_digital; check -assert; select -assert-none t:*latch* t:*LATCH*; tee -o build/synth_stat.txt stat'
 
 clean:
 	rm -rf build

@@ -180,8 +180,9 @@ module rx_digital (
     search_at_rail = |edge_search_rail;
     scale_ok       = &edge_scale_ok;
     level_at_rail  = |data_rail;
-    edge_at_rail   = |threshold_full[9:6];
   end
+
+  assign edge_at_rail = |threshold_full[9:6];
 
   // prbs checker
   logic        prbs_sync;

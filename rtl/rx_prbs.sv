@@ -34,9 +34,10 @@ module rx_prbs (
     mismatch_count = '0;
     for (int i = 0; i < 16; i++) mismatch_count = mismatch_count + 5'(mismatch[i]);
 
-    // an all-zero stream also satisfies the recurrence, so it never counts as clean
-    clean = mismatch_count == 0 && |sequence_bits[46:16];
   end
+
+  // an all-zero stream also satisfies the recurrence, so it never counts as clean
+  assign clean = mismatch_count == 0 && |sequence_bits[46:16];
 
   // generator and checker: received bits seed the reference until it predicts LOCK_WORDS words in a row
   always_ff @(posedge ck8 or negedge reset_n)
