@@ -143,3 +143,149 @@ on bit n. The outputs of a word change at most 31.5 ps after the rising edge of 
 65.4 ps at slow with doubled wire loads, and a bit reaches them at most 1.13 ns after the clock edge
 that sampled it (crossing bench, fast with wire 1 and slow with wire 2, schematic). The lane reads
 every word 400 ps after the rising edge of ``ck4`` and allows 1.4 ns of latency.
+
+Logic
+-----
+
+The logic in ``rtl/`` (top ``rx_digital``) turns the demultiplexer words into data, clock and
+threshold codes. Only ``rx_deser2`` runs on ``ck4``. It pairs two consecutive demultiplexer outputs
+into one 48-bit word, and every other module runs on ``ck8``, one word per cycle. Each word is
+processed one cycle after it arrives, when the first bit of the next word is known, and the
+interpolator code follows a sample by at most 5 words, counting ``rx_deser2``.
+
+======================================  ===  ========  ==========================================================
+Port                                    Dir  Width     Meaning
+======================================  ===  ========  ==========================================================
+ck4                                     in   1         1.25 GHz from rx_clkdiv
+ck8                                     in   1         625 MHz word clock, rising with every other ck4 edge
+rst_n                                   in   1         reset, active low
+demux                                   in   24        ``demux[4p + j]`` is qj of path p (de, do, xe, xo, ee, eo)
+addr, wdata, we                         in   6, 16, 1  register port, sampled on the rising edge of ck8
+rdata                                   out  16        register read, one ck8 cycle after ``addr``
+data                                    out  16        received bits, ``data[0]`` the oldest
+pk                                      out  2         CTLE peaking code {pk1, pk0}
+cal                                     out  1         summer main pairs off
+he2, he3, ho2, ho3, ge2, ge3, go2, go3  out  6         tap codes, sign and magnitude
+tspe, tsme, tee, tspo, tsmo, teo        out  8         data and error threshold codes, sign and magnitude
+txpe, txme, txpo, txmo                  out  8         edge threshold codes, sign and magnitude
+pi_cells                                out  32        interpolator cells ``c[31:0]``
+locked                                  out  1         training done and the CDR in lock
+======================================  ===  ========  ==========================================================
+
+``rst_n`` is asserted asynchronously and released through two flops in each clock domain. Every
+output is 0 during reset except ``pk`` (``10``), and stays known after the release, whatever the
+demultiplexer and register inputs carried during reset. Codes and ``data`` change on the
+rising edge of ``ck8``.
+
+Word order
+~~~~~~~~~~
+
+A flop on the falling edge of ``ck4`` samples ``ck8``. On the ``ck4`` edge where that flop is 1,
+the word is closed with the present demultiplexer output as its newer half, and on the other edge the
+output is kept as the older half. In a word, bit i is d(m + i) with i = 0 the oldest, and half h of
+the word (h = 0 older) fills bits 8h to 8h + 7:
+
+===========  ======================  ==============================
+Path         Output qj of half h     Word bit
+===========  ======================  ==============================
+data even    de_j                    ``data[8h + 2j]``
+data odd     do_j                    ``data[8h + 2j + 1]``
+edge 90      xe_j                    edge ``8h + 2j``
+edge 270     xo_j                    edge ``8h + 2j + 1``
+error even   ee_j                    error ``8h + 2j``
+error odd    eo_j                    error ``8h + 2j + 1``
+===========  ======================  ==============================
+
+Edge bit i is x(m + i, m + i + 1) and error bit i is e(m + i). Bit 15 of ``data`` is the newest bit.
+
+Training
+~~~~~~~~
+
+Training starts from reset when the enable bit is set, which is its reset value, and again on a
+write of the restart bit. Each step has a budget in words of ``ck8``. A step ends early only when it
+can show that it converged, and at the end of its budget a failed test stops the sequence in FAIL
+with a status code. In FAIL every code holds inside its range and the CDR keeps running if it had
+started.
+
+==========  =====  ======  ===============================================================================
+Step        Code   Words   Action and test at the end
+==========  =====  ======  ===============================================================================
+IDLE        0      -       training disabled, codes held, CDR stopped
+OFFSET_CAL  1      1875    cal = 1, each threshold moves to its 50% point, fails if a code sits at +-127
+TAP_SCALE   2      625     cal = 1, ge2 = go2 = +31, X+ and X- searched, fails at +-127 or with a distance
+                           under 4 codes
+CDR_ACQ     3      1250    CDR and X offset loop run, ends after at least 512 words once the lock test
+                           passes, fails if it never does
+DATA_LMS    4      6250    error levels, h2 and h3 adapt, fails if an error level sits at +-127
+EDGE_LMS    5      6250    constrained edge LMS, fails if an X threshold sits at +-127 or the lock test fails
+LOCKED      6      -       ``locked`` follows the lock test, adaptation goes on at a quarter of the step
+FAIL        7      -       codes held, see the status code
+==========  =====  ======  ===============================================================================
+
+The first 8 words of each step are not used for adaptation, because they were decided with the codes
+of the step before. The error slicer's target changes every 64 words in the order (+, +), (+, -),
+(-, -), and again the first 8 words after a change are skipped. Thresholds and levels move by 1/4
+code per vote in the first half of OFFSET_CAL and the first three quarters of TAP_SCALE, and by
+1/16 code after that. Taps move by 1/64 code per vote. Every code saturates at its range.
+
+The CDR's phase accumulator holds the 6-bit code over 10 fraction bits. Each word it moves by
+3/16 code in the direction of the word's majority vote (early makes the code larger) plus the
+integral register, which moves by 1/1024 code per word with each vote and is limited to +-0.5 code
+per word. The code thus moves by at most one step a word. The lock test counts early and late votes
+over 256 words and passes when there are at least 256 votes and their difference is at most a quarter
+of their sum.
+
+=====  =======================================================================
+Code   Failure
+=====  =======================================================================
+1      OFFSET_CAL, a calibrated threshold at +-127
+2      TAP_SCALE, a searched X threshold at +-127
+3      TAP_SCALE, the X thresholds moved by less than 4 codes in all
+4      CDR_ACQ, no lock within the budget
+5      DATA_LMS, an error level at +-127
+6      EDGE_LMS, an X threshold at +-127
+7      EDGE_LMS, lock test failed at the end of the step
+=====  =======================================================================
+
+Registers
+~~~~~~~~~
+
+A write takes effect on the ``ck8`` edge where ``we`` is high, and ``rdata`` shows the register at
+``addr`` one cycle later. Writes to read-only addresses are ignored, and unused addresses read 0.
+Codes are read as 16-bit two's complement.
+
+=========  ===========  ======  =======  ==================================================================
+Address    Name         Access  Reset    Contents
+=========  ===========  ======  =======  ==================================================================
+0x00       CONTROL      rw      0x0201   bit 0 training enable, bit 1 restart (reads 0), bit 2 edge taps
+                                         held at zero, bit 3 PRBS31 (0 for PRBS7), bit 4 freeze adaptation,
+                                         bit 5 clear the PRBS error counter (reads 0), bits 9:8 pk
+0x01       STATUS       r       0        bits 2:0 step, bit 3 locked, bit 4 a code at full scale, bit 5
+                                         lock test, bits 11:8 status code, bits 14:12 failed step
+0x02       THRESH_FULL  r       0        bit k set when threshold k is at +-127
+0x03       TAP_FULL     r       0        bit k set when tap k is at +-31
+0x04       REFERENCE    rw      0x0003   bit 0 r1, bit 1 r2, each set for -1
+0x05       TRIM         rw      0        g0 in threshold codes, two's complement in bits 7:0
+0x06       PHASE        r       0        bits 15:10 interpolator code, bits 9:0 fraction
+0x07       INTEGRAL     r       0        integral register in 1/1024 code per word
+0x08       PRBS_ERRORS  r       0        bit errors counted while in sync, saturating at 0xffff
+0x09       PRBS_SYNC    r       0        bit 0 checker in sync
+0x0a       LOCK_WORDS   r       0        words from the start of training to the first lock, saturating
+0x10-0x19  THRESHOLD    r       0        threshold k, including level, tap-1 and trim terms
+0x1a-0x21  TAP          r       0        tap k
+0x22-0x2b  CALIBRATED   r       0        calibrated code c of threshold k
+0x2c-0x2e  LEVEL_EVEN   r       0        L(+, +), L(+, -), L(-, -) of the even path, relative to c(E)
+0x2f-0x31  LEVEL_ODD    r       0        the same for the odd path
+0x32-0x33  X_OFFSET     r       0        common X offset ox of edge 90 and edge 270
+0x34-0x35  G1           r       0        derived g1 of edge 90 and edge 270, in threshold codes
+0x36-0x37  SCALE        r       0        tap LSB over threshold LSB of edge 90 and edge 270, 5 fraction bits
+=========  ===========  ======  =======  ==================================================================
+
+Threshold k counts in port order (tspe, tsme, tee, tspo, tsmo, teo, txpe, txme, txpo, txmo) and
+tap k in the order he2, he3, ho2, ho3, ge2, ge3, go2, go3.
+
+Freeze stops every adaptation loop and the step counter, while the CDR and the PRBS checker go on.
+With the edge taps held at zero, g2 and g3 stay at 0, so g1 is g0 and both X thresholds keep their
+offset loop. The PRBS checker loads its reference from the received bits until it predicts 4 words
+in a row, then runs on its own and counts every bit that differs. Four words in a row with 4 or more
+errors, or a change of pattern, send it back to loading.
