@@ -270,7 +270,7 @@ Address    Name         Access  Reset    Contents
 0x07       INTEGRAL     r       0        integral register in 1/1024 code per word
 0x08       PRBS_ERRORS  r       0        bit errors counted while in sync, saturating at 0xffff
 0x09       PRBS_SYNC    r       0        bit 0 checker in sync
-0x0a       LOCK_WORDS   r       0        words from the start of training to the first lock, saturating
+0x0a       LOCK_WORDS   r       0        words from the release of reset or a restart to the first lock, saturating
 0x10-0x19  THRESHOLD    r       0        threshold k, including level, tap-1 and trim terms
 0x1a-0x21  TAP          r       0        tap k
 0x22-0x2b  CALIBRATED   r       0        calibrated code c of threshold k

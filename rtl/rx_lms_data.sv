@@ -28,7 +28,7 @@ module rx_lms_data #(
   // thresholds and levels carry 6 fraction bits, taps 8
   localparam int TF = 6;
   localparam int HF = 8;
-  localparam int W = 18;
+  localparam int W = 16;
 
   typedef logic signed [W-1:0] acc_t;
 

@@ -33,7 +33,7 @@ module rx_lms_edge #(
 
   localparam int TF = 6;
   localparam int HF = 8;
-  localparam int W = 18;
+  localparam int W = 16;
 
   typedef logic signed [W-1:0] acc_t;
 
@@ -70,14 +70,14 @@ module rx_lms_edge #(
   endfunction
 
   // g1 = -(r1 g2 + r2 g3) x scale + g0, scale with 5 fraction bits
-  function automatic logic signed [11:0] g1_of(input logic signed [9:0] tap2, input logic signed [9:0] tap3,
+  function automatic logic signed [11:0] g1_of(input logic signed [5:0] tap2, input logic signed [5:0] tap3,
                                                input logic r1, input logic r2, input logic [8:0] ratio,
                                                input logic signed [7:0] trim);
-    logic signed [11:0] sum;
-    logic signed [21:0] product;
-    sum     = (r1 ? -12'(tap2) : 12'(tap2)) + (r2 ? -12'(tap3) : 12'(tap3));
-    product = 22'(sum) * $signed({13'd0, ratio});
-    g1_of   = 12'(trim) - 12'((product + 22'sd16) >>> 5);
+    logic signed [7:0]  sum;
+    logic signed [16:0] product;
+    sum     = (r1 ? -8'(tap2) : 8'(tap2)) + (r2 ? -8'(tap3) : 8'(tap3));
+    product = 17'(sum) * $signed({8'd0, ratio});
+    return 12'(trim) - 12'((product + 17'sd16) >>> 5);
   endfunction
 
   // votes of this path's edges in the word
@@ -133,7 +133,7 @@ module rx_lms_edge #(
     offset      = clamp8(12'(offset_code));
     g2_code     = code_of(g2_acc, HF);
     g3_code     = code_of(g3_acc, HF);
-    g1_now      = derived ? g1_of(g2_code, g3_code, r1_negative, r2_negative, scale, g0) : 12'sd0;
+    g1_now      = derived ? g1_of(6'(g2_code), 6'(g3_code), r1_negative, r2_negative, scale, g0) : 12'sd0;
     g1          = 10'(g1_now);
     plus_now    = 12'(cal_plus) + 12'(offset_code) + g1_now;
     minus_now   = 12'(cal_minus) + 12'(offset_code) - g1_now;
@@ -158,7 +158,7 @@ module rx_lms_edge #(
   always_comb begin
     g2_next     = saturate(g2_acc + tap_move(vote_g2, slow), -acc_t'(31 << HF), acc_t'(31 << HF));
     g3_next     = saturate(g3_acc + tap_move(vote_g3, slow), -acc_t'(31 << HF), acc_t'(31 << HF));
-    g1_next     = g1_of(code_of(g2_next, HF), code_of(g3_next, HF), r1_negative, r2_negative, scale, g0);
+    g1_next     = g1_of(6'(code_of(g2_next, HF)), 6'(code_of(g3_next, HF)), r1_negative, r2_negative, scale, g0);
     excess_now  = 14'(excess(g1_now)) + 14'(excess(plus_now)) + 14'(excess(minus_now));
     excess_next = 14'(excess(g1_next))
                 + 14'(excess(12'(cal_plus) + 12'(offset_code) + g1_next))

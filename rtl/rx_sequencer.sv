@@ -158,19 +158,19 @@ module rx_sequencer (
     locked      = step == LOCKED && in_lock;
   end
 
-  // words from the start of training to the first lock
+  // words from the release of reset, or from a restart, to the first lock
   logic counting;
 
   always_ff @(posedge ck8 or negedge reset_n)
     if (!reset_n) begin
       lock_words <= '0;
-      counting   <= 1'b0;
-    end else if (clear) begin
-      lock_words <= 16'd1;
+      counting   <= 1'b1;
+    end else if (restart) begin
+      lock_words <= '0;
       counting   <= 1'b1;
     end else if (counting) begin
-      if (locked)              counting   <= 1'b0;
-      else if (~&lock_words)   lock_words <= lock_words + 1'b1;
+      if (locked)            counting   <= 1'b0;
+      else if (~&lock_words) lock_words <= lock_words + 1'b1;
     end
 
 endmodule
