@@ -139,14 +139,19 @@ module rx_lms_edge #(
     minus_now   = 12'(cal_minus) + 12'(offset_code) - g1_now;
   end
 
-  // the offset loop saturates where either X threshold reaches full scale
+  // the offset loop saturates where either X threshold reaches full scale, and within +-254 codes
   acc_t offset_low, offset_high;
+  int   lowest, highest;
 
   always_comb begin
-    offset_low  = acc_t'(-127 - ((12'(cal_plus) + g1_now < 12'(cal_minus) - g1_now) ?
-                                 12'(cal_plus) + g1_now : 12'(cal_minus) - g1_now)) <<< TF;
-    offset_high = acc_t'(127 - ((12'(cal_plus) + g1_now > 12'(cal_minus) - g1_now) ?
-                                12'(cal_plus) + g1_now : 12'(cal_minus) - g1_now)) <<< TF;
+    lowest  = (int'(plus_now) < int'(minus_now)) ? int'(plus_now) : int'(minus_now);
+    highest = (int'(plus_now) > int'(minus_now)) ? int'(plus_now) : int'(minus_now);
+    lowest  = -127 - (lowest - int'(offset_code));
+    highest = 127 - (highest - int'(offset_code));
+    if (lowest < -254)  lowest = -254;
+    if (highest > 254)  highest = 254;
+    offset_low  = acc_t'(lowest * (1 << TF));
+    offset_high = acc_t'(highest * (1 << TF));
   end
 
   // g2 and g3 move together only when g1 and both X thresholds stay in range, or come closer to it
