@@ -150,8 +150,9 @@ Logic
 The logic in ``rtl/`` (top ``rx_digital``) turns the demultiplexer words into data, clock and
 threshold codes. Only ``rx_deser2`` runs on ``ck4``. It pairs two consecutive demultiplexer outputs
 into one 48-bit word, and every other module runs on ``ck8``, one word per cycle. Each word is
-processed one cycle after it arrives, when the first bit of the next word is known, and the
-interpolator code follows a sample by at most 5 words, counting ``rx_deser2``.
+processed one cycle after it arrives, when the first bit of the next word is known. The
+interpolator code moves on the second ``ck8`` edge after a word is taken from ``rx_deser2``, which is
+3.5 words after the demultiplexers presented the word's older half.
 
 ======================================  ===  ========  ==========================================================
 Port                                    Dir  Width     Meaning

@@ -115,7 +115,7 @@ module rx_digital (
   logic [15:0]        phase;
   logic signed [11:0] integral;
 
-  rx_bbpd bbpd (.ck8, .reset_n, .data_ext, .edge_bits(edge_word), .early_count, .late_count);
+  rx_bbpd bbpd (.data_ext, .edge_bits(edge_word), .early_count, .late_count);
 
   rx_cdr_filter cdr_filter (
     .ck8, .reset_n, .run(cdr_run), .early_count, .late_count,
