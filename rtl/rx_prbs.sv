@@ -8,7 +8,7 @@ module rx_prbs (
   output logic [15:0] error_count
 );
 
-  // sequence[k] holds bit m + k - 31 of the reference, sequence[30:0] from earlier words
+  // sequence_bits[k] is reference bit m + k - 31, so bits 30:0 come from earlier words
   localparam int LOCK_WORDS = 4;
   localparam int LOSS_WORDS = 4;
   localparam int LOSS_ERRORS = 4;
