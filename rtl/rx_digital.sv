@@ -165,9 +165,25 @@ module rx_digital (
   logic [9:0]        threshold_full;
   logic [7:0]        tap_full;
 
+  // tap scale needs runs of known decisions at the edge taps' inputs, which slicers held at their
+  // offsets give too rarely, so the data thresholds force all ones and all zeros by turns of 16 words
+  logic [4:0]        force_count;
+  logic signed [7:0] forced;
+
+  always_ff @(posedge ck8 or negedge reset_n)
+    if (!reset_n) force_count <= '0;
+    else          force_count <= force_count + 5'd1;
+
   always_comb begin
+    forced     = force_count[4] ? 8'sd127 : -8'sd127;
     thresholds = '{t_plus[0], t_minus[0], t_error[0], t_plus[1], t_minus[1], t_error[1],
                    x_plus[0], x_minus[0], x_plus[1], x_minus[1]};
+    if (scale_mode) begin
+      thresholds[0] = forced;
+      thresholds[1] = forced;
+      thresholds[3] = forced;
+      thresholds[4] = forced;
+    end
     calibrated = '{cal_plus[0], cal_minus[0], cal_error[0], cal_plus[1], cal_minus[1], cal_error[1],
                    x_cal_plus[0], x_cal_minus[0], x_cal_plus[1], x_cal_minus[1]};
     taps       = '{h2[0], h3[0], h2[1], h3[1], g2[0], g3[0], g2[1], g3[1]};
