@@ -8,7 +8,7 @@ import tempfile
 from pathlib import Path
 
 from channel.generate import CHANNELS, FOLDER, designed_channel
-from model.channel import channel_abcd, cursors, pulse_response, simulated_pulse, source_to_load, trace_delay
+from channel.physics import channel_abcd, cursors, pulse_response, simulated_pulse, source_to_load, trace_delay
 
 SWING = 0.6
 PAD = 200e-15

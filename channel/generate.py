@@ -1,12 +1,12 @@
-"""Writes the channel netlists fr4_14db.sp and fr4_18db.sp from model/channel.py.
+"""Writes the channel netlists fr4_14db.sp and fr4_18db.sp from channel/physics.py.
 
 Run from the repository root: python3 -m channel.generate [--folder FOLDER]"""
 
 import argparse
 from pathlib import Path
 
-from model.channel import (CELLS_PER_SECTION, Channel, Connector, Trace, decibels, fitted_ladder, ladder_netlist,
-                           length_for_loss, lumped_channel_abcd, s21, section_count, trace_delay)
+from channel.physics import (CELLS_PER_SECTION, Channel, Connector, Trace, decibels, fitted_ladder, ladder_netlist,
+                             length_for_loss, lumped_channel_abcd, s21, section_count, trace_delay)
 
 FOLDER = Path(__file__).resolve().parent
 LOSS_FREQUENCY = 5e9

@@ -12,7 +12,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
 from channel.generate import CHANNELS, FOLDER, designed_channel  # noqa: E402
-from model.channel import decibels, differential_s11, differential_s21, simulated_s_parameters  # noqa: E402
+from channel.physics import decibels, differential_s11, differential_s21, simulated_s_parameters  # noqa: E402
 
 IMAGE = FOLDER.parent / "doc" / "channel_loss.png"
 SWEEP = (100e6, 20e9, 200)

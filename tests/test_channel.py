@@ -5,11 +5,11 @@ import numpy as np
 import pytest
 
 from channel.generate import CHANNELS, FOLDER, designed_channel, write
-from model.channel import (SimulationError, Trace, connector_sections, cursors, differential_s21,
-                           external_inductance, fitted_ladder, internal_impedance, ladder_series_impedance,
-                           ladder_shunt_admittance, line_abcd, lumped_channel_abcd, pulse_response, read_columns,
-                           s11, s21, series_abcd, shunt_abcd, shunt_admittance, simulated_pulse,
-                           simulated_s_parameters, source_to_load, trace_sections)
+from channel.physics import (SimulationError, Trace, connector_sections, cursors, differential_s21,
+                             external_inductance, fitted_ladder, internal_impedance, ladder_series_impedance,
+                             ladder_shunt_admittance, line_abcd, lumped_channel_abcd, pulse_response, read_columns,
+                             s11, s21, series_abcd, shunt_abcd, shunt_admittance, simulated_pulse,
+                             simulated_s_parameters, source_to_load, trace_sections)
 
 PS = 1e-12
 NS = 1e-9

@@ -11,7 +11,7 @@ from pathlib import Path
 import numpy as np
 from scipy.optimize import brentq, least_squares, nnls
 
-from model.spice import SimulationError, failures, figures
+from model.spice import SimulationError, end_check, failures, figures
 
 SPEED_OF_LIGHT = 299792458.0
 REFERENCE_IMPEDANCE = 50.0
@@ -563,8 +563,7 @@ def simulated_pulse(netlist, subckt, folder, amplitude=1.0, pad=0.0, width=UI, e
     body = "\n".join(["channel pulse response", *bench_front(netlist, subckt, pad),
                       f"Vsourcep sp 0 pwl({source(amplitude / 2)})", f"Vsourcen sn 0 pwl({source(-amplitude / 2)})",
                       ".options klu", ".control", f"tran {spice_value(step)} {spice_value(stop)} 0 {spice_value(step)}",
-                      "let tend = time[length(time) - 1]", f'echo "sim_stop = {spice_value(stop)}"',
-                      'echo "sim_end = $&tend"', "set wr_singlescale",
+                      *end_check(float(spice_value(stop))), "set wr_singlescale",
                       "wrdata pulse.txt v(outp) - v(outn)", ".endc", ".end", ""])
     run_linear_deck(body, folder, "pulse")
     data = read_columns(Path(folder) / "pulse.txt", 2)
