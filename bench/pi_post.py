@@ -112,7 +112,10 @@ def swing_min(difference, time, windows):
     return float(np.min(swings))
 
 
-def figures(folder):
+def read_bench(folder):
+    """Schedule, waveforms and the law of both slices in degrees after the i clock's rising crossing.
+
+    Each law holds codes 0 to 63 and then code 0 again after the wrap."""
     folder = Path(folder)
     schedule = read_schedule(folder / SCHEDULE)
     waves = read_waves(folder / WAVES)
@@ -130,10 +133,27 @@ def figures(folder):
     if reference.size < 2 or np.max(np.abs(intervals - period)) > 0.02 * period:
         raise BenchError("the i clock does not run at the scheduled period")
 
+    data = law(edges(time, waves["vckd"], logic_threshold(waves["vckd"], "data ck")), reference, data_windows,
+               period, "data ck")
+    edge = law(edges(time, waves["vcke"], logic_threshold(waves["vcke"], "edge ck")), reference, edge_windows,
+               period, "edge ck")
+    return schedule, waves, data, edge
+
+
+def laws_s(folder):
+    """Delay from the i clock's rising crossing to the rising edge of ckd and of cke, seconds mod the period, codes 0 to 63."""
+    schedule, _, data, edge = read_bench(folder)
+    period = schedule["period"]
+    return data[:CODES] / 360.0 * period, edge[:CODES] / 360.0 * period
+
+
+def figures(folder):
+    schedule, waves, data, edge = read_bench(folder)
+    time = waves["time"]
+    period = schedule["period"]
+    data_windows = code_windows(schedule, schedule["data_lag"])
+    edge_windows = code_windows(schedule, schedule["edge_lag"])
     data_threshold = logic_threshold(waves["vckd"], "data ck")
-    edge_threshold = logic_threshold(waves["vcke"], "edge ck")
-    data = law(edges(time, waves["vckd"], data_threshold), reference, data_windows, period, "data ck")
-    edge = law(edges(time, waves["vcke"], edge_threshold), reference, edge_windows, period, "edge ck")
 
     # the last window repeats code 0 after the wrap
     spacing = np.mod(edge[:CODES] - data[:CODES], 360.0)

@@ -129,6 +129,24 @@ def transient_seconds(text):
     return seconds
 
 
+def end_check(stop):
+    """Control lines that print the time asked for and the last time point, which run compares."""
+    return ["let tend = time[length(time)-1]", f'echo "sim_stop = {stop:.6e}"', 'echo "sim_end = $&tend"']
+
+
+def transient_control(stop, max_step, writes, save=(), after=()):
+    """The .control tail of a transient deck: save, tran, wrdata files (name -> vectors) and the end check.
+
+    rusage puts the transient's CPU time in the log for transient_seconds."""
+    stop = float(f"{stop:.4e}")
+    lines = [".control"]
+    if save:
+        lines.append("save " + " ".join(save))
+    lines += [f"tran 1p {stop:.4e} 0 {max_step:.1e}", "rusage trantime traniter tranpoints", *after]
+    lines += [f"wrdata {name} {' '.join(vectors)}" for name, vectors in writes.items()]
+    return "\n".join(lines + end_check(stop) + [".endc", ".end", ""])
+
+
 def stall_rerun(body):
     """The deck with gear integration and a 2 ps step limit, for a transient that stalled."""
     body = STEP_LIMIT.sub(lambda line: f"{line[1]} {line[2] or 0} 2p", body)

@@ -83,6 +83,18 @@ def test_ideal_law_gives_zero_inl_and_quadrature_spacing(tmp_path):
     assert found["wrap_repeat_deg"] == pytest.approx(0.0, abs=0.05)
 
 
+def test_law_in_seconds_after_the_i_crossing(tmp_path):
+    # the edge slice a quarter period after the data slice, with a step of 10 ps at code 20 on its own
+    edge_law = IDEAL + 90 + np.where(CODES == 20, 18.0, 0.0)
+    write_bench(tmp_path, edge_law=edge_law)
+    data, edge = pi_post.laws_s(tmp_path)
+    assert len(data) == len(edge) == 64
+    assert data == pytest.approx(np.mod(IDEAL, 360) / 360 * PERIOD, abs=0.05 * PS)
+    assert edge == pytest.approx(np.mod(edge_law, 360) / 360 * PERIOD, abs=0.05 * PS)
+    assert edge[20] - edge[19] == pytest.approx(PERIOD / 64 + 10 * PS, abs=0.05 * PS)
+    assert np.all((data >= 0) & (data < PERIOD))
+
+
 def test_known_delay_gives_its_phase():
     time = np.arange(0.0, 2e-9, 0.7 * PS)
     reference = pi_post.edges(time, square(time, 0.0, -0.2, 0.2), 0.0)
