@@ -11,15 +11,15 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from bench import lane, sources  # noqa: E402
+from bench import blocks, sources  # noqa: E402
 from bench.sources import PERIOD  # noqa: E402
 from model import codes, spice  # noqa: E402
 
 SEEDS = [f"offset seed {index:02d}" for index in range(1, 21)]
 MISMATCH_SIGMA = 10e-3
 SUMMERS = ["sde", "sdo", "sxe", "sxo"]
-SLICERS = lane.THRESHOLDS
-SUMMER_OF = lane.SUMMER_OF
+SLICERS = blocks.THRESHOLDS
+SUMMER_OF = blocks.SUMMER_OF
 FULL_SCALE = 127
 SIDES = {"up": FULL_SCALE, "down": -FULL_SCALE}
 
@@ -52,7 +52,7 @@ READ_AFTER = 120e-12      # the sr latch holds the decision until the next evalu
 
 def mismatch(seed):
     """delvtrand of one device of every input pair, drawn once from the named seed."""
-    generator = lane.seeded_generator(seed)
+    generator = blocks.seeded_generator(seed)
     names = ["mm_ctle"] + [f"mm_{summer}" for summer in SUMMERS]
     names += [f"mm_{slicer}_{pair}" for slicer in SLICERS for pair in ("in", "ref")]
     return {name: float(value) for name, value in zip(names, generator.normal(0, MISMATCH_SIGMA, len(names)))}
@@ -65,12 +65,12 @@ def front_end_deck(draws, cells, nodesets="", operating_point=False):
     state = {"taps": {tap: 0 for tap in ("he2", "he3", "ho2", "ho3", "ge2", "ge3", "go2", "go3")},
              "thresholds": {name: 0 for name in SLICERS}, "pi": 0, "cal": 0}
     names = ["mm_ctle"] + [f"mm_{summer}" for summer in SUMMERS]
-    lines = ["front end at rest over the mismatch seeds", lane.supply(),
-             sources.code_levels(lane.code_bits(state)),
-             lane.lane_instances(["Xbias", "Xterm", "Xctle", "Xsde", "Xsdo", "Xsxe", "Xsxo"],
-                                 lane.STATIC_DECISIONS, {}),
+    lines = ["front end at rest over the mismatch seeds", blocks.supply(),
+             sources.code_levels(blocks.code_bits(state)),
+             blocks.lane_instances(["Xbias", "Xterm", "Xctle", "Xsde", "Xsdo", "Xsxe", "Xsxo"],
+                                 blocks.STATIC_DECISIONS, {}),
              "* the threshold DACs' share of the bias",
-             lane.other_dac_diodes(cells, 10),
+             blocks.other_dac_diodes(cells, 10),
              ".param " + " ".join(f"{name}=0" for name in names),
              nodesets,
              "* the offset is a small difference of two node voltages near 0.5 V",
@@ -202,7 +202,7 @@ def reach_deck(copies, stop, cells, nodesets="", operating_point=False):
         lines.append(f"Iref{side} vbench iref{side} {sources.IREF}")
         lines.append(f"Xbias{side} iref{side} vcm{side} ibctle{side} ibsum{side} ibdac{side} ibpi{side} vdd 0 rx_bias")
         if len(names) < 10:
-            lines.append(lane.other_dac_diodes(cells, 10 - len(names)).replace("Nother ibdac ibdac",
+            lines.append(blocks.other_dac_diodes(cells, 10 - len(names)).replace("Nother ibdac ibdac",
                                                                                 f"Nother{side} ibdac{side} ibdac{side}"))
         for bit, value in codes.sign_magnitude(code, codes.THRESHOLD_BITS).items():
             lines.append(f"Vt{side}{bit} t{side}{bit} 0 {'{vdd}' if value else 0}")
@@ -224,8 +224,8 @@ def reach_deck(copies, stop, cells, nodesets="", operating_point=False):
         lines += ["op", "print all > nodes.txt"]
     first = {copy["side"]: name for name, copy in reversed(copies.items())}
     lines += [f"save {' '.join(saved)} " + " ".join(f"v(refp{name}) v(refn{name})" for name in first.values()),
-              f"tran 1p {stop:.4e} 0 {lane.MAX_STEP:.1e}", f"wrdata reach.txt {' '.join(saved)}",
-              "let tend = time[length(time)-1]", f'echo "sim_stop = {stop:.6e}"', 'echo "sim_end = $&tend"']
+              f"tran 1p {stop:.4e} 0 {blocks.MAX_STEP:.1e}", f"wrdata reach.txt {' '.join(saved)}",
+              *spice.end_check(stop)]
     for side, name in first.items():
         lines += [f"let dac = v(refp{name})-v(refn{name})", "let dacstart = dac[0]", f'echo "dac_{side} = $&dacstart"']
     lines += [".endc", ".end", ""]
@@ -294,7 +294,7 @@ def search(run, folder, copies, windows, vdd, cells, plan, template=None, operat
         nodesets = nodeset_lines(template, active) if template else ""
         found = run(reach_deck(active, instants[-1] + 10e-12, cells, nodesets, operating_point and step == 0),
                     where, "reach")
-        time, waves = lane.vector_file(where / "reach.txt")
+        time, waves = blocks.vector_file(where / "reach.txt")
         if waves.shape[1] != len(active):
             raise spice.SimulationError(f"{where}: {waves.shape[1]} decisions written for {len(active)} slicers")
         for column, (name, copy) in enumerate(list(active.items())):

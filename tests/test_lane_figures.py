@@ -1,0 +1,126 @@
+import json
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from bench import lane  # noqa: E402
+from bench.blocks import THRESHOLDS, TAPS  # noqa: E402
+from model.measure import prbs7  # noqa: E402
+
+PS = 1e-12
+UI = 100 * PS
+VDD = 0.7
+START = 100 * PS
+INSTANT = 150 * PS             # a bit is at its level this long after its start at the transmitter
+LEVEL = 0.1                    # the summers swing +-100 mV, so the open eye is 200 mV
+CURRENT = 1e-3                 # 0.7 V at 1 mA for 100 ps is 0.07 pJ a bit
+FIRST_COMPARED = START + INSTANT + lane.ISI_SPAN * UI + lane.DEMUX_LATENCY
+STOP = FIRST_COMPARED + lane.COMPARED_BITS * UI + lane.WORD + 2 * UI
+BITS = prbs7(int(np.ceil((STOP - START) / UI)))
+NAMES = ["sdep", "sden", "sdop", "sdon", "sxep", "sxen", "sxop", "sxon", "ckd", "ckdb", "cke", "ckeb", "ck4"]
+NAMES += [f"{path}{index}" for path in lane.DEMUX_PATHS for index in range(4)] + ["idd"]
+
+
+def clock(time, first_rise, period):
+    """A CMOS clock with 10 ps edges whose rising crossing is at first_rise + k * period."""
+    position = np.mod(time - first_rise + 5 * PS, period)
+    return VDD * (np.clip(position / (10 * PS), 0, 1) - np.clip((position - period / 2) / (10 * PS), 0, 1))
+
+
+def write_run(folder, clock_shift=0.0, swap_data=False, swap_edge=False):
+    """A lane run whose summers ramp straight from one bit's level to the next between sampling instants."""
+    time = np.arange(0.0, STOP + 2 * PS, 2 * PS)
+    centres = START + INSTANT + UI * np.arange(len(BITS))
+    signal = np.interp(time, centres, LEVEL * (2 * BITS - 1.0))
+    waves = {"sdep": signal / 2, "sden": -signal / 2, "sdop": signal / 2, "sdon": -signal / 2,
+             "sxep": signal / 2, "sxen": -signal / 2, "sxop": signal / 2, "sxon": -signal / 2, "idd": -CURRENT + 0 * time}
+    origin = START + INSTANT + clock_shift
+    for name, delay in (("ckd", 0.0), ("ckdb", UI), ("cke", UI / 2), ("ckeb", 1.5 * UI)):
+        waves[name] = clock(time, origin + delay, 2 * UI)
+    waves["ck4"] = clock(time, 0.0, lane.WORD)
+
+    # word k holds bits 8k to 8k + 7 from 50 ps after its ck4 rising edge, edge x(n, n+1) as bit n + 1;
+    # the pattern repeats every 127 bits, so the last words hold bits sent after the run's end
+    sent = prbs7(len(BITS) + 64)
+    word = np.clip(((time - 50 * PS) // lane.WORD).astype(int), 0, None)
+    first = 8 * word
+    paths = {"de": 0, "do": 1, "xe": 1, "xo": 2, "ee": 0, "eo": 1}
+    if swap_data:
+        paths["de"], paths["do"] = paths["do"], paths["de"]
+    if swap_edge:
+        paths["xe"], paths["xo"] = paths["xo"], paths["xe"]
+    for path, lead in paths.items():
+        for index in range(4):
+            waves[f"{path}{index}"] = VDD * sent[first + lead + 2 * index]
+
+    columns = [time]
+    for name in NAMES:
+        columns += [time, waves[name]]
+    (folder / "lane").mkdir(parents=True, exist_ok=True)
+    np.savetxt(folder / "lane" / "lane.txt", np.column_stack(columns[1:]), fmt="%.6e")
+    offsets = {name: 3 for name in THRESHOLDS}
+    (folder / "codes.json").write_text(json.dumps({
+        "state": {"pi": 40, "taps": {tap: 0 for tap in TAPS}, "thresholds": dict(offsets)},
+        "offsets": offsets, "summer_offsets": {"sde": 0.0, "sdo": 0.0, "sxe": 0.0, "sxo": 0.0},
+        "threshold_volts_per_code": 2e-3, "sampling_instant": INSTANT}))
+    return folder
+
+
+def figures(folder):
+    return lane.lane_figures(folder, BITS, START, STOP, VDD, FIRST_COMPARED)
+
+
+def test_clean_eye_on_its_clock(tmp_path):
+    found = figures(write_run(tmp_path))
+    assert found["bit_errors"] == 0 and found["data_errors"] == 0 and found["edge_errors"] == 0
+    assert found["bits_compared"] >= 127
+    assert found["eye_height_mv"] == pytest.approx(2e3 * LEVEL, abs=1.0)
+    assert found["crossing_spread_ui"] == pytest.approx(0.0, abs=0.02)
+    assert found["crossings_missing"] == 0
+    assert found["energy_pj_per_bit"] == pytest.approx(VDD * CURRENT * UI * 1e12, rel=0.02)
+    assert (tmp_path / "eye.png").stat().st_size > 0
+
+
+@pytest.mark.parametrize("shift", [20 * PS, -20 * PS])
+def test_a_shifted_clock_closes_the_eye(tmp_path, shift):
+    # 20 ps off the instant, a lone bit is 40% of the way back towards its neighbour's level
+    found = figures(write_run(tmp_path, clock_shift=shift))
+    assert found["eye_height_mv"] == pytest.approx(2e3 * LEVEL * 0.6, abs=1.0)
+    assert found["bit_errors"] == 0
+
+
+def test_a_threshold_off_its_offset_moves_the_eye(tmp_path):
+    write_run(tmp_path)
+    saved = json.loads((tmp_path / "codes.json").read_text())
+    # S+ 10 codes up is 20 mV nearer the ones after a one; S- is unchanged
+    saved["state"]["thresholds"]["spe"] = 13
+    saved["state"]["thresholds"]["spo"] = 13
+    (tmp_path / "codes.json").write_text(json.dumps(saved))
+    assert figures(tmp_path)["eye_height_mv"] == pytest.approx(2e3 * LEVEL - 20, abs=1.0)
+
+
+def test_swapped_even_and_odd_data_paths_fail(tmp_path):
+    write_run(tmp_path, swap_data=True)
+    with pytest.raises(ValueError, match="occur nowhere"):
+        figures(tmp_path)
+
+
+def test_swapped_edge_paths_count_edge_errors(tmp_path):
+    found = figures(write_run(tmp_path, swap_edge=True))
+    assert found["data_errors"] == 0
+    assert found["edge_errors"] > 10 and found["bit_errors"] == found["edge_errors"]
+
+
+def test_a_missing_or_short_run_fails(tmp_path):
+    write_run(tmp_path)
+    (tmp_path / "lane" / "lane.txt").write_text("0 0\n")
+    with pytest.raises(Exception):
+        figures(tmp_path)
+    (tmp_path / "lane" / "lane.txt").unlink()
+    with pytest.raises(OSError):
+        figures(tmp_path)
