@@ -143,3 +143,37 @@ on bit n. The outputs of a word change at most 31.5 ps after the rising edge of 
 65.4 ps at slow with doubled wire loads, and a bit reaches them at most 1.13 ns after the clock edge
 that sampled it (crossing bench, fast with wire 1 and slow with wire 2, schematic). The lane reads
 every word 400 ps after the rising edge of ``ck4`` and allows 1.4 ns of latency.
+
+Block parameters
+----------------
+
+``bench/blocks.py`` measures the lane's blocks at one corner and writes ``blocks.json`` in its run
+folder. The lane derives its codes from it, and the bit-by-bit model takes its pulse, gains, offsets
+and interpolator law from it. Times are in seconds and levels in volts, differential at the summer
+outputs.
+
+=======================  ==========================================================================================
+Key                      Contents
+=======================  ==========================================================================================
+corner, vdd, ui_s        the corner's name, its supply and the UI
+transmitter_start_s      start of the first bit at the transmitter in every deck with a transmitter
+clock_origin_s           I rises through its common mode at this time and every 200 ps after, in the lane
+pulse                    p(t) at the data summer (``data_v``) and at the edge summer (``edge_v``) on a grid of
+                         ``step_s`` from ``first_s`` after a bit's start at the transmitter, taps at zero
+tap_lsb_v                volts per tap code of the data and edge summers, from tap 2 at full scale
+threshold_lsb_v          volts at the slicer input per threshold code
+offset_codes             each slicer's 50% threshold code with the lane at rest, cal = 0 and the mismatch seed
+summer_offsets_v         each summer's differential output at rest
+law_s                    delay from I's rising crossing to the rising edge of ckd (``data``) and cke (``edge``),
+                         modulo 200 ps, for codes 0 to 63
+mismatch_seed            the name hashed to the mismatch seed
+=======================  ==========================================================================================
+
+The pulse is fitted by least squares at every 1 ps phase of the UI from 100 bits of PRBS7 through the
+channel, the front end and the four summers, loaded by their ten slicers. The four sampling clocks
+run during the fit, so the slicers' kickback onto the summer outputs is in the pulse, as it is in the
+lane. The data clock rises within 15 ps (modulo a UI) of the widest eye of the fitted pulse, and the
+deck is run once more with the clock moved there when it does not. The law comes from
+``bench/pi.sp``, whose code steps once a period as the logic's would, with 40 fF on every clock
+output. The lane's own deck at its static code, with the lane's clock loads, agrees with it within
+the figure ``law_difference_ps`` that the lane prints.

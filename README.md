@@ -75,8 +75,8 @@ are not met yet are listed with their reasons in `signoff/pending`, which CI pri
 | Folder | Contents |
 |---|---|
 | analog/ | one block a file, and rx_lane.sp, the hierarchy of the lane |
-| channel/ | the FR4 channel ladders and their generator |
-| bench/ | ngspice decks, the lane driver and the bench sources |
+| channel/ | the FR4 channel ladders, their generator and the channel's physics |
+| bench/ | ngspice decks, the block benches, the lane driver and the bench sources |
 | bench/behavioural/ | stand-ins with the blocks' ports, on which the lane driver was first closed; their demultiplexer word timing and divider phase are not the transistor cells' |
 | model/ | measurements, code words and the ngspice runner |
 | doc/ | block interfaces, the design review, design notes and plots |
