@@ -176,4 +176,8 @@ lane. The data clock rises within 15 ps (modulo a UI) of the widest eye of the f
 deck is run once more with the clock moved there when it does not. The law comes from
 ``bench/pi.sp``, whose code steps once a period as the logic's would, with 40 fF on every clock
 output. The lane's own deck at its static code, with the lane's clock loads, agrees with it within
-the figure ``law_difference_ps`` that the lane prints.
+the figure ``law_difference_ps`` that the lane prints (0.26 ps at code 56 at typical).
+
+At typical the block decks take 13 CPU minutes, one thread: the pulse deck 5.3 (its slicers
+regenerate on every clock), the pi bench 2.6, the offset search 4.1, the threshold gain 0.4 and the
+tap gains 0.2.
