@@ -290,3 +290,41 @@ With the edge taps held at zero, g2 and g3 stay at 0, so g1 is g0 and both X thr
 offset loop. The PRBS checker loads its reference from the received bits until it predicts 4 words
 in a row, then runs on its own and counts every bit that differs. Four words in a row with 4 or more
 errors, or a change of pattern, send it back to loading.
+
+Block parameters
+----------------
+
+``bench/blocks.py`` measures the lane's blocks at one corner and writes ``blocks.json`` in its run
+folder. The lane derives its codes from it, and the bit-by-bit model takes its pulse, gains, offsets
+and interpolator law from it. Times are in seconds and levels in volts, differential at the summer
+outputs.
+
+=======================  ==========================================================================================
+Key                      Contents
+=======================  ==========================================================================================
+corner, vdd, ui_s        the corner's name, its supply and the UI
+transmitter_start_s      start of the first bit at the transmitter in every deck with a transmitter
+clock_origin_s           I rises through its common mode at this time and every 200 ps after, in the lane
+pulse                    p(t) at the data summer (``data_v``) and at the edge summer (``edge_v``) on a grid of
+                         ``step_s`` from ``first_s`` after a bit's start at the transmitter, taps at zero
+tap_lsb_v                volts per tap code of the data and edge summers, from tap 2 at full scale
+threshold_lsb_v          volts at the slicer input per threshold code
+offset_codes             each slicer's 50% threshold code with the lane at rest, cal = 0 and the mismatch seed
+summer_offsets_v         each summer's differential output at rest
+law_s                    delay from I's rising crossing to the rising edge of ckd (``data``) and cke (``edge``),
+                         modulo 200 ps, for codes 0 to 63
+mismatch_seed            the name hashed to the mismatch seed
+=======================  ==========================================================================================
+
+The pulse is fitted by least squares at every 1 ps phase of the UI from 100 bits of PRBS7 through the
+channel, the front end and the four summers, loaded by their ten slicers. The four sampling clocks
+run during the fit, so the slicers' kickback onto the summer outputs is in the pulse, as it is in the
+lane. The data clock rises within 15 ps (modulo a UI) of the widest eye of the fitted pulse, and the
+deck is run once more with the clock moved there when it does not. The law comes from
+``bench/pi.sp``, whose code steps once a period as the logic's would, with 40 fF on every clock
+output. The lane's own deck at its static code, with the lane's clock loads, agrees with it within
+the figure ``law_difference_ps`` that the lane prints (0.26 ps at code 56 at typical).
+
+At typical the block decks take 13 CPU minutes, one thread: the pulse deck 5.3 (its slicers
+regenerate on every clock), the pi bench 2.6, the offset search 4.1, the threshold gain 0.4 and the
+tap gains 0.2.
