@@ -72,10 +72,13 @@ class Receiver:
     adds volts to what a slicer sees while the summer's main pair is on (calibration can't see it),
     slicer_offsets_v adds volts to a slicer's own offset (calibration sees it). Both take slicer names
     (spe ... xmo) or summer names (sde ... sxo, meaning its every slicer), each a scalar or one value
-    per lane. A positive ppm is a transmitter faster than the receiver's reference clock."""
+    per lane. A positive ppm is a transmitter faster than the receiver's reference clock, and delay_s
+    sends a lane's bits that much later, which stands for a channel of another length (a lane whose
+    logic starts at code 0 then starts delay_s / 200 ps x 64 codes from its data)."""
 
     def __init__(self, params, lanes=1, ppm=0.0, start_code=0, seed="model lane noise", noise_v=NOISE_V,
-                 jitter_s=JITTER_S, pattern=None, path_offsets_v=None, slicer_offsets_v=None, optimum_s=None):
+                 jitter_s=JITTER_S, pattern=None, path_offsets_v=None, slicer_offsets_v=None, optimum_s=None,
+                 delay_s=0.0):
         self.blocks = blocks_module.load(params)
         blocks = self.blocks
         if int(lanes) != lanes or lanes < 1:
@@ -96,6 +99,7 @@ class Receiver:
         self.symbols = np.where(self.pattern > 0, 1.0, -1.0)
         self.ppm = self._per_lane("ppm", ppm)
         self.transmitter_ui = blocks.ui / (1 + self.ppm * 1e-6)
+        self.transmitter_start = blocks.transmitter_start + self._per_lane("delay_s", delay_s)
 
         # interpolator state, the data clock phase unwrapped across the 63 -> 0 wrap
         start_code = self._per_lane("start_code", start_code)
@@ -221,7 +225,7 @@ class Receiver:
         self.edge_instants = self.data_instants + (spacing[:, None] + jitter[1] - jitter[0])
 
         # the sent bit of each data slot and its phase from the optimum, on the clock without jitter
-        after = clock - (blocks.transmitter_start + self.optimum)
+        after = clock - (self.transmitter_start[:, None] + self.optimum)
         self.bit_index = np.round(after / self.transmitter_ui[:, None]).astype(np.int64)
         self.phase_s = after - self.bit_index * self.transmitter_ui[:, None]
         self.sent = self.pattern[self.bit_index % self.pattern.size]
@@ -230,7 +234,7 @@ class Receiver:
         # word's middle slot. Jitter and the ppm drift inside a word move a slot by picoseconds, so they
         # enter through the pulse's slope, which keeps the pulse look-up to one per lane and cursor.
         drift = blocks.ui - self.transmitter_ui
-        middle = first_clock - (blocks.transmitter_start + blocks.pulse_first) + MIDDLE * drift
+        middle = first_clock - (self.transmitter_start + blocks.pulse_first) + MIDDLE * drift
         newest = np.floor(middle / self.transmitter_ui)
         offset = blocks.pulse_first + middle - newest * self.transmitter_ui
         pulses = self._cursors(np.stack((offset, offset + spacing)))

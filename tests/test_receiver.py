@@ -244,3 +244,16 @@ def test_missing_or_out_of_range_codes_raise():
 def test_prbs7_is_the_default_pattern():
     model = receiver(start_code=16)
     assert np.array_equal(model.pattern, measure.prbs7(127))
+
+
+def test_a_delay_moves_the_sampling_phase_back_by_the_delay_on_each_lane():
+    delays = np.array([0.0, 11 * PS, -6 * PS])
+    plain = receiver(lanes=3, start_code=10, jitter_s=0.0, noise_v=0.0)
+    delayed = receiver(lanes=3, start_code=10, jitter_s=0.0, noise_v=0.0, delay_s=delays)
+    for (_, _, phase, _), (_, _, phase_delayed, _) in zip(run(plain, 3, pi=10), run(delayed, 3, pi=10)):
+        assert phase - phase_delayed == pytest.approx(np.repeat(delays[:, None], 16, axis=1), abs=1e-16)
+
+
+def test_a_delay_that_is_not_one_per_lane_raises():
+    with pytest.raises(ValueError):
+        receiver(lanes=2, delay_s=[0.0, 1e-12, 2e-12])
