@@ -11,16 +11,19 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from bench import blocks, sources  # noqa: E402
+from bench import blocks, sources, training  # noqa: E402
 from bench.blocks import CLOCK_OF, SUMMER_OF, THRESHOLDS, rising_edges, vector_file  # noqa: E402
 from bench.sources import PERIOD, UI  # noqa: E402
 from model import codes, measure, spice  # noqa: E402
+from model import figures as model_figures  # noqa: E402
 
 COMPARED_BITS = 135
 ISI_SPAN = 12
 DEMUX_LATENCY = 1.4e-9         # bound on the time from a bit's sampling to its word at the demux outputs
 WORD = 8 * UI
-EDGE_REFERENCE = (1, 1)        # (rho_1, rho_2) of the reference transition
+EDGE_REFERENCE = (-1, -1)      # (rho_1, rho_2) of the reference transition, the class the model picks here
+# the error slicer sits on one trained level, so only bits whose model level is this far from it are compared
+ERROR_MARGIN = 30e-3
 DEMUX_PATHS = ["de", "do", "xe", "xo", "ee", "eo"]
 DEMUX_SAMPLE_DELAY = 400e-12   # after the ck4 rising edge, inside the valid window of q0..q3
 
@@ -225,6 +228,7 @@ def lane_figures(folder, bits, start, stop, vdd, first_compared):
     data = interleave(sampled["de"], sampled["do"])
     edges = interleave(sampled["xe"], sampled["xo"])
     settled_words = int(np.searchsorted(instants, first_compared))
+    error_bits = interleave(sampled["ee"], sampled["eo"])[settled_words * 8:]
     data, edges = data[settled_words * 8:], edges[settled_words * 8:]
     offset = measure.align_offset(bits, data) % 127
     errors, compared = measure.count_bit_errors(bits[:127], data, period=127)
@@ -278,11 +282,35 @@ def lane_figures(folder, bits, start, stop, vdd, first_compared):
     return {"edge_errors": edge_errors, "data_errors": errors, "bit_errors": errors + edge_errors,
             "bits_compared": compared, "eye_height_mv": eye * 1e3, "crossing_spread_ui": spread,
             "crossings_missing": missing,
-            "energy_pj_per_bit": energy, "codes_at_rail": rails}
+            "energy_pj_per_bit": energy, "codes_at_rail": rails,
+            "_error_bits": error_bits, "_first_sent": offset}
 
 
-# the training step's stand-in: the lane's codes from the block parameters alone
-train_lane = block_codes
+def error_mismatches(error_bits, first_sent, levels, thresholds, margin=ERROR_MARGIN):
+    """Error slicer decisions of the lane that differ from the model's on the same bits.
+
+    levels maps a sent bit's index to the model's tapped data level and thresholds gives the error
+    threshold of each parity in volts. Only bits whose model level sits more than margin from that
+    threshold are compared, because the error slicer is trained onto one of the levels."""
+    by_phase = {}
+    for index, level in levels.items():
+        by_phase.setdefault(index % 127, (index, level))
+    compared = mismatched = 0
+    for position, decided in enumerate(error_bits):
+        phase = (first_sent + position) % 127
+        if phase not in by_phase:
+            continue
+        index, level = by_phase[phase]
+        threshold = thresholds[index % 2]
+        if abs(level - threshold) <= margin:
+            continue
+        compared += 1
+        mismatched += int(bool(decided) != bool(level > threshold))
+    return mismatched, compared
+
+
+def agreement_pct(model, lane):
+    return abs(model - lane) / abs(lane) * 100
 
 
 def main():
@@ -295,7 +323,9 @@ def main():
     parser.add_argument("--channel", default=str(blocks.CHANNEL))
     parser.add_argument("--blocks", metavar="FILE", help="block parameters of an earlier run, in place of the block decks")
     parser.add_argument("--codes", metavar="FILE", help="run the lane on these codes (a state, or a file holding one)")
-    parser.add_argument("--codes-only", action="store_true", help="stop once the codes are derived")
+    parser.add_argument("--codes-only", action="store_true", help="stop once the codes are trained")
+    parser.add_argument("--block-codes", action="store_true",
+                        help="codes derived from the block parameters alone, in place of training on the model")
     parser.add_argument("--short", type=float, metavar="STOP",
                         help="run the lane deck to STOP seconds with the codes of an earlier --codes-only run "
                              "in the same folder, and print its cost only")
@@ -337,7 +367,12 @@ def main():
     else:
         parameters = blocks.measure_blocks(args.corner, folder, cells, header_wire)
         blocks_path = folder / "blocks.json"
-    state = read_state(args.codes) if args.codes else train_lane(blocks_path, folder)
+    if args.codes:
+        state = read_state(args.codes)
+    elif args.block_codes:
+        state = block_codes(blocks_path, folder)
+    else:
+        state = training.train_lane(blocks_path, folder)
     instant, p, q = pulse_cursors(parameters)
     (folder / "codes.json").write_text(json.dumps({"state": state, "offsets": parameters["offset_codes"],
                                                    "summer_offsets": parameters["summer_offsets_v"],
@@ -372,6 +407,21 @@ def main():
     run(lane_deck(bits, start, stop, state, mismatches), folder / "lane", "lane")
     cpu = spice.transient_seconds((folder / "lane" / "lane.log").read_text())
     figures = lane_figures(folder, bits, start, stop, vdd, first_compared)
+
+    # the model on the same codes and bits
+    window = (first_compared - DEMUX_LATENCY, stop - 4 * UI)
+    model = model_figures.lane_figures(parameters, state, bits, *window, instant)
+    thresholds = [(state["thresholds"][name] - parameters["offset_codes"][name]) * parameters["threshold_lsb_v"]
+                  for name in ("ee", "eo")]
+    mismatched, compared = error_mismatches(figures.pop("_error_bits"), figures.pop("_first_sent"),
+                                            model["data_levels"], thresholds)
+    figures["error_bit_mismatches"] = mismatched
+    figures["error_bits_compared"] = compared
+    figures["bit_errors"] += mismatched
+    figures["model_eye_height_mv"] = model["eye_height_mv"]
+    figures["model_crossing_spread_ui"] = model["crossing_spread_ui"]
+    figures["eye_agreement_pct"] = agreement_pct(model["eye_height_mv"], figures["eye_height_mv"])
+    figures["crossing_agreement_pct"] = agreement_pct(model["crossing_spread_ui"], figures["crossing_spread_ui"])
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     print(f"cpu_s_per_ui = {cpu / (stop / UI):.3g}")

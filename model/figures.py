@@ -66,7 +66,7 @@ def lane_figures(params, state, bits, first, last, instant=None):
 
     # eye at the data slicers' sampling instants against the selected threshold
     data_clocks = clock_edges(blocks, blocks.law_data, pi, first, last)
-    levels, truth, selected = [], [], []
+    levels, truth, selected, by_bit = [], [], [], {}
     for summer, parity in (("sde", "even"), ("sdo", "odd")):
         plus, minus = SLICERS[summer]
         h2, h3 = (taps[name] * blocks.tap_lsb["data"] for name in TAP_OF[summer])
@@ -76,6 +76,7 @@ def lane_figures(params, state, bits, first, last, instant=None):
         untapped = summer_output(blocks, "data", symbols, clock[keep])
         for level, n in zip(untapped, index[keep]):
             levels.append(level - h2 * symbol(n - 2) - h3 * symbol(n - 3))
+            by_bit[int(n)] = levels[-1]
             truth.append(bits[n])
             selected.append(threshold(plus if bits[n - 1] else minus))
     if not levels:
@@ -111,4 +112,4 @@ def lane_figures(params, state, bits, first, last, instant=None):
     spread = max(1.0, measure.crossing_spread_ui(found, blocks.ui)) if missing \
         else measure.crossing_spread_ui(found, blocks.ui)
     return {"eye_height_mv": eye * 1e3, "crossing_spread_ui": spread, "crossings_missing": missing,
-            "eye_samples": len(levels), "crossings": int(offsets.size)}
+            "eye_samples": len(levels), "crossings": int(offsets.size), "data_levels": by_bit}
