@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIG := signoff/rx.toml
 
-.PHONY: lane test unit signoff behavioural crossed reset synth clean
+.PHONY: lane test unit signoff behavioural crossed model logic reset synth clean
 
 # the transistor lane at the typical corner, with its eye plot
 lane:
@@ -15,6 +15,14 @@ unit:
 
 signoff:
 	signoff run $(CONFIG)
+
+# training and lock from every start code on the model, at the typical corner
+model:
+	$(PYTHON) bench/model.py --corner typical --folder build/model/typical
+
+# the logic's self-checking cases around the model, and its reset test
+logic:
+	$(PYTHON) bench/logic.py --folder build/logic
 
 # the lane on the behavioural stand-ins, for closing the driver before transistors
 behavioural:
