@@ -1,8 +1,11 @@
 """ngspice runs at one corner, inside a signoff command bench or on their own."""
 
 import argparse
+import fcntl
+import hashlib
 import os
 import re
+import shutil
 import subprocess
 import sys
 import tomllib
@@ -153,6 +156,37 @@ def stall_rerun(body):
     return re.sub(r"^\.control\s*$", ".options method=gear\n.control", body, count=1, flags=re.M)
 
 
+SUBCIRCUIT = re.compile(r"^\.subckt\s+(\S+).*?^\.ends\b[^\n]*$", re.I | re.M | re.S)
+
+
+def used_cells(cells, body):
+    """The subcircuits of cells that body instantiates, directly or through another subcircuit."""
+    blocks = {match[1].lower(): match[0] for match in SUBCIRCUIT.finditer(cells)}
+    words = set(re.findall(r"[\w.]+", body.lower()))
+    used, pending = set(), [name for name in blocks if name in words]
+    while pending:
+        name = pending.pop()
+        if name in used:
+            continue
+        used.add(name)
+        inner = set(re.findall(r"[\w.]+", blocks[name].lower()))
+        pending += [other for other in blocks if other in inner and other not in used]
+    return "\n".join(blocks[name] for name in sorted(used))
+
+
+def deck_key(header_text, cells, body):
+    """What an ngspice run depends on: the corner header, the subcircuits it uses, the deck and junction.sp."""
+    digest = hashlib.sha256()
+    for part in (header_text, used_cells(cells, body), body, (ROOT / "analog" / "junction.sp").read_text()):
+        digest.update(part.encode())
+        digest.update(b"\0")
+    return digest.hexdigest()[:32]
+
+
+def cache_folder():
+    return Path(os.environ.get("RX_DECK_CACHE") or ROOT / "build" / "decks")
+
+
 def simulate(deck, timeout_minutes):
     try:
         result = subprocess.run(["ngspice", "-b", deck.name], cwd=deck.parent, capture_output=True, text=True,
@@ -169,10 +203,34 @@ def run(body, folder, name, corner_name, wire=None, expect=(), timeout_minutes=6
     stopped before its end: the deck prints sim_end (the last time point) and sim_stop (the time asked for)."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
+    cells = netlist() if cells is None else cells
+    header_text = header(corner_name, wire)
+
+    # a deck identical in every input to one already run in this tree is taken from the cache
+    store = cache_folder() / deck_key(header_text, cells, body)
+    store.parent.mkdir(parents=True, exist_ok=True)
+    with open(store.with_suffix(".lock"), "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        if (store / "done").exists():
+            for path in store.iterdir():
+                if path.name != "done":
+                    shutil.copy(path, folder / path.name)
+            return checked(folder, name, expect)
+        before = {path.name for path in folder.iterdir()}
+        found = simulated(body, folder, name, header_text, cells, timeout_minutes, expect)
+        store.mkdir(exist_ok=True)
+        for path in folder.iterdir():
+            if path.is_file() and (path.name not in before or path.name == f"{name}.log"):
+                shutil.copy(path, store / path.name)
+        (store / "done").write_text("")
+    return found
+
+
+def simulated(body, folder, name, header_text, cells, timeout_minutes, expect):
     spiceinit(folder)
     title, _, rest = body.partition("\n")
-    (folder / "header.spice").write_text(header(corner_name, wire))
-    (folder / "cells.spice").write_text(netlist() if cells is None else cells)
+    (folder / "header.spice").write_text(header_text)
+    (folder / "cells.spice").write_text(cells)
     deck = folder / f"{name}.sp"
     deck.write_text(f"{title}\n.include header.spice\n.include cells.spice\n{solver(rest)}{rest}")
     log = folder / f"{name}.log"
@@ -199,6 +257,14 @@ def run(body, folder, name, corner_name, wire=None, expect=(), timeout_minutes=6
         deck.write_text(f"{title}\n.include header.spice\n.include cells.spice\n{solver(rest)}{rest}")
         text, code = simulate(deck, timeout_minutes)
     log.write_text(text)
+    return checked(folder, name, expect, code)
+
+
+def checked(folder, name, expect, code=0):
+    """The figures of a finished run, after every check of its log."""
+    deck = folder / f"{name}.sp"
+    log = folder / f"{name}.log"
+    text = log.read_text()
     if bad := failures(text):
         raise SimulationError(f"{deck}: {bad[0]}; see {log}")
     if code != 0:

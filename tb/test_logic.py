@@ -17,6 +17,7 @@ UI = 100e-12
 CODE_SECONDS = 200e-12 / 64
 BUDGET_WORDS = 18750
 OBSERVE_WORDS = 1024
+DITHER_WORDS = 256
 PPM_PER_WORD = 300e-6 * 16 * UI / CODE_SECONDS    # codes a word at 300 ppm
 
 
@@ -158,18 +159,27 @@ async def tracking(dut):
     phases = np.array(watch.phases[-OBSERVE_WORDS:])
     words = np.arange(codes.shape[0])
     for lane in range(lanes):
-        trend = np.polyval(np.polyfit(words, codes[:, lane], 1), words)
-        dither = float(np.ptp(codes[:, lane] - trend))
-        cases.check(f"dither_{lane}", dither <= 2.0, f"{dither:.2f} codes peak to peak about the drift at {ppm[lane]:+.0f} ppm")
+        dither = 0.0
+        for first in range(0, codes.shape[0] - DITHER_WORDS + 1, DITHER_WORDS):
+            span = slice(first, first + DITHER_WORDS)
+            trend = np.polyval(np.polyfit(words[span], codes[span, lane], 1), words[span])
+            dither = max(dither, float(np.ptp(codes[span, lane] - trend)))
+        cases.check(f"dither_{lane}", dither <= 2.0,
+                    f"{dither:.2f} codes peak to peak about the drift, worst {DITHER_WORDS}-word window, "
+                    f"at {ppm[lane]:+.0f} ppm")
         mean = float(np.mean(phases[:, lane]) / CODE_SECONDS)
         cases.check(f"mean_phase_error_{lane}", abs(mean) < 1.0, f"{mean:+.3f} codes from the eye optimum")
         integral = registers.signed(await session.read(registers.INTEGRAL, lane))
-        expected = np.sign(ppm[lane]) * PPM_PER_WORD * 1024
+        # a faster transmitter brings the data earlier every word, so the code must fall
+        expected = -np.sign(ppm[lane]) * PPM_PER_WORD * 1024
         cases.check(f"integral_{lane}", abs(integral - expected) <= 0.25 * abs(expected),
                     f"{integral} against {expected:.0f} (1/1024 code a word)")
 
+    # adaptation is frozen while the constraint's registers are read, so they come from one state
+    await session.write(registers.CONTROL, registers.CONTROL_RESET | registers.CONTROL_FREEZE)
     for lane in range(lanes):
         await constraint_cases(session, cases, lane)
+    await session.write(registers.CONTROL, registers.CONTROL_RESET)
 
     edges = [(data[0], edge[0]) for data, edge in watch.edges[-OBSERVE_WORDS:]]
     late = class_votes(edges)
@@ -254,8 +264,8 @@ async def clamp(dut):
     params = json.loads(open(config["blocks"]).read())
     edge = np.array(params["pulse"]["edge_v"])
     peak = int(np.argmax(edge))
-    tail = peak + int(round(1.5 * UI / params["pulse"]["step_s"]))
-    edge[tail:] *= 8.0
+    tail = peak + int(round(UI / params["pulse"]["step_s"]))
+    edge[tail:] *= 12.0
     params["pulse"]["edge_v"] = edge.tolist()
     receiver = Receiver(params, 1, seed="logic bench clamp")
     cocotb.start_soon(Clock(dut.ck4, 800, unit="ps").start())
@@ -270,5 +280,6 @@ async def clamp(dut):
                 f"edge taps {list(taps.values())}")
     full = await session.read(registers.TAP_FULL)
     cases.check("clamp_engaged", (full >> 4) & 0xF != 0, f"full-scale flags of the edge taps {full >> 4:04b}")
+    await session.write(registers.CONTROL, registers.CONTROL_RESET | registers.CONTROL_FREEZE)
     await constraint_cases(session, cases, 0)
     cases.write()

@@ -144,3 +144,49 @@ def test_stall_rerun_limits_a_short_tran_line_alone():
     body = stall_rerun("\n.control\ntran 0.25p 300p\nlet half = 2\nmeas tran t0 when v(a)=half fall=1\n.endc\n")
     assert "\ntran 0.25p 300p 0 2p\nlet half = 2\n" in body
     assert "meas tran t0 when v(a)=half fall=1" in body
+
+
+# deck cache
+
+CELLS = """.subckt inner a b
+R1 a b 1k
+.ends
+.subckt outer a b
+Xi a b inner
+.ends
+.subckt spare a b
+R1 a b 2k
+.ends
+"""
+USING = "lane\nXo 1 0 outer\n.control\ntran 1p 2e-9 0 5p\nwrdata lane.txt v(a)\n.endc\n.end\n"
+
+
+def test_an_identical_deck_is_taken_from_the_cache(monkeypatch, tmp_path):
+    decks = fake_ngspice(monkeypatch, [GOOD, GOOD])
+    first = spice.run(USING, tmp_path / "one", "lane", "typical", cells=CELLS)
+    second = spice.run(USING, tmp_path / "two", "lane", "typical", cells=CELLS)
+    assert len(decks) == 1 and first == second
+    assert (tmp_path / "two" / "lane.log").read_text() == GOOD
+
+
+def test_a_change_in_a_used_cell_or_the_corner_runs_the_deck_again(monkeypatch, tmp_path):
+    decks = fake_ngspice(monkeypatch, [GOOD, GOOD, GOOD, GOOD])
+    spice.run(USING, tmp_path / "one", "lane", "typical", cells=CELLS)
+    spice.run(USING, tmp_path / "two", "lane", "typical", cells=CELLS.replace("1k", "1.1k"))
+    spice.run(USING, tmp_path / "three", "lane", "slow", cells=CELLS)
+    assert len(decks) == 3
+    spice.run(USING, tmp_path / "four", "lane", "typical", cells=CELLS.replace("2k", "3k"))
+    assert len(decks) == 3
+
+
+def test_a_failed_run_is_not_kept(monkeypatch, tmp_path):
+    decks = fake_ngspice(monkeypatch, [STALLED, STALLED, GOOD])
+    with pytest.raises(SimulationError):
+        spice.run(USING, tmp_path / "one", "lane", "typical", cells=CELLS)
+    spice.run(USING, tmp_path / "two", "lane", "typical", cells=CELLS)
+    assert len(decks) == 3
+
+
+def test_used_cells_follow_instances_through_other_cells():
+    found = spice.used_cells(CELLS, USING)
+    assert ".subckt outer" in found and ".subckt inner" in found and "spare" not in found
