@@ -263,3 +263,17 @@ Calibration and lane transients stalled at their start
    the fast lane's iterations). The lane's decks and the offset bench now take at most 4 ps, and
    no deck of the lane driver stalled at typical, slow or fast (``doc/notes/lanecost.rst``). The
    rerun stays in the runner for a deck that still stalls.
+
+Logic and training
+------------------
+
+Tap scale searched only one edge threshold
+   The first lock run on the model stopped its CDR at code 0 and never trained. The tap-scale step
+   searches X+ on edges after two ones and X- after two zeros, but with the summers' main pairs off
+   the data slicers sit at their calibrated codes, where 1 mV of noise against a 2 mV step leaves
+   them deciding zero about three times in four. Edges after two ones came once in 60 words, so X+ stayed at
+   its calibrated code, the measured scale was half the true one, and the step's test (the two
+   distances together at least 4 codes) still passed. The data thresholds are now forced to -127
+   and +127 by turns of 16 words during the step, so every tap input is a known run of ones or
+   zeros. Both X thresholds then move 43 codes at typical, and the scale reads 1.34 to 1.44 against
+   the 1.40 of the tap and threshold LSBs.

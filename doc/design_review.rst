@@ -6,8 +6,7 @@ case and fixed in the plan. Findings 10 to 12 come from a second reading of the 
 was simulated. Findings 13 to 16 come from a reading of the first transistor lane (its netlists, the
 lane driver, the decks and the waveforms of every lane case), with short benches run at one corner to
 settle what the waveforms suggested, and findings 17 to 20 from a reading of the fixes of 13 to 15 with
-short crossing and headroom runs. The last column names the test or run that covers each finding, or
-says plainly that nothing covers it yet and which part will.
+short crossing and headroom runs. The last column names the test or run that covers each finding.
 
 .. list-table::
    :header-rows: 1
@@ -32,9 +31,10 @@ says plainly that nothing covers it yet and which part will.
        and falling crossings on the edge path.
      - The error slicer adapts three levels, from which p1 and the path offset follow. Each X
        threshold moves on every transition, which cancels the edge path's offset.
-     - The lane carries the named mismatch seed at every corner, and its first codes include the
-       path offset measured with the main pairs on. The logic bench case with path offsets of
-       3 sigma is not built yet (logic bench).
+     - The lane carries the named mismatch seed at every corner on codes trained on the model. The
+       logic bench compares the trained levels with the pulse (case tracking.error_levels) and trains
+       out path offsets of 45 mV on every summer, which calibration can't see (cases
+       path_offsets.locked_in_budget and path_offsets.no_errors).
    * - 3
      - critical
      - The error level needs up to 290 mV while a 7-bit DAC stopped at 189 mV, and the offset
@@ -49,15 +49,19 @@ says plainly that nothing covers it yet and which part will.
        only the reference class and leaves a crossing-spread floor.
      - Edge taps on d(n), d(n-1) and d(n-2). The tap on d(n) is unrolled into X+ and X- and derived
        from the others by the constraint, with the measured tap-to-threshold scale.
-     - The lane derives g1 from g2 and g3 for one reference class (rows crossing_spread). The
-       logic bench cases for class convergence and the clamp are not built yet.
+     - Logic bench cases tracking.g1_constraint and tracking.x_thresholds (g1 and both X
+       thresholds against the formula, from the registers), tracking.classes_converge (the late
+       fraction of every class near one half) and the clamp scenario (edge ISI beyond the taps'
+       reach). Rows lock_phase and crossing_spread on trained codes, and the planted fault
+       edge_constraint_sign on row logic_bench.
    * - 5
      - major
      - With a loop latency of about 4 words and whole-code steps, the bang-bang loop limit-cycles
        over 9 codes.
      - A phase accumulator with 4 fraction bits, a proportional step of 3/16 code, an integral
        register and a latency of at most 5 words.
-     - Not covered yet. The logic bench (dither and mean error at +-300 ppm) and row lock_phase will.
+     - Logic bench cases tracking.dither, tracking.mean_phase_error and tracking.integral at +300 and
+       -300 ppm, and row lock_phase, read with the dither included, over 128 lock runs a corner.
    * - 6
      - major
      - A code step across a quadrant toggles several bits and can pass through distant phases, and
@@ -65,7 +69,8 @@ says plainly that nothing covers it yet and which part will.
      - Each of the 16 cells is steered by a 2-bit Gray state, so one step moves one cell and toggles
        one bit.
      - Bench pi runs every code and the wraps 15/16, 31/32, 47/48 and 63/0 while running and prints
-       the shortest half-period. The one-bit-a-step check in the logic bench is not built yet.
+       the shortest half-period. Logic bench case tracking.one_cell_a_step checks every word of two
+       lock runs for one toggled cell bit and one code step at most.
    * - 7
      - minor
      - Eye height taken as the least of (y - T) over ones and zeros is negative for every eye.
@@ -90,8 +95,10 @@ says plainly that nothing covers it yet and which part will.
        CDR never locks, while a lane that compares only data bits still passes.
      - The order and time index of every bit is defined in rx_demux. The lane compares each edge
        bit between two equal data bits with that data and counts a mismatch as a bit error.
-     - The lane at every corner (edge_errors within bit_errors). Error bits are compared with the
-       model once the model exists.
+     - The lane at every corner (edge_errors within bit_errors). The lane also compares its error
+       bits with the model's decisions on the same codes and bits, away from the error threshold,
+       and counts a mismatch as a bit error (error_bit_mismatches). Logic bench cases
+       tracking.data_output and tracking.error_levels.
    * - 11
      - major
      - The eye-height optimum taken with the taps and thresholds frozen at the trained codes peaks at
@@ -99,15 +106,17 @@ says plainly that nothing covers it yet and which part will.
        choice of reference pattern is misled the same way.
      - The optimum is found by sweeping the phase with h2, h3 and the tap-1 thresholds recomputed
        from p(t) at each phase, for both lock_phase and the choice of reference pattern.
-     - The lane's first interpolator code already takes the phase with the widest eye once taps 1
-       to 3 are recomputed at each phase. Row lock_phase is not built yet (model).
+     - model/optimum.py sweeps the phase with the taps and thresholds recomputed, with tests of a
+       known optimum. Row lock_phase measures every lock run from that optimum, and the reference
+       class and g0 come from the same sweep.
    * - 12
      - minor
      - The received 16-bit word had no output port, so a user could read error counts and status
        but never the data, and every row still passed.
      - rx_digital gets a data[15:0] output updated every ck8 cycle, with ck8 brought out as the word
        clock, the bit order stated and the register port synchronous to ck8.
-     - Not built yet. The logic bench will check data[15:0].
+     - Logic bench case tracking.data_output (data[15:0] repeats the model's decisions) and
+       tracking.prbs_checker.
    * - 13
      - critical
      - At slow with doubled wire loads the edge-270 demultiplexer sampled ck2 through a 1-fin delay
@@ -138,8 +147,9 @@ says plainly that nothing covers it yet and which part will.
        with a pulse fitted while the slicer clocks were stopped.
      - The model's sweep picks the reference class and its reset value. The lane runs at the code
        the logic's CDR found on the model, with the pulse fitted while the clocks run.
-     - Not covered yet. Row lock_phase and the lane on trained codes need the model and the logic
-       (listed in signoff/pending under model and rtl).
+     - Row lock_phase at every corner with the reset value of the reference (-1, -1), and the lane at
+       every corner on the codes and interpolator code that the logic trained on the model, with the
+       pulse fitted while the sampling clocks run.
    * - 16
      - minor
      - Every demultiplexer stage after the ck2 sampler was C2MOS with no keeper, so a stopped or late
@@ -180,4 +190,5 @@ says plainly that nothing covers it yet and which part will.
        includes the code dither fails.
      - A signed phase-trim register g0 in the constraint moves the lock point onto the eye-height
        optimum.
-     - Not covered yet. Row lock_phase with the dither in its reading needs the model and the logic.
+     - Row lock_phase at every corner, read as the worst distance of any word after lock, with the
+       dither, the drift at 300 ppm and the law's INL in it. The model's sweep sets g0 at each corner.
