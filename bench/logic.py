@@ -16,7 +16,7 @@ from model import optimum  # noqa: E402
 from tb import registers  # noqa: E402
 
 BLOCKS = ROOT / "tests" / "cases" / "blocks_typical.json"
-SCENARIOS = {"tracking": 2, "path_offsets": 1, "calibration_fails": 1, "clamp": 1}
+SCENARIOS = {"registers_written": 1, "tracking": 2, "path_offsets": 1, "calibration_fails": 1, "clamp": 1}
 UNKNOWN = re.compile(r"^unknown_outputs = (\d+)$", re.M)
 
 

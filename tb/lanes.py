@@ -96,6 +96,9 @@ class Session:
         for _ in range(cycles):
             await RisingEdge(self.dut.ck8)
         self.dut.rst_n.value = 1
+        # the logic releases its reset through two flops, so a register write must wait for them
+        for _ in range(4):
+            await self.word()
 
     async def write(self, address, data):
         self.dut.addr.value = address

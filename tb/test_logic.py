@@ -283,3 +283,19 @@ async def clamp(dut):
     await session.write(registers.CONTROL, registers.CONTROL_RESET | registers.CONTROL_FREEZE)
     await constraint_cases(session, cases, 0)
     cases.write()
+
+
+@cocotb.test()
+async def registers_written(dut):
+    """A reference pattern and g0 other than their reset values, written after reset, read back."""
+    cases = Cases("registers_written")
+    session = await start(dut, int(dut.LANES.value), "logic bench register writes", writes=False)
+    written = {registers.REFERENCE: registers.reference_value((-1, 1)), registers.TRIM: 0x85}
+    for address, value in written.items():
+        await session.write(address, value)
+    values = await read_all(session, list(written))
+    cases.check("reference", values[registers.REFERENCE] == written[registers.REFERENCE],
+                f"read {values[registers.REFERENCE]}, wrote {written[registers.REFERENCE]}")
+    cases.check("trim", values[registers.TRIM] & 0xFF == written[registers.TRIM],
+                f"read {values[registers.TRIM] & 0xFF}, wrote {written[registers.TRIM]}")
+    cases.write()
