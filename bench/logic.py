@@ -18,6 +18,20 @@ from tb import registers  # noqa: E402
 BLOCKS = ROOT / "tests" / "cases" / "blocks_typical.json"
 SCENARIOS = {"registers_written": 1, "tracking": 2, "path_offsets": 1, "calibration_fails": 1, "clamp": 1}
 UNKNOWN = re.compile(r"^unknown_outputs = (\d+)$", re.M)
+MISSES = ROOT / "tb" / "misses"
+
+
+def listed_misses(path=MISSES):
+    """Cases that fail and stay in, by name, with their reasons."""
+    found = {}
+    for line in Path(path).read_text().splitlines():
+        if not line.strip() or line.lstrip().startswith("#"):
+            continue
+        name, _, reason = line.strip().partition(" ")
+        if not reason.strip():
+            raise ValueError(f"{path}: {name} has no reason")
+        found[name] = reason.strip()
+    return found
 
 
 def scenario_cases(folder, scenario, failed):
@@ -63,10 +77,14 @@ def main():
     unknown = reset_test(folder, training.RTL)
 
     (folder / "cases.json").write_text(json.dumps(cases, indent=1))
+    misses = listed_misses()
     for case in cases:
-        print(f"{'pass' if case['passed'] else 'MISS'} {case['case']}: {case['detail']}", file=sys.stderr)
+        state = "pass" if case["passed"] else "listed miss" if case["case"] in misses else "FAIL"
+        print(f"{state} {case['case']}: {case['detail']}", file=sys.stderr)
+    failed = [case["case"] for case in cases if not case["passed"]]
     print(f"cases = {len(cases)}")
-    print(f"failures = {sum(not case['passed'] for case in cases)}")
+    print(f"listed_misses = {sum(name in misses for name in failed)}")
+    print(f"failures = {sum(name not in misses for name in failed)}")
     print(f"unknown_outputs = {unknown}")
     return 0
 

@@ -123,18 +123,18 @@ async def constraint_cases(session, cases, lane):
         scale = values[registers.SCALE + path] / 2 ** registers.SCALE_FRACTION_BITS
         g1 = values[registers.G1 + path]
         expected = -(r1 * g2 + r2 * g3) * scale + g0
-        cases.check(f"g1_constraint_{path}", abs(g1 - expected) <= 1.0,
+        cases.check(f"g1_constraint_{lane}_{path}", abs(g1 - expected) <= 1.0,
                     f"g1 {g1} against -({r1} x {g2} + {r2} x {g3}) x {scale:.3f} + {g0} = {expected:.2f}")
         offset = values[registers.X_OFFSET + path]
         calibrated_plus = values[registers.CALIBRATED + 6 + 2 * path]
         calibrated_minus = values[registers.CALIBRATED + 7 + 2 * path]
         plus_code, minus_code = int(fields[plus][lane]), int(fields[minus][lane])
         inside = abs(plus_code) < 127 and abs(minus_code) < 127
-        cases.check(f"x_thresholds_{path}",
+        cases.check(f"x_thresholds_{lane}_{path}",
                     inside and abs(plus_code - (calibrated_plus + offset + g1)) <= 1
                     and abs(minus_code - (calibrated_minus + offset - g1)) <= 1,
                     f"X+ {plus_code}, X- {minus_code} against c {calibrated_plus}/{calibrated_minus}, ox {offset}, g1 {g1}")
-        cases.check(f"taps_in_range_{path}", abs(g2) <= 31 and abs(g3) <= 31, f"g2 {g2}, g3 {g3}")
+        cases.check(f"taps_in_range_{lane}_{path}", abs(g2) <= 31 and abs(g3) <= 31, f"g2 {g2}, g3 {g3}")
 
 
 @cocotb.test()

@@ -158,3 +158,18 @@ def test_class_votes_sort_transitions_by_the_two_bits_before_them():
     found_early = class_votes([(data, early)] * 10, least=1)
     assert found_late[(1, 1)] == 1.0 and found_early[(1, 1)] == 0.0
     assert set(found_late) == {(1, 1), (-1, -1), (1, -1), (-1, 1)}
+
+
+def test_listed_misses_need_a_reason(tmp_path):
+    path = tmp_path / "misses"
+    path.write_text("# comment\nscenario.case   the reason\n\n")
+    assert logic.listed_misses(path) == {"scenario.case": "the reason"}
+    path.write_text("scenario.case\n")
+    with pytest.raises(ValueError):
+        logic.listed_misses(path)
+    with pytest.raises(OSError):
+        logic.listed_misses(tmp_path / "none")
+
+
+def test_the_committed_misses_are_readable():
+    assert all(reason for reason in logic.listed_misses().values())
