@@ -84,10 +84,9 @@ module rx_digital (
   logic              train_enable, restart, taps_zero, long_pattern, freeze, prbs_clear;
   logic              r1_negative, r2_negative;
   logic signed [7:0] g0;
-  logic [63:0][15:0] readback;
 
   rx_regs regs (
-    .ck8, .reset_n, .addr, .wdata, .we, .rdata, .readback,
+    .ck8, .reset_n, .addr, .wdata, .we,
     .train_enable, .restart, .taps_zero, .long_pattern, .freeze, .prbs_clear,
     .pk, .r1_negative, .r2_negative, .g0
   );
@@ -158,47 +157,28 @@ module rx_digital (
     );
   end
 
-  // codes in port order
-  logic signed [7:0] thresholds [10];
-  logic signed [7:0] calibrated [10];
-  logic signed [5:0] taps [8];
-  logic [9:0]        threshold_full;
-  logic [7:0]        tap_full;
-
   // tap scale needs runs of known decisions at the edge taps' inputs, which slicers held at their
   // offsets give too rarely, so the data thresholds force all ones and all zeros by turns of 16 words
-  logic [4:0]        force_count;
-  logic signed [7:0] forced;
+  logic [4:0] force_count;
 
   always_ff @(posedge ck8 or negedge reset_n)
     if (!reset_n) force_count <= '0;
     else          force_count <= force_count + 5'd1;
 
-  always_comb begin
-    forced     = force_count[4] ? 8'sd127 : -8'sd127;
-    thresholds = '{t_plus[0], t_minus[0], t_error[0], t_plus[1], t_minus[1], t_error[1],
-                   x_plus[0], x_minus[0], x_plus[1], x_minus[1]};
-    if (scale_mode) begin
-      thresholds[0] = forced;
-      thresholds[1] = forced;
-      thresholds[3] = forced;
-      thresholds[4] = forced;
-    end
-    calibrated = '{cal_plus[0], cal_minus[0], cal_error[0], cal_plus[1], cal_minus[1], cal_error[1],
-                   x_cal_plus[0], x_cal_minus[0], x_cal_plus[1], x_cal_minus[1]};
-    taps       = '{h2[0], h3[0], h2[1], h3[1], g2[0], g3[0], g2[1], g3[1]};
-    for (int k = 0; k < 10; k++) threshold_full[k] = thresholds[k] == 127 || thresholds[k] == -127;
-    for (int k = 0; k < 8; k++)  tap_full[k] = taps[k] == 31 || taps[k] == -31;
+  // rails seen by the sequencer
+  function automatic logic full_scale(input logic signed [7:0] code);
+    return code == 127 || code == -127;
+  endfunction
 
-    offset_at_rail = 1'b0;
-    for (int k = 0; k < 10; k++)
-      if (calibrated[k] == 127 || calibrated[k] == -127) offset_at_rail = 1'b1;
-    search_at_rail = |edge_search_rail;
-    scale_ok       = &edge_scale_ok;
-    level_at_rail  = |data_rail;
-  end
-
-  assign edge_at_rail = |threshold_full[9:6];
+  assign offset_at_rail = full_scale(cal_plus[0]) || full_scale(cal_minus[0]) || full_scale(cal_error[0])
+                       || full_scale(cal_plus[1]) || full_scale(cal_minus[1]) || full_scale(cal_error[1])
+                       || full_scale(x_cal_plus[0]) || full_scale(x_cal_minus[0])
+                       || full_scale(x_cal_plus[1]) || full_scale(x_cal_minus[1]);
+  assign edge_at_rail   = full_scale(x_plus[0]) || full_scale(x_minus[0])
+                       || full_scale(x_plus[1]) || full_scale(x_minus[1]);
+  assign search_at_rail = |edge_search_rail;
+  assign scale_ok       = &edge_scale_ok;
+  assign level_at_rail  = |data_rail;
 
   // prbs checker
   logic        prbs_sync;
@@ -208,40 +188,57 @@ module rx_digital (
     .ck8, .reset_n, .long_pattern, .clear(prbs_clear), .data, .sync(prbs_sync), .error_count(prbs_errors)
   );
 
-  // read-back map
-  always_comb begin
-    readback       = '0;
-    readback[6'h01] = {1'b0, failed_step, status_code, 2'b00, in_lock, |{threshold_full, tap_full}, locked_now, step};
-    readback[6'h02] = 16'(threshold_full);
-    readback[6'h03] = 16'(tap_full);
-    readback[6'h06] = phase;
-    readback[6'h07] = 16'(integral);
-    readback[6'h08] = prbs_errors;
-    readback[6'h09] = {15'd0, prbs_sync};
-    readback[6'h0a] = lock_words;
-    for (int k = 0; k < 10; k++) readback[6'h10 + k] = 16'(thresholds[k]);
-    for (int k = 0; k < 8; k++)  readback[6'h1a + k] = 16'(taps[k]);
-    for (int k = 0; k < 10; k++) readback[6'h22 + k] = 16'(calibrated[k]);
-    for (int p = 0; p < 2; p++) begin
-      readback[6'h2c + 3 * p]     = 16'(level_pp[p]);
-      readback[6'h2d + 3 * p]     = 16'(level_pm[p]);
-      readback[6'h2e + 3 * p]     = 16'(level_mm[p]);
-      readback[6'h32 + p] = 16'(x_offset[p]);
-      readback[6'h34 + p] = 16'(g1[p]);
-      readback[6'h36 + p] = 16'(scale[p]);
-    end
-  end
-
-  // outputs, registered so every code changes cleanly once a word
+  // outputs and read-back, registered so every code changes cleanly once a word
   always_ff @(posedge ck8 or negedge reset_n)
     if (!reset_n) begin
       cal      <= 1'b0;
       locked   <= 1'b0;
       {he2, he3, ho2, ho3, ge2, ge3, go2, go3} <= '0;
       {tspe, tsme, tee, tspo, tsmo, teo, txpe, txme, txpo, txmo} <= '0;
-    end else begin
-      cal      <= cal_now;
-      locked   <= locked_now;
+      rdata    <= '0;
+    end else begin : codes
+      logic signed [7:0] forced;
+      logic signed [7:0] thresholds [10];
+      logic signed [7:0] calibrated [10];
+      logic signed [5:0] taps [8];
+      logic [9:0]        threshold_full;
+      logic [7:0]        tap_full;
+
+      // codes in port order
+      forced = force_count[4] ? 8'sd127 : -8'sd127;
+      thresholds[0] = scale_mode ? forced : t_plus[0];
+      thresholds[1] = scale_mode ? forced : t_minus[0];
+      thresholds[2] = t_error[0];
+      thresholds[3] = scale_mode ? forced : t_plus[1];
+      thresholds[4] = scale_mode ? forced : t_minus[1];
+      thresholds[5] = t_error[1];
+      thresholds[6] = x_plus[0];
+      thresholds[7] = x_minus[0];
+      thresholds[8] = x_plus[1];
+      thresholds[9] = x_minus[1];
+      calibrated[0] = cal_plus[0];
+      calibrated[1] = cal_minus[0];
+      calibrated[2] = cal_error[0];
+      calibrated[3] = cal_plus[1];
+      calibrated[4] = cal_minus[1];
+      calibrated[5] = cal_error[1];
+      calibrated[6] = x_cal_plus[0];
+      calibrated[7] = x_cal_minus[0];
+      calibrated[8] = x_cal_plus[1];
+      calibrated[9] = x_cal_minus[1];
+      taps[0] = h2[0];
+      taps[1] = h3[0];
+      taps[2] = h2[1];
+      taps[3] = h3[1];
+      taps[4] = g2[0];
+      taps[5] = g3[0];
+      taps[6] = g2[1];
+      taps[7] = g3[1];
+      for (int k = 0; k < 10; k++) threshold_full[k] = full_scale(thresholds[k]);
+      for (int k = 0; k < 8; k++)  tap_full[k] = taps[k] == 31 || taps[k] == -31;
+
+      cal    <= cal_now;
+      locked <= locked_now;
       {he2, he3, ho2, ho3} <= {tap_bits(taps[0]), tap_bits(taps[1]), tap_bits(taps[2]), tap_bits(taps[3])};
       {ge2, ge3, go2, go3} <= {tap_bits(taps[4]), tap_bits(taps[5]), tap_bits(taps[6]), tap_bits(taps[7])};
       {tspe, tsme, tee, tspo, tsmo} <= {threshold_bits(thresholds[0]), threshold_bits(thresholds[1]),
@@ -250,6 +247,39 @@ module rx_digital (
       {teo, txpe, txme, txpo, txmo} <= {threshold_bits(thresholds[5]), threshold_bits(thresholds[6]),
                                         threshold_bits(thresholds[7]), threshold_bits(thresholds[8]),
                                         threshold_bits(thresholds[9])};
+
+      // read-back map, one word after addr
+      case (addr)
+        6'h00:   rdata <= {6'd0, pk, 3'd0, freeze, long_pattern, taps_zero, 1'b0, train_enable};
+        6'h01:   rdata <= {1'b0, failed_step, status_code, 2'b00, in_lock, |{threshold_full, tap_full},
+                           locked_now, step};
+        6'h02:   rdata <= 16'(threshold_full);
+        6'h03:   rdata <= 16'(tap_full);
+        6'h04:   rdata <= {14'd0, r2_negative, r1_negative};
+        6'h05:   rdata <= 16'(g0);
+        6'h06:   rdata <= phase;
+        6'h07:   rdata <= 16'(integral);
+        6'h08:   rdata <= prbs_errors;
+        6'h09:   rdata <= {15'd0, prbs_sync};
+        6'h0a:   rdata <= lock_words;
+        6'h2c:   rdata <= 16'(level_pp[0]);
+        6'h2d:   rdata <= 16'(level_pm[0]);
+        6'h2e:   rdata <= 16'(level_mm[0]);
+        6'h2f:   rdata <= 16'(level_pp[1]);
+        6'h30:   rdata <= 16'(level_pm[1]);
+        6'h31:   rdata <= 16'(level_mm[1]);
+        6'h32:   rdata <= 16'(x_offset[0]);
+        6'h33:   rdata <= 16'(x_offset[1]);
+        6'h34:   rdata <= 16'(g1[0]);
+        6'h35:   rdata <= 16'(g1[1]);
+        6'h36:   rdata <= 16'(scale[0]);
+        6'h37:   rdata <= 16'(scale[1]);
+        default:
+          if (addr >= 6'h10 && addr < 6'h1a)      rdata <= 16'(thresholds[addr - 6'h10]);
+          else if (addr >= 6'h1a && addr < 6'h22) rdata <= 16'(taps[addr - 6'h1a]);
+          else if (addr >= 6'h22 && addr < 6'h2c) rdata <= 16'(calibrated[addr - 6'h22]);
+          else                                    rdata <= '0;
+      endcase
     end
 
 endmodule

@@ -4,8 +4,6 @@ module rx_regs (
   input  logic [5:0]        addr,
   input  logic [15:0]       wdata,
   input  logic              we,
-  output logic [15:0]       rdata,
-  input  logic [63:0][15:0] readback,
   output logic              train_enable,
   output logic              restart,
   output logic              taps_zero,
@@ -57,20 +55,5 @@ module rx_regs (
         endcase
       end
     end
-
-  // read back one word later
-  logic [15:0] selected;
-
-  always_comb
-    case (addr)
-      CONTROL:   selected = {6'd0, pk, 3'd0, freeze, long_pattern, taps_zero, 1'b0, train_enable};
-      REFERENCE: selected = {14'd0, r2_negative, r1_negative};
-      TRIM:      selected = 16'(g0);
-      default:   selected = readback[addr];
-    endcase
-
-  always_ff @(posedge ck8 or negedge reset_n)
-    if (!reset_n) rdata <= '0;
-    else          rdata <= selected;
 
 endmodule
