@@ -37,25 +37,18 @@ module rx_lms_edge #(
 
   typedef logic signed [W-1:0] acc_t;
 
+  localparam acc_t THRESHOLD_LIMIT = acc_t'(127 << TF);
+  localparam acc_t TAP_LIMIT       = acc_t'(31 << HF);
+  localparam acc_t THRESHOLD_HALF  = acc_t'(1 << (TF - 1));
+  localparam acc_t TAP_HALF        = acc_t'(1 << (HF - 1));
+
+  // bits of this path in a word
+  localparam logic [15:0] PATH = ODD ? 16'haaaa : 16'h5555;
+
   acc_t cal_plus_acc, cal_minus_acc;
-  logic signed [9:0]  search_plus_code, search_minus_code;
-  logic signed [15:0] distance;
-  logic [8:0]         scale_measured;
   acc_t search_plus_acc, search_minus_acc;
   acc_t offset_acc;
   acc_t g2_acc, g3_acc;
-
-  function automatic acc_t saturate(input acc_t value, input acc_t low, input acc_t high);
-    if (value > high)     saturate = high;
-    else if (value < low) saturate = low;
-    else                  saturate = value;
-  endfunction
-
-  function automatic logic signed [9:0] code_of(input acc_t value, input int fraction);
-    acc_t rounded;
-    rounded = (value + (acc_t'(1) <<< (fraction - 1))) >>> fraction;
-    code_of = 10'(rounded);
-  endfunction
 
   function automatic logic signed [7:0] clamp8(input logic signed [11:0] value);
     if (value > 127)       clamp8 = 8'sd127;
@@ -80,64 +73,31 @@ module rx_lms_edge #(
     return 12'(trim) - 12'((product + 17'sd16) >>> 5);
   endfunction
 
-  // votes of this path's edges in the word
-  logic signed [4:0] vote_plus, vote_minus, vote_search_plus, vote_search_minus;
-  logic signed [4:0] vote_offset, vote_g2, vote_g3;
-  logic              d0, d1, d2, next, x;
+  // codes, rounded half up
+  logic signed [9:0] offset_code, search_plus_code, search_minus_code;
+  logic signed [5:0] g2_code, g3_code;
 
-  always_comb begin
-    vote_plus         = '0;
-    vote_minus        = '0;
-    vote_search_plus  = '0;
-    vote_search_minus = '0;
-    vote_offset       = '0;
-    vote_g2           = '0;
-    vote_g3           = '0;
-    for (int i = int'(ODD); i < 16; i += 2) begin
-      next = data_ext[i + 4];
-      d0   = data_ext[i + 3];
-      d1   = data_ext[i + 2];
-      d2   = data_ext[i + 1];
-      x    = edge_bits[i];
-      if (d0) vote_plus  = vote_plus + (x ? 5'sd1 : -5'sd1);
-      else    vote_minus = vote_minus + (x ? 5'sd1 : -5'sd1);
-      if (d0 && d1)   vote_search_plus  = vote_search_plus + (x ? 5'sd1 : -5'sd1);
-      if (!d0 && !d1) vote_search_minus = vote_search_minus + (x ? 5'sd1 : -5'sd1);
-      if (d0 != next) begin
-        vote_offset = vote_offset + (x ? 5'sd1 : -5'sd1);
-        vote_g2     = vote_g2 + ((x == d1) ? 5'sd1 : -5'sd1);
-        vote_g3     = vote_g3 + ((x == d2) ? 5'sd1 : -5'sd1);
-      end
-    end
-  end
+  assign cal_plus          = 8'((cal_plus_acc + THRESHOLD_HALF) >>> TF);
+  assign cal_minus         = 8'((cal_minus_acc + THRESHOLD_HALF) >>> TF);
+  assign search_plus_code  = 10'((search_plus_acc + THRESHOLD_HALF) >>> TF);
+  assign search_minus_code = 10'((search_minus_acc + THRESHOLD_HALF) >>> TF);
+  assign offset_code       = 10'((offset_acc + THRESHOLD_HALF) >>> TF);
+  assign g2_code           = 6'((g2_acc + TAP_HALF) >>> HF);
+  assign g3_code           = 6'((g3_acc + TAP_HALF) >>> HF);
 
-  function automatic acc_t threshold_move(input logic signed [4:0] vote, input logic coarse_step,
-                                         input logic slow_step);
-    if (coarse_step)    return acc_t'(vote) <<< 4;
-    else if (slow_step) return acc_t'(vote);
-    else                return acc_t'(vote) <<< 2;
-  endfunction
-
-  function automatic acc_t tap_move(input logic signed [4:0] vote, input logic slow_step);
-    return slow_step ? acc_t'(vote) : acc_t'(vote) <<< 2;
-  endfunction
-
-  // codes of the present state
-  logic signed [9:0]  g2_code, g3_code, offset_code;
+  // thresholds of the present codes
   logic signed [11:0] g1_now, plus_now, minus_now;
+  logic [13:0]        excess_now;
 
   always_comb begin
-    cal_plus    = 8'(code_of(cal_plus_acc, TF));
-    cal_minus   = 8'(code_of(cal_minus_acc, TF));
-    offset_code = code_of(offset_acc, TF);
-    offset      = clamp8(12'(offset_code));
-    g2_code     = code_of(g2_acc, HF);
-    g3_code     = code_of(g3_acc, HF);
-    g1_now      = derived ? g1_of(6'(g2_code), 6'(g3_code), r1_negative, r2_negative, scale, g0) : 12'sd0;
-    g1          = 10'(g1_now);
-    plus_now    = 12'(cal_plus) + 12'(offset_code) + g1_now;
-    minus_now   = 12'(cal_minus) + 12'(offset_code) - g1_now;
+    g1_now     = derived ? g1_of(g2_code, g3_code, r1_negative, r2_negative, scale, g0) : 12'sd0;
+    plus_now   = 12'(cal_plus) + 12'(offset_code) + g1_now;
+    minus_now  = 12'(cal_minus) + 12'(offset_code) - g1_now;
+    excess_now = 14'(excess(g1_now)) + 14'(excess(plus_now)) + 14'(excess(minus_now));
   end
+
+  assign g1     = 10'(g1_now);
+  assign offset = (offset_code > 127) ? 8'sd127 : (offset_code < -127) ? -8'sd127 : 8'(offset_code);
 
   // the offset loop saturates where either X threshold reaches full scale, and within +-254 codes
   acc_t offset_low, offset_high;
@@ -154,23 +114,22 @@ module rx_lms_edge #(
     offset_high = acc_t'(highest * (1 << TF));
   end
 
-  // g2 and g3 move together only when g1 and both X thresholds stay in range, or come closer to it
-  acc_t               g2_next, g3_next;
-  logic signed [11:0] g1_next;
-  logic [13:0]        excess_now, excess_next;
-  logic               taps_accepted;
+  // tap scale: both searched thresholds sit 31 x scale from their calibrated codes
+  logic signed [15:0] distance;
+  logic [8:0]         scale_measured;
 
   always_comb begin
-    g2_next     = saturate(g2_acc + tap_move(vote_g2, slow), -acc_t'(31 << HF), acc_t'(31 << HF));
-    g3_next     = saturate(g3_acc + tap_move(vote_g3, slow), -acc_t'(31 << HF), acc_t'(31 << HF));
-    g1_next     = g1_of(6'(code_of(g2_next, HF)), 6'(code_of(g3_next, HF)), r1_negative, r2_negative, scale, g0);
-    excess_now  = 14'(excess(g1_now)) + 14'(excess(plus_now)) + 14'(excess(minus_now));
-    excess_next = 14'(excess(g1_next))
-                + 14'(excess(12'(cal_plus) + 12'(offset_code) + g1_next))
-                + 14'(excess(12'(cal_minus) + 12'(offset_code) - g1_next));
-    taps_accepted = (excess_next == 0) || (excess_next < excess_now);
+    distance = (16'(cal_plus) - 16'(search_plus_code)) + (16'(search_minus_code) - 16'(cal_minus));
+    // distance / 62 with 5 fraction bits is distance x 33 / 64
+    scale_measured = (distance > 0) ? 9'((distance * 16'sd33 + 16'sd32) >>> 6) : 9'd0;
+    scale_ok       = distance >= 4;
+    search_at_rail = (search_plus_code >= 127) || (search_plus_code <= -127)
+                  || (search_minus_code >= 127) || (search_minus_code <= -127);
   end
 
+  // votes are sums of +-1 over this path's edges, and steps are 1/4 coarse, 1/16 and 1/64 slow for
+  // thresholds, 1/64 and 1/256 slow for taps. $countones is only given plain variables, because
+  // Icarus 13 miscounts an expression argument.
   always_ff @(posedge ck8 or negedge reset_n)
     if (!reset_n) begin
       cal_plus_acc     <= '0;
@@ -190,46 +149,102 @@ module rx_lms_edge #(
       g2_acc           <= '0;
       g3_acc           <= '0;
       scale            <= '0;
-    end else begin
+    end else begin : update
+      logic [15:0]        next, d0, d1, d2, x, chosen, transitions, agree, disagree;
+      int                 shift, transition_count;
+      acc_t               vote, sum, g2_next, g3_next;
+      logic signed [5:0]  g2_next_code, g3_next_code;
+      logic signed [11:0] g1_next;
+      logic [13:0]        excess_next;
+      logic               taps_accepted;
+
+      next  = data_ext[19:4];
+      d0    = data_ext[18:3];
+      d1    = data_ext[17:2];
+      d2    = data_ext[16:1];
+      x     = edge_bits;
+      shift = coarse ? 4 : slow ? 0 : 2;
+
       if (offset_cal) begin
-        cal_plus_acc  <= saturate(cal_plus_acc + threshold_move(vote_plus, coarse, slow), -acc_t'(127 << TF), acc_t'(127 << TF));
-        cal_minus_acc <= saturate(cal_minus_acc + threshold_move(vote_minus, coarse, slow), -acc_t'(127 << TF), acc_t'(127 << TF));
+        agree    = PATH & d0 & x;
+        disagree = PATH & d0 & ~x;
+        vote = acc_t'($countones(agree) - $countones(disagree));
+        sum  = cal_plus_acc + (vote <<< shift);
+        cal_plus_acc <= (sum > THRESHOLD_LIMIT) ? THRESHOLD_LIMIT : (sum < -THRESHOLD_LIMIT) ? -THRESHOLD_LIMIT : sum;
+
+        agree    = PATH & ~d0 & x;
+        disagree = PATH & ~d0 & ~x;
+        vote = acc_t'($countones(agree) - $countones(disagree));
+        sum  = cal_minus_acc + (vote <<< shift);
+        cal_minus_acc <= (sum > THRESHOLD_LIMIT) ? THRESHOLD_LIMIT : (sum < -THRESHOLD_LIMIT) ? -THRESHOLD_LIMIT : sum;
       end
 
       if (!scale_mode) begin
         search_plus_acc  <= cal_plus_acc;
         search_minus_acc <= cal_minus_acc;
       end else if (scale_adapt) begin
-        search_plus_acc  <= saturate(search_plus_acc + threshold_move(vote_search_plus, coarse, slow),
-                                     -acc_t'(127 << TF), acc_t'(127 << TF));
-        search_minus_acc <= saturate(search_minus_acc + threshold_move(vote_search_minus, coarse, slow),
-                                     -acc_t'(127 << TF), acc_t'(127 << TF));
+        chosen   = PATH & d0 & d1;
+        agree    = chosen & x;
+        disagree = chosen & ~x;
+        vote = acc_t'($countones(agree) - $countones(disagree));
+        sum  = search_plus_acc + (vote <<< shift);
+        search_plus_acc <= (sum > THRESHOLD_LIMIT) ? THRESHOLD_LIMIT : (sum < -THRESHOLD_LIMIT) ? -THRESHOLD_LIMIT : sum;
+
+        chosen   = PATH & ~d0 & ~d1;
+        agree    = chosen & x;
+        disagree = chosen & ~x;
+        vote = acc_t'($countones(agree) - $countones(disagree));
+        sum  = search_minus_acc + (vote <<< shift);
+        search_minus_acc <= (sum > THRESHOLD_LIMIT) ? THRESHOLD_LIMIT : (sum < -THRESHOLD_LIMIT) ? -THRESHOLD_LIMIT : sum;
       end
       if (scale_mode) scale <= scale_measured;
 
-      if (offset_run)
-        offset_acc <= saturate(offset_acc + threshold_move(vote_offset, coarse, slow), offset_low, offset_high);
+      // offset and taps learn from the edges between unequal bits
+      if (offset_run || adapt) begin
+        transitions      = PATH & (d0 ^ next);
+        transition_count = $countones(transitions);
+      end
+
+      if (offset_run) begin
+        agree = transitions & x;
+        vote  = acc_t'(2 * $countones(agree) - transition_count);
+        sum   = offset_acc + (vote <<< shift);
+        offset_acc <= (sum > offset_high) ? offset_high : (sum < offset_low) ? offset_low : sum;
+      end
 
       if (taps_zero) begin
         g2_acc <= '0;
         g3_acc <= '0;
-      end else if (adapt && taps_accepted) begin
-        g2_acc <= g2_next;
-        g3_acc <= g3_next;
+      end else if (adapt) begin
+        shift   = slow ? 0 : 2;
+        agree   = transitions & ~(x ^ d1);
+        vote    = acc_t'(2 * $countones(agree) - transition_count);
+        sum     = g2_acc + (vote <<< shift);
+        g2_next = (sum > TAP_LIMIT) ? TAP_LIMIT : (sum < -TAP_LIMIT) ? -TAP_LIMIT : sum;
+        agree   = transitions & ~(x ^ d2);
+        vote    = acc_t'(2 * $countones(agree) - transition_count);
+        sum     = g3_acc + (vote <<< shift);
+        g3_next = (sum > TAP_LIMIT) ? TAP_LIMIT : (sum < -TAP_LIMIT) ? -TAP_LIMIT : sum;
+
+        // g2 and g3 move together only when g1 and both X thresholds stay in range, or come closer to
+        // it. Mostly the codes stay the same, and with them the excess of the present thresholds.
+        g2_next_code = 6'((g2_next + TAP_HALF) >>> HF);
+        g3_next_code = 6'((g3_next + TAP_HALF) >>> HF);
+        if (derived && g2_next_code == g2_code && g3_next_code == g3_code) begin
+          taps_accepted = excess_now == 0;
+        end else begin
+          g1_next     = g1_of(g2_next_code, g3_next_code, r1_negative, r2_negative, scale, g0);
+          excess_next = 14'(excess(g1_next))
+                      + 14'(excess(12'(cal_plus) + 12'(offset_code) + g1_next))
+                      + 14'(excess(12'(cal_minus) + 12'(offset_code) - g1_next));
+          taps_accepted = (excess_next == 0) || (excess_next < excess_now);
+        end
+        if (taps_accepted) begin
+          g2_acc <= g2_next;
+          g3_acc <= g3_next;
+        end
       end
     end
-
-  // tap scale: both searched thresholds sit 31 x scale from their calibrated codes
-  always_comb begin
-    search_plus_code  = code_of(search_plus_acc, TF);
-    search_minus_code = code_of(search_minus_acc, TF);
-    distance = (16'(cal_plus) - 16'(search_plus_code)) + (16'(search_minus_code) - 16'(cal_minus));
-    // distance / 62 with 5 fraction bits is distance x 33 / 64
-    scale_measured = (distance > 0) ? 9'((distance * 16'sd33 + 16'sd32) >>> 6) : 9'd0;
-    scale_ok       = distance >= 4;
-    search_at_rail = (search_plus_code >= 127) || (search_plus_code <= -127)
-                  || (search_minus_code >= 127) || (search_minus_code <= -127);
-  end
 
   always_comb begin
     if (scale_mode) begin
@@ -240,8 +255,8 @@ module rx_lms_edge #(
     end else begin
       t_plus  = clamp8(plus_now);
       t_minus = clamp8(minus_now);
-      g2      = taps_zero ? 6'sd0 : 6'(g2_code);
-      g3      = taps_zero ? 6'sd0 : 6'(g3_code);
+      g2      = taps_zero ? 6'sd0 : g2_code;
+      g3      = taps_zero ? 6'sd0 : g3_code;
     end
   end
 
