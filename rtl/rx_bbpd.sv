@@ -6,18 +6,14 @@ module rx_bbpd (
 );
 
   // data_ext[i + 3] is d(m + i) for i = -3..16
+  logic [15:0] transitions;
   logic [15:0] early;
   logic [15:0] late;
 
-  always_comb begin
-    early_count = '0;
-    late_count  = '0;
-    for (int i = 0; i < 16; i++) begin
-      early[i] = (data_ext[i + 3] != data_ext[i + 4]) && (edge_bits[i] != data_ext[i + 4]);
-      late[i]  = (data_ext[i + 3] != data_ext[i + 4]) && (edge_bits[i] == data_ext[i + 4]);
-      early_count = early_count + 5'(early[i]);
-      late_count  = late_count + 5'(late[i]);
-    end
-  end
+  assign transitions = data_ext[18:3] ^ data_ext[19:4];
+  assign early       = transitions & (edge_bits ^ data_ext[19:4]);
+  assign late        = transitions & ~(edge_bits ^ data_ext[19:4]);
+  assign early_count = 5'($countones(early));
+  assign late_count  = 5'($countones(late));
 
 endmodule

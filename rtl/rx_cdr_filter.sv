@@ -15,41 +15,39 @@ module rx_cdr_filter (
   localparam int INTEGRAL_LIMIT = 511;
   localparam int WINDOW_BITS = 8;
 
-  logic signed [1:0]  vote;
-  logic signed [11:0] integral_next;
-  logic [15:0]        phase_next;
-
+  // pi cell pairs in Gray code: slots below code[3:0] are one axis step ahead of code[5:4]
   function automatic logic [31:0] cells_of(input logic [5:0] code);
-    logic [1:0]  axis;
-    logic [31:0] cells;
-    for (int slot = 0; slot < 16; slot++) begin
-      axis = (slot < code[3:0]) ? code[5:4] + 2'd1 : code[5:4];
-      cells[2 * slot +: 2] = {axis[1], axis[1] ^ axis[0]};
-    end
-    return cells;
+    logic [1:0]  axis, ahead;
+    logic [31:0] below;
+    axis  = code[5:4];
+    ahead = code[5:4] + 2'd1;
+    below = ~(32'hffffffff << {code[3:0], 1'b0});
+    return ({16{ahead[1], ahead[1] ^ ahead[0]}} & below) | ({16{axis[1], axis[1] ^ axis[0]}} & ~below);
   endfunction
-
-  always_comb begin
-    if (early_count > late_count)      vote = 2'sd1;
-    else if (early_count < late_count) vote = -2'sd1;
-    else                               vote = 2'sd0;
-
-    integral_next = integral;
-    phase_next    = phase;
-    if (run) begin
-      if (vote > 0 && integral < INTEGRAL_LIMIT)  integral_next = integral + 12'sd1;
-      if (vote < 0 && integral > -INTEGRAL_LIMIT) integral_next = integral - 12'sd1;
-      phase_next = phase + 16'(integral_next) + ((vote > 0) ? 16'(PROPORTIONAL) :
-                                                 (vote < 0) ? -16'(PROPORTIONAL) : 16'd0);
-    end
-  end
 
   always_ff @(posedge ck8 or negedge reset_n)
     if (!reset_n) begin
       phase    <= '0;
       integral <= '0;
       pi_cells <= '0;
-    end else begin
+    end else begin : filter
+      logic signed [1:0]  vote;
+      logic signed [11:0] integral_next;
+      logic [15:0]        phase_next;
+
+      if (early_count > late_count)      vote = 2'sd1;
+      else if (early_count < late_count) vote = -2'sd1;
+      else                               vote = 2'sd0;
+
+      integral_next = integral;
+      phase_next    = phase;
+      if (run) begin
+        if (vote > 0 && integral < INTEGRAL_LIMIT)  integral_next = integral + 12'sd1;
+        if (vote < 0 && integral > -INTEGRAL_LIMIT) integral_next = integral - 12'sd1;
+        phase_next = phase + 16'(integral_next) + ((vote > 0) ? 16'(PROPORTIONAL) :
+                                                   (vote < 0) ? -16'(PROPORTIONAL) : 16'd0);
+      end
+
       phase    <= phase_next;
       integral <= integral_next;
       pi_cells <= cells_of(phase_next[15:10]);
@@ -59,13 +57,6 @@ module rx_cdr_filter (
   logic [WINDOW_BITS-1:0] window_count;
   logic [12:0]            early_total;
   logic [12:0]            late_total;
-  logic [12:0]            difference;
-  logic [13:0]            total;
-
-  always_comb begin
-    difference = (early_total > late_total) ? early_total - late_total : late_total - early_total;
-    total      = 14'(early_total) + 14'(late_total);
-  end
 
   always_ff @(posedge ck8 or negedge reset_n)
     if (!reset_n) begin
@@ -78,7 +69,12 @@ module rx_cdr_filter (
       early_total  <= '0;
       late_total   <= '0;
       in_lock      <= 1'b0;
-    end else if (&window_count) begin
+    end else if (&window_count) begin : window_end
+      logic [12:0] difference;
+      logic [13:0] total;
+
+      difference   = (early_total > late_total) ? early_total - late_total : late_total - early_total;
+      total        = 14'(early_total) + 14'(late_total);
       window_count <= '0;
       early_total  <= 13'(early_count);
       late_total   <= 13'(late_count);

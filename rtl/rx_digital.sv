@@ -45,16 +45,13 @@ module rx_digital (
 
   rx_deser2 deser2 (.ck4, .ck8, .rst_n, .demux, .word48);
 
-  always_comb
-    for (int h = 0; h < 2; h++)
-      for (int j = 0; j < 4; j++) begin
-        data_now[8 * h + 2 * j]      = word48[24 * h + j];
-        data_now[8 * h + 2 * j + 1]  = word48[24 * h + 4 + j];
-        edge_now[8 * h + 2 * j]      = word48[24 * h + 8 + j];
-        edge_now[8 * h + 2 * j + 1]  = word48[24 * h + 12 + j];
-        error_now[8 * h + 2 * j]     = word48[24 * h + 16 + j];
-        error_now[8 * h + 2 * j + 1] = word48[24 * h + 20 + j];
-      end
+  for (genvar h = 0; h < 2; h++) begin : half
+    for (genvar j = 0; j < 4; j++) begin : pair
+      assign data_now[8 * h + 2 * j +: 2]  = {word48[24 * h + 4 + j], word48[24 * h + j]};
+      assign edge_now[8 * h + 2 * j +: 2]  = {word48[24 * h + 12 + j], word48[24 * h + 8 + j]};
+      assign error_now[8 * h + 2 * j +: 2] = {word48[24 * h + 20 + j], word48[24 * h + 16 + j]};
+    end
+  end
 
   // each word is processed one word late, when the first bit of the next one is known
   logic [15:0] edge_next, error_next;
@@ -165,17 +162,63 @@ module rx_digital (
     if (!reset_n) force_count <= '0;
     else          force_count <= force_count + 5'd1;
 
-  // rails seen by the sequencer
-  function automatic logic full_scale(input logic signed [7:0] code);
-    return code == 127 || code == -127;
-  endfunction
+  // codes in port order, with the data thresholds forced during tap scale
+  logic signed [7:0] forced;
+  logic signed [7:0] thresholds [10];
+  logic signed [7:0] calibrated [10];
+  logic signed [5:0] taps [8];
+  logic [0:9][7:0]   threshold_codes;
+  logic [0:7][5:0]   tap_codes;
+  logic [9:0]        threshold_full, calibrated_full;
+  logic [7:0]        tap_full;
 
-  assign offset_at_rail = full_scale(cal_plus[0]) || full_scale(cal_minus[0]) || full_scale(cal_error[0])
-                       || full_scale(cal_plus[1]) || full_scale(cal_minus[1]) || full_scale(cal_error[1])
-                       || full_scale(x_cal_plus[0]) || full_scale(x_cal_minus[0])
-                       || full_scale(x_cal_plus[1]) || full_scale(x_cal_minus[1]);
-  assign edge_at_rail   = full_scale(x_plus[0]) || full_scale(x_minus[0])
-                       || full_scale(x_plus[1]) || full_scale(x_minus[1]);
+  assign forced = force_count[4] ? 8'sd127 : -8'sd127;
+
+  assign thresholds[0] = scale_mode ? forced : t_plus[0];
+  assign thresholds[1] = scale_mode ? forced : t_minus[0];
+  assign thresholds[2] = t_error[0];
+  assign thresholds[3] = scale_mode ? forced : t_plus[1];
+  assign thresholds[4] = scale_mode ? forced : t_minus[1];
+  assign thresholds[5] = t_error[1];
+  assign thresholds[6] = x_plus[0];
+  assign thresholds[7] = x_minus[0];
+  assign thresholds[8] = x_plus[1];
+  assign thresholds[9] = x_minus[1];
+
+  assign calibrated[0] = cal_plus[0];
+  assign calibrated[1] = cal_minus[0];
+  assign calibrated[2] = cal_error[0];
+  assign calibrated[3] = cal_plus[1];
+  assign calibrated[4] = cal_minus[1];
+  assign calibrated[5] = cal_error[1];
+  assign calibrated[6] = x_cal_plus[0];
+  assign calibrated[7] = x_cal_minus[0];
+  assign calibrated[8] = x_cal_plus[1];
+  assign calibrated[9] = x_cal_minus[1];
+
+  assign taps[0] = h2[0];
+  assign taps[1] = h3[0];
+  assign taps[2] = h2[1];
+  assign taps[3] = h3[1];
+  assign taps[4] = g2[0];
+  assign taps[5] = g3[0];
+  assign taps[6] = g2[1];
+  assign taps[7] = g3[1];
+
+  for (genvar k = 0; k < 10; k++) begin : threshold_code
+    assign threshold_codes[k] = threshold_bits(thresholds[k]);
+    assign threshold_full[k]  = thresholds[k] == 127 || thresholds[k] == -127;
+    assign calibrated_full[k] = calibrated[k] == 127 || calibrated[k] == -127;
+  end
+
+  for (genvar k = 0; k < 8; k++) begin : tap_code
+    assign tap_codes[k] = tap_bits(taps[k]);
+    assign tap_full[k]  = taps[k] == 31 || taps[k] == -31;
+  end
+
+  // rails seen by the sequencer
+  assign offset_at_rail = |calibrated_full;
+  assign edge_at_rail   = |threshold_full[9:6];
   assign search_at_rail = |edge_search_rail;
   assign scale_ok       = &edge_scale_ok;
   assign level_at_rail  = |data_rail;
@@ -188,67 +231,24 @@ module rx_digital (
     .ck8, .reset_n, .long_pattern, .clear(prbs_clear), .data, .sync(prbs_sync), .error_count(prbs_errors)
   );
 
-  // outputs and read-back, registered so every code changes cleanly once a word
+  // outputs, registered so every code changes cleanly once a word
   always_ff @(posedge ck8 or negedge reset_n)
     if (!reset_n) begin
       cal      <= 1'b0;
       locked   <= 1'b0;
       {he2, he3, ho2, ho3, ge2, ge3, go2, go3} <= '0;
       {tspe, tsme, tee, tspo, tsmo, teo, txpe, txme, txpo, txmo} <= '0;
-      rdata    <= '0;
-    end else begin : codes
-      logic signed [7:0] forced;
-      logic signed [7:0] thresholds [10];
-      logic signed [7:0] calibrated [10];
-      logic signed [5:0] taps [8];
-      logic [9:0]        threshold_full;
-      logic [7:0]        tap_full;
+    end else begin
+      cal      <= cal_now;
+      locked   <= locked_now;
+      {he2, he3, ho2, ho3, ge2, ge3, go2, go3} <= tap_codes;
+      {tspe, tsme, tee, tspo, tsmo, teo, txpe, txme, txpo, txmo} <= threshold_codes;
+    end
 
-      // codes in port order
-      forced = force_count[4] ? 8'sd127 : -8'sd127;
-      thresholds[0] = scale_mode ? forced : t_plus[0];
-      thresholds[1] = scale_mode ? forced : t_minus[0];
-      thresholds[2] = t_error[0];
-      thresholds[3] = scale_mode ? forced : t_plus[1];
-      thresholds[4] = scale_mode ? forced : t_minus[1];
-      thresholds[5] = t_error[1];
-      thresholds[6] = x_plus[0];
-      thresholds[7] = x_minus[0];
-      thresholds[8] = x_plus[1];
-      thresholds[9] = x_minus[1];
-      calibrated[0] = cal_plus[0];
-      calibrated[1] = cal_minus[0];
-      calibrated[2] = cal_error[0];
-      calibrated[3] = cal_plus[1];
-      calibrated[4] = cal_minus[1];
-      calibrated[5] = cal_error[1];
-      calibrated[6] = x_cal_plus[0];
-      calibrated[7] = x_cal_minus[0];
-      calibrated[8] = x_cal_plus[1];
-      calibrated[9] = x_cal_minus[1];
-      taps[0] = h2[0];
-      taps[1] = h3[0];
-      taps[2] = h2[1];
-      taps[3] = h3[1];
-      taps[4] = g2[0];
-      taps[5] = g3[0];
-      taps[6] = g2[1];
-      taps[7] = g3[1];
-      for (int k = 0; k < 10; k++) threshold_full[k] = full_scale(thresholds[k]);
-      for (int k = 0; k < 8; k++)  tap_full[k] = taps[k] == 31 || taps[k] == -31;
-
-      cal    <= cal_now;
-      locked <= locked_now;
-      {he2, he3, ho2, ho3} <= {tap_bits(taps[0]), tap_bits(taps[1]), tap_bits(taps[2]), tap_bits(taps[3])};
-      {ge2, ge3, go2, go3} <= {tap_bits(taps[4]), tap_bits(taps[5]), tap_bits(taps[6]), tap_bits(taps[7])};
-      {tspe, tsme, tee, tspo, tsmo} <= {threshold_bits(thresholds[0]), threshold_bits(thresholds[1]),
-                                        threshold_bits(thresholds[2]), threshold_bits(thresholds[3]),
-                                        threshold_bits(thresholds[4])};
-      {teo, txpe, txme, txpo, txmo} <= {threshold_bits(thresholds[5]), threshold_bits(thresholds[6]),
-                                        threshold_bits(thresholds[7]), threshold_bits(thresholds[8]),
-                                        threshold_bits(thresholds[9])};
-
-      // read-back map, one word after addr
+  // read-back map, one word after addr
+  always_ff @(posedge ck8 or negedge reset_n)
+    if (!reset_n) rdata <= '0;
+    else
       case (addr)
         6'h00:   rdata <= {6'd0, pk, 3'd0, freeze, long_pattern, taps_zero, 1'b0, train_enable};
         6'h01:   rdata <= {1'b0, failed_step, status_code, 2'b00, in_lock, |{threshold_full, tap_full},
@@ -280,6 +280,5 @@ module rx_digital (
           else if (addr >= 6'h22 && addr < 6'h2c) rdata <= 16'(calibrated[addr - 6'h22]);
           else                                    rdata <= '0;
       endcase
-    end
 
 endmodule

@@ -14,30 +14,9 @@ module rx_prbs (
   localparam int LOSS_ERRORS = 4;
 
   logic [30:0] history;
-  logic [46:0] sequence_bits;
-  logic [15:0] predicted;
-  logic [15:0] mismatch;
-  logic [4:0]  mismatch_count;
   logic [2:0]  good_words;
   logic [2:0]  bad_words;
   logic        pattern_was_long;
-  logic        clean;
-
-  always_comb begin
-    sequence_bits = {16'd0, history};
-    for (int i = 0; i < 16; i++) begin
-      if (long_pattern) predicted[i] = sequence_bits[i + 31 - 28] ^ sequence_bits[i];
-      else              predicted[i] = sequence_bits[i + 31 - 6] ^ sequence_bits[i + 31 - 7];
-      sequence_bits[i + 31] = sync ? predicted[i] : data[i];
-    end
-    mismatch = data ^ predicted;
-    mismatch_count = '0;
-    for (int i = 0; i < 16; i++) mismatch_count = mismatch_count + 5'(mismatch[i]);
-
-  end
-
-  // an all-zero stream also satisfies the recurrence, so it never counts as clean
-  assign clean = mismatch_count == 0 && |sequence_bits[46:16];
 
   // generator and checker: received bits seed the reference until it predicts LOCK_WORDS words in a row
   always_ff @(posedge ck8 or negedge reset_n)
@@ -47,7 +26,35 @@ module rx_prbs (
       good_words       <= '0;
       bad_words        <= '0;
       pattern_was_long <= 1'b0;
-    end else begin
+      error_count      <= '0;
+    end else begin : check
+      logic [46:0] sequence_bits;
+      logic [15:0] predicted;
+      logic [15:0] mismatch;
+      logic [4:0]  mismatch_count;
+      logic [16:0] error_sum;
+      logic        clean;
+
+      sequence_bits = {data, history};
+      if (long_pattern) begin
+        predicted = sequence_bits[18:3] ^ sequence_bits[15:0];
+      end else begin
+        // in sync the short pattern runs on from its own bits, and each pass gets six more bits right
+        predicted = sequence_bits[40:25] ^ sequence_bits[39:24];
+        if (sync) begin
+          sequence_bits[46:31] = predicted;
+          predicted = sequence_bits[40:25] ^ sequence_bits[39:24];
+          sequence_bits[46:31] = predicted;
+          predicted = sequence_bits[40:25] ^ sequence_bits[39:24];
+        end
+      end
+      if (sync) sequence_bits[46:31] = predicted;
+      mismatch       = data ^ predicted;
+      mismatch_count = 5'($countones(mismatch));
+
+      // an all-zero stream also satisfies the recurrence, so it never counts as clean
+      clean = mismatch_count == 0 && |sequence_bits[46:16];
+
       history          <= sequence_bits[46:16];
       pattern_was_long <= long_pattern;
       if (long_pattern != pattern_was_long) begin
@@ -67,16 +74,11 @@ module rx_prbs (
           good_words <= '0;
         end
       end
+
+      // saturating error counter, counted while in sync
+      error_sum = 17'(error_count) + 17'(mismatch_count);
+      if (clear)     error_count <= '0;
+      else if (sync) error_count <= error_sum[16] ? 16'hffff : error_sum[15:0];
     end
-
-  // saturating error counter, counted while in sync
-  logic [16:0] error_sum;
-
-  assign error_sum = 17'(error_count) + 17'(mismatch_count);
-
-  always_ff @(posedge ck8 or negedge reset_n)
-    if (!reset_n)      error_count <= '0;
-    else if (clear)    error_count <= '0;
-    else if (sync)     error_count <= error_sum[16] ? 16'hffff : error_sum[15:0];
 
 endmodule
