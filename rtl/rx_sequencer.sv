@@ -138,25 +138,23 @@ module rx_sequencer (
   // controls of each step
   logic tracking;
 
-  always_comb begin
-    tracking    = step == CDR_ACQ || step == DATA_LMS || step == EDGE_LMS || step == LOCKED
-               || (step == FAIL && failed_step >= CDR_ACQ);
-    cal         = step == OFFSET_CAL || step == TAP_SCALE;
-    offset_cal  = step == OFFSET_CAL && settled && running;
-    scale_mode  = step == TAP_SCALE;
-    scale_adapt = step == TAP_SCALE && settled && running;
-    coarse      = (step == OFFSET_CAL && count < 13'(OFFSET_WORDS / 2))
-               || (step == TAP_SCALE && count < 13'(SCALE_WORDS * 3 / 4));
-    derived     = tracking;
-    cdr_run     = tracking;
-    offset_run  = running && (step == CDR_ACQ || step == DATA_LMS || step == EDGE_LMS || step == LOCKED)
-               && !(step == CDR_ACQ && !settled);
-    data_adapt  = running && (step == DATA_LMS || step == EDGE_LMS || step == LOCKED)
-               && target_count >= 6'(SETTLE_WORDS) && !(step == DATA_LMS && !settled);
-    edge_adapt  = running && (step == EDGE_LMS || step == LOCKED) && !(step == EDGE_LMS && !settled);
-    slow        = step == LOCKED;
-    locked      = step == LOCKED && in_lock;
-  end
+  assign tracking    = step == CDR_ACQ || step == DATA_LMS || step == EDGE_LMS || step == LOCKED
+                    || (step == FAIL && failed_step >= CDR_ACQ);
+  assign cal         = step == OFFSET_CAL || step == TAP_SCALE;
+  assign offset_cal  = step == OFFSET_CAL && settled && running;
+  assign scale_mode  = step == TAP_SCALE;
+  assign scale_adapt = step == TAP_SCALE && settled && running;
+  assign coarse      = (step == OFFSET_CAL && count < 13'(OFFSET_WORDS / 2))
+                    || (step == TAP_SCALE && count < 13'(SCALE_WORDS * 3 / 4));
+  assign derived     = tracking;
+  assign cdr_run     = tracking;
+  assign offset_run  = running && (step == CDR_ACQ || step == DATA_LMS || step == EDGE_LMS || step == LOCKED)
+                    && !(step == CDR_ACQ && !settled);
+  assign data_adapt  = running && (step == DATA_LMS || step == EDGE_LMS || step == LOCKED)
+                    && target_count >= 6'(SETTLE_WORDS) && !(step == DATA_LMS && !settled);
+  assign edge_adapt  = running && (step == EDGE_LMS || step == LOCKED) && !(step == EDGE_LMS && !settled);
+  assign slow        = step == LOCKED;
+  assign locked      = step == LOCKED && in_lock;
 
   // words from the release of reset, or from a restart, to the first lock
   logic counting;
