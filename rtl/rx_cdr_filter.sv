@@ -15,7 +15,9 @@ module rx_cdr_filter (
   localparam int INTEGRAL_LIMIT = 511;
   localparam int WINDOW_BITS = 8;
 
-  // pi cell pairs in Gray code: slots below code[3:0] are one axis step ahead of code[5:4]
+  // pi cell pairs in Gray code: slots below code[3:0] are one axis step ahead of code[5:4]. The
+  // cells are only rewritten when the code moves, which is the same as every word because they
+  // always hold the cells of the present code.
   function automatic logic [31:0] cells_of(input logic [5:0] code);
     logic [1:0]  axis, ahead;
     logic [31:0] below;
@@ -50,7 +52,7 @@ module rx_cdr_filter (
 
       phase    <= phase_next;
       integral <= integral_next;
-      pi_cells <= cells_of(phase_next[15:10]);
+      if (phase_next[15:10] != phase[15:10]) pi_cells <= cells_of(phase_next[15:10]);
     end
 
   // lock test: early and late votes within a quarter of each other over a window

@@ -45,13 +45,13 @@ module rx_digital (
 
   rx_deser2 deser2 (.ck4, .ck8, .rst_n, .demux, .word48);
 
-  for (genvar h = 0; h < 2; h++) begin : half
-    for (genvar j = 0; j < 4; j++) begin : pair
-      assign data_now[8 * h + 2 * j +: 2]  = {word48[24 * h + 4 + j], word48[24 * h + j]};
-      assign edge_now[8 * h + 2 * j +: 2]  = {word48[24 * h + 12 + j], word48[24 * h + 8 + j]};
-      assign error_now[8 * h + 2 * j +: 2] = {word48[24 * h + 20 + j], word48[24 * h + 16 + j]};
-    end
-  end
+  // bits of each kind come four at a time, the first four of a pair then the next four
+  assign data_now  = {word48[31], word48[27], word48[30], word48[26], word48[29], word48[25], word48[28], word48[24],
+                      word48[7], word48[3], word48[6], word48[2], word48[5], word48[1], word48[4], word48[0]};
+  assign edge_now  = {word48[39], word48[35], word48[38], word48[34], word48[37], word48[33], word48[36], word48[32],
+                      word48[15], word48[11], word48[14], word48[10], word48[13], word48[9], word48[12], word48[8]};
+  assign error_now = {word48[47], word48[43], word48[46], word48[42], word48[45], word48[41], word48[44], word48[40],
+                      word48[23], word48[19], word48[22], word48[18], word48[21], word48[17], word48[20], word48[16]};
 
   // each word is processed one word late, when the first bit of the next one is known
   logic [15:0] edge_next, error_next;
@@ -205,15 +205,21 @@ module rx_digital (
   assign taps[6] = g2[1];
   assign taps[7] = g3[1];
 
-  for (genvar k = 0; k < 10; k++) begin : threshold_code
-    assign threshold_codes[k] = threshold_bits(thresholds[k]);
+  assign threshold_codes = {threshold_bits(thresholds[0]), threshold_bits(thresholds[1]),
+                            threshold_bits(thresholds[2]), threshold_bits(thresholds[3]),
+                            threshold_bits(thresholds[4]), threshold_bits(thresholds[5]),
+                            threshold_bits(thresholds[6]), threshold_bits(thresholds[7]),
+                            threshold_bits(thresholds[8]), threshold_bits(thresholds[9])};
+  assign tap_codes       = {tap_bits(taps[0]), tap_bits(taps[1]), tap_bits(taps[2]), tap_bits(taps[3]),
+                            tap_bits(taps[4]), tap_bits(taps[5]), tap_bits(taps[6]), tap_bits(taps[7])};
+
+  for (genvar k = 0; k < 10; k++) begin : full_scale
     assign threshold_full[k]  = thresholds[k] == 127 || thresholds[k] == -127;
     assign calibrated_full[k] = calibrated[k] == 127 || calibrated[k] == -127;
   end
 
-  for (genvar k = 0; k < 8; k++) begin : tap_code
-    assign tap_codes[k] = tap_bits(taps[k]);
-    assign tap_full[k]  = taps[k] == 31 || taps[k] == -31;
+  for (genvar k = 0; k < 8; k++) begin : tap_full_scale
+    assign tap_full[k] = taps[k] == 31 || taps[k] == -31;
   end
 
   // rails seen by the sequencer
@@ -232,18 +238,24 @@ module rx_digital (
   );
 
   // outputs, registered so every code changes cleanly once a word
+  logic [0:9][7:0] threshold_out;
+  logic [0:7][5:0] tap_out;
+
   always_ff @(posedge ck8 or negedge reset_n)
     if (!reset_n) begin
-      cal      <= 1'b0;
-      locked   <= 1'b0;
-      {he2, he3, ho2, ho3, ge2, ge3, go2, go3} <= '0;
-      {tspe, tsme, tee, tspo, tsmo, teo, txpe, txme, txpo, txmo} <= '0;
+      cal           <= 1'b0;
+      locked        <= 1'b0;
+      tap_out       <= '0;
+      threshold_out <= '0;
     end else begin
-      cal      <= cal_now;
-      locked   <= locked_now;
-      {he2, he3, ho2, ho3, ge2, ge3, go2, go3} <= tap_codes;
-      {tspe, tsme, tee, tspo, tsmo, teo, txpe, txme, txpo, txmo} <= threshold_codes;
+      cal           <= cal_now;
+      locked        <= locked_now;
+      tap_out       <= tap_codes;
+      threshold_out <= threshold_codes;
     end
+
+  assign {he2, he3, ho2, ho3, ge2, ge3, go2, go3}                 = tap_out;
+  assign {tspe, tsme, tee, tspo, tsmo, teo, txpe, txme, txpo, txmo} = threshold_out;
 
   // read-back map, one word after addr
   always_ff @(posedge ck8 or negedge reset_n)

@@ -58,9 +58,21 @@ module rx_lms_data #(
   assign h2             = 6'((h2_acc + TAP_HALF) >>> HF);
   assign h3             = 6'((h3_acc + TAP_HALF) >>> HF);
 
-  // votes are sums of +-1 over this path's bits, and steps are 1/4 coarse, 1/16 and 1/64 slow for
-  // thresholds, 1/64 and 1/256 slow for taps. $countones is only given plain variables, because
-  // Icarus 13 miscounts an expression argument.
+  // steps of 1/4 coarse, 1/16 and 1/64 slow for thresholds, 1/64 and 1/256 slow for taps
+  logic [2:0] threshold_shift, tap_shift;
+
+  assign threshold_shift = coarse ? 3'd4 : slow ? 3'd0 : 3'd2;
+  assign tap_shift       = slow ? 3'd0 : 3'd2;
+
+  // levels are kept relative to the calibrated error threshold
+  acc_t level_low, level_high;
+
+  assign level_low  = acc_t'(-127 - cal_error_code) <<< TF;
+  assign level_high = acc_t'(127 - cal_error_code) <<< TF;
+
+  // a vote adds +1 for every chosen bit that agrees and -1 for every one that does not, which is the
+  // count of ones in {chosen & agree, ~(chosen & ~agree)} less 16. data_ext[i + 3] is d(m + i).
+  // $countones is only given plain variables, because Icarus 13 miscounts an expression argument.
   always_ff @(posedge ck8 or negedge reset_n)
     if (!reset_n) begin
       cal_plus_acc  <= '0;
@@ -80,69 +92,71 @@ module rx_lms_data #(
       level_mm_acc  <= '0;
       h2_acc        <= '0;
       h3_acc        <= '0;
-    end else if (offset_cal || adapt) begin : update
-      logic [15:0] d0, d1, d2, d3, e0, chosen, agree, disagree;
-      int          shift, chosen_count;
-      acc_t        vote, sum, level, low, high;
+    end else if (offset_cal) begin : calibrate
+      logic [15:0] chosen;
+      logic [31:0] ballot;
+      acc_t        sum;
 
-      d0    = data_ext[18:3];
-      d1    = data_ext[17:2];
-      d2    = data_ext[16:1];
-      d3    = data_ext[15:0];
-      e0    = error_bits;
-      shift = coarse ? 4 : slow ? 0 : 2;
+      chosen = PATH & data_ext[17:2];
+      ballot = {chosen & data_ext[18:3], ~chosen | data_ext[18:3]};
+      sum    = cal_plus_acc + (acc_t'($countones(ballot) - 16) <<< threshold_shift);
+      if (sum > THRESHOLD_LIMIT)       cal_plus_acc <= THRESHOLD_LIMIT;
+      else if (sum < -THRESHOLD_LIMIT) cal_plus_acc <= -THRESHOLD_LIMIT;
+      else                             cal_plus_acc <= sum;
 
-      if (offset_cal) begin
-        agree    = PATH & d1 & d0;
-        disagree = PATH & d1 & ~d0;
-        vote = acc_t'($countones(agree) - $countones(disagree));
-        sum  = cal_plus_acc + (vote <<< shift);
-        cal_plus_acc <= (sum > THRESHOLD_LIMIT) ? THRESHOLD_LIMIT : (sum < -THRESHOLD_LIMIT) ? -THRESHOLD_LIMIT : sum;
+      chosen = PATH & ~data_ext[17:2];
+      ballot = {chosen & data_ext[18:3], ~chosen | data_ext[18:3]};
+      sum    = cal_minus_acc + (acc_t'($countones(ballot) - 16) <<< threshold_shift);
+      if (sum > THRESHOLD_LIMIT)       cal_minus_acc <= THRESHOLD_LIMIT;
+      else if (sum < -THRESHOLD_LIMIT) cal_minus_acc <= -THRESHOLD_LIMIT;
+      else                             cal_minus_acc <= sum;
 
-        agree    = PATH & ~d1 & d0;
-        disagree = PATH & ~d1 & ~d0;
-        vote = acc_t'($countones(agree) - $countones(disagree));
-        sum  = cal_minus_acc + (vote <<< shift);
-        cal_minus_acc <= (sum > THRESHOLD_LIMIT) ? THRESHOLD_LIMIT : (sum < -THRESHOLD_LIMIT) ? -THRESHOLD_LIMIT : sum;
+      ballot = {PATH & error_bits, ~PATH | error_bits};
+      sum    = cal_error_acc + (acc_t'($countones(ballot) - 16) <<< threshold_shift);
+      if (sum > THRESHOLD_LIMIT)       cal_error_acc <= THRESHOLD_LIMIT;
+      else if (sum < -THRESHOLD_LIMIT) cal_error_acc <= -THRESHOLD_LIMIT;
+      else                             cal_error_acc <= sum;
+    end else if (adapt) begin : learn
+      logic [15:0] chosen, agree;
+      logic [31:0] ballot;
+      acc_t        sum;
 
-        agree = PATH & e0;
-        vote  = acc_t'(2 * $countones(agree) - 8);
-        sum  = cal_error_acc + (vote <<< shift);
-        cal_error_acc <= (sum > THRESHOLD_LIMIT) ? THRESHOLD_LIMIT : (sum < -THRESHOLD_LIMIT) ? -THRESHOLD_LIMIT : sum;
-      end else begin
-        // the target level, kept relative to the calibrated error threshold
-        case (target)
-          2'd0:    begin chosen = PATH & d0 & d1;   level = level_pp_acc; end
-          2'd1:    begin chosen = PATH & d0 & ~d1;  level = level_pm_acc; end
-          2'd2:    begin chosen = PATH & ~d0 & ~d1; level = level_mm_acc; end
-          default: begin chosen = '0;               level = '0;           end
-        endcase
-        chosen_count = $countones(chosen);
-        low  = acc_t'(-127 - cal_error_code) <<< TF;
-        high = acc_t'(127 - cal_error_code) <<< TF;
+      // the bits of the target pattern
+      case (target)
+        2'd0:    chosen = PATH & data_ext[18:3] & data_ext[17:2];
+        2'd1:    chosen = PATH & data_ext[18:3] & ~data_ext[17:2];
+        2'd2:    chosen = PATH & ~data_ext[18:3] & ~data_ext[17:2];
+        default: chosen = '0;
+      endcase
 
-        agree = chosen & e0;
-        vote  = acc_t'(2 * $countones(agree) - chosen_count);
-        sum   = level + (vote <<< shift);
-        sum   = (sum > high) ? high : (sum < low) ? low : sum;
-        case (target)
-          2'd0:    level_pp_acc <= sum;
-          2'd1:    level_pm_acc <= sum;
-          2'd2:    level_mm_acc <= sum;
-          default: ;
-        endcase
+      ballot = {chosen & error_bits, ~chosen | error_bits};
+      case (target)
+        2'd0:    sum = level_pp_acc + (acc_t'($countones(ballot) - 16) <<< threshold_shift);
+        2'd1:    sum = level_pm_acc + (acc_t'($countones(ballot) - 16) <<< threshold_shift);
+        default: sum = level_mm_acc + (acc_t'($countones(ballot) - 16) <<< threshold_shift);
+      endcase
+      if (sum > level_high)     sum = level_high;
+      else if (sum < level_low) sum = level_low;
+      case (target)
+        2'd0:    level_pp_acc <= sum;
+        2'd1:    level_pm_acc <= sum;
+        2'd2:    level_mm_acc <= sum;
+        default: ;
+      endcase
 
-        shift = slow ? 0 : 2;
-        agree = chosen & ~(e0 ^ d2);
-        vote  = acc_t'(2 * $countones(agree) - chosen_count);
-        sum   = h2_acc + (vote <<< shift);
-        h2_acc <= (sum > TAP_LIMIT) ? TAP_LIMIT : (sum < -TAP_LIMIT) ? -TAP_LIMIT : sum;
+      agree  = ~(error_bits ^ data_ext[16:1]);
+      ballot = {chosen & agree, ~chosen | agree};
+      sum    = h2_acc + (acc_t'($countones(ballot) - 16) <<< tap_shift);
+      if (sum > TAP_LIMIT)       h2_acc <= TAP_LIMIT;
+      else if (sum < -TAP_LIMIT) h2_acc <= -TAP_LIMIT;
+      else                       h2_acc <= sum;
 
-        agree = chosen & ~(e0 ^ d3);
-        vote  = acc_t'(2 * $countones(agree) - chosen_count);
-        sum   = h3_acc + (vote <<< shift);
-        h3_acc <= (sum > TAP_LIMIT) ? TAP_LIMIT : (sum < -TAP_LIMIT) ? -TAP_LIMIT : sum;
-      end
+      agree  = ~(error_bits ^ data_ext[15:0]);
+      ballot = {chosen & agree, ~chosen | agree};
+      sum    = h3_acc + (acc_t'($countones(ballot) - 16) <<< tap_shift);
+      if (sum > TAP_LIMIT)       h3_acc <= TAP_LIMIT;
+      else if (sum < -TAP_LIMIT) h3_acc <= -TAP_LIMIT;
+      else                       h3_acc <= sum;
     end
 
   // thresholds: p1 + o = L++ + (L-- - L+-) / 2 and o - p1 = (L+- + L--) / 2, rounded half up

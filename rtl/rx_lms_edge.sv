@@ -90,14 +90,19 @@ module rx_lms_edge #(
   logic [13:0]        excess_now;
 
   always_comb begin
-    g1_now     = derived ? g1_of(g2_code, g3_code, r1_negative, r2_negative, scale, g0) : 12'sd0;
-    plus_now   = 12'(cal_plus) + 12'(offset_code) + g1_now;
-    minus_now  = 12'(cal_minus) + 12'(offset_code) - g1_now;
-    excess_now = 14'(excess(g1_now)) + 14'(excess(plus_now)) + 14'(excess(minus_now));
+    g1_now    = derived ? g1_of(g2_code, g3_code, r1_negative, r2_negative, scale, g0) : 12'sd0;
+    plus_now  = 12'(cal_plus) + 12'(offset_code) + g1_now;
+    minus_now = 12'(cal_minus) + 12'(offset_code) - g1_now;
   end
 
-  assign g1     = 10'(g1_now);
-  assign offset = (offset_code > 127) ? 8'sd127 : (offset_code < -127) ? -8'sd127 : 8'(offset_code);
+  assign excess_now = 14'(excess(g1_now)) + 14'(excess(plus_now)) + 14'(excess(minus_now));
+  assign g1         = 10'(g1_now);
+  assign offset     = (offset_code > 127) ? 8'sd127 : (offset_code < -127) ? -8'sd127 : 8'(offset_code);
+
+  assign t_plus  = scale_mode ? 8'(search_plus_code) : clamp8(plus_now);
+  assign t_minus = scale_mode ? 8'(search_minus_code) : clamp8(minus_now);
+  assign g2      = scale_mode ? 6'sd31 : taps_zero ? 6'sd0 : g2_code;
+  assign g3      = (scale_mode || taps_zero) ? 6'sd0 : g3_code;
 
   // the offset loop saturates where either X threshold reaches full scale, and within +-254 codes
   acc_t offset_low, offset_high;
@@ -118,18 +123,24 @@ module rx_lms_edge #(
   logic signed [15:0] distance;
   logic [8:0]         scale_measured;
 
-  always_comb begin
-    distance = (16'(cal_plus) - 16'(search_plus_code)) + (16'(search_minus_code) - 16'(cal_minus));
-    // distance / 62 with 5 fraction bits is distance x 33 / 64
-    scale_measured = (distance > 0) ? 9'((distance * 16'sd33 + 16'sd32) >>> 6) : 9'd0;
-    scale_ok       = distance >= 4;
-    search_at_rail = (search_plus_code >= 127) || (search_plus_code <= -127)
-                  || (search_minus_code >= 127) || (search_minus_code <= -127);
-  end
+  assign distance = (16'(cal_plus) - 16'(search_plus_code)) + (16'(search_minus_code) - 16'(cal_minus));
 
-  // votes are sums of +-1 over this path's edges, and steps are 1/4 coarse, 1/16 and 1/64 slow for
-  // thresholds, 1/64 and 1/256 slow for taps. $countones is only given plain variables, because
-  // Icarus 13 miscounts an expression argument.
+  // distance / 62 with 5 fraction bits is distance x 33 / 64
+  assign scale_measured = (distance > 0) ? 9'((distance * 16'sd33 + 16'sd32) >>> 6) : 9'd0;
+  assign scale_ok       = distance >= 4;
+  assign search_at_rail = (search_plus_code >= 127) || (search_plus_code <= -127)
+                       || (search_minus_code >= 127) || (search_minus_code <= -127);
+
+  // steps of 1/4 coarse, 1/16 and 1/64 slow for thresholds, 1/64 and 1/256 slow for taps
+  logic [2:0] threshold_shift, tap_shift;
+
+  assign threshold_shift = coarse ? 3'd4 : slow ? 3'd0 : 3'd2;
+  assign tap_shift       = slow ? 3'd0 : 3'd2;
+
+  // a vote adds +1 for every chosen edge that agrees and -1 for every one that does not, which is the
+  // count of ones in {chosen & agree, ~(chosen & ~agree)} less 16. data_ext[i + 3] is d(m + i) and
+  // edge_bits[i] the edge before it. $countones is only given plain variables, because Icarus 13
+  // miscounts an expression argument.
   always_ff @(posedge ck8 or negedge reset_n)
     if (!reset_n) begin
       cal_plus_acc     <= '0;
@@ -150,81 +161,76 @@ module rx_lms_edge #(
       g3_acc           <= '0;
       scale            <= '0;
     end else begin : update
-      logic [15:0]        next, d0, d1, d2, x, chosen, transitions, agree, disagree;
-      int                 shift, transition_count;
-      acc_t               vote, sum, g2_next, g3_next;
+      logic [15:0]        chosen, agree;
+      logic [31:0]        ballot;
+      acc_t               sum, g2_next, g3_next;
       logic signed [5:0]  g2_next_code, g3_next_code;
       logic signed [11:0] g1_next;
       logic [13:0]        excess_next;
       logic               taps_accepted;
 
-      next  = data_ext[19:4];
-      d0    = data_ext[18:3];
-      d1    = data_ext[17:2];
-      d2    = data_ext[16:1];
-      x     = edge_bits;
-      shift = coarse ? 4 : slow ? 0 : 2;
-
       if (offset_cal) begin
-        agree    = PATH & d0 & x;
-        disagree = PATH & d0 & ~x;
-        vote = acc_t'($countones(agree) - $countones(disagree));
-        sum  = cal_plus_acc + (vote <<< shift);
-        cal_plus_acc <= (sum > THRESHOLD_LIMIT) ? THRESHOLD_LIMIT : (sum < -THRESHOLD_LIMIT) ? -THRESHOLD_LIMIT : sum;
+        chosen = PATH & data_ext[18:3];
+        ballot = {chosen & edge_bits, ~chosen | edge_bits};
+        sum    = cal_plus_acc + (acc_t'($countones(ballot) - 16) <<< threshold_shift);
+        if (sum > THRESHOLD_LIMIT)       cal_plus_acc <= THRESHOLD_LIMIT;
+        else if (sum < -THRESHOLD_LIMIT) cal_plus_acc <= -THRESHOLD_LIMIT;
+        else                             cal_plus_acc <= sum;
 
-        agree    = PATH & ~d0 & x;
-        disagree = PATH & ~d0 & ~x;
-        vote = acc_t'($countones(agree) - $countones(disagree));
-        sum  = cal_minus_acc + (vote <<< shift);
-        cal_minus_acc <= (sum > THRESHOLD_LIMIT) ? THRESHOLD_LIMIT : (sum < -THRESHOLD_LIMIT) ? -THRESHOLD_LIMIT : sum;
+        chosen = PATH & ~data_ext[18:3];
+        ballot = {chosen & edge_bits, ~chosen | edge_bits};
+        sum    = cal_minus_acc + (acc_t'($countones(ballot) - 16) <<< threshold_shift);
+        if (sum > THRESHOLD_LIMIT)       cal_minus_acc <= THRESHOLD_LIMIT;
+        else if (sum < -THRESHOLD_LIMIT) cal_minus_acc <= -THRESHOLD_LIMIT;
+        else                             cal_minus_acc <= sum;
       end
 
       if (!scale_mode) begin
         search_plus_acc  <= cal_plus_acc;
         search_minus_acc <= cal_minus_acc;
       end else if (scale_adapt) begin
-        chosen   = PATH & d0 & d1;
-        agree    = chosen & x;
-        disagree = chosen & ~x;
-        vote = acc_t'($countones(agree) - $countones(disagree));
-        sum  = search_plus_acc + (vote <<< shift);
-        search_plus_acc <= (sum > THRESHOLD_LIMIT) ? THRESHOLD_LIMIT : (sum < -THRESHOLD_LIMIT) ? -THRESHOLD_LIMIT : sum;
+        chosen = PATH & data_ext[18:3] & data_ext[17:2];
+        ballot = {chosen & edge_bits, ~chosen | edge_bits};
+        sum    = search_plus_acc + (acc_t'($countones(ballot) - 16) <<< threshold_shift);
+        if (sum > THRESHOLD_LIMIT)       search_plus_acc <= THRESHOLD_LIMIT;
+        else if (sum < -THRESHOLD_LIMIT) search_plus_acc <= -THRESHOLD_LIMIT;
+        else                             search_plus_acc <= sum;
 
-        chosen   = PATH & ~d0 & ~d1;
-        agree    = chosen & x;
-        disagree = chosen & ~x;
-        vote = acc_t'($countones(agree) - $countones(disagree));
-        sum  = search_minus_acc + (vote <<< shift);
-        search_minus_acc <= (sum > THRESHOLD_LIMIT) ? THRESHOLD_LIMIT : (sum < -THRESHOLD_LIMIT) ? -THRESHOLD_LIMIT : sum;
+        chosen = PATH & ~data_ext[18:3] & ~data_ext[17:2];
+        ballot = {chosen & edge_bits, ~chosen | edge_bits};
+        sum    = search_minus_acc + (acc_t'($countones(ballot) - 16) <<< threshold_shift);
+        if (sum > THRESHOLD_LIMIT)       search_minus_acc <= THRESHOLD_LIMIT;
+        else if (sum < -THRESHOLD_LIMIT) search_minus_acc <= -THRESHOLD_LIMIT;
+        else                             search_minus_acc <= sum;
       end
       if (scale_mode) scale <= scale_measured;
 
       // offset and taps learn from the edges between unequal bits
-      if (offset_run || adapt) begin
-        transitions      = PATH & (d0 ^ next);
-        transition_count = $countones(transitions);
-      end
+      if (offset_run || adapt) chosen = PATH & (data_ext[18:3] ^ data_ext[19:4]);
 
       if (offset_run) begin
-        agree = transitions & x;
-        vote  = acc_t'(2 * $countones(agree) - transition_count);
-        sum   = offset_acc + (vote <<< shift);
-        offset_acc <= (sum > offset_high) ? offset_high : (sum < offset_low) ? offset_low : sum;
+        ballot = {chosen & edge_bits, ~chosen | edge_bits};
+        sum    = offset_acc + (acc_t'($countones(ballot) - 16) <<< threshold_shift);
+        if (sum > offset_high)     offset_acc <= offset_high;
+        else if (sum < offset_low) offset_acc <= offset_low;
+        else                       offset_acc <= sum;
       end
 
       if (taps_zero) begin
         g2_acc <= '0;
         g3_acc <= '0;
       end else if (adapt) begin
-        shift   = slow ? 0 : 2;
-        agree   = transitions & ~(x ^ d1);
-        vote    = acc_t'(2 * $countones(agree) - transition_count);
-        sum     = g2_acc + (vote <<< shift);
-        g2_next = (sum > TAP_LIMIT) ? TAP_LIMIT : (sum < -TAP_LIMIT) ? -TAP_LIMIT : sum;
-        agree   = transitions & ~(x ^ d2);
-        vote    = acc_t'(2 * $countones(agree) - transition_count);
-        sum     = g3_acc + (vote <<< shift);
-        g3_next = (sum > TAP_LIMIT) ? TAP_LIMIT : (sum < -TAP_LIMIT) ? -TAP_LIMIT : sum;
+        agree   = ~(edge_bits ^ data_ext[17:2]);
+        ballot  = {chosen & agree, ~chosen | agree};
+        g2_next = g2_acc + (acc_t'($countones(ballot) - 16) <<< tap_shift);
+        if (g2_next > TAP_LIMIT)       g2_next = TAP_LIMIT;
+        else if (g2_next < -TAP_LIMIT) g2_next = -TAP_LIMIT;
+
+        agree   = ~(edge_bits ^ data_ext[16:1]);
+        ballot  = {chosen & agree, ~chosen | agree};
+        g3_next = g3_acc + (acc_t'($countones(ballot) - 16) <<< tap_shift);
+        if (g3_next > TAP_LIMIT)       g3_next = TAP_LIMIT;
+        else if (g3_next < -TAP_LIMIT) g3_next = -TAP_LIMIT;
 
         // g2 and g3 move together only when g1 and both X thresholds stay in range, or come closer to
         // it. Mostly the codes stay the same, and with them the excess of the present thresholds.
@@ -245,19 +251,5 @@ module rx_lms_edge #(
         end
       end
     end
-
-  always_comb begin
-    if (scale_mode) begin
-      t_plus  = 8'(search_plus_code);
-      t_minus = 8'(search_minus_code);
-      g2      = 6'sd31;
-      g3      = 6'sd0;
-    end else begin
-      t_plus  = clamp8(plus_now);
-      t_minus = clamp8(minus_now);
-      g2      = taps_zero ? 6'sd0 : g2_code;
-      g3      = taps_zero ? 6'sd0 : g3_code;
-    end
-  end
 
 endmodule
