@@ -18,14 +18,6 @@ module rx_digital (
   output logic        locked
 );
 
-  function automatic logic [7:0] threshold_bits(input logic signed [7:0] value);
-    threshold_bits = {value < 0, 7'(value < 0 ? -value : value)};
-  endfunction
-
-  function automatic logic [5:0] tap_bits(input logic signed [5:0] value);
-    tap_bits = {value < 0, 5'(value < 0 ? -value : value)};
-  endfunction
-
   // reset release on ck8
   logic [1:0] reset_sync;
   logic       reset_n;
@@ -205,13 +197,14 @@ module rx_digital (
   assign taps[6] = g2[1];
   assign taps[7] = g3[1];
 
-  assign threshold_codes = {threshold_bits(thresholds[0]), threshold_bits(thresholds[1]),
-                            threshold_bits(thresholds[2]), threshold_bits(thresholds[3]),
-                            threshold_bits(thresholds[4]), threshold_bits(thresholds[5]),
-                            threshold_bits(thresholds[6]), threshold_bits(thresholds[7]),
-                            threshold_bits(thresholds[8]), threshold_bits(thresholds[9])};
-  assign tap_codes       = {tap_bits(taps[0]), tap_bits(taps[1]), tap_bits(taps[2]), tap_bits(taps[3]),
-                            tap_bits(taps[4]), tap_bits(taps[5]), tap_bits(taps[6]), tap_bits(taps[7])};
+  // sign and magnitude
+  for (genvar k = 0; k < 10; k++) begin : threshold_code
+    assign threshold_codes[k] = {thresholds[k][7], 7'(thresholds[k][7] ? -thresholds[k] : thresholds[k])};
+  end
+
+  for (genvar k = 0; k < 8; k++) begin : tap_code
+    assign tap_codes[k] = {taps[k][5], 5'(taps[k][5] ? -taps[k] : taps[k])};
+  end
 
   for (genvar k = 0; k < 10; k++) begin : full_scale
     assign threshold_full[k]  = thresholds[k] == 127 || thresholds[k] == -127;

@@ -121,12 +121,8 @@ module rx_lms_edge #(
 
   // tap scale: both searched thresholds sit 31 x scale from their calibrated codes
   logic signed [15:0] distance;
-  logic [8:0]         scale_measured;
 
-  assign distance = (16'(cal_plus) - 16'(search_plus_code)) + (16'(search_minus_code) - 16'(cal_minus));
-
-  // distance / 62 with 5 fraction bits is distance x 33 / 64
-  assign scale_measured = (distance > 0) ? 9'((distance * 16'sd33 + 16'sd32) >>> 6) : 9'd0;
+  assign distance       = (16'(cal_plus) - 16'(search_plus_code)) + (16'(search_minus_code) - 16'(cal_minus));
   assign scale_ok       = distance >= 4;
   assign search_at_rail = (search_plus_code >= 127) || (search_plus_code <= -127)
                        || (search_minus_code >= 127) || (search_minus_code <= -127);
@@ -203,7 +199,8 @@ module rx_lms_edge #(
         else if (sum < -THRESHOLD_LIMIT) search_minus_acc <= -THRESHOLD_LIMIT;
         else                             search_minus_acc <= sum;
       end
-      if (scale_mode) scale <= scale_measured;
+      // distance / 62 with 5 fraction bits is distance x 33 / 64
+      if (scale_mode) scale <= (distance > 0) ? 9'((distance * 16'sd33 + 16'sd32) >>> 6) : 9'd0;
 
       // offset and taps learn from the edges between unequal bits
       if (offset_run || adapt) chosen = PATH & (data_ext[18:3] ^ data_ext[19:4]);
