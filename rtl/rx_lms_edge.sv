@@ -133,6 +133,50 @@ module rx_lms_edge #(
   assign threshold_shift = coarse ? 3'd4 : slow ? 3'd0 : 3'd2;
   assign tap_shift       = slow ? 3'd0 : 3'd2;
 
+  // g2 and g3 move together only when g1 and both X thresholds stay in range, or come closer to it.
+  // This stays out of the clocked block, where it sends Yosys's ABC step into a run of hours.
+  acc_t               g2_next, g3_next;
+  logic signed [5:0]  g2_next_code, g3_next_code;
+  logic signed [11:0] g1_next;
+  logic [13:0]        excess_next;
+  logic               taps_accepted;
+
+  always_comb begin
+    g2_next       = g2_acc;
+    g3_next       = g3_acc;
+    g2_next_code  = g2_code;
+    g3_next_code  = g3_code;
+    g1_next       = g1_now;
+    excess_next   = excess_now;
+    taps_accepted = 1'b0;
+    if (adapt) begin : learn
+      logic [15:0] transitions, agree;
+      logic [31:0] ballot;
+
+      // the taps learn from the edges between unequal bits
+      transitions = PATH & (data_ext[18:3] ^ data_ext[19:4]);
+      agree       = ~(edge_bits ^ data_ext[17:2]);
+      ballot      = {transitions & agree, ~transitions | agree};
+      g2_next     = g2_acc + (acc_t'($countones(ballot) - 16) <<< tap_shift);
+      if (g2_next > TAP_LIMIT)       g2_next = TAP_LIMIT;
+      else if (g2_next < -TAP_LIMIT) g2_next = -TAP_LIMIT;
+
+      agree       = ~(edge_bits ^ data_ext[16:1]);
+      ballot      = {transitions & agree, ~transitions | agree};
+      g3_next     = g3_acc + (acc_t'($countones(ballot) - 16) <<< tap_shift);
+      if (g3_next > TAP_LIMIT)       g3_next = TAP_LIMIT;
+      else if (g3_next < -TAP_LIMIT) g3_next = -TAP_LIMIT;
+
+      g2_next_code = 6'((g2_next + TAP_HALF) >>> HF);
+      g3_next_code = 6'((g3_next + TAP_HALF) >>> HF);
+      g1_next       = g1_of(g2_next_code, g3_next_code, r1_negative, r2_negative, scale, g0);
+      excess_next   = 14'(excess(g1_next))
+                    + 14'(excess(12'(cal_plus) + 12'(offset_code) + g1_next))
+                    + 14'(excess(12'(cal_minus) + 12'(offset_code) - g1_next));
+      taps_accepted = (excess_next == 0) || (excess_next < excess_now);
+    end
+  end
+
   // a vote adds +1 for every chosen edge that agrees and -1 for every one that does not, which is the
   // count of ones in {chosen & agree, ~(chosen & ~agree)} less 16. data_ext[i + 3] is d(m + i) and
   // edge_bits[i] the edge before it. $countones is only given plain variables, because Icarus 13
@@ -157,13 +201,9 @@ module rx_lms_edge #(
       g3_acc           <= '0;
       scale            <= '0;
     end else begin : update
-      logic [15:0]        chosen, agree;
+      logic [15:0]        chosen;
       logic [31:0]        ballot;
-      acc_t               sum, g2_next, g3_next;
-      logic signed [5:0]  g2_next_code, g3_next_code;
-      logic signed [11:0] g1_next;
-      logic [13:0]        excess_next;
-      logic               taps_accepted;
+      acc_t               sum;
 
       if (offset_cal) begin
         chosen = PATH & data_ext[18:3];
@@ -202,10 +242,9 @@ module rx_lms_edge #(
       // distance / 62 with 5 fraction bits is distance x 33 / 64
       if (scale_mode) scale <= (distance > 0) ? 9'((distance * 16'sd33 + 16'sd32) >>> 6) : 9'd0;
 
-      // offset and taps learn from the edges between unequal bits
-      if (offset_run || adapt) chosen = PATH & (data_ext[18:3] ^ data_ext[19:4]);
-
+      // the offset learns from the edges between unequal bits
       if (offset_run) begin
+        chosen = PATH & (data_ext[18:3] ^ data_ext[19:4]);
         ballot = {chosen & edge_bits, ~chosen | edge_bits};
         sum    = offset_acc + (acc_t'($countones(ballot) - 16) <<< threshold_shift);
         if (sum > offset_high)     offset_acc <= offset_high;
@@ -216,36 +255,9 @@ module rx_lms_edge #(
       if (taps_zero) begin
         g2_acc <= '0;
         g3_acc <= '0;
-      end else if (adapt) begin
-        agree   = ~(edge_bits ^ data_ext[17:2]);
-        ballot  = {chosen & agree, ~chosen | agree};
-        g2_next = g2_acc + (acc_t'($countones(ballot) - 16) <<< tap_shift);
-        if (g2_next > TAP_LIMIT)       g2_next = TAP_LIMIT;
-        else if (g2_next < -TAP_LIMIT) g2_next = -TAP_LIMIT;
-
-        agree   = ~(edge_bits ^ data_ext[16:1]);
-        ballot  = {chosen & agree, ~chosen | agree};
-        g3_next = g3_acc + (acc_t'($countones(ballot) - 16) <<< tap_shift);
-        if (g3_next > TAP_LIMIT)       g3_next = TAP_LIMIT;
-        else if (g3_next < -TAP_LIMIT) g3_next = -TAP_LIMIT;
-
-        // g2 and g3 move together only when g1 and both X thresholds stay in range, or come closer to
-        // it. Mostly the codes stay the same, and with them the excess of the present thresholds.
-        g2_next_code = 6'((g2_next + TAP_HALF) >>> HF);
-        g3_next_code = 6'((g3_next + TAP_HALF) >>> HF);
-        if (derived && g2_next_code == g2_code && g3_next_code == g3_code) begin
-          taps_accepted = excess_now == 0;
-        end else begin
-          g1_next     = g1_of(g2_next_code, g3_next_code, r1_negative, r2_negative, scale, g0);
-          excess_next = 14'(excess(g1_next))
-                      + 14'(excess(12'(cal_plus) + 12'(offset_code) + g1_next))
-                      + 14'(excess(12'(cal_minus) + 12'(offset_code) - g1_next));
-          taps_accepted = (excess_next == 0) || (excess_next < excess_now);
-        end
-        if (taps_accepted) begin
-          g2_acc <= g2_next;
-          g3_acc <= g3_next;
-        end
+      end else if (adapt && taps_accepted) begin
+        g2_acc <= g2_next;
+        g3_acc <= g3_next;
       end
     end
 
