@@ -18,14 +18,6 @@ module rx_digital (
   output logic        locked
 );
 
-  function automatic logic [7:0] threshold_bits(input logic signed [7:0] value);
-    threshold_bits = {value < 0, 7'(value < 0 ? -value : value)};
-  endfunction
-
-  function automatic logic [5:0] tap_bits(input logic signed [5:0] value);
-    tap_bits = {value < 0, 5'(value < 0 ? -value : value)};
-  endfunction
-
   // reset release on ck8
   logic [1:0] reset_sync;
   logic       reset_n;
@@ -45,16 +37,13 @@ module rx_digital (
 
   rx_deser2 deser2 (.ck4, .ck8, .rst_n, .demux, .word48);
 
-  always_comb
-    for (int h = 0; h < 2; h++)
-      for (int j = 0; j < 4; j++) begin
-        data_now[8 * h + 2 * j]      = word48[24 * h + j];
-        data_now[8 * h + 2 * j + 1]  = word48[24 * h + 4 + j];
-        edge_now[8 * h + 2 * j]      = word48[24 * h + 8 + j];
-        edge_now[8 * h + 2 * j + 1]  = word48[24 * h + 12 + j];
-        error_now[8 * h + 2 * j]     = word48[24 * h + 16 + j];
-        error_now[8 * h + 2 * j + 1] = word48[24 * h + 20 + j];
-      end
+  // bits of each kind come four at a time, the first four of a pair then the next four
+  assign data_now  = {word48[31], word48[27], word48[30], word48[26], word48[29], word48[25], word48[28], word48[24],
+                      word48[7], word48[3], word48[6], word48[2], word48[5], word48[1], word48[4], word48[0]};
+  assign edge_now  = {word48[39], word48[35], word48[38], word48[34], word48[37], word48[33], word48[36], word48[32],
+                      word48[15], word48[11], word48[14], word48[10], word48[13], word48[9], word48[12], word48[8]};
+  assign error_now = {word48[47], word48[43], word48[46], word48[42], word48[45], word48[41], word48[44], word48[40],
+                      word48[23], word48[19], word48[22], word48[18], word48[21], word48[17], word48[20], word48[16]};
 
   // each word is processed one word late, when the first bit of the next one is known
   logic [15:0] edge_next, error_next;
@@ -84,10 +73,9 @@ module rx_digital (
   logic              train_enable, restart, taps_zero, long_pattern, freeze, prbs_clear;
   logic              r1_negative, r2_negative;
   logic signed [7:0] g0;
-  logic [63:0][15:0] readback;
 
   rx_regs regs (
-    .ck8, .reset_n, .addr, .wdata, .we, .rdata, .readback,
+    .ck8, .reset_n, .addr, .wdata, .we,
     .train_enable, .restart, .taps_zero, .long_pattern, .freeze, .prbs_clear,
     .pk, .r1_negative, .r2_negative, .g0
   );
@@ -158,47 +146,81 @@ module rx_digital (
     );
   end
 
-  // codes in port order
-  logic signed [7:0] thresholds [10];
-  logic signed [7:0] calibrated [10];
-  logic signed [5:0] taps [8];
-  logic [9:0]        threshold_full;
-  logic [7:0]        tap_full;
-
   // tap scale needs runs of known decisions at the edge taps' inputs, which slicers held at their
   // offsets give too rarely, so the data thresholds force all ones and all zeros by turns of 16 words
-  logic [4:0]        force_count;
-  logic signed [7:0] forced;
+  logic [4:0] force_count;
 
   always_ff @(posedge ck8 or negedge reset_n)
     if (!reset_n) force_count <= '0;
     else          force_count <= force_count + 5'd1;
 
-  always_comb begin
-    forced     = force_count[4] ? 8'sd127 : -8'sd127;
-    thresholds = '{t_plus[0], t_minus[0], t_error[0], t_plus[1], t_minus[1], t_error[1],
-                   x_plus[0], x_minus[0], x_plus[1], x_minus[1]};
-    if (scale_mode) begin
-      thresholds[0] = forced;
-      thresholds[1] = forced;
-      thresholds[3] = forced;
-      thresholds[4] = forced;
-    end
-    calibrated = '{cal_plus[0], cal_minus[0], cal_error[0], cal_plus[1], cal_minus[1], cal_error[1],
-                   x_cal_plus[0], x_cal_minus[0], x_cal_plus[1], x_cal_minus[1]};
-    taps       = '{h2[0], h3[0], h2[1], h3[1], g2[0], g3[0], g2[1], g3[1]};
-    for (int k = 0; k < 10; k++) threshold_full[k] = thresholds[k] == 127 || thresholds[k] == -127;
-    for (int k = 0; k < 8; k++)  tap_full[k] = taps[k] == 31 || taps[k] == -31;
+  // codes in port order, with the data thresholds forced during tap scale
+  logic signed [7:0] forced;
+  logic signed [7:0] thresholds [10];
+  logic signed [7:0] calibrated [10];
+  logic signed [5:0] taps [8];
+  logic [0:9][7:0]   threshold_codes;
+  logic [0:7][5:0]   tap_codes;
+  logic [9:0]        threshold_full, calibrated_full;
+  logic [7:0]        tap_full;
 
-    offset_at_rail = 1'b0;
-    for (int k = 0; k < 10; k++)
-      if (calibrated[k] == 127 || calibrated[k] == -127) offset_at_rail = 1'b1;
-    search_at_rail = |edge_search_rail;
-    scale_ok       = &edge_scale_ok;
-    level_at_rail  = |data_rail;
+  assign forced = force_count[4] ? 8'sd127 : -8'sd127;
+
+  assign thresholds[0] = scale_mode ? forced : t_plus[0];
+  assign thresholds[1] = scale_mode ? forced : t_minus[0];
+  assign thresholds[2] = t_error[0];
+  assign thresholds[3] = scale_mode ? forced : t_plus[1];
+  assign thresholds[4] = scale_mode ? forced : t_minus[1];
+  assign thresholds[5] = t_error[1];
+  assign thresholds[6] = x_plus[0];
+  assign thresholds[7] = x_minus[0];
+  assign thresholds[8] = x_plus[1];
+  assign thresholds[9] = x_minus[1];
+
+  assign calibrated[0] = cal_plus[0];
+  assign calibrated[1] = cal_minus[0];
+  assign calibrated[2] = cal_error[0];
+  assign calibrated[3] = cal_plus[1];
+  assign calibrated[4] = cal_minus[1];
+  assign calibrated[5] = cal_error[1];
+  assign calibrated[6] = x_cal_plus[0];
+  assign calibrated[7] = x_cal_minus[0];
+  assign calibrated[8] = x_cal_plus[1];
+  assign calibrated[9] = x_cal_minus[1];
+
+  assign taps[0] = h2[0];
+  assign taps[1] = h3[0];
+  assign taps[2] = h2[1];
+  assign taps[3] = h3[1];
+  assign taps[4] = g2[0];
+  assign taps[5] = g3[0];
+  assign taps[6] = g2[1];
+  assign taps[7] = g3[1];
+
+  // sign and magnitude
+  for (genvar k = 0; k < 10; k++) begin : threshold_code
+    assign threshold_codes[k] = {thresholds[k][7], 7'(thresholds[k][7] ? -thresholds[k] : thresholds[k])};
   end
 
-  assign edge_at_rail = |threshold_full[9:6];
+  for (genvar k = 0; k < 8; k++) begin : tap_code
+    assign tap_codes[k] = {taps[k][5], 5'(taps[k][5] ? -taps[k] : taps[k])};
+  end
+
+  for (genvar k = 0; k < 10; k++) begin : full_scale
+    assign threshold_full[k]  = thresholds[k] == 127 || thresholds[k] == -127;
+    assign calibrated_full[k] = calibrated[k] == 127 || calibrated[k] == -127;
+  end
+
+  for (genvar k = 0; k < 8; k++) begin : tap_full_scale
+    assign tap_full[k] = taps[k] == 31 || taps[k] == -31;
+  end
+
+  // rails seen by the sequencer
+  assign offset_at_rail = |calibrated_full;
+  assign edge_at_rail   = |threshold_full[9:6];
+  assign search_at_rail = |edge_search_rail;
+  assign scale_ok       = &edge_scale_ok;
+  assign level_at_rail  = |data_rail;
 
   // prbs checker
   logic        prbs_sync;
@@ -208,48 +230,60 @@ module rx_digital (
     .ck8, .reset_n, .long_pattern, .clear(prbs_clear), .data, .sync(prbs_sync), .error_count(prbs_errors)
   );
 
-  // read-back map
-  always_comb begin
-    readback       = '0;
-    readback[6'h01] = {1'b0, failed_step, status_code, 2'b00, in_lock, |{threshold_full, tap_full}, locked_now, step};
-    readback[6'h02] = 16'(threshold_full);
-    readback[6'h03] = 16'(tap_full);
-    readback[6'h06] = phase;
-    readback[6'h07] = 16'(integral);
-    readback[6'h08] = prbs_errors;
-    readback[6'h09] = {15'd0, prbs_sync};
-    readback[6'h0a] = lock_words;
-    for (int k = 0; k < 10; k++) readback[6'h10 + k] = 16'(thresholds[k]);
-    for (int k = 0; k < 8; k++)  readback[6'h1a + k] = 16'(taps[k]);
-    for (int k = 0; k < 10; k++) readback[6'h22 + k] = 16'(calibrated[k]);
-    for (int p = 0; p < 2; p++) begin
-      readback[6'h2c + 3 * p]     = 16'(level_pp[p]);
-      readback[6'h2d + 3 * p]     = 16'(level_pm[p]);
-      readback[6'h2e + 3 * p]     = 16'(level_mm[p]);
-      readback[6'h32 + p] = 16'(x_offset[p]);
-      readback[6'h34 + p] = 16'(g1[p]);
-      readback[6'h36 + p] = 16'(scale[p]);
-    end
-  end
-
   // outputs, registered so every code changes cleanly once a word
+  logic [0:9][7:0] threshold_out;
+  logic [0:7][5:0] tap_out;
+
   always_ff @(posedge ck8 or negedge reset_n)
     if (!reset_n) begin
-      cal      <= 1'b0;
-      locked   <= 1'b0;
-      {he2, he3, ho2, ho3, ge2, ge3, go2, go3} <= '0;
-      {tspe, tsme, tee, tspo, tsmo, teo, txpe, txme, txpo, txmo} <= '0;
+      cal           <= 1'b0;
+      locked        <= 1'b0;
+      tap_out       <= '0;
+      threshold_out <= '0;
     end else begin
-      cal      <= cal_now;
-      locked   <= locked_now;
-      {he2, he3, ho2, ho3} <= {tap_bits(taps[0]), tap_bits(taps[1]), tap_bits(taps[2]), tap_bits(taps[3])};
-      {ge2, ge3, go2, go3} <= {tap_bits(taps[4]), tap_bits(taps[5]), tap_bits(taps[6]), tap_bits(taps[7])};
-      {tspe, tsme, tee, tspo, tsmo} <= {threshold_bits(thresholds[0]), threshold_bits(thresholds[1]),
-                                        threshold_bits(thresholds[2]), threshold_bits(thresholds[3]),
-                                        threshold_bits(thresholds[4])};
-      {teo, txpe, txme, txpo, txmo} <= {threshold_bits(thresholds[5]), threshold_bits(thresholds[6]),
-                                        threshold_bits(thresholds[7]), threshold_bits(thresholds[8]),
-                                        threshold_bits(thresholds[9])};
+      cal           <= cal_now;
+      locked        <= locked_now;
+      tap_out       <= tap_codes;
+      threshold_out <= threshold_codes;
     end
+
+  assign {he2, he3, ho2, ho3, ge2, ge3, go2, go3}                 = tap_out;
+  assign {tspe, tsme, tee, tspo, tsmo, teo, txpe, txme, txpo, txmo} = threshold_out;
+
+  // read-back map, one word after addr
+  always_ff @(posedge ck8 or negedge reset_n)
+    if (!reset_n) rdata <= '0;
+    else
+      case (addr)
+        6'h00:   rdata <= {6'd0, pk, 3'd0, freeze, long_pattern, taps_zero, 1'b0, train_enable};
+        6'h01:   rdata <= {1'b0, failed_step, status_code, 2'b00, in_lock, |{threshold_full, tap_full},
+                           locked_now, step};
+        6'h02:   rdata <= 16'(threshold_full);
+        6'h03:   rdata <= 16'(tap_full);
+        6'h04:   rdata <= {14'd0, r2_negative, r1_negative};
+        6'h05:   rdata <= 16'(g0);
+        6'h06:   rdata <= phase;
+        6'h07:   rdata <= 16'(integral);
+        6'h08:   rdata <= prbs_errors;
+        6'h09:   rdata <= {15'd0, prbs_sync};
+        6'h0a:   rdata <= lock_words;
+        6'h2c:   rdata <= 16'(level_pp[0]);
+        6'h2d:   rdata <= 16'(level_pm[0]);
+        6'h2e:   rdata <= 16'(level_mm[0]);
+        6'h2f:   rdata <= 16'(level_pp[1]);
+        6'h30:   rdata <= 16'(level_pm[1]);
+        6'h31:   rdata <= 16'(level_mm[1]);
+        6'h32:   rdata <= 16'(x_offset[0]);
+        6'h33:   rdata <= 16'(x_offset[1]);
+        6'h34:   rdata <= 16'(g1[0]);
+        6'h35:   rdata <= 16'(g1[1]);
+        6'h36:   rdata <= 16'(scale[0]);
+        6'h37:   rdata <= 16'(scale[1]);
+        default:
+          if (addr >= 6'h10 && addr < 6'h1a)      rdata <= 16'(thresholds[addr - 6'h10]);
+          else if (addr >= 6'h1a && addr < 6'h22) rdata <= 16'(taps[addr - 6'h1a]);
+          else if (addr >= 6'h22 && addr < 6'h2c) rdata <= 16'(calibrated[addr - 6'h22]);
+          else                                    rdata <= '0;
+      endcase
 
 endmodule
