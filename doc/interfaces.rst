@@ -213,8 +213,9 @@ Step        Code   Words   Action and test at the end
 ==========  =====  ======  ===============================================================================
 IDLE        0      -       training disabled, codes held, CDR stopped
 OFFSET_CAL  1      1875    cal = 1, each threshold moves to its 50% point, fails if a code sits at +-127
-TAP_SCALE   2      625     cal = 1, ge2 = go2 = +31, X+ and X- searched, fails at +-127 or with a distance
-                           under 4 codes
+TAP_SCALE   2      625     cal = 1, ge2 = go2 = +31, the four tap-1 thresholds at -127 and +127 by turns
+                           of 16 words (all ones, then all zeros), X+ and X- searched, fails at +-127 or
+                           with a distance under 4 codes
 CDR_ACQ     3      1250    CDR and X offset loop run, ends after at least 512 words once the lock test
                            passes, fails if it never does
 DATA_LMS    4      6250    error levels, h2 and h3 adapt, fails if an error level sits at +-127
