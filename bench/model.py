@@ -53,6 +53,8 @@ def main():
     parser.add_argument("--folder")
     parser.add_argument("--blocks", help="block parameters from an earlier run, in place of the block benches")
     parser.add_argument("--code-step", type=int, default=1, help="every Nth start code only, while working")
+    parser.add_argument("--simulator", choices=("verilator", "icarus"), default="verilator",
+                        help="simulator of the logic in the lock runs")
     args = parser.parse_args()
     folder = Path(args.folder or os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "model" / args.corner)
     folder.mkdir(parents=True, exist_ok=True)
@@ -67,7 +69,7 @@ def main():
 
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     settings = lock_settings(blocks_path, choice, folder, args.code_step)
-    failed = training.simulate("test_lock", len(settings["ppm"]), settings, folder)
+    failed = training.simulate("test_lock", len(settings["ppm"]), settings, folder, simulator=args.simulator)
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu = after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
     if failed:
