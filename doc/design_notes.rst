@@ -277,3 +277,34 @@ Tap scale searched only one edge threshold
    and +127 by turns of 16 words during the step, so every tap input is a known run of ones or
    zeros. Both X thresholds then move 43 codes at typical, and the scale reads 1.34 to 1.44 against
    the 1.40 of the tap and threshold LSBs.
+
+Register writes lost in the reset synchroniser
+   The first lock runs wrote the reference pattern and g0 right after the testbench released
+   ``rst_n``, while the logic's two reset flops still held every register at its reset value. Every
+   run therefore trained with (-1, -1) and g0 = 0, whatever the model had chosen, and at fast it
+   locked 0.048 UI early, which is what the model predicts for that class. The testbench now runs four
+   words after the release before it writes, and a logic bench case writes a reference and a g0
+   other than their reset values and reads them back. With (-1, +1), the model's choice at fast,
+   the same fast run locks 0.004 UI from the optimum at 0 ppm.
+
+Lock runs too slow in Icarus
+   The first logic took 2.6 ms of Icarus CPU time a copy and word, mostly in always_comb blocks that
+   Icarus re-evaluated on every change of a wide array (the register read-back map among them). Votes
+   and next values were moved into the clocked blocks, the read-back became a case on ``addr`` and
+   the codes continuous assignments, with the outputs compared bit for bit against the first logic
+   over 120,000 words. That brought it to 0.21 to 0.39 ms. The model bench still needed 700 s a corner
+   for its 128 lock runs in Icarus, and it runs six times in CI (three corners, and the interpolator
+   fault at each). Those lock runs now use Verilator, built with only the top level's ports visible to
+   cocotb (cocotb's own build marks every signal public, which made Verilator about as slow as Icarus): 100
+   s a corner after a build of about 5 minutes that every run of the same logic shares. The logic
+   bench, the lane's training and the reset test stay in Icarus. The two simulators' runs are not bit
+   for bit the same, and the cause was not looked into: at typical, Icarus locked every lane at
+   24.829 us with a worst phase of 0.089 UI, and Verilator at 24.827 us and 0.078 UI.
+
+Locked phase over the limit at fast
+   The first clean-clone run put the worst locked phase at fast 0.107 UI from the eye-height
+   optimum, against 0.078 and 0.086 UI at typical and slow. The mean sat on the optimum (0.004 UI at
+   0 ppm), and the rest was the code's dither of 4 codes peak to peak at 300 ppm, from the 3/16 code
+   proportional step and about 4 words of loop latency, with the interpolator's larger INL at fast
+   on top. The proportional step now drops to 1/16 code once CDR_ACQ is over, which keeps the fast
+   acquisition and cuts the dither to 3 codes. The fast corner then locked within 0.084 UI.

@@ -231,8 +231,8 @@ code per vote in the first half of OFFSET_CAL and the first three quarters of TA
 1/16 code after that. Taps move by 1/64 code per vote. Every code saturates at its range.
 
 The CDR's phase accumulator holds the 6-bit code over 10 fraction bits. Each word it moves by
-3/16 code in the direction of the word's majority vote (early makes the code larger) plus the
-integral register, which moves by 1/1024 code per word with each vote and is limited to +-0.5 code
+3/16 code during CDR_ACQ, and by 1/16 code from DATA_LMS on, in the direction of the word's majority
+vote (early makes the code larger) plus the integral register, which moves by 1/1024 code per word with each vote and is limited to +-0.5 code
 per word. The code thus moves by at most one step a word. The lock test counts early and late votes
 over 256 words and passes when there are at least 256 votes and their difference is at most a quarter
 of their sum.

@@ -2,6 +2,7 @@ module rx_cdr_filter (
   input  logic               ck8,
   input  logic               reset_n,
   input  logic               run,
+  input  logic               fine,
   input  logic [4:0]         early_count,
   input  logic [4:0]         late_count,
   output logic [15:0]        phase,
@@ -11,7 +12,10 @@ module rx_cdr_filter (
 );
 
   // phase is 6 code bits over 10 fraction bits, integral is in 1/1024 code per word
+  // the proportional step drops from 3/16 to 1/16 code once acquired, because with about 4 words of
+  // loop latency the bang-bang loop dithers over 4 codes at 3/16
   localparam int PROPORTIONAL = 192;
+  localparam int PROPORTIONAL_FINE = 64;
   localparam int INTEGRAL_LIMIT = 511;
   localparam int WINDOW_BITS = 8;
 
@@ -36,6 +40,7 @@ module rx_cdr_filter (
       logic signed [1:0]  vote;
       logic signed [11:0] integral_next;
       logic [15:0]        phase_next;
+      logic [15:0]        step;
 
       if (early_count > late_count)      vote = 2'sd1;
       else if (early_count < late_count) vote = -2'sd1;
@@ -43,11 +48,11 @@ module rx_cdr_filter (
 
       integral_next = integral;
       phase_next    = phase;
+      step          = fine ? 16'(PROPORTIONAL_FINE) : 16'(PROPORTIONAL);
       if (run) begin
         if (vote > 0 && integral < INTEGRAL_LIMIT)  integral_next = integral + 12'sd1;
         if (vote < 0 && integral > -INTEGRAL_LIMIT) integral_next = integral - 12'sd1;
-        phase_next = phase + 16'(integral_next) + ((vote > 0) ? 16'(PROPORTIONAL) :
-                                                   (vote < 0) ? -16'(PROPORTIONAL) : 16'd0);
+        phase_next = phase + 16'(integral_next) + ((vote > 0) ? step : (vote < 0) ? -step : 16'd0);
       end
 
       phase    <= phase_next;

@@ -84,7 +84,7 @@ module rx_digital (
   logic [2:0]  step, failed_step;
   logic [3:0]  status_code;
   logic        clear, cal_now, offset_cal, scale_mode, scale_adapt, derived;
-  logic        cdr_run, offset_run, data_adapt, edge_adapt, coarse, slow;
+  logic        cdr_run, cdr_fine, offset_run, data_adapt, edge_adapt, coarse, slow;
   logic [1:0]  target;
   logic        locked_now, in_lock;
   logic [15:0] lock_words;
@@ -94,7 +94,7 @@ module rx_digital (
     .ck8, .reset_n, .enable(train_enable), .restart, .freeze, .in_lock,
     .offset_at_rail, .search_at_rail, .scale_ok, .level_at_rail, .edge_at_rail,
     .step, .failed_step, .status_code, .clear, .cal(cal_now), .offset_cal, .scale_mode, .scale_adapt,
-    .derived, .cdr_run, .offset_run, .data_adapt, .edge_adapt, .coarse, .slow, .target,
+    .derived, .cdr_run, .cdr_fine, .offset_run, .data_adapt, .edge_adapt, .coarse, .slow, .target,
     .locked(locked_now), .lock_words
   );
 
@@ -106,7 +106,7 @@ module rx_digital (
   rx_bbpd bbpd (.data_ext, .edge_bits(edge_word), .early_count, .late_count);
 
   rx_cdr_filter cdr_filter (
-    .ck8, .reset_n, .run(cdr_run), .early_count, .late_count,
+    .ck8, .reset_n, .run(cdr_run), .fine(cdr_fine), .early_count, .late_count,
     .phase, .integral, .pi_cells, .in_lock
   );
 

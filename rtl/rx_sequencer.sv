@@ -20,6 +20,7 @@ module rx_sequencer (
   output logic       scale_adapt,
   output logic       derived,
   output logic       cdr_run,
+  output logic       cdr_fine,
   output logic       offset_run,
   output logic       data_adapt,
   output logic       edge_adapt,
@@ -148,6 +149,7 @@ module rx_sequencer (
                     || (step == TAP_SCALE && count < 13'(SCALE_WORDS * 3 / 4));
   assign derived     = tracking;
   assign cdr_run     = tracking;
+  assign cdr_fine    = tracking && step != CDR_ACQ;
   assign offset_run  = running && (step == CDR_ACQ || step == DATA_LMS || step == EDGE_LMS || step == LOCKED)
                     && !(step == CDR_ACQ && !settled);
   assign data_adapt  = running && (step == DATA_LMS || step == EDGE_LMS || step == LOCKED)

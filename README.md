@@ -58,8 +58,11 @@ error rate: it is the count of bits that came through.
 ## Use
 
 ```
-make          # the transistor lane at the typical corner, with its eye plot in build/
+make          # the typical lane: block benches, training on the model, then the transistor lane and its eye plot
 make test     # the short tests, then signoff run on signoff/rx.toml
+make model    # the block benches and 128 lock runs on the model at typical
+make logic    # the logic's self-checking cases around the model, and its reset test
+make synth    # generic Yosys synthesis of the logic, failing on a latch or a loop
 make crossed  # every block's shortest bench at the crossed corners, about 2 CPU hours
 ```
 
@@ -76,8 +79,10 @@ are not met yet are listed with their reasons in `signoff/pending`, which CI pri
 |---|---|
 | analog/ | one block a file, and rx_lane.sp, the hierarchy of the lane |
 | channel/ | the FR4 channel ladders, their generator and the channel's physics |
-| bench/ | ngspice decks, the block benches, the lane driver and the bench sources |
+| bench/ | ngspice decks, the block benches, the lane driver, the model and logic benches and the bench sources |
 | bench/behavioural/ | stand-ins with the blocks' ports, on which the lane driver was first closed; their demultiplexer word timing and divider phase are not the transistor cells' |
-| model/ | measurements, code words and the ngspice runner |
+| rtl/ | the logic, one module a file, top rx_digital |
+| tb/ | the cocotb testbenches that close the logic's loops around the model, the Icarus reset test and the logic bench's listed misses |
+| model/ | the bit-by-bit model, the eye-height optimum and edge reference sweep, measurements, code words and the ngspice runner |
 | doc/ | block interfaces, the design review, design notes and plots |
-| tests/ | short tests of the measurement code, and planted faults in tests/faults/ |
+| tests/ | short tests of the measurement code, generated block parameters in tests/cases/, and planted faults in tests/faults/ |
