@@ -21,7 +21,7 @@ COMPARED_BITS = 135
 ISI_SPAN = 12
 DEMUX_LATENCY = 1.4e-9         # bound on the time from a bit's sampling to its word at the demux outputs
 WORD = 8 * UI
-EDGE_REFERENCE = (-1, -1)      # (rho_1, rho_2) of the reference transition, the class the model picks here
+EDGE_REFERENCE = (-1, -1)      # (rho_1, rho_2) held still by --block-codes; training takes the model's choice
 # the error slicer sits on one trained level, so only bits whose model level is this far from it are compared
 ERROR_MARGIN = 30e-3
 DEMUX_PATHS = ["de", "do", "xe", "xo", "ee", "eo"]

@@ -31,8 +31,8 @@ Rate                           3.6 Gb/s                        10 Gb/s, half-rat
 CTLE                           none                            one source-degenerated stage, because a 14 dB channel
                                                                leaves more ISI than three taps remove
 Adaptation                     off-chip, from stored samples   on-chip logic (sign-sign LMS for the data taps and
-                                                               levels, constrained LMS for the edge taps); not built
-                                                               yet
+                                                               levels, constrained LMS for the edge taps, with a
+                                                               phase trim g0), so the lane trains from reset
 Threshold DACs                 7-bit                           signed 8-bit at 2 mV, for the error level and the
                                                                offsets at 4 sigma
 =============================  ==============================  =====================================================
@@ -116,31 +116,77 @@ Lane results
 
 The whole lane carries PRBS7 from the bench transmitter through the 14 dB channel to the demultiplexer
 outputs, with every block of the data path and the clock path as transistors and the named mismatch
-seed (delvtrand of 10 mV sigma on one device of every input pair). Its codes come from transistor runs
-of the same corner in the same command: the interpolator code at the widest data eye of the fitted
-pulse response, h2 and h3 from the data pulse, the slicer thresholds from each slicer's measured
-offset plus the first post-cursor or the error level, g2 and g3 from the edge pulse, and g1 from them
-by the constraint of the reference transition (rho_1, rho_2) = (+1, +1). The logic and the model do not
-exist yet, so no code was trained. These are schematic figures from ``signoff run`` (bench lane), each
-over 144 compared bits, the alignment bits included.
+seed (delvtrand of 10 mV sigma on one device of every input pair). Its codes, the interpolator code
+among them, are the ones that the logic trained on the model at the same corner (Icarus, 0 ppm), with
+the model's parameters from the same corner's block benches in the same command. These are schematic
+figures from the clean-clone ``signoff run`` on commit 8000228 (bench lane), each over 144 compared
+bits, the alignment bits included. The model's figures are taken on the same codes and bits.
 
 =====================================  ===========  ========  ========  ========  =============
 Figure                                 limit        typical   slow      fast      slow, 2x wire
 =====================================  ===========  ========  ========  ========  =============
-PRBS7 bit errors (data and edge)       0            0         0         0         0
-Data eye height (mV)                   at least 50  180       191       150       196
-Crossing spread (UI)                   at most 0.2  0.120     0.117     0.152     0.120
+PRBS7 bit errors (data, edge, error)   0            0         0         0         0
+Data eye height (mV)                   at least 50  180.3     184.7     142.0     188.2
+Model data eye height (mV)                          181.4     185.7     138.7     201.0
+Crossing spread (UI)                   at most 0.2  0.126     0.120     0.140     0.128
+Model crossing spread (UI)                          0.121     0.099     0.126     0.099
 Energy (pJ/bit)                        at most 3.0  0.71      0.52      0.95      0.53
 Codes at full scale                    0            0         0         0         0
-Interpolator code                                   56        51        61        51
-Main cursor p0 at the summer (mV)                   110       118       91        118
-CPU time of the transient (s a UI)                  4.58      4.09      5.99      4.15
-Newton iterations of the transient                  22,262    20,304    30,188    20,250
+Trained interpolator code                           57        52        0         51
+Error bits compared with the model                  80        79        83        79
+CPU time of the transient (s a UI)                  3.56      3.30      5.65      3.37
 =====================================  ===========  ========  ========  ========  =============
 
-Every data bit and every edge bit between two equal data bits matched what was sent at every
-corner, with doubled wire loads too. The lane's transient costs more than the 2 CPU seconds a UI
-aimed at. Its CPU time was taken with eight simulations on the machine at once and is about a quarter
-lower with three (``doc/notes/lanecost.rst``); the iteration counts do not depend on the load. Every
-lane and calibration transient runs with a step limit of 4 ps (the interpolator deck 3 ps), and
-none of them stalled at any corner.
+Every data bit, every edge bit between two equal data bits and every compared error bit matched at
+every corner, with doubled wire loads too. Error bits are compared only where the model's level sits
+more than 30 mV from the trained error threshold, because the error slicer is trained onto one of the
+levels. The model's crossing spread is lower than the transistors' at slow (0.099 against 0.120 UI),
+which leaves the crossing agreement at 17% there, and at 23% with doubled wire loads, where no row
+holds it. The lane's transient costs more than the 2 CPU seconds a UI aimed at
+(``doc/notes/lanecost.rst``). Every lane and calibration transient runs with a step limit of 4 ps
+(the interpolator deck 3 ps), and none of them stalled at any corner.
+
+Logic and training
+------------------
+
+The logic (``rtl/``, top ``rx_digital``) trains the lane from reset with no register write: slicer
+offset calibration with the summers' main pairs off, the tap-to-threshold scale, CDR acquisition,
+data LMS of the three error levels with h2 and h3, and the constrained edge LMS, then the locked flag.
+Its ports, word order, steps and registers are in ``doc/interfaces.rst``. The edge reference pattern
+and g0 come from the model's sweep of the eye-height optimum, with h2, h3 and the tap-1 thresholds
+recomputed at each phase: (-1, -1) with g0 = -3 at typical, (-1, -1) with g0 = +1 at slow and
+(-1, +1) with g0 = 0 at fast. The reset value of the reference is (-1, -1).
+
+==========================================  ===========  ========  ========  ========
+Figure (model)                              limit        typical   slow      fast
+==========================================  ===========  ========  ========  ========
+Lock time, worst of 128 runs (us)           at most 30   24.83     24.83     24.83
+Locked phase from the optimum, worst (UI)   at most 0.1  0.063     0.064     0.084
+Eye height at the optimum (mV)                           187.4     204.9     152.4
+Lanes that lost lock after locking                       0         0         0
+==========================================  ===========  ========  ========  ========
+
+Each lock run starts the logic at code 0 with the bits arriving from 0 to 63 codes of phase later,
+at +300 and -300 ppm, and runs to the locked flag and 1024 words more. The locked phase is the worst
+distance of any word after lock from the optimum, so the code's dither, the drift at 300 ppm and the
+interpolator's INL are all in it. These figures come from the model bench on commit 41961eb, with the
+block parameters of the clean-clone run on commit 8000228. The model assumes 1.0 mV rms of noise at
+every slicer input and 0.3 ps rms of jitter on every sampling edge, both until benches measure them.
+Once the logic is built, it runs about 0.3 million lane bits a CPU second with the logic in
+Verilator.
+
+The logic bench runs 40 cases in Icarus around the model at the typical block parameters
+(``tests/cases/blocks_typical.json``): lock at +300 and -300 ppm, one cell bit and one code a step,
+the mean phase error and the integral register at 300 ppm, the constraint on g1 and both X
+thresholds read from the registers, the late fraction of every transition class, the trained error
+levels against the pulse, ``data[15:0]`` against the model's decisions, the PRBS checker, path
+offsets of 45 mV that calibration can't see, a slicer offset of 300 mV that calibration can't reach,
+edge ISI beyond the taps' reach, and register writes. On commit 41961eb none failed apart from the
+two listed misses in ``tb/misses``: the code dither at 300 ppm is 3.0 codes peak to peak in 256-word
+windows against the 2 planned. The reset test finds no unknown output after reset.
+
+.. image:: training_typical.png
+   :alt: interpolator code, phase from the optimum and codes against time during training
+
+The training trace above is one lane on the model at typical and 0 ppm, from the lane bench's
+training on commit 41961eb with the block parameters of the clean-clone run.

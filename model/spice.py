@@ -174,8 +174,15 @@ def used_cells(cells, body):
     return "\n".join(blocks[name] for name in sorted(used))
 
 
+JUNCTION_INCLUDE = re.compile(r'^\.include\s+"?[^"\n]*analog/junction\.sp"?\s*$', re.M)
+
+
 def deck_key(header_text, cells, body):
-    """What an ngspice run depends on: the corner header, the subcircuits it uses, the deck and junction.sp."""
+    """What an ngspice run depends on: the corner header, the subcircuits it uses, the deck and junction.sp.
+
+    The header names junction.sp by its path, which differs in a copy of the project (signoff runs
+    faults in one), so the path is left out and the file's text goes in."""
+    header_text = JUNCTION_INCLUDE.sub(".include junction.sp", header_text)
     digest = hashlib.sha256()
     for part in (header_text, used_cells(cells, body), body, (ROOT / "analog" / "junction.sp").read_text()):
         digest.update(part.encode())

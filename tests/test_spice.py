@@ -190,3 +190,11 @@ def test_a_failed_run_is_not_kept(monkeypatch, tmp_path):
 def test_used_cells_follow_instances_through_other_cells():
     found = spice.used_cells(CELLS, USING)
     assert ".subckt outer" in found and ".subckt inner" in found and "spare" not in found
+
+
+def test_the_path_of_junction_sp_does_not_change_the_key():
+    one = '* fast\n.temp -40\n.include "/one/place/analog/junction.sp"\n'
+    other = '* fast\n.temp -40\n.include "/another/copy/analog/junction.sp"\n'
+    hotter = '* fast\n.temp 125\n.include "/one/place/analog/junction.sp"\n'
+    assert spice.deck_key(one, CELLS, USING) == spice.deck_key(other, CELLS, USING)
+    assert spice.deck_key(one, CELLS, USING) != spice.deck_key(hotter, CELLS, USING)

@@ -19,26 +19,45 @@ are plain ngspice decks driven by Python, and the measurements are Python.
 
 ## Results
 
-| Row | Limit | typical | slow | fast | slow, doubled wire loads |
-|---|---|---|---|---|---|
-| PRBS7 bit errors, data and edge bits | 0 | 0 | 0 | 0 | 0 |
-| Bits compared | at least 127 | 144 | 144 | 144 | 144 |
-| Data eye height at the slicer input | at least 50 mV | 180 mV | 191 mV | 150 mV | 196 mV |
-| Crossing spread at the edge summers | at most 0.2 UI | 0.120 UI | 0.117 UI | 0.152 UI | 0.120 UI |
-| Energy of the lane blocks | at most 3.0 pJ/bit | 0.71 pJ/bit | 0.52 pJ/bit | 0.95 pJ/bit | 0.53 pJ/bit |
-| Codes at full scale | 0 | 0 | 0 | 0 | 0 |
-| Return loss, 100 MHz to 5 GHz | at least 12 dB | 15.8 dB | 14.0 dB | 16.1 dB | |
-| Headroom, worse of -40 and 125 C | at least 0 mV | 35.2 mV | 13.8 mV | 47.8 mV | |
-| Interpolator INL | at most 15 degrees | 3.91 | 3.47 | 6.96 | 3.42 |
-| Interpolator steps not positive | 0 | 0 | 0 | 0 | 0 |
-| Offset calibration margin, 20 seeds | at least 0 mV | 27.4 mV | 21.5 mV | 29.8 mV | |
+| Row | Limit | typical | slow | fast | slow, doubled wire loads | Source |
+|---|---|---|---|---|---|---|
+| PRBS7 bit errors, data, edge and error bits | 0 | 0 | 0 | 0 | 0 | schematic, lane |
+| Bits compared | at least 127 | 144 | 144 | 144 | 144 | schematic, lane |
+| Data eye height at the slicer input | at least 50 mV | 180 mV | 185 mV | 142 mV | 188 mV | schematic, lane |
+| Crossing spread at the edge summers | at most 0.2 UI | 0.126 UI | 0.120 UI | 0.140 UI | 0.128 UI | schematic, lane |
+| Energy of the lane blocks | at most 3.0 pJ/bit | 0.71 pJ/bit | 0.52 pJ/bit | 0.95 pJ/bit | 0.53 pJ/bit | schematic, lane |
+| Codes at full scale | 0 | 0 | 0 | 0 | 0 | schematic, lane |
+| Eye height, model against transistors | at most 20% | 0.6% | 0.5% | 2.3% | 6.8% | model and schematic, lane |
+| Crossing spread, model against transistors | at most 20% | 4.5% | 17.1% | 10.2% | 23.2% | model and schematic, lane |
+| Lock time from any start code at +-300 ppm | at most 30 us | 24.83 us | 24.83 us | 24.83 us | | model, 128 lock runs |
+| Locked phase from the eye-height optimum | at most 0.1 UI | 0.063 UI | 0.064 UI | 0.084 UI | | model, 128 lock runs |
+| Logic bench cases failed | 0 | 0 of 40 (2 listed misses) | | | | Icarus, around the model |
+| Logic outputs unknown after reset | 0 | 0 | | | | Icarus |
+| Return loss, 100 MHz to 5 GHz | at least 12 dB | 15.8 dB | 14.0 dB | 16.1 dB | | schematic, term |
+| Headroom, worse of -40 and 125 C | at least 0 mV | 35.2 mV | 13.8 mV | 47.8 mV | | schematic, headroom |
+| Interpolator INL | at most 15 degrees | 3.91 | 3.47 | 6.96 | 3.42 | schematic, pi |
+| Interpolator steps not positive | 0 | 0 | 0 | 0 | 0 | schematic, pi |
+| Offset calibration margin, 20 seeds | at least 0 mV | 27.4 mV | 21.5 mV | 29.8 mV | | schematic, offset |
 
-Every figure above is from the schematic, made by `signoff run signoff/rx.toml` (benches lane, term,
-headroom, pi and offset). The lane figures come from one transistor run a corner of PRBS7 through the
-14 dB channel, each over 144 compared bits, with codes derived from transistor block runs at the same
-corner. The codes are not trained yet: the logic and the model, and with them the rows lock_time,
-lock_phase, the model's agreement and the logic's bench and slack, are not built yet and stand in
-`signoff/pending`. Energy counts every lane block, the divider and demultiplexers included.
+The logic trains the lane by itself from reset: offset calibration, tap scale, CDR acquisition, data
+LMS and the constrained edge LMS, then the locked flag, in 24.83 us at every corner and from every
+start code. The lane figures come from the clean-clone `signoff run signoff/rx.toml` on commit
+8000228, one transistor run a corner of PRBS7 through the 14 dB channel over 144 compared bits, on the
+codes and interpolator code that the logic trained on the model at the same corner (Icarus, 0 ppm).
+The lane also compares its error bits with the model's decisions away from the error threshold, and
+counts a mismatch as a bit error (0 of 79 or 80 at every case). The agreement rows compare the model's
+eye and crossings with the transistors' on the same codes and bits. The lock rows come from the
+model bench (`bench/model.py`, 64 start codes at +300 and -300 ppm, 128 lock runs a corner, the
+logic in Verilator) on commit 41961eb with the block parameters of that clean-clone run. Commit
+41961eb drops the CDR's proportional step after acquisition, because the run on 8000228 put the fast
+corner's locked phase at 0.107 UI, and moves the trained interpolator codes by one at typical and
+fast. The model assumes 1.0 mV rms of noise at every slicer input and 0.3 ps rms of jitter on every
+sampling edge until benches measure them, and a rate from it is an estimate. The logic bench
+(`bench/logic.py`) runs its cases in Icarus at the typical block parameters in
+`tests/cases/blocks_typical.json`, and its two listed misses are the code dither at +-300 ppm, 3.0
+codes peak to peak against the 2 planned (`tb/misses`). The flow rows stand in `signoff/pending`.
+Energy counts every lane block, the divider and demultiplexers included. The crossing agreement with
+doubled wire loads is printed, and no row holds it.
 
 The project's own rows hold the front end's headroom, the interpolator and the tap-1 loop at the
 crossed cases that the specification's ranges allow (slow at -40 C, fast at 125 C and 0.665 V, and
@@ -48,7 +67,15 @@ shortest bench at the locked corners and the crossed cases into `doc/crossed_cor
 
 ![Data eye at the even slicers, typical corner](doc/eye_typical.png)
 
-The eye above is the even data summer's output in the same typical run, folded on the data clock.
+The eye above is the even data summer's output in the same typical lane run, on trained codes,
+folded on the data clock.
+
+![Training on the model, typical corner](doc/training_typical.png)
+
+The training trace is one lane on the model at typical and 0 ppm: the interpolator code, the
+sampling phase from the eye-height optimum, and the thresholds and taps (h2 and g2 drawn four times
+larger), from reset to lock and after. It is the lane bench's training on commit 41961eb with the
+block parameters of the clean-clone run.
 
 A figure from the schematic is an ngspice transient of the transistor netlists with the kit's
 BSIM-CMG models, the corner's supply, temperature and passive spread, estimated wire loads and the
