@@ -45,7 +45,7 @@ start code. The lane figures come from the clean-clone `signoff run signoff/rx.t
 8000228, one transistor run a corner of PRBS7 through the 14 dB channel over 144 compared bits, on the
 codes and interpolator code that the logic trained on the model at the same corner (Icarus, 0 ppm).
 The lane also compares its error bits with the model's decisions away from the error threshold, and
-counts a mismatch as a bit error (0 of 79 or 80 at every case). The agreement rows compare the model's
+counts a mismatch as a bit error (none in 79 to 83 compared bits at every case). The agreement rows compare the model's
 eye and crossings with the transistors' on the same codes and bits. The lock rows come from the
 model bench (`bench/model.py`, 64 start codes at +300 and -300 ppm, 128 lock runs a corner, the
 logic in Verilator) on commit 41961eb with the block parameters of that clean-clone run. Commit
