@@ -63,7 +63,7 @@ def main():
     parser.add_argument("--blocks", default=str(BLOCKS))
     parser.add_argument("--only", help="comma-separated scenarios")
     args = parser.parse_args()
-    folder = Path(args.folder or os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "logic")
+    folder = Path(args.folder or os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "logic").resolve()
     folder.mkdir(parents=True, exist_ok=True)
 
     choice = optimum.edge_reference(json.loads(Path(args.blocks).read_text()))
@@ -72,6 +72,7 @@ def main():
     for scenario, lanes in SCENARIOS.items():
         if args.only and scenario not in args.only.split(","):
             continue
+        (folder / f"{scenario}.json").unlink(missing_ok=True)
         failed = training.simulate("test_logic", lanes, settings, folder, testcase=scenario)
         cases += scenario_cases(folder, scenario, failed)
     unknown = reset_test(folder, training.RTL)

@@ -56,7 +56,7 @@ def main():
     parser.add_argument("--simulator", choices=("verilator", "icarus"), default="verilator",
                         help="simulator of the logic in the lock runs")
     args = parser.parse_args()
-    folder = Path(args.folder or os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "model" / args.corner)
+    folder = Path(args.folder or os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "model" / args.corner).resolve()
     folder.mkdir(parents=True, exist_ok=True)
 
     if args.blocks:

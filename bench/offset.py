@@ -23,7 +23,7 @@ SUMMER_OF = blocks.SUMMER_OF
 FULL_SCALE = 127
 SIDES = {"up": FULL_SCALE, "down": -FULL_SCALE}
 
-# the plan's linear output range of the summers, taken as a constant and not measured here
+# linear output range of the summers, a design value that this bench does not measure
 SUMMER_SWING = 0.340
 
 # first search window of the flip point at +127, mirrored for -127, and the level counts of its runs
@@ -387,7 +387,7 @@ def main():
     parser.add_argument("--seeds", type=int, default=len(SEEDS), help="the first N seeds, while designing")
     parser.add_argument("--wide", action="store_true", help="search every seed from the wide window")
     args = parser.parse_args()
-    folder = Path(args.folder or os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "offset" / args.corner)
+    folder = Path(args.folder or os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "offset" / args.corner).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     vdd = float(os.environ.get("SIGNOFF_VDD") or spice.corners()[args.corner]["vdd"])
     seeds = SEEDS[:args.seeds]

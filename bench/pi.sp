@@ -137,6 +137,9 @@ Cw9 ckeb 0 {0.15f*wire}
 * a first run finds where the data slice rises at code 0, and every step then lands 25 ps after the
 * edge slice rises and 125 ps before the next rising data crossing
 tran 1p $&settle 0 3p
+let tend = time[length(time)-1]
+echo "sim_stop = $&settle"
+echo "sim_end = $&tend"
 meas tran crossing when v(dp)=v(dn) rise=last
 let offset = crossing - period*floor(crossing/period)
 let start = settle + offset + period/4 + 25p

@@ -124,6 +124,8 @@ foreach case 1 2 3 4 5 6 7
     reset
     tran 0.5p 0.45n
     let tend = time[length(time)-1]
+    echo "sim_stop = 4.5e-10"
+    echo "sim_end = $&tend"
     if tend lt 0.449n
       echo "error: bisection run stopped at $&tend s"
     end

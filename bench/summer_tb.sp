@@ -354,6 +354,9 @@ alterparam vin = -0.05
 alterparam d2 = 1
 reset
 tran 0.25p 300p
+let tend = time[length(time)-1]
+echo "sim_stop = 3e-10"
+echo "sim_end = $&tend"
 let vhalf = v(vdd)[0]/2
 let adiff = v(aoutp) - v(aoutn)
 meas tran a_tap_t0 when v(ad2p)=vhalf fall=1

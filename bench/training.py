@@ -1,9 +1,8 @@
 """The logic in Icarus around the model, through cocotb."""
 
-import fcntl
-import hashlib
 import json
 import os
+import shutil
 import subprocess
 import sys
 import xml.etree.ElementTree as ElementTree
@@ -20,81 +19,94 @@ class TrainingError(RuntimeError):
 
 
 def simulate(test, lanes, settings, folder, rtl=None, simulator="icarus", testcase=None):
-    """Build rx_lanes with LANES copies and run one cocotb test module; returns the failed tests' names."""
-    folder = Path(folder)
+    """Build rx_lanes with LANES copies and run one cocotb test module; returns the failed tests' names.
+
+    Every path is resolved first, because cocotb runs the test in the folder and would take a relative
+    path from there. The results of an earlier run of the same test are removed before it runs."""
+    folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
-    # the test runs in its own folder
     settings = {key: str(Path(value).resolve()) if key in ("blocks", "out") else value for key, value in settings.items()}
     settings["lanes"] = lanes
+    name = f"{test}_{testcase}" if testcase else test
+    results = folder / f"{name}_results.xml"
+    for path in (results, Path(settings["out"]) if "out" in settings else None):
+        if path is not None and path.is_file():
+            path.unlink()
     config = folder / f"{test}.json"
     config.write_text(json.dumps(settings, indent=1))
     sources = [*(rtl or RTL), ROOT / "tb" / "rx_lanes.sv"]
     if not sources[:-1]:
         raise TrainingError("rtl/ holds no source")
-    name = f"{test}_{testcase}" if testcase else test
-    results = folder / f"{name}_results.xml"
     environment = {"RX_BENCH_CONFIG": str(config),
                    "PYTHONPATH": os.pathsep.join(filter(None, [str(ROOT), os.environ.get("PYTHONPATH")]))}
     if simulator == "verilator":
         run_verilator(test, lanes, sources, folder, environment, results, name, testcase)
     else:
-        from cocotb_tools.runner import get_runner
-
-        runner = get_runner("icarus")
-        build = folder / f"build_icarus_{lanes}"
-        runner.build(sources=sources, hdl_toplevel="rx_lanes", parameters={"LANES": lanes}, build_dir=build,
-                     timescale=("1ps", "1ps"), always=True, log_file=folder / f"build_{lanes}.log")
-        runner.test(test_module=f"tb.{test}", hdl_toplevel="rx_lanes", build_dir=build, test_dir=folder,
-                    testcase=testcase, extra_env=environment, results_xml=str(results), log_file=folder / f"{name}.log")
+        run_icarus(test, lanes, sources, folder, environment, results, name, testcase)
     return failed_tests(results)
 
 
-def verilator_build(sources, lanes):
-    """rx_lanes compiled by Verilator, kept in build/verilator under a hash of its sources.
+def run_icarus(test, lanes, sources, folder, environment, results, name, testcase):
+    from cocotb_tools.runner import get_runner
+
+    runner = get_runner("icarus")
+    build = folder / f"build_icarus_{lanes}"
+    try:
+        runner.build(sources=sources, hdl_toplevel="rx_lanes", parameters={"LANES": lanes}, build_dir=build,
+                     timescale=("1ps", "1ps"), always=True, log_file=folder / f"build_{lanes}.log")
+    except subprocess.CalledProcessError as error:
+        raise TrainingError(f"the Icarus build failed; see {folder / f'build_{lanes}.log'}") from error
+    # cocotb's runner leaves by sys.exit when the simulator exits non-zero
+    try:
+        runner.test(test_module=f"tb.{test}", hdl_toplevel="rx_lanes", build_dir=build, test_dir=folder,
+                    testcase=testcase, extra_env=environment, results_xml=str(results), log_file=folder / f"{name}.log")
+    except SystemExit as error:
+        raise TrainingError(f"Icarus exited with code {error.code}; see {folder / f'{name}.log'}") from error
+
+
+def verilator_build(sources, lanes, folder):
+    """rx_lanes compiled by Verilator in the run's own folder.
 
     cocotb's own Verilator build marks every signal public, which made the lanes as slow as in Icarus,
-    so this build makes only the top level's ports visible to cocotb."""
+    so this build makes only the top level's ports visible to cocotb. rx_digital is a hierarchical
+    block (tb/rx_lanes.vlt), compiled once for every lane; flattened, 128 lanes took 350 CPU s to build."""
     import cocotb_tools.config as config
 
-    version = subprocess.run(["verilator", "--version"], capture_output=True, text=True, check=True).stdout
-    digest = hashlib.sha256(f"{lanes}\0{version}\0{config.share_dir}".encode())
-    for source in sources:
-        digest.update(Path(source).read_bytes())
-    folder = Path(os.environ.get("RX_DECK_CACHE") or ROOT / "build" / "decks").parent / "verilator"
-    build = folder / digest.hexdigest()[:24]
-    folder.mkdir(parents=True, exist_ok=True)
-    with open(build.with_suffix(".lock"), "w") as lock:
-        fcntl.flock(lock, fcntl.LOCK_EX)
-        if (build / "rx_lanes").exists():
-            return build
-        libraries = config.libs_dir
-        log = folder / f"{build.name}.log"
-        with open(log, "w") as output:
-            for command in (
-                    ["verilator", "-cc", "--exe", "-Mdir", str(build), "--top-module", "rx_lanes", "--vpi",
-                     "--public-depth", "1", "--prefix", "Vtop", "-o", "rx_lanes", "--timing", "-Wno-fatal", "-O1",
-                     "--timescale", "1ps/1ps", f"-GLANES={lanes}",
-                     "-LDFLAGS", f"-Wl,-rpath,{libraries} -L{libraries} -lcocotbvpi_verilator",
-                     str(config.share_dir / "lib" / "verilator" / "verilator.cpp"), *map(str, sources)],
-                    ["make", "-C", str(build), "-f", "Vtop.mk", "OPT_FAST=-O1", "OPT_SLOW=-O0"]):
-                if subprocess.run(command, stdout=output, stderr=subprocess.STDOUT).returncode:
-                    raise TrainingError(f"the Verilator build failed; see {log}")
+    build = Path(folder) / f"verilator_{lanes}"
+    if build.exists():
+        shutil.rmtree(build)
+    libraries = config.libs_dir
+    log = Path(folder) / f"verilator_{lanes}.log"
+    with open(log, "w") as output:
+        for command in (
+                ["verilator", "-cc", "--exe", "--hierarchical", "-Mdir", str(build), "--top-module", "rx_lanes", "--vpi",
+                 "--public-depth", "1", "--prefix", "Vtop", "-o", "rx_lanes", "--timing", "-Wno-fatal", "-O1",
+                 "--timescale", "1ps/1ps", f"-GLANES={lanes}",
+                 "-LDFLAGS", f"-Wl,-rpath,{libraries} -L{libraries} -lcocotbvpi_verilator",
+                 str(config.share_dir / "lib" / "verilator" / "verilator.cpp"), str(ROOT / "tb" / "rx_lanes.vlt"),
+                 *map(str, sources)],
+                ["make", "-C", str(build), "-f", "Vtop.mk", "OPT_FAST=-O1", "OPT_SLOW=-O0"]):
+            if subprocess.run(command, stdout=output, stderr=subprocess.STDOUT).returncode:
+                raise TrainingError(f"the Verilator build failed; see {log}")
     return build
 
 
 def run_verilator(test, lanes, sources, folder, environment, results, name, testcase):
     import find_libpython
 
-    build = verilator_build(sources, lanes)
+    build = verilator_build(sources, lanes, folder)
     environment = {**os.environ, **environment, "LIBPYTHON_LOC": find_libpython.find_libpython(),
                    "PYGPI_PYTHON_BIN": sys.executable, "COCOTB_TOPLEVEL": "rx_lanes",
                    "COCOTB_TEST_MODULES": f"tb.{test}", "TOPLEVEL_LANG": "verilog",
                    "COCOTB_RESULTS_FILE": str(results)}
     if testcase:
         environment["COCOTB_TESTCASE"] = testcase
-    with open(folder / f"{name}.log", "w") as output:
-        subprocess.run([str(build / "rx_lanes")], cwd=folder, env=environment, stdout=output,
-                       stderr=subprocess.STDOUT)
+    log = folder / f"{name}.log"
+    with open(log, "w") as output:
+        code = subprocess.run([str(build / "rx_lanes")], cwd=folder, env=environment, stdout=output,
+                              stderr=subprocess.STDOUT).returncode
+    if code:
+        raise TrainingError(f"the Verilator model exited with code {code}; see {log}")
 
 
 def failed_tests(results):

@@ -1,11 +1,8 @@
 """ngspice runs at one corner, inside a signoff command bench or on their own."""
 
 import argparse
-import fcntl
-import hashlib
 import os
 import re
-import shutil
 import subprocess
 import sys
 import tomllib
@@ -23,9 +20,7 @@ FAILURE = re.compile(r"timestep too small|simulation\(s\) aborted|simulation int
 TRANSIENT = re.compile(r"^\s*\.?tran\s", re.I | re.M)
 NOISE = re.compile(r"^\s*\.?noise\s", re.I | re.M)
 SOLVER = re.compile(r"^\s*\.options?\b.*\b(klu|sparse)\b", re.I | re.M)
-STALL = re.compile(r"timestep too small", re.I)
-OPERATING_POINT_FAILED = re.compile(r"transient op failed|operating point could not be simulated", re.I)
-STEP_LIMIT = re.compile(r"^([ \t]*\.?tran[ \t]+\S+[ \t]+\S+)(?:[ \t]+(\S+))?(?:[ \t]+\S+)?[ \t]*$", re.I | re.M)
+RUN_MARKER = ".ngspice_run"
 TRANSIENT_TIME = re.compile(r"^\s*Transient analysis time\s*=\s*(\S+)\s*$", re.M)
 
 
@@ -150,50 +145,6 @@ def transient_control(stop, max_step, writes, save=(), after=()):
     return "\n".join(lines + end_check(stop) + [".endc", ".end", ""])
 
 
-def stall_rerun(body):
-    """The deck with gear integration and a 2 ps step limit, for a transient that stalled."""
-    body = STEP_LIMIT.sub(lambda line: f"{line[1]} {line[2] or 0} 2p", body)
-    return re.sub(r"^\.control\s*$", ".options method=gear\n.control", body, count=1, flags=re.M)
-
-
-SUBCIRCUIT = re.compile(r"^\.subckt\s+(\S+).*?^\.ends\b[^\n]*$", re.I | re.M | re.S)
-
-
-def used_cells(cells, body):
-    """The subcircuits of cells that body instantiates, directly or through another subcircuit."""
-    blocks = {match[1].lower(): match[0] for match in SUBCIRCUIT.finditer(cells)}
-    words = set(re.findall(r"[\w.]+", body.lower()))
-    used, pending = set(), [name for name in blocks if name in words]
-    while pending:
-        name = pending.pop()
-        if name in used:
-            continue
-        used.add(name)
-        inner = set(re.findall(r"[\w.]+", blocks[name].lower()))
-        pending += [other for other in blocks if other in inner and other not in used]
-    return "\n".join(blocks[name] for name in sorted(used))
-
-
-JUNCTION_INCLUDE = re.compile(r'^\.include\s+"?[^"\n]*analog/junction\.sp"?\s*$', re.M)
-
-
-def deck_key(header_text, cells, body):
-    """What an ngspice run depends on: the corner header, the subcircuits it uses, the deck and junction.sp.
-
-    The header names junction.sp by its path, which differs in a copy of the project (signoff runs
-    faults in one), so the path is left out and the file's text goes in."""
-    header_text = JUNCTION_INCLUDE.sub(".include junction.sp", header_text)
-    digest = hashlib.sha256()
-    for part in (header_text, used_cells(cells, body), body, (ROOT / "analog" / "junction.sp").read_text()):
-        digest.update(part.encode())
-        digest.update(b"\0")
-    return digest.hexdigest()[:32]
-
-
-def cache_folder():
-    return Path(os.environ.get("RX_DECK_CACHE") or ROOT / "build" / "decks")
-
-
 def simulate(deck, timeout_minutes):
     try:
         result = subprocess.run(["ngspice", "-b", deck.name], cwd=deck.parent, capture_output=True, text=True,
@@ -204,74 +155,60 @@ def simulate(deck, timeout_minutes):
 
 
 def run(body, folder, name, corner_name, wire=None, expect=(), timeout_minutes=60, cells=None):
-    """Run a deck body (title first, no models or cells) and return its figures.
+    """Run a deck body (title first, no models or cells) in its own folder and return its figures.
 
-    A run fails on any error line in the log, on a missing expected figure, and on a transient that
-    stopped before its end: the deck prints sim_end (the last time point) and sim_stop (the time asked for)."""
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
+    The folder is emptied of an earlier run's files first. A run fails on any error line in the log, on
+    a non-zero exit, on a missing expected figure, and on a transient that did not print its stop time
+    (sim_stop) and its last time point (sim_end), or ended short of its stop time."""
+    folder = emptied(folder)
     cells = netlist() if cells is None else cells
-    header_text = header(corner_name, wire)
-
-    # a deck identical in every input to one already run in this tree is taken from the cache
-    store = cache_folder() / deck_key(header_text, cells, body)
-    store.parent.mkdir(parents=True, exist_ok=True)
-    with open(store.with_suffix(".lock"), "w") as lock:
-        fcntl.flock(lock, fcntl.LOCK_EX)
-        if (store / "done").exists():
-            for path in store.iterdir():
-                if path.name != "done":
-                    shutil.copy(path, folder / path.name)
-            return checked(folder, name, expect)
-        before = {path.name for path in folder.iterdir()}
-        found = simulated(body, folder, name, header_text, cells, timeout_minutes, expect)
-        store.mkdir(exist_ok=True)
-        for path in folder.iterdir():
-            if path.is_file() and (path.name not in before or path.name == f"{name}.log"):
-                shutil.copy(path, store / path.name)
-        (store / "done").write_text("")
-    return found
-
-
-def simulated(body, folder, name, header_text, cells, timeout_minutes, expect):
     spiceinit(folder)
     title, _, rest = body.partition("\n")
-    (folder / "header.spice").write_text(header_text)
+    (folder / "header.spice").write_text(header(corner_name, wire))
     (folder / "cells.spice").write_text(cells)
     deck = folder / f"{name}.sp"
     deck.write_text(f"{title}\n.include header.spice\n.include cells.spice\n{solver(rest)}{rest}")
-    log = folder / f"{name}.log"
     text, code = simulate(deck, timeout_minutes)
-
-    # KLU can miss an operating point that Sparse 1.3 finds (the threshold gain deck at fast), so the
-    # transient is run once more with Sparse 1.3
-    if OPERATING_POINT_FAILED.search(text) and solver(rest):
-        (folder / f"{name}_klu.log").write_text(text)
-        print(f"{deck}: no operating point with KLU, see {name}_klu.log; rerunning it with Sparse 1.3",
-              file=sys.stderr, flush=True)
-        rest = ".options sparse\n" + rest
-        deck.write_text(f"{title}\n.include header.spice\n.include cells.spice\n{rest}")
-        text, code = simulate(deck, timeout_minutes)
-
-    # a transient can stall in its first 0.3 ns after a gmin-stepped operating point, at a node that
-    # changes from run to run, so it is run once more with gear integration and a 2 ps step
-    if STALL.search(text) and TRANSIENT.search(rest):
-        (folder / f"{name}_stalled.log").write_text(text)
-        # signoff takes any ngspice failure text in the output for a failed run, so the notice quotes none
-        print(f"{deck}: stalled, see {name}_stalled.log; rerunning it with gear integration and a 2 ps step",
-              file=sys.stderr, flush=True)
-        rest = stall_rerun(rest)
-        deck.write_text(f"{title}\n.include header.spice\n.include cells.spice\n{solver(rest)}{rest}")
-        text, code = simulate(deck, timeout_minutes)
-    log.write_text(text)
-    return checked(folder, name, expect, code)
+    deck.with_suffix(".log").write_text(text)
+    return checked(deck, text, code, expect, len(TRANSIENT.findall(rest)))
 
 
-def checked(folder, name, expect, code=0):
+def emptied(folder):
+    """folder, resolved, with the files of an earlier run taken out.
+
+    A folder that holds files but no run marker is refused, so that a mistyped folder never loses
+    files that no run wrote."""
+    folder = Path(folder).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    marker = folder / RUN_MARKER
+    files = [path for path in folder.iterdir() if path.is_file() or path.is_symlink()]
+    if files and not marker.exists():
+        raise SimulationError(f"{folder}: holds files that no run wrote; give a folder of its own")
+    for path in files:
+        path.unlink()
+    marker.write_text("")
+    return folder
+
+
+def ends(text):
+    """(stop, end) of every transient in a log, in order, from its sim_stop and sim_end lines."""
+    found = []
+    for line in text.splitlines():
+        match = FIGURE.match(line)
+        if not match or match[1] not in ("sim_stop", "sim_end"):
+            continue
+        if match[1] == "sim_stop":
+            found.append([float(match[2]), None])
+        elif found and found[-1][1] is None:
+            found[-1][1] = float(match[2])
+        else:
+            raise SimulationError("sim_end printed without its sim_stop")
+    return found
+
+
+def checked(deck, text, code, expect=(), transients=0):
     """The figures of a finished run, after every check of its log."""
-    deck = folder / f"{name}.sp"
-    log = folder / f"{name}.log"
-    text = log.read_text()
+    log = deck.with_suffix(".log")
     if bad := failures(text):
         raise SimulationError(f"{deck}: {bad[0]}; see {log}")
     if code != 0:
@@ -279,8 +216,15 @@ def checked(folder, name, expect, code=0):
     found = figures(text)
     if missing := [figure for figure in expect if figure not in found]:
         raise SimulationError(f"{deck}: no figure {', '.join(missing)}; see {log}")
-    if "sim_stop" in found and not found.get("sim_end", 0) >= found["sim_stop"] * (1 - 1e-6):
-        raise SimulationError(f"{deck}: transient ended at {found.get('sim_end')} of {found['sim_stop']} s; see {log}")
+    try:
+        pairs = ends(text)
+    except SimulationError as error:
+        raise SimulationError(f"{deck}: {error}; see {log}") from error
+    if len(pairs) < transients:
+        raise SimulationError(f"{deck}: {transients} tran lines but {len(pairs)} sim_stop lines; see {log}")
+    for stop, end in pairs:
+        if end is None or not end >= stop * (1 - 1e-6):
+            raise SimulationError(f"{deck}: transient ended at {end} of {stop} s; see {log}")
     return found
 
 

@@ -1,7 +1,7 @@
 import pytest
 
 from model import spice
-from model.spice import SimulationError, solver, stall_rerun, transient_seconds
+from model.spice import SimulationError, solver, transient_seconds
 
 TRANSIENT = "lane\n.control\ntran 1p 2e-9 0 5p\nwrdata lane.txt v(a)\n.endc\n.end\n"
 REPORT = """Total analysis time (seconds) = 163.146
@@ -55,146 +55,105 @@ def test_garbled_or_repeated_transient_time_fails():
         transient_seconds(REPORT + REPORT)
 
 
-# stalled transients
+# finished, truncated and stalled runs
 
 GOOD = "sim_stop = 9.000000e-10\nsim_end = 9.0E-10\nhold = 0.25\n"
 STALLED = ("doAnalyses: TRAN:  Timestep too small; time = 3.387e-11, timestep = 6.25e-24: trouble with node \"iref\"\n"
            "sim_stop = 9.000000e-10\nsim_end = 3.387E-11\n")
+NO_OPERATING_POINT = ("Warning: source stepping failed\nError: Transient op failed, timestep too small\n"
+                      "doAnalyses: TRAN:  Timestep too small; initial timepoint: trouble with node \"iref\"\n")
 
 
-def test_rerun_takes_gear_and_a_2_ps_step():
-    body = stall_rerun("\nV1 a 0 1\n.control\ntran 1p 9.0000e-10 0 5p\n.endc\n.end\n")
-    assert "tran 1p 9.0000e-10 0 2p\n" in body
-    assert body.index(".options method=gear") < body.index(".control")
-    assert "0 2p" in stall_rerun("\n.control\ntran 1p 2.1e-08 0 5.0e-12\n.endc\n")
-
-
-def fake_ngspice(monkeypatch, answers):
+def fake_ngspice(monkeypatch, answers, code=0):
     decks = []
 
     def simulate(deck, timeout_minutes):
         decks.append(deck.read_text())
-        return answers[len(decks) - 1], 0
+        return answers[len(decks) - 1], code
 
     monkeypatch.setattr(spice, "simulate", simulate)
     return decks
 
 
-def test_a_stalled_transient_is_run_once_more(monkeypatch, tmp_path):
-    decks = fake_ngspice(monkeypatch, [STALLED, GOOD])
+def test_a_finished_transient_gives_its_figures(monkeypatch, tmp_path):
+    decks = fake_ngspice(monkeypatch, [GOOD])
     found = spice.run(TRANSIENT, tmp_path, "lane", "typical", cells="")
-    assert found["hold"] == 0.25
-    assert len(decks) == 2 and "method=gear" not in decks[0] and "method=gear" in decks[1]
-    assert (tmp_path / "lane_stalled.log").read_text() == STALLED
+    assert found["hold"] == 0.25 and len(decks) == 1
+    assert (tmp_path / "lane.log").read_text() == GOOD
 
 
-def test_a_rerun_that_stalls_again_fails(monkeypatch, tmp_path):
-    fake_ngspice(monkeypatch, [STALLED, STALLED, GOOD])
-    with pytest.raises(SimulationError, match="Timestep too small"):
+@pytest.mark.parametrize("log", [
+    "hold = 0.25\n",                                   # stopped before the echo lines
+    "sim_stop = 9.000000e-10\nhold = 0.25\n",          # stopped between them
+    "sim_end = 9.0E-10\nhold = 0.25\n",               # end without its stop
+    "sim_stop = 9.000000e-10\nsim_end = 8.99E-10\n",  # a point short
+])
+def test_a_truncated_transient_fails(monkeypatch, tmp_path, log):
+    fake_ngspice(monkeypatch, [log])
+    with pytest.raises(SimulationError):
         spice.run(TRANSIENT, tmp_path, "lane", "typical", cells="")
 
 
-def test_an_operating_point_is_not_rerun(monkeypatch, tmp_path):
+def test_every_transient_of_a_deck_must_finish(monkeypatch, tmp_path):
+    two = "slicer\n.control\ntran 1p 1n 0 4p\nrun\ntran 1p 2n 0 4p\n.endc\n.end\n"
+    fake_ngspice(monkeypatch, [GOOD, GOOD + "sim_stop = 2e-09\nsim_end = 2e-09\n"])
+    with pytest.raises(SimulationError, match="2 tran lines"):
+        spice.run(two, tmp_path / "one", "slicer", "typical", cells="")
+    assert spice.run(two, tmp_path / "two", "slicer", "typical", cells="")["sim_stop"] == 2e-09
+
+
+def test_a_stalled_transient_fails_with_ngspice_text_and_is_not_rerun(monkeypatch, tmp_path):
     decks = fake_ngspice(monkeypatch, [STALLED, GOOD])
-    with pytest.raises(SimulationError):
-        spice.run("tap gain\n.control\nop\n.endc\n.end\n", tmp_path, "tap", "typical", cells="")
+    with pytest.raises(SimulationError, match="Timestep too small"):
+        spice.run(TRANSIENT, tmp_path, "lane", "typical", cells="")
+    assert len(decks) == 1 and "method=gear" not in decks[0]
+
+
+def test_a_missing_operating_point_fails_and_is_not_rerun(monkeypatch, tmp_path):
+    decks = fake_ngspice(monkeypatch, [NO_OPERATING_POINT, GOOD])
+    with pytest.raises(SimulationError, match="Transient op failed"):
+        spice.run(TRANSIENT, tmp_path, "gain", "fast", cells="")
     assert len(decks) == 1
 
 
-# operating points that KLU misses
-
-NO_OPERATING_POINT = ("Warning: source stepping failed\nError: Transient op failed, timestep too small\n"
-                      "doAnalyses: TRAN:  Timestep too small; initial timepoint: trouble with node \"iref\"\n")
-
-
-def test_a_failed_operating_point_is_run_once_more_with_sparse(monkeypatch, tmp_path):
-    decks = fake_ngspice(monkeypatch, [NO_OPERATING_POINT, GOOD])
-    found = spice.run(TRANSIENT, tmp_path, "gain", "fast", cells="")
-    assert found["hold"] == 0.25
-    assert len(decks) == 2
-    assert ".options klu" in decks[0] and ".options sparse" not in decks[0]
-    assert ".options sparse" in decks[1] and ".options klu" not in decks[1] and "method=gear" not in decks[1]
-    assert (tmp_path / "gain_klu.log").read_text() == NO_OPERATING_POINT
+def test_a_non_zero_exit_fails(monkeypatch, tmp_path):
+    fake_ngspice(monkeypatch, [GOOD], code=1)
+    with pytest.raises(SimulationError, match="exit code 1"):
+        spice.run(TRANSIENT, tmp_path, "lane", "typical", cells="")
 
 
-def test_no_operating_point_with_either_solver_fails(monkeypatch, tmp_path):
-    decks = fake_ngspice(monkeypatch, [NO_OPERATING_POINT, NO_OPERATING_POINT, NO_OPERATING_POINT, GOOD])
-    with pytest.raises(SimulationError, match="Transient op failed"):
-        spice.run(TRANSIENT, tmp_path, "gain", "fast", cells="")
-    assert len(decks) == 3 and "method=gear" in decks[2]
+def test_an_operating_point_needs_no_end_lines(monkeypatch, tmp_path):
+    fake_ngspice(monkeypatch, ["tap_plus = 0.05\n"])
+    found = spice.run("tap gain\n.control\nop\n.endc\n.end\n", tmp_path, "tap", "typical", cells="",
+                      expect=("tap_plus",))
+    assert found == {"tap_plus": 0.05}
 
 
-def test_a_deck_with_its_own_solver_is_not_switched(monkeypatch, tmp_path):
-    own = "gain\n.options sparse\n.control\ntran 1p 1n 0 5p\n.endc\n.end\n"
-    decks = fake_ngspice(monkeypatch, [NO_OPERATING_POINT, GOOD])
-    spice.run(own, tmp_path, "gain", "fast", cells="")
-    assert decks[1].count(".options sparse") == 1 and "method=gear" in decks[1]
+# run folders
 
-
-def test_rerun_notices_quote_no_failure_text(monkeypatch, tmp_path, capsys):
-    fake_ngspice(monkeypatch, [STALLED, GOOD, NO_OPERATING_POINT, GOOD])
-    spice.run(TRANSIENT, tmp_path / "stall", "lane", "typical", cells="")
-    spice.run(TRANSIENT, tmp_path / "klu", "gain", "fast", cells="")
-    notices = capsys.readouterr().err.lower()
-    assert "lane_stalled.log" in notices and "gain_klu.log" in notices
-    assert "too small" not in notices and "error" not in notices and "failed" not in notices
-
-
-def test_stall_rerun_limits_a_short_tran_line_alone():
-    body = stall_rerun("\n.control\ntran 0.25p 300p\nlet half = 2\nmeas tran t0 when v(a)=half fall=1\n.endc\n")
-    assert "\ntran 0.25p 300p 0 2p\nlet half = 2\n" in body
-    assert "meas tran t0 when v(a)=half fall=1" in body
-
-
-# deck cache
-
-CELLS = """.subckt inner a b
-R1 a b 1k
-.ends
-.subckt outer a b
-Xi a b inner
-.ends
-.subckt spare a b
-R1 a b 2k
-.ends
-"""
-USING = "lane\nXo 1 0 outer\n.control\ntran 1p 2e-9 0 5p\nwrdata lane.txt v(a)\n.endc\n.end\n"
-
-
-def test_an_identical_deck_is_taken_from_the_cache(monkeypatch, tmp_path):
-    decks = fake_ngspice(monkeypatch, [GOOD, GOOD])
-    first = spice.run(USING, tmp_path / "one", "lane", "typical", cells=CELLS)
-    second = spice.run(USING, tmp_path / "two", "lane", "typical", cells=CELLS)
-    assert len(decks) == 1 and first == second
-    assert (tmp_path / "two" / "lane.log").read_text() == GOOD
-
-
-def test_a_change_in_a_used_cell_or_the_corner_runs_the_deck_again(monkeypatch, tmp_path):
-    decks = fake_ngspice(monkeypatch, [GOOD, GOOD, GOOD, GOOD])
-    spice.run(USING, tmp_path / "one", "lane", "typical", cells=CELLS)
-    spice.run(USING, tmp_path / "two", "lane", "typical", cells=CELLS.replace("1k", "1.1k"))
-    spice.run(USING, tmp_path / "three", "lane", "slow", cells=CELLS)
-    assert len(decks) == 3
-    spice.run(USING, tmp_path / "four", "lane", "typical", cells=CELLS.replace("2k", "3k"))
-    assert len(decks) == 3
-
-
-def test_a_failed_run_is_not_kept(monkeypatch, tmp_path):
-    decks = fake_ngspice(monkeypatch, [STALLED, STALLED, GOOD])
+def test_an_earlier_run_leaves_no_result_behind(monkeypatch, tmp_path):
+    fake_ngspice(monkeypatch, [GOOD, "hold = 0.5\n"])
+    spice.run(TRANSIENT, tmp_path, "lane", "typical", cells="")
+    (tmp_path / "lane.txt").write_text("1 2\n")
     with pytest.raises(SimulationError):
-        spice.run(USING, tmp_path / "one", "lane", "typical", cells=CELLS)
-    spice.run(USING, tmp_path / "two", "lane", "typical", cells=CELLS)
-    assert len(decks) == 3
+        spice.run(TRANSIENT, tmp_path, "lane", "typical", cells="")
+    assert not (tmp_path / "lane.txt").exists()
 
 
-def test_used_cells_follow_instances_through_other_cells():
-    found = spice.used_cells(CELLS, USING)
-    assert ".subckt outer" in found and ".subckt inner" in found and "spare" not in found
+def test_a_relative_folder_is_resolved_before_use(monkeypatch, tmp_path):
+    decks = fake_ngspice(monkeypatch, [GOOD])
+    seen = []
+    simulate = spice.simulate
+    monkeypatch.setattr(spice, "simulate", lambda deck, minutes: (seen.append(deck), simulate(deck, minutes))[1])
+    monkeypatch.chdir(tmp_path)
+    spice.run(TRANSIENT, "runs/lane", "lane", "typical", cells="")
+    assert seen[0].is_absolute() and seen[0] == tmp_path / "runs" / "lane" / "lane.sp"
+    assert len(decks) == 1 and (tmp_path / "runs" / "lane" / "lane.log").exists()
 
 
-def test_the_path_of_junction_sp_does_not_change_the_key():
-    one = '* fast\n.temp -40\n.include "/one/place/analog/junction.sp"\n'
-    other = '* fast\n.temp -40\n.include "/another/copy/analog/junction.sp"\n'
-    hotter = '* fast\n.temp 125\n.include "/one/place/analog/junction.sp"\n'
-    assert spice.deck_key(one, CELLS, USING) == spice.deck_key(other, CELLS, USING)
-    assert spice.deck_key(one, CELLS, USING) != spice.deck_key(hotter, CELLS, USING)
+def test_a_folder_holding_other_files_is_refused(monkeypatch, tmp_path):
+    decks = fake_ngspice(monkeypatch, [GOOD])
+    (tmp_path / "README.md").write_text("kept\n")
+    with pytest.raises(SimulationError, match="no run wrote"):
+        spice.run(TRANSIENT, tmp_path, "lane", "typical", cells="")
+    assert (tmp_path / "README.md").read_text() == "kept\n" and not decks
