@@ -3,94 +3,113 @@
 * bias diode
 Ndiode ibias ibias vss vss nmos_rvt l=20n nfin=5 asej={5*fin_area} adej={5*fin_area} psej={5*fin_perim+end_perim} pdej={5*fin_perim+end_perim}
 
-* virtual ground
-* the loop holds virtual at the vgs of nsense, whose current sits near the zero-tempco density of slvt.
-* each set leg then carries that vgs over its resistor, so the range follows 1/R at every corner.
-Nsense hold virtual vss vss nmos_slvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perim+end_perim} pdej={1*fin_perim+end_perim} $ 4 uA, the zero-tempco density
-Ncas drive ibias hold vss nmos_lvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_perim+end_perim} pdej={2*fin_perim+end_perim} $ keeps hold near 0.13 V so drive has room up to full scale
-Nload drive mirror loadsource vdd pmos_slvt l=20n nfin=6 asej={6*fin_area} adej={6*fin_area} psej={6*fin_perim+end_perim} pdej={6*fin_perim+end_perim}
-Rloadsource vdd loadsource {16.7k*rfac}
-Npass sink drive virtual vss nmos_slvt l=20n nfin=12 asej={12*fin_area} adej={12*fin_area} psej={12*fin_perim+end_perim} pdej={12*fin_perim+end_perim} $ sized so drive stays in its window from code 1 to 127 at 125 C
-Cdrive drive vss {300f*cfac}
+* leg reference
+* each cascode holds its leg resistor at the gap between the sram and lvt thresholds at equal density,
+* about 150 mV, which moves by a few mV over process and temperature, so the range follows neither the
+* corner nor rfac
+Rgate vdd gate {140k*rfac}
+Ngate gate gate vss vss nmos_sram l=20n nfin=25 asej={25*fin_area} adej={25*fin_area} psej={25*fin_perim+end_perim} pdej={25*fin_perim+end_perim} $ 0.1 uA a fin, the density of the cascodes
 
-* magnitude legs
-Nbit6 leg6 t6 vss vss nmos_sram l=20n nfin=64 asej={64*fin_area} adej={64*fin_area} psej={64*fin_perim+end_perim} pdej={64*fin_perim+end_perim} $ high vt keeps the clear legs' leakage below 0.1 LSB at 125 C
-Nbit5 leg5 t5 vss vss nmos_sram l=20n nfin=32 asej={32*fin_area} adej={32*fin_area} psej={32*fin_perim+end_perim} pdej={32*fin_perim+end_perim}
-Nbit4 leg4 t4 vss vss nmos_sram l=20n nfin=16 asej={16*fin_area} adej={16*fin_area} psej={16*fin_perim+end_perim} pdej={16*fin_perim+end_perim}
-Nbit3 leg3 t3 vss vss nmos_sram l=20n nfin=8 asej={8*fin_area} adej={8*fin_area} psej={8*fin_perim+end_perim} pdej={8*fin_perim+end_perim}
-Nbit2 leg2 t2 vss vss nmos_sram l=20n nfin=4 asej={4*fin_area} adej={4*fin_area} psej={4*fin_perim+end_perim} pdej={4*fin_perim+end_perim}
-Nbit1 leg1 t1 vss vss nmos_sram l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_perim+end_perim} pdej={2*fin_perim+end_perim}
-Nbit0 leg0 t0 vss vss nmos_sram l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perim+end_perim} pdej={1*fin_perim+end_perim}
-Rbit6 virtual leg6 {46.875k*rfac}
-Rbit5 virtual leg5 {93.75k*rfac}
-Rbit4 virtual leg4 {187.5k*rfac}
-Rbit3 virtual leg3 {375k*rfac}
-Rbit2 virtual leg2 {750k*rfac}
-Rbit1 virtual leg1 {1.5meg*rfac}
-Rbit0 virtual leg0 {3meg*rfac}
+* legs, 0.1 uA a fin
+Ncas6 drain6 gate source6 vss nmos_lvt l=20n nfin=64 asej={64*fin_area} adej={64*fin_area} psej={64*fin_perim+end_perim} pdej={64*fin_perim+end_perim}
+Ncas5 drain5 gate source5 vss nmos_lvt l=20n nfin=32 asej={32*fin_area} adej={32*fin_area} psej={32*fin_perim+end_perim} pdej={32*fin_perim+end_perim}
+Ncas4 drain4 gate source4 vss nmos_lvt l=20n nfin=16 asej={16*fin_area} adej={16*fin_area} psej={16*fin_perim+end_perim} pdej={16*fin_perim+end_perim}
+Ncas3 drain3 gate source3 vss nmos_lvt l=20n nfin=8 asej={8*fin_area} adej={8*fin_area} psej={8*fin_perim+end_perim} pdej={8*fin_perim+end_perim}
+Ncas2 drain2 gate source2 vss nmos_lvt l=20n nfin=4 asej={4*fin_area} adej={4*fin_area} psej={4*fin_perim+end_perim} pdej={4*fin_perim+end_perim}
+Ncas1 drain1 gate source1 vss nmos_lvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_perim+end_perim} pdej={2*fin_perim+end_perim}
+Ncas0 drain0 gate source0 vss nmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perim+end_perim} pdej={1*fin_perim+end_perim}
+Ncasfixed drainfixed gate sourcefixed vss nmos_lvt l=20n nfin=127 asej={127*fin_area} adej={127*fin_area} psej={127*fin_perim+end_perim} pdej={127*fin_perim+end_perim} $ 127 units, always on bus a
+Rleg6 source6 vss {23.0469k*rfac}
+Rleg5 source5 vss {46.0938k*rfac}
+Rleg4 source4 vss {92.1875k*rfac}
+Rleg3 source3 vss {184.375k*rfac}
+Rleg2 source2 vss {368.75k*rfac}
+Rleg1 source1 vss {737.5k*rfac}
+Rleg0 source0 vss {1.475meg*rfac}
+Rfixed sourcefixed vss {11.6142k*rfac}
+Npassfixed drainfixed vss busa vdd pmos_sram l=20n nfin=64 asej={64*fin_area} adej={64*fin_area} psej={64*fin_perim+end_perim} pdej={64*fin_perim+end_perim} $ a copy of a b-side sign switch, so the fixed leg's drain sits with the b legs' at code zero
+
+* steering
+* a set bit steers its leg to bus a and a clear one to bus b, so the total current never changes
+Nsteera6 busa t6 drain6 vss nmos_slvt l=20n nfin=128 asej={128*fin_area} adej={128*fin_area} psej={128*fin_perim+end_perim} pdej={128*fin_perim+end_perim} $ two fins a unit keep the switch in triode with bus a near the top of its range
+Nsteera5 busa t5 drain5 vss nmos_slvt l=20n nfin=64 asej={64*fin_area} adej={64*fin_area} psej={64*fin_perim+end_perim} pdej={64*fin_perim+end_perim}
+Nsteera4 busa t4 drain4 vss nmos_slvt l=20n nfin=32 asej={32*fin_area} adej={32*fin_area} psej={32*fin_perim+end_perim} pdej={32*fin_perim+end_perim}
+Nsteera3 busa t3 drain3 vss nmos_slvt l=20n nfin=16 asej={16*fin_area} adej={16*fin_area} psej={16*fin_perim+end_perim} pdej={16*fin_perim+end_perim}
+Nsteera2 busa t2 drain2 vss nmos_slvt l=20n nfin=8 asej={8*fin_area} adej={8*fin_area} psej={8*fin_perim+end_perim} pdej={8*fin_perim+end_perim}
+Nsteera1 busa t1 drain1 vss nmos_slvt l=20n nfin=4 asej={4*fin_area} adej={4*fin_area} psej={4*fin_perim+end_perim} pdej={4*fin_perim+end_perim}
+Nsteera0 busa t0 drain0 vss nmos_slvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_perim+end_perim} pdej={2*fin_perim+end_perim}
+Nsteerb6 drain6 t6 busb vdd pmos_sram l=20n nfin=16 asej={16*fin_area} adej={16*fin_area} psej={16*fin_perim+end_perim} pdej={16*fin_perim+end_perim} $ sram at a quarter fin a unit keeps the leakage of the set legs' switches small at 125 C, with bus b near vdd
+Nsteerb5 drain5 t5 busb vdd pmos_sram l=20n nfin=8 asej={8*fin_area} adej={8*fin_area} psej={8*fin_perim+end_perim} pdej={8*fin_perim+end_perim}
+Nsteerb4 drain4 t4 busb vdd pmos_sram l=20n nfin=4 asej={4*fin_area} adej={4*fin_area} psej={4*fin_perim+end_perim} pdej={4*fin_perim+end_perim}
+Nsteerb3 drain3 t3 busb vdd pmos_sram l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_perim+end_perim} pdej={2*fin_perim+end_perim}
+Nsteerb2 drain2 t2 busb vdd pmos_sram l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perim+end_perim} pdej={1*fin_perim+end_perim}
+Nsteerb1 drain1 t1 busb vdd pmos_sram l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perim+end_perim} pdej={1*fin_perim+end_perim}
+Nsteerb0 drain0 t0 busb vdd pmos_sram l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perim+end_perim} pdej={1*fin_perim+end_perim}
 
 * sign
-Nsignp refp t7 sink vss nmos_slvt l=20n nfin=32 asej={32*fin_area} adej={32*fin_area} psej={32*fin_perim+end_perim} pdej={32*fin_perim+end_perim}
-Nsignn sink t7 refn vdd pmos_rvt l=20n nfin=32 asej={32*fin_area} adej={32*fin_area} psej={32*fin_perim+end_perim} pdej={32*fin_perim+end_perim} $ rvt, an slvt switch leaks about 3 LSB at 125 C with refn high
+* bus a carries the fixed leg and the set bits, so it is always the low side, and it goes to refn for a
+* positive code
+Ninvn t7b t7 vss vss nmos_lvt l=20n nfin=4 asej={4*fin_area} adej={4*fin_area} psej={4*fin_perim+end_perim} pdej={4*fin_perim+end_perim} $ sized for the 320 fins of sign switches on t7b
+Ninvp t7b t7 vdd vdd pmos_lvt l=20n nfin=4 asej={4*fin_area} adej={4*fin_area} psej={4*fin_perim+end_perim} pdej={4*fin_perim+end_perim}
+Nsignan refn t7b busa vss nmos_slvt l=20n nfin=256 asej={256*fin_area} adej={256*fin_area} psej={256*fin_perim+end_perim} pdej={256*fin_perim+end_perim} $ a few mV of drop at 25 uA, more fins would only load bus a and slow the settling
+Nsignap refp t7 busa vss nmos_slvt l=20n nfin=256 asej={256*fin_area} adej={256*fin_area} psej={256*fin_perim+end_perim} pdej={256*fin_perim+end_perim}
+Nsignbp busb t7 refp vdd pmos_sram l=20n nfin=64 asej={64*fin_area} adej={64*fin_area} psej={64*fin_perim+end_perim} pdej={64*fin_perim+end_perim} $ as large as npassfixed, which copies it
+Nsignbn busb t7b refn vdd pmos_sram l=20n nfin=64 asej={64*fin_area} adej={64*fin_area} psej={64*fin_perim+end_perim} pdej={64*fin_perim+end_perim}
 
 * loads
-Rloadp top refp {24k*rfac}
-Rloadn top refn {24k*rfac}
+Rloadp top refp {10k*rfac} $ 1 mV a unit
+Rloadn top refn {10k*rfac}
 Rsensep refp sense {1meg*rfac}
 Rsensen refn sense {1meg*rfac}
-Rbleed top vss {50k*rfac} $ keeps ntop conducting at code zero, above its leakage at fast and 125 C
-Ckp refp vss {100f*cfac} $ holds the threshold against slicer kickback
-Ckn refn vss {100f*cfac}
+Ckp refp vss {70f*cfac} $ holds the threshold against slicer kickback, more would slow the settling
+Ckn refn vss {70f*cfac}
 
 * target
-* a copy of the summer's reference, so the target follows the same main-pair replica
-* the tap sits 1% nearer vdd than the summer's, because the summer output settles a few mV above its own reference
-Npairrep vdd vdd base vss nmos_lvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_perim+end_perim} pdej={2*fin_perim+end_perim}
-Rtargetupper vdd target {97k*rfac}
-Rtargetlower target base {103k*rfac}
-Nbasesink base ibias vss vss nmos_rvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_perim+end_perim} pdej={2*fin_perim+end_perim}
+* a copy of the summer's reference at the same density, tapped nearer vdd than the summer's because the
+* summer output settles a few mV above its own reference
+Npairrep vdd vdd base vss nmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perim+end_perim} pdej={1*fin_perim+end_perim}
+Rtargetupper vdd target {192k*rfac}
+Rtargetlower target base {208k*rfac}
+Nbasesink base ibias vss vss nmos_rvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perim+end_perim} pdej={1*fin_perim+end_perim}
 
 * common-mode loop
-* the selected side pulls its output down, so ntop lifts top until the output common mode matches target.
-Ntop top control vdd vdd pmos_rvt l=20n nfin=32 asej={32*fin_area} adej={32*fin_area} psej={32*fin_perim+end_perim} pdej={32*fin_perim+end_perim}
-Czero control zero {1.5p*cfac} $ miller pole around ntop, the resistor moves its zero into the left half plane
-Rzero zero top {50k*rfac}
-Ninp error sense tail vss nmos_sram l=20n nfin=4 asej={4*fin_area} adej={4*fin_area} psej={4*fin_perim+end_perim} pdej={4*fin_perim+end_perim} $ high vt drops the tail, so error can fall to what ngain needs at fast and 125 C
-Ninn mirror target tail vss nmos_sram l=20n nfin=4 asej={4*fin_area} adej={4*fin_area} psej={4*fin_perim+end_perim} pdej={4*fin_perim+end_perim}
+* the code moves no common mode, so the loop only follows process, supply and temperature
+Ntop top control vdd vdd pmos_slvt l=20n nfin=96 asej={96*fin_area} adej={96*fin_area} psej={96*fin_perim+end_perim} pdej={96*fin_perim+end_perim} $ reaches the 9 mV drop of fast, 125 C and 0.665 V
+Ninp mirror sense tail vss nmos_lvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_perim+end_perim} pdej={2*fin_perim+end_perim} $ lvt inputs and slvt mirror leave the inputs 0.2 V of drain room at slow
+Ninn control target tail vss nmos_lvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_perim+end_perim} pdej={2*fin_perim+end_perim}
 Ntail tail ibias vss vss nmos_rvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perim+end_perim} pdej={1*fin_perim+end_perim}
-Nmirror mirror mirror mirrorsource vdd pmos_slvt l=20n nfin=4 asej={4*fin_area} adej={4*fin_area} psej={4*fin_perim+end_perim} pdej={4*fin_perim+end_perim}
-Nout error mirror outsource vdd pmos_slvt l=20n nfin=4 asej={4*fin_area} adej={4*fin_area} psej={4*fin_perim+end_perim} pdej={4*fin_perim+end_perim}
-Rmirrorsource vdd mirrorsource {25k*rfac}
-Routsource vdd outsource {25k*rfac}
-Ngain control error gainsource vss nmos_sram l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perim+end_perim} pdej={1*fin_perim+end_perim}
-Rgainsource gainsource vss {270k*rfac} $ lowers the second stage gm so the miller loop stays stable
-Rgain vdd control {800k*rfac}
+Nmirror mirror mirror vdd vdd pmos_slvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_perim+end_perim} pdej={2*fin_perim+end_perim}
+Nout control mirror vdd vdd pmos_slvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_perim+end_perim} pdej={2*fin_perim+end_perim}
+Ccontrol control vdd {200f*cfac} $ dominant pole of the loop
 
 * wire load
-C1 hold vss {0.15f*wire}
-C2 drive vss {0.15f*wire}
-C3 loadsource vss {0.15f*wire}
-C4 virtual vss {0.15f*wire}
-C5 sink vss {0.15f*wire}
-C6 leg6 vss {0.15f*wire}
-C7 leg5 vss {0.15f*wire}
-C8 leg4 vss {0.15f*wire}
-C9 leg3 vss {0.15f*wire}
-C10 leg2 vss {0.15f*wire}
-C11 leg1 vss {0.15f*wire}
-C12 leg0 vss {0.15f*wire}
-C13 refp vss {0.15f*wire}
-C14 refn vss {0.15f*wire}
-C15 top vss {0.15f*wire}
-C16 sense vss {0.15f*wire}
-C17 control vss {0.15f*wire}
-C18 zero vss {0.15f*wire}
-C19 target vss {0.15f*wire}
-C20 tail vss {0.15f*wire}
-C21 mirror vss {0.15f*wire}
-C22 error vss {0.15f*wire}
-C23 mirrorsource vss {0.15f*wire}
-C24 outsource vss {0.15f*wire}
-C25 gainsource vss {0.15f*wire}
+C1 gate vss {0.15f*wire}
+C2 drain6 vss {0.15f*wire}
+C3 drain5 vss {0.15f*wire}
+C4 drain4 vss {0.15f*wire}
+C5 drain3 vss {0.15f*wire}
+C6 drain2 vss {0.15f*wire}
+C7 drain1 vss {0.15f*wire}
+C8 drain0 vss {0.15f*wire}
+C9 source6 vss {0.15f*wire}
+C10 source5 vss {0.15f*wire}
+C11 source4 vss {0.15f*wire}
+C12 source3 vss {0.15f*wire}
+C13 source2 vss {0.15f*wire}
+C14 source1 vss {0.15f*wire}
+C15 source0 vss {0.15f*wire}
+C16 drainfixed vss {0.15f*wire}
+C17 sourcefixed vss {0.15f*wire}
+C18 busa vss {0.15f*wire}
+C19 busb vss {0.15f*wire}
+C20 t7b vss {0.15f*wire}
+C21 refp vss {0.15f*wire}
+C22 refn vss {0.15f*wire}
+C23 top vss {0.15f*wire}
+C24 sense vss {0.15f*wire}
+C25 target vss {0.15f*wire}
 C26 base vss {0.15f*wire}
+C27 control vss {0.15f*wire}
+C28 mirror vss {0.15f*wire}
+C29 tail vss {0.15f*wire}
 .ends

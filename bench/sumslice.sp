@@ -191,12 +191,12 @@ Verror0 ecode0 0 {vdd*bit(error,0)}
 
 * the dac loops start near their operating point, which keeps the op off source stepping
 .options noopiter
-.nodeset v(xdacplus.virtual)=0.26 v(xdacplus.drive)=0.4 v(xdacplus.hold)=0.12 v(xdacplus.top)=0.6
-.nodeset v(xdacplus.control)=0.45 v(xdacplus.error)=0.45 v(xdacplus.mirror)=0.46 v(xdacplus.tail)=0.22
-.nodeset v(xdacminus.virtual)=0.26 v(xdacminus.drive)=0.4 v(xdacminus.hold)=0.12 v(xdacminus.top)=0.6
-.nodeset v(xdacminus.control)=0.45 v(xdacminus.error)=0.45 v(xdacminus.mirror)=0.46 v(xdacminus.tail)=0.22
-.nodeset v(xdacerror.virtual)=0.26 v(xdacerror.drive)=0.4 v(xdacerror.hold)=0.12 v(xdacerror.top)=0.6
-.nodeset v(xdacerror.control)=0.45 v(xdacerror.error)=0.45 v(xdacerror.mirror)=0.46 v(xdacerror.tail)=0.22
+.nodeset v(xdacplus.gate)=0.33 v(xdacplus.top)=0.68 v(xdacplus.control)=0.47
+.nodeset v(xdacplus.mirror)=0.49 v(xdacplus.tail)=0.28
+.nodeset v(xdacminus.gate)=0.33 v(xdacminus.top)=0.68 v(xdacminus.control)=0.47
+.nodeset v(xdacminus.mirror)=0.49 v(xdacminus.tail)=0.28
+.nodeset v(xdacerror.gate)=0.33 v(xdacerror.top)=0.68 v(xdacerror.control)=0.47
+.nodeset v(xdacerror.mirror)=0.49 v(xdacerror.tail)=0.28
 
 .control
 let half = vddc/2
@@ -259,6 +259,9 @@ set corrections = ( 0 0 0 0 0 0 )
 foreach pass 1 2
   reset
   tran 0.5p 1.85n
+  let tend = time[length(time)-1]
+  echo "sim_stop = 1.85e-9"
+  echo "sim_end = $&tend"
   let sampled = v(sump) - v(sumn) - v(plusrefp) + v(plusrefn)
   foreach case 1 2 3 4 5 6
     let bit = $case + 2
@@ -277,6 +280,9 @@ foreach pass 1 2
 end
 reset
 tran 0.5p 1.85n
+let tend = time[length(time)-1]
+echo "sim_stop = 1.85e-9"
+echo "sim_end = $&tend"
 let sampled = v(sump) - v(sumn) - v(plusrefp) + v(plusrefn)
 
 * clock to q and mux delay of each bit, to the later rail of each pair
@@ -386,6 +392,9 @@ alterparam selstart = 0
 alterparam selmove = 1
 reset
 tran 0.5p 1.55n
+let tend = time[length(time)-1]
+echo "sim_stop = 1.55e-9"
+echo "sim_end = $&tend"
 let sampled = v(sump) - v(sumn)
 let tapinput = v(dp) - v(dn)
 foreach step 1 2

@@ -110,43 +110,26 @@ keeps more drain-source voltage there.
 Threshold DAC common mode
 -------------------------
 
-The DAC's output common mode less the summer output common mode, from the schematic. The code
-sweep of ``bench/thdac_tb.sp`` (257 codes, one slicer as the load, one rx_sum_data with its inputs
-at ``vdd`` - 140 mV for the reference) was run at the three corners with
-``python3 model/spice.py bench/thdac_tb.sp --corner CORNER``:
+The threshold DAC steers a constant current between refp and refn, so its output common mode does
+not move with the code, and a slow loop centres it on a copy of the summer's reference. The DAC's
+output common mode less the summer output common mode, from the schematic sweep of
+``bench/thdac_tb.sp`` over every code (``python3 model/spice.py bench/thdac_tb.sp --corner CORNER``,
+with ``--temp``, ``--vdd`` and ``--param`` for the crossed cases):
 
-=========  ========  ===============  ==========  ===============  ========================
-Corner     LSB (mV)  Range (mV)       INL (LSB)   Offset (mV)      DAC supply, most (uA)
-=========  ========  ===============  ==========  ===============  ========================
-typical    2.00      -254.0, +254.0   0.10        -4.2 to -3.0     42.3
-slow       1.96      -249.2, +249.7   0.32        -2.0 to +0.6     37.8
-fast       1.99      -252.7, +252.7   0.09        -4.3 to -3.7     47.9
-=========  ========  ===============  ==========  ===============  ========================
+=========================  ==============  ========================
+Case                       Offset (mV)     DAC supply, most (uA)
+=========================  ==============  ========================
+typical                    +0.5 to +0.7    38.3
+slow                       +2.5 to +3.1    34.9
+fast                       -0.2 to -0.1    43.5
+fast, 125 C, 0.665 V       -8.2 to -7.0    44.7
+fast, rfac 1.15, cfac 1.1  +0.4 to +0.5    34.8
+slow, -40 C                -0.9 to -0.9    32.8
+=========================  ==============  ========================
 
-The crossed cases were taken from the same circuit with two operating points, at code 0 and at
-code +127, in place of the sweep. That one-point deck was a design aid and is not kept.
-
-=========  ======  =======  ======  =============  ===============
-Corner     Temp    Supply   rfac    Code 0 (mV)    Code 127 (mV)
-=========  ======  =======  ======  =============  ===============
-typical    -40     0.70     1.00    -4.9           -5.6
-typical    25      0.70     1.00    -3.0           -4.2
-slow       -40     0.665    1.15    -7.8           -8.7
-slow       125     0.665    1.15    0.6            -2.0
-fast       -40     0.735    0.85    -3.7           -4.3
-fast       125     0.735    0.85    8.4            3.6
-fast       125     0.665    0.85    2.6            -0.4
-fast       125     0.665    1.15    2.4            0.0
-fast       125     0.735    1.15    9.0            4.2
-fast       -40     0.735    1.15    -3.7           -4.2
-slow       125     0.665    0.85    0.7            -3.2
-slow       -40     0.665    0.85    -8.2           -9.5
-typical    125     0.665    1.15    1.8            -0.6
-=========  ======  =======  ======  =============  ===============
-
-The offset stays within +-10 mV everywhere. With the old target and loop it was 20.5 mV at
-typical, 125 C and 125.8 mV at fast, 125 C (code 0, same method), because the DAC's loop ran out
-of range there. The 50k bleed adds about 8 uA to each DAC.
+The offset stays within +-10 mV at every case run. The DAC drawn before this one drew its code
+current from one side only, so its common mode moved with the code; its figures are in the history
+of this file. ``doc/notes/thdac.rst`` gives the LSB, range and linearity of the present DAC.
 
 Not run
 -------
