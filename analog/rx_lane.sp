@@ -79,8 +79,12 @@ Xdmde dep ckd ckdb ckd ckdb ck2 ck4 de0 de1 de2 de3 vddd vss rx_demux
 Xdmdo dop ckdb ckd ckd ckdb ck2 ck4 do0 do1 do2 do3 vddd vss rx_demux
 Xdmxe xep ckd ckdb ckd ckdb ck2 ck4 xe0 xe1 xe2 xe3 vddd vss rx_demux
 Xdmxo xop ckdb ckd ckd ckdb ck2 ck4 xo0 xo1 xo2 xo3 vddd vss rx_demux
-Xdmee qeep ckd ckdb ckd ckdb ck2 ck4 ee0 ee1 ee2 ee3 vddd vss rx_demux
-Xdmeo qeop ckdb ckd ckd ckdb ck2 ck4 eo0 eo1 eo2 eo3 vddd vss rx_demux
+Xdmee heep ckd ckdb ckd ckdb ck2 ck4 ee0 ee1 ee2 ee3 vddd vss rx_demux
+Xdmeo heop ckdb ckd ckd ckdb ck2 ck4 eo0 eo1 eo2 eo3 vddd vss rx_demux
+
+* error slicers to their demultiplexers
+Xhee qeep heep vdd vss rx_holdbuf
+Xheo qeop heop vdd vss rx_holdbuf
 
 * wire load
 Cw1 vcm vss {0.15f*wire}
@@ -138,6 +142,8 @@ Cw52 qxpop vss {0.15f*wire}
 Cw53 qxpon vss {0.15f*wire}
 Cw54 qxmop vss {0.15f*wire}
 Cw55 qxmon vss {0.15f*wire}
+Cw56 heep vss {0.15f*wire}
+Cw57 heop vss {0.15f*wire}
 Cw56 dep vss {0.15f*wire}
 Cw57 den vss {0.15f*wire}
 Cw58 r1ep vss {0.15f*wire}

@@ -98,41 +98,95 @@ Vd_edge_270 ds_edge_270 0 pwl(
 + {td+1.1265e-08} {0*vdd} {td+1.1450e-08} {0*vdd} {td+1.1465e-08} {1*vdd} {td+1.1650e-08} {1*vdd}
 + {td+1.1665e-08} {0*vdd} {td+1.1850e-08} {0*vdd} {td+1.1865e-08} {1*vdd})
 Rd_edge_270 ds_edge_270 d_edge_270 200
-Vd_error_even ds_error_even 0 pwl(
-+ 0 0 {td+3.0000e-10} {0*vdd} {td+3.1500e-10} {1*vdd} {td+9.0000e-10} {1*vdd}
-+ {td+9.1500e-10} {0*vdd} {td+1.1000e-09} {0*vdd} {td+1.1150e-09} {1*vdd} {td+1.5000e-09} {1*vdd}
-+ {td+1.5150e-09} {0*vdd} {td+2.1000e-09} {0*vdd} {td+2.1150e-09} {1*vdd} {td+2.5000e-09} {1*vdd}
-+ {td+2.5150e-09} {0*vdd} {td+2.7000e-09} {0*vdd} {td+2.7150e-09} {1*vdd} {td+2.9000e-09} {1*vdd}
-+ {td+2.9150e-09} {0*vdd} {td+3.3000e-09} {0*vdd} {td+3.3150e-09} {1*vdd} {td+3.5000e-09} {1*vdd}
-+ {td+3.5150e-09} {0*vdd} {td+3.7000e-09} {0*vdd} {td+3.7150e-09} {1*vdd} {td+4.3000e-09} {1*vdd}
-+ {td+4.3150e-09} {0*vdd} {td+4.5000e-09} {0*vdd} {td+4.5150e-09} {1*vdd} {td+5.1000e-09} {1*vdd}
-+ {td+5.1150e-09} {0*vdd} {td+5.5000e-09} {0*vdd} {td+5.5150e-09} {1*vdd} {td+5.9000e-09} {1*vdd}
-+ {td+5.9150e-09} {0*vdd} {td+6.3000e-09} {0*vdd} {td+6.3150e-09} {1*vdd} {td+6.5000e-09} {1*vdd}
-+ {td+6.5150e-09} {0*vdd} {td+6.7000e-09} {0*vdd} {td+6.7150e-09} {1*vdd} {td+6.9000e-09} {1*vdd}
-+ {td+6.9150e-09} {0*vdd} {td+7.1000e-09} {0*vdd} {td+7.1150e-09} {1*vdd} {td+7.3000e-09} {1*vdd}
-+ {td+7.3150e-09} {0*vdd} {td+7.5000e-09} {0*vdd} {td+7.5150e-09} {1*vdd} {td+8.9000e-09} {1*vdd}
-+ {td+8.9150e-09} {0*vdd} {td+1.0100e-08} {0*vdd} {td+1.0115e-08} {1*vdd} {td+1.0300e-08} {1*vdd}
-+ {td+1.0315e-08} {0*vdd} {td+1.1300e-08} {0*vdd} {td+1.1315e-08} {1*vdd} {td+1.1700e-08} {1*vdd}
-+ {td+1.1715e-08} {0*vdd} {td+1.2500e-08} {0*vdd} {td+1.2515e-08} {1*vdd} {td+1.2700e-08} {1*vdd}
-+ {td+1.2715e-08} {0*vdd} {td+1.2900e-08} {0*vdd} {td+1.2915e-08} {1*vdd})
-Rd_error_even ds_error_even d_error_even 200
-Vd_error_odd ds_error_odd 0 pwl(
-+ 0 0 {td+4.0000e-10} {0*vdd} {td+4.1500e-10} {1*vdd} {td+1.0000e-09} {1*vdd}
-+ {td+1.0150e-09} {0*vdd} {td+1.4000e-09} {0*vdd} {td+1.4150e-09} {1*vdd} {td+1.8000e-09} {1*vdd}
-+ {td+1.8150e-09} {0*vdd} {td+2.2000e-09} {0*vdd} {td+2.2150e-09} {1*vdd} {td+2.4000e-09} {1*vdd}
-+ {td+2.4150e-09} {0*vdd} {td+2.6000e-09} {0*vdd} {td+2.6150e-09} {1*vdd} {td+2.8000e-09} {1*vdd}
-+ {td+2.8150e-09} {0*vdd} {td+3.0000e-09} {0*vdd} {td+3.0150e-09} {1*vdd} {td+3.2000e-09} {1*vdd}
-+ {td+3.2150e-09} {0*vdd} {td+3.4000e-09} {0*vdd} {td+3.4150e-09} {1*vdd} {td+4.8000e-09} {1*vdd}
-+ {td+4.8150e-09} {0*vdd} {td+6.0000e-09} {0*vdd} {td+6.0150e-09} {1*vdd} {td+6.2000e-09} {1*vdd}
-+ {td+6.2150e-09} {0*vdd} {td+7.2000e-09} {0*vdd} {td+7.2150e-09} {1*vdd} {td+7.6000e-09} {1*vdd}
-+ {td+7.6150e-09} {0*vdd} {td+8.4000e-09} {0*vdd} {td+8.4150e-09} {1*vdd} {td+8.6000e-09} {1*vdd}
-+ {td+8.6150e-09} {0*vdd} {td+8.8000e-09} {0*vdd} {td+8.8150e-09} {1*vdd} {td+9.0000e-09} {1*vdd}
-+ {td+9.0150e-09} {0*vdd} {td+9.6000e-09} {0*vdd} {td+9.6150e-09} {1*vdd} {td+1.0400e-08} {1*vdd}
-+ {td+1.0415e-08} {0*vdd} {td+1.0800e-08} {0*vdd} {td+1.0815e-08} {1*vdd} {td+1.1000e-08} {1*vdd}
-+ {td+1.1015e-08} {0*vdd} {td+1.1600e-08} {0*vdd} {td+1.1615e-08} {1*vdd} {td+1.1800e-08} {1*vdd}
-+ {td+1.1815e-08} {0*vdd} {td+1.2000e-08} {0*vdd} {td+1.2015e-08} {1*vdd} {td+1.2400e-08} {1*vdd}
-+ {td+1.2415e-08} {0*vdd} {td+1.2800e-08} {0*vdd} {td+1.2815e-08} {1*vdd})
-Rd_error_odd ds_error_odd d_error_odd 200
+
+* error slicers, each fed from 200 ohm like the summer, its full linear swing against a zero
+* threshold, so it resolves as fast as it can in the lane
+.param vcs={vdd-0.155}
+Vref vref 0 {vcs}
+Vinp_error_even sinp_error_even 0 pwl(
++ 0 {vcs-0.085} 1.9750e-10 {vcs-0.085} 2.1750e-10 {vcs+0.085} 7.9750e-10 {vcs+0.085}
++ 8.1750e-10 {vcs-0.085} 9.9750e-10 {vcs-0.085} 1.0175e-09 {vcs+0.085} 1.3975e-09 {vcs+0.085}
++ 1.4175e-09 {vcs-0.085} 1.9975e-09 {vcs-0.085} 2.0175e-09 {vcs+0.085} 2.3975e-09 {vcs+0.085}
++ 2.4175e-09 {vcs-0.085} 2.5975e-09 {vcs-0.085} 2.6175e-09 {vcs+0.085} 2.7975e-09 {vcs+0.085}
++ 2.8175e-09 {vcs-0.085} 3.1975e-09 {vcs-0.085} 3.2175e-09 {vcs+0.085} 3.3975e-09 {vcs+0.085}
++ 3.4175e-09 {vcs-0.085} 3.5975e-09 {vcs-0.085} 3.6175e-09 {vcs+0.085} 4.1975e-09 {vcs+0.085}
++ 4.2175e-09 {vcs-0.085} 4.3975e-09 {vcs-0.085} 4.4175e-09 {vcs+0.085} 4.9975e-09 {vcs+0.085}
++ 5.0175e-09 {vcs-0.085} 5.3975e-09 {vcs-0.085} 5.4175e-09 {vcs+0.085} 5.7975e-09 {vcs+0.085}
++ 5.8175e-09 {vcs-0.085} 6.1975e-09 {vcs-0.085} 6.2175e-09 {vcs+0.085} 6.3975e-09 {vcs+0.085}
++ 6.4175e-09 {vcs-0.085} 6.5975e-09 {vcs-0.085} 6.6175e-09 {vcs+0.085} 6.7975e-09 {vcs+0.085}
++ 6.8175e-09 {vcs-0.085} 6.9975e-09 {vcs-0.085} 7.0175e-09 {vcs+0.085} 7.1975e-09 {vcs+0.085}
++ 7.2175e-09 {vcs-0.085} 7.3975e-09 {vcs-0.085} 7.4175e-09 {vcs+0.085} 8.7975e-09 {vcs+0.085}
++ 8.8175e-09 {vcs-0.085} 9.9975e-09 {vcs-0.085} 1.0018e-08 {vcs+0.085} 1.0198e-08 {vcs+0.085}
++ 1.0218e-08 {vcs-0.085} 1.1198e-08 {vcs-0.085} 1.1218e-08 {vcs+0.085} 1.1598e-08 {vcs+0.085}
++ 1.1618e-08 {vcs-0.085} 1.2398e-08 {vcs-0.085} 1.2418e-08 {vcs+0.085} 1.2598e-08 {vcs+0.085}
++ 1.2618e-08 {vcs-0.085} 1.2798e-08 {vcs-0.085} 1.2818e-08 {vcs+0.085})
+Rinp_error_even sinp_error_even inp_error_even 200
+Vinn_error_even sinn_error_even 0 pwl(
++ 0 {vcs+0.085} 1.9750e-10 {vcs+0.085} 2.1750e-10 {vcs-0.085} 7.9750e-10 {vcs-0.085}
++ 8.1750e-10 {vcs+0.085} 9.9750e-10 {vcs+0.085} 1.0175e-09 {vcs-0.085} 1.3975e-09 {vcs-0.085}
++ 1.4175e-09 {vcs+0.085} 1.9975e-09 {vcs+0.085} 2.0175e-09 {vcs-0.085} 2.3975e-09 {vcs-0.085}
++ 2.4175e-09 {vcs+0.085} 2.5975e-09 {vcs+0.085} 2.6175e-09 {vcs-0.085} 2.7975e-09 {vcs-0.085}
++ 2.8175e-09 {vcs+0.085} 3.1975e-09 {vcs+0.085} 3.2175e-09 {vcs-0.085} 3.3975e-09 {vcs-0.085}
++ 3.4175e-09 {vcs+0.085} 3.5975e-09 {vcs+0.085} 3.6175e-09 {vcs-0.085} 4.1975e-09 {vcs-0.085}
++ 4.2175e-09 {vcs+0.085} 4.3975e-09 {vcs+0.085} 4.4175e-09 {vcs-0.085} 4.9975e-09 {vcs-0.085}
++ 5.0175e-09 {vcs+0.085} 5.3975e-09 {vcs+0.085} 5.4175e-09 {vcs-0.085} 5.7975e-09 {vcs-0.085}
++ 5.8175e-09 {vcs+0.085} 6.1975e-09 {vcs+0.085} 6.2175e-09 {vcs-0.085} 6.3975e-09 {vcs-0.085}
++ 6.4175e-09 {vcs+0.085} 6.5975e-09 {vcs+0.085} 6.6175e-09 {vcs-0.085} 6.7975e-09 {vcs-0.085}
++ 6.8175e-09 {vcs+0.085} 6.9975e-09 {vcs+0.085} 7.0175e-09 {vcs-0.085} 7.1975e-09 {vcs-0.085}
++ 7.2175e-09 {vcs+0.085} 7.3975e-09 {vcs+0.085} 7.4175e-09 {vcs-0.085} 8.7975e-09 {vcs-0.085}
++ 8.8175e-09 {vcs+0.085} 9.9975e-09 {vcs+0.085} 1.0018e-08 {vcs-0.085} 1.0198e-08 {vcs-0.085}
++ 1.0218e-08 {vcs+0.085} 1.1198e-08 {vcs+0.085} 1.1218e-08 {vcs-0.085} 1.1598e-08 {vcs-0.085}
++ 1.1618e-08 {vcs+0.085} 1.2398e-08 {vcs+0.085} 1.2418e-08 {vcs-0.085} 1.2598e-08 {vcs-0.085}
++ 1.2618e-08 {vcs+0.085} 1.2798e-08 {vcs+0.085} 1.2818e-08 {vcs-0.085})
+Rinn_error_even sinn_error_even inn_error_even 200
+Rrefp_error_even vref refp_error_even 200
+Rrefn_error_even vref refn_error_even 200
+Xs_error_even inp_error_even inn_error_even refp_error_even refn_error_even ckd qp_error_even qn_error_even vdd 0 rx_slicer
+Xh_error_even qp_error_even d_error_even vdd 0 rx_holdbuf
+Cqp_error_even qp_error_even 0 {0.15f*wire}
+Cqn_error_even qn_error_even 0 {0.15f*wire}
+Cd_error_even d_error_even 0 {0.15f*wire}
+Vinp_error_odd sinp_error_odd 0 pwl(
++ 0 {vcs-0.085} 2.9750e-10 {vcs-0.085} 3.1750e-10 {vcs+0.085} 8.9750e-10 {vcs+0.085}
++ 9.1750e-10 {vcs-0.085} 1.2975e-09 {vcs-0.085} 1.3175e-09 {vcs+0.085} 1.6975e-09 {vcs+0.085}
++ 1.7175e-09 {vcs-0.085} 2.0975e-09 {vcs-0.085} 2.1175e-09 {vcs+0.085} 2.2975e-09 {vcs+0.085}
++ 2.3175e-09 {vcs-0.085} 2.4975e-09 {vcs-0.085} 2.5175e-09 {vcs+0.085} 2.6975e-09 {vcs+0.085}
++ 2.7175e-09 {vcs-0.085} 2.8975e-09 {vcs-0.085} 2.9175e-09 {vcs+0.085} 3.0975e-09 {vcs+0.085}
++ 3.1175e-09 {vcs-0.085} 3.2975e-09 {vcs-0.085} 3.3175e-09 {vcs+0.085} 4.6975e-09 {vcs+0.085}
++ 4.7175e-09 {vcs-0.085} 5.8975e-09 {vcs-0.085} 5.9175e-09 {vcs+0.085} 6.0975e-09 {vcs+0.085}
++ 6.1175e-09 {vcs-0.085} 7.0975e-09 {vcs-0.085} 7.1175e-09 {vcs+0.085} 7.4975e-09 {vcs+0.085}
++ 7.5175e-09 {vcs-0.085} 8.2975e-09 {vcs-0.085} 8.3175e-09 {vcs+0.085} 8.4975e-09 {vcs+0.085}
++ 8.5175e-09 {vcs-0.085} 8.6975e-09 {vcs-0.085} 8.7175e-09 {vcs+0.085} 8.8975e-09 {vcs+0.085}
++ 8.9175e-09 {vcs-0.085} 9.4975e-09 {vcs-0.085} 9.5175e-09 {vcs+0.085} 1.0298e-08 {vcs+0.085}
++ 1.0317e-08 {vcs-0.085} 1.0698e-08 {vcs-0.085} 1.0717e-08 {vcs+0.085} 1.0898e-08 {vcs+0.085}
++ 1.0917e-08 {vcs-0.085} 1.1498e-08 {vcs-0.085} 1.1518e-08 {vcs+0.085} 1.1698e-08 {vcs+0.085}
++ 1.1718e-08 {vcs-0.085} 1.1897e-08 {vcs-0.085} 1.1917e-08 {vcs+0.085} 1.2297e-08 {vcs+0.085}
++ 1.2317e-08 {vcs-0.085} 1.2698e-08 {vcs-0.085} 1.2717e-08 {vcs+0.085})
+Rinp_error_odd sinp_error_odd inp_error_odd 200
+Vinn_error_odd sinn_error_odd 0 pwl(
++ 0 {vcs+0.085} 2.9750e-10 {vcs+0.085} 3.1750e-10 {vcs-0.085} 8.9750e-10 {vcs-0.085}
++ 9.1750e-10 {vcs+0.085} 1.2975e-09 {vcs+0.085} 1.3175e-09 {vcs-0.085} 1.6975e-09 {vcs-0.085}
++ 1.7175e-09 {vcs+0.085} 2.0975e-09 {vcs+0.085} 2.1175e-09 {vcs-0.085} 2.2975e-09 {vcs-0.085}
++ 2.3175e-09 {vcs+0.085} 2.4975e-09 {vcs+0.085} 2.5175e-09 {vcs-0.085} 2.6975e-09 {vcs-0.085}
++ 2.7175e-09 {vcs+0.085} 2.8975e-09 {vcs+0.085} 2.9175e-09 {vcs-0.085} 3.0975e-09 {vcs-0.085}
++ 3.1175e-09 {vcs+0.085} 3.2975e-09 {vcs+0.085} 3.3175e-09 {vcs-0.085} 4.6975e-09 {vcs-0.085}
++ 4.7175e-09 {vcs+0.085} 5.8975e-09 {vcs+0.085} 5.9175e-09 {vcs-0.085} 6.0975e-09 {vcs-0.085}
++ 6.1175e-09 {vcs+0.085} 7.0975e-09 {vcs+0.085} 7.1175e-09 {vcs-0.085} 7.4975e-09 {vcs-0.085}
++ 7.5175e-09 {vcs+0.085} 8.2975e-09 {vcs+0.085} 8.3175e-09 {vcs-0.085} 8.4975e-09 {vcs-0.085}
++ 8.5175e-09 {vcs+0.085} 8.6975e-09 {vcs+0.085} 8.7175e-09 {vcs-0.085} 8.8975e-09 {vcs-0.085}
++ 8.9175e-09 {vcs+0.085} 9.4975e-09 {vcs+0.085} 9.5175e-09 {vcs-0.085} 1.0298e-08 {vcs-0.085}
++ 1.0317e-08 {vcs+0.085} 1.0698e-08 {vcs+0.085} 1.0717e-08 {vcs-0.085} 1.0898e-08 {vcs-0.085}
++ 1.0917e-08 {vcs+0.085} 1.1498e-08 {vcs+0.085} 1.1518e-08 {vcs-0.085} 1.1698e-08 {vcs-0.085}
++ 1.1718e-08 {vcs+0.085} 1.1897e-08 {vcs+0.085} 1.1917e-08 {vcs-0.085} 1.2297e-08 {vcs-0.085}
++ 1.2317e-08 {vcs+0.085} 1.2698e-08 {vcs+0.085} 1.2717e-08 {vcs-0.085})
+Rinn_error_odd sinn_error_odd inn_error_odd 200
+Rrefp_error_odd vref refp_error_odd 200
+Rrefn_error_odd vref refn_error_odd 200
+Xs_error_odd inp_error_odd inn_error_odd refp_error_odd refn_error_odd ckdb qp_error_odd qn_error_odd vdd 0 rx_slicer
+Xh_error_odd qp_error_odd d_error_odd vdd 0 rx_holdbuf
+Cqp_error_odd qp_error_odd 0 {0.15f*wire}
+Cqn_error_odd qn_error_odd 0 {0.15f*wire}
+Cd_error_odd d_error_odd 0 {0.15f*wire}
 
 * demultiplexers, each output loaded by a logic input
 Xdata_even d_data_even ckd ckdb ckd ckdb ck2 ck4 q0_data_even q1_data_even q2_data_even q3_data_even vdd 0 rx_demux
@@ -167,12 +221,14 @@ Cq2_error_odd q2_error_odd 0 1f
 Cq3_error_odd q3_error_odd 0 1f
 
 .control
+* the slicers' reset edges cut the time step below 1e-20 s, so times need every digit
+set numdgt=16
 tran 1p 1.4500e-08 0 2p
 let tend = time[length(time)-1]
 echo "sim_stop = 1.4500e-08"
 echo "sim_end = $&tend"
 set wr_singlescale
 set wr_vecnames
-wrdata crossing_wave.txt v(ckd) v(ckdb) v(ck2) v(ck4) v(d_data_even) v(xdata_even.t3y) v(xdata_even.c2b) v(xdata_even.p2y) v(xdata_even.p1y) v(xdata_even.c4) v(xdata_even.c4b) v(q0_data_even) v(q1_data_even) v(q2_data_even) v(q3_data_even) v(d_data_odd) v(xdata_odd.t3y) v(xdata_odd.c2b) v(xdata_odd.p2y) v(xdata_odd.p1y) v(xdata_odd.c4) v(xdata_odd.c4b) v(q0_data_odd) v(q1_data_odd) v(q2_data_odd) v(q3_data_odd) v(d_edge_90) v(xedge_90.t3y) v(xedge_90.c2b) v(xedge_90.p2y) v(xedge_90.p1y) v(xedge_90.c4) v(xedge_90.c4b) v(q0_edge_90) v(q1_edge_90) v(q2_edge_90) v(q3_edge_90) v(d_edge_270) v(xedge_270.t3y) v(xedge_270.c2b) v(xedge_270.p2y) v(xedge_270.p1y) v(xedge_270.c4) v(xedge_270.c4b) v(q0_edge_270) v(q1_edge_270) v(q2_edge_270) v(q3_edge_270) v(d_error_even) v(xerror_even.t3y) v(xerror_even.c2b) v(xerror_even.p2y) v(xerror_even.p1y) v(xerror_even.c4) v(xerror_even.c4b) v(q0_error_even) v(q1_error_even) v(q2_error_even) v(q3_error_even) v(d_error_odd) v(xerror_odd.t3y) v(xerror_odd.c2b) v(xerror_odd.p2y) v(xerror_odd.p1y) v(xerror_odd.c4) v(xerror_odd.c4b) v(q0_error_odd) v(q1_error_odd) v(q2_error_odd) v(q3_error_odd)
+wrdata crossing_wave.txt v(ckd) v(ckdb) v(ck2) v(ck4) v(d_data_even) v(xdata_even.t1y) v(xdata_even.t3y) v(xdata_even.c2b) v(xdata_even.p2y) v(xdata_even.p1y) v(xdata_even.c4) v(xdata_even.c4b) v(q0_data_even) v(q1_data_even) v(q2_data_even) v(q3_data_even) v(d_data_odd) v(xdata_odd.t1y) v(xdata_odd.t3y) v(xdata_odd.c2b) v(xdata_odd.p2y) v(xdata_odd.p1y) v(xdata_odd.c4) v(xdata_odd.c4b) v(q0_data_odd) v(q1_data_odd) v(q2_data_odd) v(q3_data_odd) v(d_edge_90) v(xedge_90.t1y) v(xedge_90.t3y) v(xedge_90.c2b) v(xedge_90.p2y) v(xedge_90.p1y) v(xedge_90.c4) v(xedge_90.c4b) v(q0_edge_90) v(q1_edge_90) v(q2_edge_90) v(q3_edge_90) v(d_edge_270) v(xedge_270.t1y) v(xedge_270.t3y) v(xedge_270.c2b) v(xedge_270.p2y) v(xedge_270.p1y) v(xedge_270.c4) v(xedge_270.c4b) v(q0_edge_270) v(q1_edge_270) v(q2_edge_270) v(q3_edge_270) v(d_error_even) v(xerror_even.t1y) v(xerror_even.t3y) v(xerror_even.c2b) v(xerror_even.p2y) v(xerror_even.p1y) v(xerror_even.c4) v(xerror_even.c4b) v(q0_error_even) v(q1_error_even) v(q2_error_even) v(q3_error_even) v(d_error_odd) v(xerror_odd.t1y) v(xerror_odd.t3y) v(xerror_odd.c2b) v(xerror_odd.p2y) v(xerror_odd.p1y) v(xerror_odd.c4) v(xerror_odd.c4b) v(q0_error_odd) v(q1_error_odd) v(q2_error_odd) v(q3_error_odd)
 .endc
 .end

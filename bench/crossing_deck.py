@@ -1,4 +1,5 @@
-"""Writes bench/crossing.sp, the divider and six demultiplexers fed like the lane.
+"""Writes bench/crossing.sp, the divider and six demultiplexers fed like the lane, the error paths
+from two real error slicers.
 
 Run from the project's root with no argument to rewrite the deck. bench/crossing_post.py takes the
 patterns and the clock schedule from here."""
@@ -18,6 +19,8 @@ SLOTS = 64
 STOP = FIRST_CLOCK + (SLOTS + 7) * PERIOD
 CLOCK_EDGE = 15e-12
 DATA_EDGE = 15e-12
+SUMMER_EDGE = 20e-12
+SUMMER_SWING = 0.34         # differential peak to peak, the summer's linear range
 
 # every stream is a stretch of PRBS7 of its own, so a swapped or slipped path shows in the word check
 PATHS = {
@@ -30,6 +33,8 @@ PATHS = {
 }
 # ckd's rising edge retimes these three, ckdb's the others
 EVEN_PATHS = ("data_even", "edge_90", "error_even")
+# the error slicers drive their demultiplexers straight, the other paths come from a mux
+SLICED_PATHS = ("error_even", "error_odd")
 
 
 def pattern(path):
@@ -63,9 +68,45 @@ def stream_source(path):
             f"Rd_{path} ds_{path} d_{path} 200")
 
 
+def summer_source(path, side):
+    """One side of the error slicer's summer stand-in, at bit j of the pattern through the path's edge of
+    slot j. It moves half a period before each edge, while the slicer is in reset."""
+    def level(bit):
+        return f"{{vcs{'+' if (2 * bit - 1) * side > 0 else '-'}{SUMMER_SWING / 4:g}}}"
+
+    points = [f"0 {level(0)}"]
+    previous = 0
+    for slot, bit in enumerate(pattern(path)):
+        if bit == previous:
+            continue
+        instant = sampling_instant(path, slot) - PERIOD / 2 - SUMMER_EDGE / 2
+        points.append(f"{instant:.4e} {level(previous)}")
+        points.append(f"{instant + SUMMER_EDGE:.4e} {level(bit)}")
+        previous = bit
+    lines = [" ".join(points[index:index + 4]) for index in range(0, len(points), 4)]
+    name = "inp" if side > 0 else "inn"
+    return (f"V{name}_{path} s{name}_{path} 0 pwl(\n+ " + "\n+ ".join(lines) + ")\n"
+            f"R{name}_{path} s{name}_{path} {name}_{path} 200")
+
+
+def error_slicer(path):
+    """The path's error slicer on its own clock, its qp driving the demultiplexer through the hold buffer
+    as in the lane."""
+    clock = sampling_clock(path)[0]
+    return "\n".join([
+        summer_source(path, 1), summer_source(path, -1),
+        f"Rrefp_{path} vref refp_{path} 200",
+        f"Rrefn_{path} vref refn_{path} 200",
+        f"Xs_{path} inp_{path} inn_{path} refp_{path} refn_{path} {clock} qp_{path} qn_{path} vdd 0 rx_slicer",
+        f"Xh_{path} qp_{path} d_{path} vdd 0 rx_holdbuf",
+        f"Cqp_{path} qp_{path} 0 {{0.15f*wire}}",
+        f"Cqn_{path} qn_{path} 0 {{0.15f*wire}}",
+        f"Cd_{path} d_{path} 0 {{0.15f*wire}}"])
+
+
 def probes(path):
     name = f"x{path}"
-    nodes = [f"d_{path}"] + [f"{name}.{node}" for node in ("t3y", "c2b", "p2y", "p1y", "c4", "c4b")]
+    nodes = [f"d_{path}"] + [f"{name}.{node}" for node in ("t1y", "t3y", "c2b", "p2y", "p1y", "c4", "c4b")]
     return nodes + [f"q{index}_{path}" for index in range(4)]
 
 
@@ -102,7 +143,13 @@ def deck():
              "Cck8 ck8 0 {2f+2f*wire}",
              "",
              "* mux outputs"]
-    lines += [stream_source(path) for path in PATHS]
+    lines += [stream_source(path) for path in PATHS if path not in SLICED_PATHS]
+    lines += ["",
+              "* error slicers, each fed from 200 ohm like the summer, its full linear swing against a zero",
+              "* threshold, so it resolves as fast as it can in the lane",
+              ".param vcs={vdd-0.155}",
+              "Vref vref 0 {vcs}"]
+    lines += [error_slicer(path) for path in SLICED_PATHS]
     lines += ["", "* demultiplexers, each output loaded by a logic input"]
     for path in PATHS:
         clock, complement = sampling_clock(path)
@@ -112,6 +159,8 @@ def deck():
     vectors = " ".join(f"v({name})" for name in columns())
     lines += ["",
               ".control",
+              "* the slicers' reset edges cut the time step below 1e-20 s, so times need every digit",
+              "set numdgt=16",
               f"tran 1p {STOP:.4e} 0 2p",
               "let tend = time[length(time)-1]",
               f"echo \"sim_stop = {STOP:.4e}\"",

@@ -1,4 +1,5 @@
-"""Setup and hold of every retiming stage and the word order, from the crossing bench's waveforms.
+"""Setup and hold of every retiming stage and of the logic's capture, and the word order, from the
+crossing bench's waveforms.
 
 Run by signoff after bench/crossing.sp with SIGNOFF_DIR set to the run folder, or by hand with the
 folder as the one argument. Prints nothing but an error when a file is missing or garbled."""
@@ -15,7 +16,6 @@ import crossing_deck  # noqa: E402
 
 WAVES = "crossing_wave.txt"
 SETTLE = 2.5e-9             # the divider and the demultiplexers fill before this
-SAMPLE_DELAY = 400e-12      # the logic's sampling instant after the ck4 rising edge
 CLEAN = 0.25                # a level inside this fraction of the rails is neither bit
 
 
@@ -106,6 +106,9 @@ def stage_margins(time, waves, vdd):
         # t1 closes as its clock rises
         worst("retime", margins(data(f"d_{path}"), *paired(edges(clock, 1), edges(complement, -1), span)))
         inner = f"x{path}"
+        # on the odd paths t2 is transparent with t1 and closes on the same edge, so a bit must cross both
+        if path not in crossing_deck.EVEN_PATHS:
+            worst("retime", margins(data(f"{inner}.t1y"), *paired(edges("ckd", -1), edges("ckdb", 1), span)))
         retimed = data(f"{inner}.t3y")
         worst("ck2", margins(retimed, *paired(edges("ck2", 1), edges(f"{inner}.c2b", -1), span)))
         worst("ck2", margins(retimed, *paired(edges("ck2", -1), edges(f"{inner}.c2b", 1), span)))
@@ -121,19 +124,43 @@ def stage_margins(time, waves, vdd):
     return result
 
 
-def sampled_words(time, waves, vdd):
-    """q0..q3 of every path at each ck4 word after settling, as 0, 1 or -1 for a level between the rails."""
-    instants = crossings(time, waves["ck4"], vdd / 2, 1) + SAMPLE_DELAY
-    instants = instants[(instants >= SETTLE) & (instants < time[-1])]
-    if instants.size < 2:
-        raise BenchError(f"{instants.size} ck4 words after settling")
+def word_edges(time, waves, vdd):
+    """The falling crossings of ck4 after settling, where the logic takes each word, and the rising
+    crossing before each."""
+    rising = crossings(time, waves["ck4"], vdd / 2, 1)
+    falling = crossings(time, waves["ck4"], vdd / 2, -1)
+    falling = falling[(falling >= SETTLE) & (falling > rising.min(initial=np.inf))]
+    if falling.size < 2:
+        raise BenchError(f"{falling.size} ck4 words after settling")
+    return rising[np.searchsorted(rising, falling) - 1], falling
+
+
+def capture_margins(time, waves, vdd):
+    """Least setup and hold, in seconds, of every demultiplexer output against the falling crossing of
+    ck4, the logic's capture edge."""
+    late = time >= SETTLE
+    falling = crossings(time, waves["ck4"], vdd / 2, -1)
+    falling = falling[falling >= SETTLE]
+    setup, hold = np.inf, np.inf
+    for path in crossing_deck.PATHS:
+        for index in range(4):
+            name = f"q{index}_{path}"
+            found = margins(crossings(time[late], waves[name][late], vdd / 2), falling, falling)
+            setup, hold = min(setup, found[0]), min(hold, found[1])
+    if not (np.isfinite(setup) and np.isfinite(hold)):
+        raise BenchError("no demultiplexer output changed on one side of a falling ck4 edge")
+    return setup, hold
+
+
+def sampled_words(time, waves, vdd, instants):
+    """q0..q3 of every path at each instant, as 0, 1 or -1 for a level between the rails."""
     words = {}
     for path in crossing_deck.PATHS:
         levels = np.stack([np.interp(instants, time, waves[f"q{index}_{path}"]) / vdd for index in range(4)], axis=1)
         bits = (levels > 0.5).astype(int)
         bits[(levels > CLEAN) & (levels < 1 - CLEAN)] = -1
         words[path] = bits
-    return instants, words
+    return words
 
 
 def expected_bits(path, first, count):
@@ -163,16 +190,17 @@ def order_errors(words):
     return best
 
 
-def word_timing(time, waves, vdd, instants, first):
-    """Latest output change after the ck4 edge of its word, and latest word from a bit's sampling edge."""
-    rising = instants - SAMPLE_DELAY
+def word_timing(time, waves, vdd, rising, falling, first):
+    """Latest output change after the ck4 edge of its word, and latest word from a bit's sampling edge.
+
+    rising and falling are the two ck4 crossings of each word; a change between them is that word's."""
     delays = []
     for path in crossing_deck.PATHS:
         for index in range(4):
             for instant in crossings(time, waves[f"q{index}_{path}"], vdd / 2):
-                earlier = rising[(rising <= instant) & (rising > instant - SAMPLE_DELAY)]
-                if earlier.size:
-                    delays.append(instant - earlier[-1])
+                inside = (rising <= instant) & (falling > instant)
+                if inside.any():
+                    delays.append(instant - rising[inside][-1])
     if not delays:
         raise BenchError("no output changes within a word of a ck4 edge")
     delay = max(delays)
@@ -190,15 +218,18 @@ def figures(folder, vdd):
     if waves["ckd"].max() < 0.8 * vdd:
         raise BenchError("ckd never reaches the supply")
     stages = stage_margins(time, waves, vdd)
-    instants, words = sampled_words(time, waves, vdd)
-    errors, compared, first = order_errors(words)
-    delay, latency = word_timing(time, waves, vdd, instants, first)
+    capture_setup, capture_hold = capture_margins(time, waves, vdd)
+    rising, falling = word_edges(time, waves, vdd)
+    errors, compared, first = order_errors(sampled_words(time, waves, vdd, falling))
+    delay, latency = word_timing(time, waves, vdd, rising, falling, first)
     values = {}
     for stage, (setup, hold) in stages.items():
         values[f"{stage}_setup_min_ps"] = setup * 1e12
         values[f"{stage}_hold_min_ps"] = hold * 1e12
     values["setup_min_ps"] = min(setup for setup, _ in stages.values()) * 1e12
     values["hold_min_ps"] = min(hold for _, hold in stages.values()) * 1e12
+    values["capture_setup_min_ps"] = capture_setup * 1e12
+    values["capture_hold_min_ps"] = capture_hold * 1e12
     values["order_errors"] = errors
     values["bits_compared"] = compared
     values["word_delay_max_ps"] = delay * 1e12

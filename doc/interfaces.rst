@@ -113,13 +113,18 @@ and ``ck4`` of rx_clkdiv. Every latch is static.
 ==========  ====================================================================================
 Port        Connection
 ==========  ====================================================================================
-d           the path's mux output (``dep``, ``dop``, ``xep``, ``xop``) or error slicer ``qp``
+d           the path's mux output (``dep``, ``dop``, ``xep``, ``xop``), or the error slicer's ``qp``
+            through rx_holdbuf
 ck, ckb     the path's sampling clock and its complement: ``ckd ckdb`` for even data, even error
             and edge 90, ``ckdb ckd`` for odd data, odd error and edge 270
 ckd, ckdb   the data clock, from the data rx_clkbuf
 ck2, ck4    rx_clkdiv
 q0 to q3    the logic, q0 the oldest bit
 ==========  ====================================================================================
+
+The error slicers have no hold latch behind them, so each reaches its demultiplexer through
+rx_holdbuf (ports ``d q vdd vss``), two inverters that hold the bit back by about 12 ps at fast,
+which keeps the first latch's hold at the error paths above 20 ps.
 
 The edge demultiplexers are clocked by the data clock, not by ``cke`` or ``ckeb``. Edge 90 is caught
 on the rising edge of ``ckd``, 150 ps after its own clock, and edge 270 on the rising edge of
@@ -141,15 +146,18 @@ error odd          eo0..eo3    e(m+1)        e(m+3)        e(m+5)        e(m+7)
 Here x(n, n+1) is the edge sample between data bits n and n+1, and e(n) the error slicer's decision
 on bit n. The outputs of a word change at most 31.5 ps after the rising edge of ``ck4`` at fast and
 65.4 ps at slow with doubled wire loads, and a bit reaches them at most 1.13 ns after the clock edge
-that sampled it (crossing bench, fast with wire 1 and slow with wire 2, schematic). The lane reads
-every word 400 ps after the rising edge of ``ck4`` and allows 1.4 ns of latency.
+that sampled it. The logic takes each word on the falling edge of ``ck4``, and at that edge every
+output keeps at least 326.4 ps of setup and 430.8 ps of hold (crossing bench, slow and fast with
+wire 1 and 2, schematic). The lane reads its words at the same edge, the falling crossing of
+``ck4`` at vdd/2, and allows 1.4 ns of latency.
 
 Logic
 -----
 
 The logic in ``rtl/`` (top ``rx_digital``) turns the demultiplexer words into data, clock and
-threshold codes. Only ``rx_deser2`` runs on ``ck4``. It pairs two consecutive demultiplexer outputs
-into one 48-bit word, and every other module runs on ``ck8``, one word per cycle. Each word is
+threshold codes. Only ``rx_deser2`` runs on ``ck4``, and only on its falling edge, half a period from
+the demultiplexers' output change. It pairs two consecutive demultiplexer outputs into one 48-bit
+word, and every other module runs on ``ck8``, one word per cycle. Each word is
 processed one cycle after it arrives, when the first bit of the next word is known. The
 interpolator code moves on the second ``ck8`` edge after a word is taken from ``rx_deser2``, which is
 3.5 words after the demultiplexers presented the word's older half.
@@ -157,7 +165,7 @@ interpolator code moves on the second ``ck8`` edge after a word is taken from ``
 ======================================  ===  ========  ==========================================================
 Port                                    Dir  Width     Meaning
 ======================================  ===  ========  ==========================================================
-ck4                                     in   1         1.25 GHz from rx_clkdiv
+ck4                                     in   1         1.25 GHz from rx_clkdiv, demux taken on its falling edge
 ck8                                     in   1         625 MHz word clock, rising with every other ck4 edge
 rst_n                                   in   1         reset, active low
 demux                                   in   24        ``demux[4p + j]`` is qj of path p (de, do, xe, xo, ee, eo)
@@ -181,10 +189,12 @@ rising edge of ``ck8``.
 Word order
 ~~~~~~~~~~
 
-A flop on the falling edge of ``ck4`` samples ``ck8``. On the ``ck4`` edge where that flop is 1,
-the word is closed with the present demultiplexer output as its newer half, and on the other edge the
-output is kept as the older half. In a word, bit i is d(m + i) with i = 0 the oldest, and half h of
-the word (h = 0 older) fills bits 8h to 8h + 7:
+``rx_deser2`` takes the demultiplexer outputs on every falling edge of ``ck4``. On the falling edge
+where ``ck8`` is high, the word is closed with them as its newer half, and on the other falling edge
+they are kept as the older half. ``ck8`` toggles on every rising edge of ``ck4``, so it is high at a
+falling edge exactly when it was low at the one before. It enters the logic as data through a single
+flop on the falling edge of ``ck4``, which holds that earlier level. In a word, bit i is d(m + i)
+with i = 0 the oldest, and half h of the word (h = 0 older) fills bits 8h to 8h + 7:
 
 ===========  ======================  ==============================
 Path         Output qj of half h     Word bit

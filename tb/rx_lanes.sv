@@ -23,7 +23,8 @@ module rx_lanes #(
     initial ck8 = 1'b0;
     always @(posedge ck4) ck8 <= ~ck8;
 
-    // the demultiplexers change about 50 ps after ck4; the older half first
+    // the demultiplexers change about 50 ps after ck4 rises and the logic takes them as it falls,
+    // older half first
     always @(posedge ck4) begin
         #50;
         for (int lane = 0; lane < LANES; lane++)

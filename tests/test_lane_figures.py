@@ -26,14 +26,19 @@ NAMES = ["sdep", "sden", "sdop", "sdon", "sxep", "sxen", "sxop", "sxon", "ckd", 
 NAMES += [f"{path}{index}" for path in lane.DEMUX_PATHS for index in range(4)] + ["idd"]
 
 
-def clock(time, first_rise, period):
-    """A CMOS clock with 10 ps edges whose rising crossing is at first_rise + k * period."""
+def clock(time, first_rise, period, high=None):
+    """A CMOS clock with 10 ps edges, crossing vdd/2 upwards at first_rise + k * period and downwards high later."""
+    high = period / 2 if high is None else high
     position = np.mod(time - first_rise + 5 * PS, period)
-    return VDD * (np.clip(position / (10 * PS), 0, 1) - np.clip((position - period / 2) / (10 * PS), 0, 1))
+    return VDD * (np.clip(position / (10 * PS), 0, 1) - np.clip((position - high) / (10 * PS), 0, 1))
 
 
-def write_run(folder, clock_shift=0.0, swap_data=False, swap_edge=False):
-    """A lane run whose summers ramp straight from one bit's level to the next between sampling instants."""
+def write_run(folder, clock_shift=0.0, swap_data=False, swap_edge=False, ck4_high=None, window=None,
+              ck4_inverted=False):
+    """A lane run whose summers ramp straight from one bit's level to the next between sampling instants.
+
+    With a window (start, stop) after the rising edge of ck4, the demultiplexer outputs hold their word's
+    bits only inside it and the complement elsewhere."""
     time = np.arange(0.0, STOP + 2 * PS, 2 * PS)
     centres = START + INSTANT + UI * np.arange(len(BITS))
     signal = np.interp(time, centres, LEVEL * (2 * BITS - 1.0))
@@ -42,7 +47,9 @@ def write_run(folder, clock_shift=0.0, swap_data=False, swap_edge=False):
     origin = START + INSTANT + clock_shift
     for name, delay in (("ckd", 0.0), ("ckdb", UI), ("cke", UI / 2), ("ckeb", 1.5 * UI)):
         waves[name] = clock(time, origin + delay, 2 * UI)
-    waves["ck4"] = clock(time, 0.0, lane.WORD)
+    waves["ck4"] = clock(time, 0.0, lane.WORD, ck4_high)
+    if ck4_inverted:
+        waves["ck4"] = VDD - waves["ck4"]
 
     # word k holds bits 8k to 8k + 7 from 50 ps after its ck4 rising edge, edge x(n, n+1) as bit n + 1;
     # the pattern repeats every 127 bits, so the last words hold bits sent after the run's end
@@ -54,9 +61,14 @@ def write_run(folder, clock_shift=0.0, swap_data=False, swap_edge=False):
         paths["de"], paths["do"] = paths["do"], paths["de"]
     if swap_edge:
         paths["xe"], paths["xo"] = paths["xo"], paths["xe"]
+    inside = np.ones_like(time, dtype=bool)
+    if window is not None:
+        position = np.mod(time, lane.WORD)
+        inside = (position > window[0]) & (position < window[1])
     for path, lead in paths.items():
         for index in range(4):
-            waves[f"{path}{index}"] = VDD * sent[first + lead + 2 * index]
+            bit = sent[first + lead + 2 * index]
+            waves[f"{path}{index}"] = VDD * np.where(inside, bit, 1 - bit)
 
     columns = [time]
     for name in NAMES:
@@ -124,3 +136,33 @@ def test_a_missing_or_short_run_fails(tmp_path):
     (tmp_path / "lane" / "lane.txt").unlink()
     with pytest.raises(OSError):
         figures(tmp_path)
+
+
+def test_words_are_taken_where_ck4_falls():
+    time = np.arange(0.0, 4000 * PS, 1 * PS)
+    ck4 = clock(time, 100 * PS, lane.WORD, high=300 * PS)
+    names = [f"{path}{index}" for path in lane.DEMUX_PATHS for index in range(4)]
+    waves = np.zeros((time.size, len(names)))
+    instants, sampled = lane.words(time, waves, names, ck4, VDD)
+    assert instants == pytest.approx(400 * PS + lane.WORD * np.arange(5), abs=0.1 * PS)
+    assert sampled["de"].shape == (5, 4)
+
+
+def test_a_word_valid_only_around_the_falling_edge_is_read_whole(tmp_path):
+    # ck4 is high for 300 ps of its 800, so a read 400 ps after the rising edge would miss the window too
+    found = figures(write_run(tmp_path, ck4_high=300 * PS, window=(250 * PS, 350 * PS)))
+    assert found["bit_errors"] == 0 and found["data_errors"] == 0 and found["edge_errors"] == 0
+    assert found["bits_compared"] >= 127
+
+
+def test_words_read_on_the_rising_edge_fail(tmp_path):
+    write_run(tmp_path, window=(300 * PS, 500 * PS), ck4_inverted=True)
+    with pytest.raises(ValueError, match="occur nowhere"):
+        figures(tmp_path)
+
+
+def test_a_ck4_that_never_falls_fails():
+    time = np.arange(0.0, 4000 * PS, 1 * PS)
+    names = [f"{path}{index}" for path in lane.DEMUX_PATHS for index in range(4)]
+    with pytest.raises(ValueError, match="ck4 falls"):
+        lane.words(time, np.zeros((time.size, len(names))), names, np.full_like(time, VDD), VDD)
