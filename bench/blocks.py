@@ -24,8 +24,11 @@ TRANSMITTER_START = 100e-12    # the first bit's start at the transmitter, in ev
 CLOCK_ORIGIN = 0.0             # I rises through its common mode here and every period after, in the lane
 CHANNEL = ROOT / "channel" / "fr4_14db.sp"
 SETTLE_BITS = 32
-PULSE_BITS = 100
+PULSE_BITS = 64                # a 100-bit fit of the same run moved no typical cursor by more than 0.3 mV
 PULSE_CURSORS = range(-2, 13)
+# the block decks take Sparse 1.3, whose dynamic gmin stepping finds every operating point, where KLU
+# lost one offset deck at fast and found the typical pulse deck's only by source stepping
+BLOCK_SOLVER = ".options sparse\n"
 STEP = 1e-12                   # grid of the fitted pulse and of the phase search
 # largest transient step of every deck with slicers: at fast and -40 C the slicers regenerate well
 # inside a 5 ps step, so Newton took 8.5 iterations a point there and the offset decks stalled;
@@ -94,6 +97,8 @@ def vector_file(path):
     data = np.loadtxt(path)
     if data.ndim != 2 or data.shape[0] < 10:
         raise spice.SimulationError(f"{path}: no waveform")
+    if not np.all(np.isfinite(data)):
+        raise spice.SimulationError(f"{path}: a value is not finite")
     return data[:, 0], data[:, 1::2]
 
 
@@ -157,7 +162,7 @@ def pulse_deck(bits, start, stop, mismatches, cells, data_rise):
     The slicers' kickback onto the summer outputs is in the fitted pulse, as it is in the lane."""
     nets = {**STATIC_DECISIONS, **{f"r{name}{side}": f"rth{side}" for name in THRESHOLDS for side in "pn"}}
     return f"""pulse response of the front end
-{supply()}
+{BLOCK_SOLVER}{supply()}
 {sources.transmitter(bits, start)}
 Xch txp txn padp padn fr4_channel
 {slicer_clocks(stop, data_rise)}
@@ -174,6 +179,8 @@ def fit_pulse(time, wave, bits, start):
 
     The first estimate of the channel delay is the cursor with the largest correlation."""
     symbols = np.where(np.asarray(bits) > 0, 1.0, -1.0)
+    if not time[-1] >= start + (len(bits) - 1) * UI or not np.all(np.isfinite(wave)):
+        raise spice.SimulationError("the pulse run ends before its last bit or is not finite")
     grid = np.arange(time[0], time[-1], STEP)
     uniform = np.interp(grid, time, wave)
     first = SETTLE_BITS
@@ -203,6 +210,8 @@ def pulse_at(times, values, instant):
 
 def sampling_instant(times, values):
     """The data sampling instant after a bit's start with the widest eye once taps 1 to 3 are cancelled."""
+    if not np.all(np.isfinite(values)):
+        raise spice.SimulationError("the pulse response is not finite")
     best, best_margin = None, -np.inf
     peak = times[np.argmax(values)]
     candidates = (np.abs(times - peak) < 0.6 * UI) & (times > times[0] + 2 * UI) & (times < times[-1] - 11 * UI)
@@ -247,7 +256,7 @@ def offset_deck(thresholds, stop, mismatches):
     saved = [f"v(q{name}p)" for name in THRESHOLDS]
     outputs = [f"v({summer}p)-v({summer}n)" for summer in SUMMERS] + ["(v(sdep)+v(sden))/2"]
     return f"""slicer thresholds at rest
-{supply()}
+{BLOCK_SOLVER}{supply()}
 * pads at rest on their termination
 {slicer_clocks(stop)}
 {sources.code_levels(code_bits(resting_state(thresholds)))}
@@ -260,6 +269,7 @@ def search_thresholds(run, folder, mismatches):
     """Each slicer's threshold code at its 50% point with the lane at rest (path and slicer offset)."""
     low = {name: -127 for name in THRESHOLDS}
     high = {name: 127 for name in THRESHOLDS}
+    decided = {name: set() for name in THRESHOLDS}
     summer_offsets = None
     stop = 0.9e-9
     for step in range(8):
@@ -273,16 +283,19 @@ def search_thresholds(run, folder, mismatches):
             summer_offsets = dict(zip(SUMMERS + ["common_mode"], settled))
         for column, name in enumerate(THRESHOLDS):
             ones = np.mean(decisions[late, column] > 0.35)
+            decided[name].add(bool(ones > 0.5))
             # decision 1 means the signal sits above the threshold, so raise it
             if ones > 0.5:
                 low[name] = middle[name]
             else:
                 high[name] = middle[name]
+    if stuck := [name for name in THRESHOLDS if len(decided[name]) < 2]:
+        raise spice.SimulationError(f"slicer {', '.join(stuck)} gave one decision at every code of the search")
     return {name: (low[name] + high[name]) / 2 for name in THRESHOLDS}, summer_offsets
 
 
 def gain_deck(inputs, thresholds, common_mode, stop, cells):
-    lines = ["threshold against code", supply(), "Vclk clks 0 pulse(0 {vdd} 50p 15p 15p 85p 200p)",
+    lines = ["threshold against code", BLOCK_SOLVER + supply(), "Vclk clks 0 pulse(0 {vdd} 50p 15p 15p 85p 200p)",
              "Rclk clks clk 100", "Cclk clk 0 4f"]
     for index, (level, code) in enumerate(zip(inputs, thresholds)):
         for bit, value in codes.sign_magnitude(code, 8).items():
@@ -304,6 +317,7 @@ def threshold_gain(run, folder, common_mode, cells):
     """Volts at the slicer input per threshold code, from two known inputs of opposite sign."""
     inputs = (0.1, -0.1)
     low, high = [-127, -127], [127, 127]
+    decided = [set(), set()]
     stop = 1.0e-9
     for step in range(8):
         middle = [(low[index] + high[index]) // 2 for index in range(2)]
@@ -311,13 +325,17 @@ def threshold_gain(run, folder, common_mode, cells):
         time, decisions = vector_file(folder / f"gain{step}" / "gain.txt")
         late = time > stop - 3 * PERIOD
         for index in range(2):
-            if np.mean(decisions[late, index] > 0.35) > 0.5:
+            one = bool(np.mean(decisions[late, index] > 0.35) > 0.5)
+            decided[index].add(one)
+            if one:
                 low[index] = middle[index]
             else:
                 high[index] = middle[index]
     flips = [(low[index] + high[index]) / 2 for index in range(2)]
-    if flips[0] == flips[1]:
-        raise spice.SimulationError("the threshold does not move with its code")
+    if min(len(seen) for seen in decided) < 2:
+        raise spice.SimulationError("a gain slicer gave one decision at every code of the search")
+    if not flips[0] > flips[1]:
+        raise spice.SimulationError("the flip code does not rise with the input")
     return (inputs[0] - inputs[1]) / (flips[0] - flips[1])
 
 
@@ -533,7 +551,7 @@ def main():
     parser.add_argument("--channel", default=str(CHANNEL))
     parser.add_argument("--out", help="also write the parameters here, marked as generated by this command")
     args = parser.parse_args()
-    folder = Path(args.folder or os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "blocks" / args.corner)
+    folder = Path(args.folder or os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "blocks" / args.corner).resolve()
     cells = spice.netlist() + "\n" + Path(args.channel).read_text()
     blocks = measure_blocks(args.corner, folder, cells, args.wire)
     if args.out:

@@ -25,7 +25,6 @@ EDGE_REFERENCE = (-1, -1)      # (rho_1, rho_2) held still by --block-codes; tra
 # the error slicer sits on one trained level, so only bits whose model level is this far from it are compared
 ERROR_MARGIN = 30e-3
 DEMUX_PATHS = ["de", "do", "xe", "xo", "ee", "eo"]
-DEMUX_SAMPLE_DELAY = 400e-12   # after the ck4 rising edge, inside the valid window of q0..q3
 
 
 def lane_ports():
@@ -155,14 +154,23 @@ def clock_phase(run, folder, code, vdd):
 
 # the lane
 
-def lane_deck(bits, start, stop, state, mismatches):
+def lane_solver(corner_name):
+    """Sparse 1.3 at the fast process and KLU, about a fifth cheaper, elsewhere.
+
+    At fast the slicers regenerate inside one step, and KLU met a singular Jacobian there from which
+    no smaller step recovered, while Sparse 1.3 ran every fast lane tried to its end."""
+    process = spice.corners()[corner_name.partition(":")[0]]["process"]
+    return ".options sparse\n" if process == "ff" else ""
+
+
+def lane_deck(bits, start, stop, state, mismatches, solver=""):
     """The whole lane; its divider and demultiplexers power up in the first 100 ps, as at start-up."""
     saved = ["xlane.sdep", "xlane.sden", "xlane.sdop", "xlane.sdon", "xlane.sxep", "xlane.sxen", "xlane.sxop",
              "xlane.sxon", "xlane.ckd", "xlane.ckdb", "xlane.cke", "xlane.ckeb", "ck4"]
     saved += [f"{path}{index}" for path in DEMUX_PATHS for index in range(4)]
     vectors = [f"v({name})" for name in saved]
     return f"""receiver lane
-{blocks.supply()}
+{solver}{blocks.supply()}
 Vddd vddd 0 pwl(0 0 100p {{vdd}})
 {sources.transmitter(bits, start)}
 Xch txp txn padp padn fr4_channel
@@ -178,9 +186,10 @@ Cck8 ck8 0 2f
 
 
 def words(time, waves, names, ck4, vdd):
-    """q0..q3 of every demux at each ck4 word, sampled inside the valid window."""
-    instants = rising_edges(time, ck4, vdd / 2) + DEMUX_SAMPLE_DELAY
-    instants = instants[instants < time[-1]]
+    """q0..q3 of every demux at each falling crossing of ck4, the logic's capture edge."""
+    instants = rising_edges(time, -ck4, -vdd / 2)
+    if instants.size < 2:
+        raise ValueError(f"ck4 falls through vdd/2 {instants.size} times")
     column = {name: index for index, name in enumerate(names)}
     sampled = {}
     for path in DEMUX_PATHS:
@@ -331,7 +340,7 @@ def main():
                              "in the same folder, and print its cost only")
     args = parser.parse_args()
     wire = args.wire if args.wire is not None else (float(os.environ["SIGNOFF_WIRE"]) if "SIGNOFF_WIRE" in os.environ else None)
-    folder = Path(args.folder or os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "lane" / args.corner)
+    folder = Path(args.folder or os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "lane" / args.corner).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     vdd = float(spice.corners()[args.corner]["vdd"])
 
@@ -355,7 +364,7 @@ def main():
     if args.short:
         state = json.loads((folder / "codes.json").read_text())["state"]
         bits = measure.prbs7(int(np.ceil((args.short - start) / UI)) + 1)
-        run(lane_deck(bits, start, args.short, state, mismatches), folder / "lane_short", "lane")
+        run(lane_deck(bits, start, args.short, state, mismatches, lane_solver(args.corner)), folder / "lane_short", "lane")
         cpu = spice.transient_seconds((folder / "lane_short" / "lane.log").read_text())
         print(f"cpu_s_per_ui = {cpu / (args.short / UI):.3g}")
         return 0
@@ -404,7 +413,7 @@ def main():
     first_compared = start + instant + ISI_SPAN * UI + DEMUX_LATENCY
     stop = first_compared + COMPARED_BITS * UI + WORD + 2 * UI
     bits = measure.prbs7(int(np.ceil((stop - start) / UI)))
-    run(lane_deck(bits, start, stop, state, mismatches), folder / "lane", "lane")
+    run(lane_deck(bits, start, stop, state, mismatches, lane_solver(args.corner)), folder / "lane", "lane")
     cpu = spice.transient_seconds((folder / "lane" / "lane.log").read_text())
     figures = lane_figures(folder, bits, start, stop, vdd, first_compared)
 

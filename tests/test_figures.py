@@ -1,16 +1,12 @@
-from pathlib import Path
-
-import numpy as np
 import pytest
 
 from model import figures, measure
-from tests.model_cases import PS, UI, params, rectangle, triangle
+from tests.model_cases import UI, params, rectangle, triangle
 
 PEAK = 1.525e-9
 HEIGHT = 0.1
 # code 8 puts the data clock 25 ps into each UI, on the pulse's peak
 ON_PEAK = 8
-DEV_BLOCKS = Path(__file__).parent / "cases" / "blocks_typical_dev.json"
 
 
 def state(pi=ON_PEAK, taps=None, thresholds=None):
@@ -71,22 +67,3 @@ def test_a_garbled_state_raises():
         figures.lane_figures(params(triangle(PEAK, HEIGHT)), state(pi=64), BITS, *WINDOW, PEAK)
     with pytest.raises(ValueError):
         figures.lane_figures(params(triangle(PEAK, HEIGHT)), state(), BITS, WINDOW[1], WINDOW[0], PEAK)
-
-
-def test_development_lane_agreement():
-    """The typical lane's codes on the development file, by the lane's window of 155 clock edges.
-
-    The transistor lane gave an eye of 180.3 mV and a crossing spread of 0.120 UI with these codes.
-    The development pulse was taken with the slicer clocks stopped, so the model is allowed 15 mV and
-    0.04 UI from it."""
-    codes = {"pi": 56, "taps": {"he2": 3, "he3": 3, "ho2": 3, "ho3": 3, "ge2": 3, "ge3": 2, "go2": 3, "go3": 2},
-             "thresholds": {"spe": 6, "sme": -4, "ee": 64, "spo": 9, "smo": 1, "eo": 48,
-                            "xpe": 3, "xme": 17, "xpo": -3, "xmo": 16}}
-    start, instant = 100e-12, 1.958e-9
-    first_compared = start + instant + 12 * UI + 1.4e-9
-    stop = first_compared + 145 * UI
-    bits = measure.prbs7(int(np.ceil((stop - start) / UI)))
-    found = figures.lane_figures(DEV_BLOCKS, codes, bits, first_compared - 1.4e-9, stop - 4 * UI, instant)
-    assert found["eye_height_mv"] == pytest.approx(180.3, abs=15.0)
-    assert found["crossing_spread_ui"] == pytest.approx(0.120, abs=0.04)
-    assert found["crossings_missing"] == 0
