@@ -142,8 +142,6 @@ Cw52 qxpop vss {0.15f*wire}
 Cw53 qxpon vss {0.15f*wire}
 Cw54 qxmop vss {0.15f*wire}
 Cw55 qxmon vss {0.15f*wire}
-Cw56 heep vss {0.15f*wire}
-Cw57 heop vss {0.15f*wire}
 Cw56 dep vss {0.15f*wire}
 Cw57 den vss {0.15f*wire}
 Cw58 r1ep vss {0.15f*wire}
@@ -177,4 +175,6 @@ Cw85 ckdb vss {0.15f*wire}
 Cw86 cke vss {0.15f*wire}
 Cw87 ckeb vss {0.15f*wire}
 Cw88 ck2 vss {0.15f*wire}
+Cw89 heep vss {0.15f*wire}
+Cw90 heop vss {0.15f*wire}
 .ends

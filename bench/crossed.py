@@ -87,7 +87,7 @@ class Check:
         return self.low > -math.inf or self.high < math.inf
 
 
-# budgets from the architecture's Blocks, Levels, Timing and Clocks sections, held at every case
+# block, level, timing and clock budgets, held at every case
 # except the return loss budget, which is stated for typical alone
 BUDGETS = (
     Check("rx_term", "term", "rl_min_db", "return loss (dB)", low=14, source="budget", typical_only=True),
@@ -416,7 +416,7 @@ def document(results, checks):
               "Blocks",
               "------",
               "",
-              "A row of the limits file (row) and a budget of the architecture (budget) are held at every case,",
+              "A row of the limits file (row) and a block budget (budget) are held at every case,",
               "except a budget marked typical, which is held at typical alone. signoff runs the headroom bench at -40",
               "and 125 C unless the case sets the temperature, and the pi bench at wire 1 and 2, as their rows",
               "ask. A figure with a limit then gives its worse value and one without gives its range. The",

@@ -37,6 +37,33 @@ Behavioural stand-ins inverted the signal
    CTLE stand-ins inverted. The tap gain run caught it by the sign of a tap at full scale. The
    sources now draw from the output node.
 
+Fast stalls named at the reference node
+   At fast the lane transient stopped at 13.46 of 19.16 ns with "timestep too small; trouble with
+   node iref", and the offset deck of search step 3 found no operating point under KLU, also naming
+   iref. The reference node causes neither. ngspice names the first node, in the order the deck
+   creates them, that failed its last convergence test, and iref is the first free node of every
+   lane and block deck. In the failed operating point ``set ngdebug`` reports iref as NaN, and every
+   other node is NaN with it. In a stalled lane transient iref stayed at 0.34496733 V to within
+   1 nV at every time point.
+
+   The stall comes at the slicers' clock edges. All eight stalls later than 20 ps happened on a step
+   in which ckd or cke switched. In that step of the 13.46 ns stall KLU found the Jacobian singular,
+   first at the data clock buffer's trip node and then at the internal drain node of the summer's
+   ncalpass device. The OSDI devices take their voltages from the last Newton iterate, so every
+   retry at an eighth of the step met the same singular matrix, until the step fell to 5e-24 s.
+   Note that ngspice names the two internal nodes of a four-terminal FinFET one place off, so the
+   node it reports as ``#t`` is the internal drain.
+
+   The 13.46 ns stall was repeated with the codes of a fast ``--codes-only`` run made with the
+   runner that still fell back to Sparse 1.3 for that offset deck. With iref held by an ideal
+   voltage source the same lane stopped at 6.51 ns, on a cke edge. In the first 2 ns of the fast
+   lane at a 5 ps step limit, with four interpolator codes, 3 of 4 runs stalled as drawn, 4 of 4
+   with iref held ideal and none with behavioural slicers. A PMOS mirror as the bench's reference
+   source moved the lost operating points to other decks (2 of 24 seeded offset and gain decks
+   under KLU, against 2 others with the present source). rx_bias and the reference source are
+   therefore unchanged, and the fast stall stays open until the slicers' regeneration or the
+   recovery from a failed step is dealt with.
+
 Channel
 -------
 
@@ -228,8 +255,8 @@ Summer pair out of saturation at full swing
 
 Lane calibration transient stalled on a 5 ps step limit
    One run of the front-end pulse deck stopped with "timestep too small" at the reference node
-   with a 5 ps step limit, though the same deck ran with 2 ps. The lane driver runs such a deck
-   once more with 2 ps.
+   with a 5 ps step limit, though the same deck ran with 2 ps. The lane driver then ran such a deck
+   once more with 2 ps. That rerun has been removed, and a deck that stalls fails its bench.
 
 Threshold DAC cost the lane a third of its run time
    The first DAC had 80 FinFET instances, and ten of them made a third of the lane's transient
@@ -262,7 +289,8 @@ Calibration and lane transients stalled at their start
    fast and -40 C the slicers' latches regenerate well inside one step (behavioural slicers halved
    the fast lane's iterations). The lane's decks and the offset bench now take at most 4 ps, and
    no deck of the lane driver stalled at typical, slow or fast (``doc/notes/lanecost.rst``). The
-   rerun stays in the runner for a deck that still stalls.
+   rerun stayed in the runner for a deck that still stalled, and hid the fast lane's stall at
+   13.46 ns until it was removed (see "Fast stalls named at the reference node").
 
 Logic and training
 ------------------

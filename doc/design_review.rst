@@ -6,7 +6,11 @@ case and fixed in the plan. Findings 10 to 12 come from a second reading of the 
 was simulated. Findings 13 to 16 come from a reading of the first transistor lane (its netlists, the
 lane driver, the decks and the waveforms of every lane case), with short benches run at one corner to
 settle what the waveforms suggested, and findings 17 to 20 from a reading of the fixes of 13 to 15 with
-short crossing and headroom runs. The last column names the test or run that covers each finding.
+short crossing and headroom runs. Findings 21 to 31 come from a reading of the trained lane (every
+netlist, the logic, the model, the benches and the typical waveforms of the clean-clone sign-off), with
+short benches at one corner and the lane and model run on cases the project had not run before. The
+last column names the test or run that covers each finding. Findings 24 to 27 are open, and the rows
+that stand for them are in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -192,3 +196,96 @@ short crossing and headroom runs. The last column names the test or run that cov
        optimum.
      - Row lock_phase at every corner, read as the worst distance of any word after lock, with the
        dither, the drift at 300 ppm and the law's INL in it. The model's sweep sets g0 at each corner.
+   * - 21
+     - critical
+     - The threshold DAC drew its code current from one side only, so its output common mode moved
+       64 mV with the code and a slow loop (1.5 pF Miller, 800 kohm) pulled it back. A step from 57
+       to 121 LSB read 217 mV after 5 ns, 266 mV after 20 ns and 254 mV after 200 ns against 242 mV,
+       while the logic adapts 8 words (13 ns) after it moves the error level, so the levels and both
+       tap-1 thresholds were learned 25 to 33 mV off their codes. A sign flip at magnitude 57 stopped
+       the transient at node ibdac.
+     - A constant current steered between refp and refn, so the common mode does not move with the
+       code, with the LSB and range kept.
+     - Bench thdac_step (a sign flip at mid scale and a 100 LSB step, the DAC loaded by a clocked
+       slicer and the summer, biased from rx_bias), rows thdac_settle at typical, slow and fast and
+       thdac_settle_wire2x at slow with doubled wire loads, within 8 words. Bench thdac_tb over every
+       code at the locked corners and the crossed cases.
+   * - 22
+     - major
+     - The demultiplexer outputs change 31.5 to 41 ps after ck4 rises, and rx_deser2 registered them
+       on that same edge, so a placed and routed logic, whose clock insertion delay alone is larger,
+       would catch part of the next word. The lane bench read the words at ck4 plus 400 ps and could
+       not show it.
+     - rx_deser2 captures on the falling edge of ck4, about 400 ps from either change, and the lane
+       bench reads the words at that edge.
+     - Bench crossing, rows capture_setup and capture_hold (at least 100 ps) at slow and fast, wire 1
+       and 2. The logic bench and the reset test on the new edge.
+   * - 23
+     - major
+     - The error slicers drive their demultiplexers directly, but the crossing bench launched the
+       error streams at the mux's delay. A slicer with a large input resolves in 15.6 ps at fast, so
+       the error path's first-latch hold was about 13.5 ps and not the 27.9 ps that demux_hold gave.
+     - The crossing bench launches the error streams from rx_slicer instances clocked as in the lane.
+     - Row demux_hold at slow and fast, wire 1 and 2, on the error paths as they are in the lane.
+   * - 24
+     - major
+     - On a pattern with runs of 8 to 15 the lane's crossings after the long runs sit 0.07 to 0.09 UI
+       later than the model's, and crossing agreement is 22 to 26% (4.8% on PRBS7 with the same
+       codes). The pulse is fitted and applied over 12 UI, and the model has no aperture, one
+       threshold LSB a corner, one tap LSB a summer kind and assumed noise and jitter.
+     - Open. A pulse as long as the channel's tail, the slicer's aperture, each slicer's threshold
+       against code, the tap law, noise from .noise and jitter from the clock-path bench.
+     - Pending (model:* rows and noise_jitter). Agreement on a long-run pattern is not yet run.
+   * - 25
+     - major
+     - The lock rows and the lane's training wrote the reference class and g0 chosen on that
+       corner's own block parameters, which a chip that does not know its corner cannot do.
+     - Open. One reset setting for every corner, or a choice made by the logic.
+     - Not covered yet. Row lock_phase still runs with the corner's own setting.
+   * - 26
+     - moderate
+     - The pulse fit's clock is placed by peak distortion while lock_phase and g0 use the eye height
+       with rounded taps, 6 ps apart at typical, and rounding picks the optimum among phases within
+       2 mV of each other.
+     - Open. One definition, with unrounded taps, at the centre of the phases within 2% of the best.
+     - Not covered yet.
+   * - 27
+     - major
+     - The pulse fit keeps cursors below 32 UI and needs 11 UI after the sampling instant, and the
+       pulse deck's first clock is placed for the 14 dB channel's delay, so a channel 1.3 UI longer
+       fails with no main cursor.
+     - Open. The fit window and the first clock follow the measured channel delay.
+     - Pending (rx:spec:channel_18db).
+   * - 28
+     - major
+     - The lane and model benches, later runs and the fault copies read finished decks from a cache,
+       and the Verilator build was shared the same way, so a fault copy was judged partly on decks
+       run without the fault.
+     - No cache. Each bench simulates what it measures in its own folder, builds its own Verilator
+       model there, and removes an earlier run's results first.
+     - Tests of the runner (tests/test_spice.py, tests/test_training.py): an earlier run's results
+       are gone, a folder that holds other files is refused. CI's time is recorded without a cache.
+   * - 29
+     - major
+     - A transient that stopped before its control block's echo lines passed as finished, because
+       the end check ran only when sim_stop was printed, and a stalled transient was rerun with gear
+       integration and a 2 ps step under a notice that quoted no failure. The fast lane stalled at
+       13.46 of 19.16 ns at node iref, and only the rerun finished it.
+     - Every transient of every deck prints sim_stop and sim_end, and a run missing either fails. No
+       deck is rerun, and a stall fails its bench with ngspice's own text.
+     - Tests of the runner on a finished, a truncated, a stalled and a non-zero exit run
+       (tests/test_spice.py). The lane at every corner with no rerun.
+   * - 30
+     - major
+     - The main job failed for a new user, because the lane bench was given a relative folder and
+       cocotb, which runs in that folder, wrote its results under the path doubled.
+     - Every folder is resolved before use.
+     - Tests of the runner and the cocotb runner with a relative folder (tests/test_spice.py,
+       tests/test_training.py). ``make`` on a fresh clone with an empty HOME.
+   * - 31
+     - minor
+     - The pending list lacked the stretch rows and the model parameters not yet measured, and six
+       measurements behind the model's parameters had no known-answer test.
+     - The list completed and the tests written.
+     - ``signoff/pending``. tests/test_measure_blocks.py (the pulse fit, the sampling instant, the
+       threshold search, the threshold gain, the tap LSBs and the clock phase).

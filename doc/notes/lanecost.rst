@@ -52,7 +52,7 @@ corners as B sources (``v=pwl(time, ...)``) set no breakpoints. That removes 37%
 but only 16% of the iterations, because a longer step needs more iterations to converge.
 
 By device count the divider and demultiplexers are 954 of the lane's 2,509 FinFETs (38%), and
-leaving them out removed 35% of the transient time. The threshold DACs are 220 FinFETs (9%) and the
+leaving them out removed 35% of the transient time. The threshold DACs of that lane were 220 FinFETs (9%) and the
 static tap switches and their current sources 352 (14%). Holding the DAC outputs with bench sources
 changed the transient time by less than the spread between repeated runs. The deck without the tap
 switches found no operating point, so their share was not measured. The channel ladder costs about
@@ -362,3 +362,162 @@ on the machine at once), about 105 to 160 iterations a UI, and loading the BSIM-
 demultiplexers are 35% of the transient time through their device count, and the interpolator and
 clock buffers 25% of the iterations at typical; neither can be left out of the lane, and a redesign
 of either for simulation cost was not made. ``reltol=2e-3`` would save 12% and is not used.
+
+Solver settings without reruns
+------------------------------
+
+``model/spice.py`` no longer runs a stalled deck again with gear integration, nor a deck without
+an operating point again with Sparse 1.3. With the design at b607f7a, the fast lane transient
+then stopped at 13.46 ns and the offset deck of search step 3 at fast found no operating point.
+The runs below look for one setting for each deck kind, fixed before the run, with which every
+deck of the fast lane driver runs to its end. Every figure is from the schematic with the
+threshold DAC as it was before its redesign (``analog/rx_thdac.sp`` at b607f7a). Each setting was
+an edit of the decks that the lane driver wrote (the ``.options`` line and the step limit of the
+``tran`` line), and each deck was run once, one thread a run, with up to three of these runs and
+other work on the machine at once. The 2 ns and 3 ns lane runs of one table were started together,
+so their CPU times can be compared with each other.
+
+The fast lane runs are ``python3 bench/lane.py --corner fast --blocks B --codes C`` on the block
+parameters and codes of a fast ``--codes-only`` run (interpolator code 63), which are the codes of
+the 13.46 ns stall.
+
+===============================  ===========================  ===========  ==========  =============  ========
+Fast lane, 19.16 ns              Result                       Time points  Iterations  Transient CPU  CPU a UI
+===============================  ===========================  ===========  ==========  =============  ========
+KLU, trapezoidal, 4 ps (today)   stalled at 13.457 ns         3,441        20,674      772 s
+KLU, trapezoidal, 3 ps           stalled at 18.507 ns         6,195        28,221      969 s
+KLU, trapezoidal, 2 ps           ran to the end               9,590        37,952      1,297 s        6.77 s
+KLU, gear, 4 ps                  stalled at 13 ps, xch.p755   27           1,449       28 s
+KLU, gear, 2 ps                  ran to the end               9,592        38,686      1,452 s        7.58 s
+Sparse 1.3, trapezoidal, 4 ps    ran to the end               4,887        29,928      1,426 s        7.44 s
+===============================  ===========================  ===========  ==========  =============  ========
+
+Note that ngspice adds the transient of a stalled run twice to ``rusage trantime`` and
+``traniter``. The stalled rows give half of the printed values, which is what the total analysis
+time and iterations less the operating point come to. The trapezoidal stall at 3 ps came on a rising
+edge of cke, as the 4 ps stalls came on edges of ckd or cke. Gear stalled in the channel ladder in
+its first 13 ps, as it did at typical with a 5 ps step.
+
+Sparse 1.3 reported no singular matrix in any lane or block deck, where KLU reports six during the
+gmin stepping of every lane operating point, at typical as at fast. Up to 13.46 ns its waveforms
+are those of the KLU run within 1 uV, so it removes the stall without moving a figure.
+
+Both settings that finished were then run side by side on the codes of the earlier 5 ps trials with
+interpolator code 24 (block codes, not trained at fast), whose first 2 ns had stalled at 15 ps with
+a 5 ps step.
+
+===============================  ==============  ===========  ==========  =============  ========
+Fast lane, code 24, 19.16 ns     Result          Time points  Iterations  Transient CPU  CPU a UI
+===============================  ==============  ===========  ==========  =============  ========
+KLU, trapezoidal, 2 ps           ran to the end  9,590        38,053      1,348 s        7.04 s
+Sparse 1.3, trapezoidal, 4 ps    ran to the end  4,837        26,477      1,181 s        6.17 s
+===============================  ==============  ===========  ==========  =============  ========
+
+Their operating points took 17 s with KLU and 71 s with Sparse 1.3, so on the same load Sparse 1.3
+at 4 ps cost 8% less CPU in all than KLU at 2 ps. The eye heights were 104.8 and 103.1 mV and the
+crossing spreads 0.1507 and 0.1626 UI, with no bit error.
+
+The lane figures over the part that every run reached (the first 13.45 ns, 88 bits) and over the
+whole run (144 bits) are below. No run had a bit error.
+
+===============================  ==================  ==================  ==================  ==================
+Fast lane                        Eye height,         Crossing spread,    Eye height,         Crossing spread,
+                                 13.45 ns            13.45 ns            whole run           whole run
+===============================  ==================  ==================  ==================  ==================
+KLU, trapezoidal, 4 ps (today)   146.2 mV            0.1713 UI
+KLU, trapezoidal, 2 ps           151.0 mV            0.1626 UI           145.1 mV            0.1626 UI
+KLU, gear, 2 ps                  146.8 mV            0.1733 UI           142.3 mV            0.1733 UI
+Sparse 1.3, trapezoidal, 4 ps    146.2 mV            0.1713 UI           141.0 mV            0.1713 UI
+===============================  ==================  ==================  ==================  ==================
+
+The 2 ps step moves the fast eye by 4.7 mV and the crossing spread by 0.87 ps against today's 4 ps
+step over the same bits, which is the error of the 4 ps step itself. The clock edges of the two
+runs are 0.84 ps apart and the summer outputs at their clocks up to 7.4 mV. Gear at 2 ps keeps the
+clock edges of trapezoidal 2 ps within 0.02 ps, but its summer outputs at their clocks are 6.8 mV
+away.
+
+The block decks were run in a fast ``--codes-only`` run with Sparse 1.3 in the offset and threshold
+gain decks, and its 8 offset and 8 gain decks were then run again with KLU, as today, and with KLU
+and a ``.nodeset`` that starts every slicer latch decided (qp at 0 and qn at vdd). The offset deck
+of search step 3 was also run with KLU and ``.options noopiter`` and with ``.options gminsteps=10``.
+
+============================  ==================  ================  ======================  =====================
+Fast block decks              Offset decks run    Gain decks run    Offset operating point  Gain operating point
+                              to their end        to their end      (mean CPU, iterations)  (mean CPU, iterations)
+============================  ==================  ================  ======================  =====================
+KLU (today)                   7 of 8              8 of 8            8.2 s, 679              1.1 s, 692
+KLU, ``noopiter``             step 3 failed       not run
+KLU, ``gminsteps=10``         step 3 failed       not run
+KLU, latch ``.nodeset``       8 of 8              7 of 8            7.9 s, 597              1.0 s, 613
+Sparse 1.3                    8 of 8              8 of 8            11.3 s, 857             0.9 s, 754
+============================  ==================  ================  ======================  =====================
+
+Without an operating point, the step 3 deck spent 46 s and 4,905 iterations in dynamic gmin, true
+gmin and source stepping and the transient operating point, all of which failed. ``noopiter`` only
+saves the 100 plain Newton iterations, and the fixed gmin ladder failed as well. The ``.nodeset``
+found the step 3 operating point but lost the one of gain step 1. With Sparse 1.3 the transients
+of both kinds took as many iterations and as much CPU time as with KLU (23.5 s and 1.2 to 1.7 s a
+deck), so the solver adds about 3 s of operating point to each offset deck and nothing to a gain
+deck. The block parameters and codes of the run equal those of an earlier fast run that took KLU for
+every deck but step 3, except for summer offsets that differ by less than 1 nV.
+
+The pulse deck found its operating point with KLU at fast, but at typical only by source stepping
+after both gmin methods had failed, and at fast in the earlier whole-lane run at 4 ps not at all.
+
+=======================  ======================  =====================  ======================
+Pulse deck               Operating point         Transient              Total
+=======================  ======================  =====================  ======================
+Fast, KLU                11.6 s, 1,106 it.       243 s, 20,407 it.      255 s
+Fast, Sparse 1.3         13.0 s, 875 it.         251 s, 20,176 it.      264 s
+Typical, KLU             42.7 s, 3,304 it.       271 s, 19,037 it.      314 s
+Typical, Sparse 1.3      5.9 s, 621 it.          296 s, 19,071 it.      302 s
+=======================  ======================  =====================  ======================
+
+The cost at typical and the cost of each lane setting on a common load come from short lane runs,
+``--short 3e-9`` at typical and ``--short 2e-9`` at fast after a ``--codes-only`` run at each
+corner, three at a time. The typical ``--codes-only`` run with today's settings ran every deck to
+its end.
+
+=================================  ===========  ==========  =============  ===============  ========
+Lane deck (first part)             Time points  Iterations  Transient CPU  Operating point  CPU a UI
+=================================  ===========  ==========  =============  ===============  ========
+Typical, 3 ns, KLU, 4 ps (today)   763          3,366       136 s          15.6 s           4.54 s
+Typical, 3 ns, Sparse 1.3, 4 ps    763          3,366       166 s          40.4 s           5.55 s
+Typical, 3 ns, KLU, 2 ps           1,512        5,604       208 s          19.6 s           6.94 s
+Fast, 2 ns, KLU, 4 ps (today)      513          2,759       112 s          21.8 s           5.59 s
+Fast, 2 ns, Sparse 1.3, 4 ps       513          2,765       136 s          70.9 s           6.81 s
+Fast, 2 ns, KLU, 2 ps              1,012        3,827       163 s          24.8 s           8.17 s
+=================================  ===========  ==========  =============  ===============  ========
+
+The typical 2 ps run was started after the other two. On the lane deck Sparse 1.3 costs 22% more
+a Newton iteration than KLU and 25 to 50 s more operating point. At typical its waveforms over the
+first 3 ns equal those of KLU within 1 uV, and the 2 ps step moves the summer outputs at their clocks
+by up to 7.8 mV and the clock edges by 0.41 ps. The typical offset deck of search step 3 took 28.6 s
+with KLU (8.0 s operating point) and 27.7 s with Sparse 1.3 (9.4 s).
+
+The settings chosen for each deck kind are these.
+
+=========================  ==================================  ============================================
+Deck                       Setting                             Reason
+=========================  ==================================  ============================================
+Lane                       Sparse 1.3 at fast, KLU at the      Finished both fast code sets at the lowest
+                           other corners, trapezoidal, 4 ps    cost and moves no waveform
+Pulse, offset and          Sparse 1.3 at every corner,         Every operating point found by dynamic gmin
+threshold gain             trapezoidal, 4 ps                   stepping, where KLU lost or nearly lost them
+Interpolator law           KLU, trapezoidal, 3 ps (unchanged)  Holds no latch and never failed
+(``pi`` and ``law``)
+=========================  ==================================  ============================================
+
+The solver is a fixed rule of the corner. Its cost at fast is that of the table above, 1,426 s of
+transient (7.44 s a UI) and 47 s of operating point for the whole lane, where today's deck stops
+after 772 s. At typical the lane is unchanged, an offset deck takes as long as with KLU and the pulse
+deck saves 37 s of operating point against 25 s more transient. Taken at every corner, Sparse 1.3 would
+cost the typical lane 22% more transient time and about 25 s more operating point (5.55 against
+4.54 s a UI over the first 3 ns).
+
+The 2 ps step at fast, the other setting that finished both code sets, would be a step limit that
+follows the slicers' regeneration at fast. It costs about 8% more than Sparse 1.3 at fast, and it
+moves the fast eye by 4.7 mV and the crossing spread by 0.87 ps against today's. Taken at every
+corner it would cost the typical lane 66% more iterations (6.94 against 4.54 s a UI). With Sparse
+1.3 no figure moves by more than 1 mV or 0.5 ps at any corner. A step between 2 and 3 ps was not
+tried.

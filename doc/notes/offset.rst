@@ -24,8 +24,8 @@ Code       Margin
 =========  ========================================
 
 and ``cal_margin_mv`` is the least of them over the ten slicers and the 20 seeds. The 170 mV is half of
-the summers' full output swing of 340 mVppd (p0 + p1 + residual), taken as a constant from the
-architecture and not measured by this bench.
+the summers' full output swing of 340 mVppd (p0 + p1 + residual), a design value taken as a
+constant and not measured by this bench.
 
 Mismatch
 --------

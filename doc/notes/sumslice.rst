@@ -77,8 +77,7 @@ switching. The step overshoots by 1 to 2% while the tap tails recover, so a read
 95% of the step would not give the time constant. tap_settling_pct can exceed 100 for the same
 reason.
 
-T is 100 ps. g1_setup_ps and g2_setup_ps use td at 10 mV as the timing table of the architecture
-does. A data decision at 10 uV takes slicer_extra_ps more off each of them.
+T is 100 ps. g1_setup_ps and g2_setup_ps use td at 10 mV, as the loop timing budget does. A data decision at 10 uV takes slicer_extra_ps more off each of them.
 
 Results
 -------
@@ -183,7 +182,7 @@ pull-downs described under Slicer latch. The typical corner was not run with it 
      - 7.1
 
 The tap-1 loop closes at every case run, with 10.1 ps at slow with doubled wire loads against the 30
-ps of the plan. The slicer meets its 45 ps budget at every case run. The mux delay is 70.6 ps at
+ps budgeted. The slicer meets its 45 ps budget at every case run. The mux delay is 70.6 ps at
 slow and 76.9 ps at slow with doubled wire loads, against its 70 ps budget. Note that in normal
 operation the selected slicer's input lies outside an eye at least 50 mV high with the threshold
 near its middle, so the 10 uV case needs a nearly closed eye or a threshold at the edge of the eye.
