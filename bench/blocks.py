@@ -24,7 +24,7 @@ TRANSMITTER_START = 100e-12    # the first bit's start at the transmitter, in ev
 CLOCK_ORIGIN = 0.0             # I rises through its common mode here and every period after, in the lane
 CHANNEL = ROOT / "channel" / "fr4_14db.sp"
 SETTLE_BITS = 32
-PULSE_BITS = 64                # a 100-bit fit of the same run moved no typical cursor by more than 0.3 mV
+PULSE_BITS = 100               # a 64-bit fit left the model's crossing spread about 4% short of the lane's
 PULSE_CURSORS = range(-2, 13)
 # the block decks take Sparse 1.3, whose dynamic gmin stepping finds every operating point, where KLU
 # lost one offset deck at fast and found the typical pulse deck's only by source stepping

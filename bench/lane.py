@@ -154,23 +154,28 @@ def clock_phase(run, folder, code, vdd):
 
 # the lane
 
-def lane_solver(corner_name):
-    """Sparse 1.3 at the fast process and KLU, about a fifth cheaper, elsewhere.
+def lane_settings(corner_name):
+    """Integration options and the largest step of the lane transient at a corner.
 
-    At fast the slicers regenerate inside one step, and KLU met a singular Jacobian there from which
-    no smaller step recovered, while Sparse 1.3 ran every fast lane tried to its end."""
+    At the fast process the slicers regenerate inside one 4 ps step, and the lane stalled there with
+    KLU and with Sparse 1.3 at 4 ps, on singular Jacobians from which no smaller step recovered. Gear
+    integration at 2 ps is the setting with which every such fast deck has run to its end; the other
+    corners keep trapezoidal integration at 4 ps, which costs about a third less."""
     process = spice.corners()[corner_name.partition(":")[0]]["process"]
-    return ".options sparse\n" if process == "ff" else ""
+    if process == "ff":
+        return ".options method=gear\n", 2e-12
+    return "", blocks.MAX_STEP
 
 
-def lane_deck(bits, start, stop, state, mismatches, solver=""):
+def lane_deck(bits, start, stop, state, mismatches, settings=("", blocks.MAX_STEP)):
     """The whole lane; its divider and demultiplexers power up in the first 100 ps, as at start-up."""
+    options, max_step = settings
     saved = ["xlane.sdep", "xlane.sden", "xlane.sdop", "xlane.sdon", "xlane.sxep", "xlane.sxen", "xlane.sxop",
              "xlane.sxon", "xlane.ckd", "xlane.ckdb", "xlane.cke", "xlane.ckeb", "ck4"]
     saved += [f"{path}{index}" for path in DEMUX_PATHS for index in range(4)]
     vectors = [f"v({name})" for name in saved]
     return f"""receiver lane
-{solver}{blocks.supply()}
+{options}{blocks.supply()}
 Vddd vddd 0 pwl(0 0 100p {{vdd}})
 {sources.transmitter(bits, start)}
 Xch txp txn padp padn fr4_channel
@@ -181,7 +186,7 @@ Xch txp txn padp padn fr4_channel
 {chr(10).join(f"C{path}{index} {path}{index} 0 1f" for path in DEMUX_PATHS for index in range(4))}
 Cck4 ck4 0 2f
 Cck8 ck8 0 2f
-{spice.transient_control(stop, blocks.MAX_STEP, {"lane.txt": vectors + ["i(vdd)+i(vddd)"]},
+{spice.transient_control(stop, max_step, {"lane.txt": vectors + ["i(vdd)+i(vddd)"]},
                          save=vectors + ["i(vdd)", "i(vddd)"])}"""
 
 
@@ -364,7 +369,7 @@ def main():
     if args.short:
         state = json.loads((folder / "codes.json").read_text())["state"]
         bits = measure.prbs7(int(np.ceil((args.short - start) / UI)) + 1)
-        run(lane_deck(bits, start, args.short, state, mismatches, lane_solver(args.corner)), folder / "lane_short", "lane")
+        run(lane_deck(bits, start, args.short, state, mismatches, lane_settings(args.corner)), folder / "lane_short", "lane")
         cpu = spice.transient_seconds((folder / "lane_short" / "lane.log").read_text())
         print(f"cpu_s_per_ui = {cpu / (args.short / UI):.3g}")
         return 0
@@ -413,7 +418,7 @@ def main():
     first_compared = start + instant + ISI_SPAN * UI + DEMUX_LATENCY
     stop = first_compared + COMPARED_BITS * UI + WORD + 2 * UI
     bits = measure.prbs7(int(np.ceil((stop - start) / UI)))
-    run(lane_deck(bits, start, stop, state, mismatches, lane_solver(args.corner)), folder / "lane", "lane")
+    run(lane_deck(bits, start, stop, state, mismatches, lane_settings(args.corner)), folder / "lane", "lane")
     cpu = spice.transient_seconds((folder / "lane" / "lane.log").read_text())
     figures = lane_figures(folder, bits, start, stop, vdd, first_compared)
 

@@ -64,16 +64,21 @@ Summer input time constant (ps)       4.1       6.4       3.6       bench/summer
 Slicer clock to Q at 10 mV (ps)       25.1      33.9      19.4      bench/slicer_tb.sp
 Mux clock to out, td (ps)             52.6      71.1      41.4      bench/lamux_tb.sp
 Mux select to out (ps)                26.0      35.3      20.5      bench/lamux_tb.sp
-Threshold DAC LSB (mV)                2.00      1.96      1.99      bench/thdac_tb.sp
-Threshold DAC range (mV)              +-254     +-249     +-253     bench/thdac_tb.sp
+Threshold DAC LSB (mV)                2.00      2.03      1.99      bench/thdac_tb.sp
+Threshold DAC range (mV)              +-254     +-258     +-253     bench/thdac_tb.sp
+Threshold DAC INL (LSB)               0.03      0.12      0.04      bench/thdac_tb.sp
+Threshold DAC settling to 1 LSB (ns)  6.76      7.75      5.16      thdac_step
 Offset calibration margin (mV)        27.4      21.5      29.8      offset, 20 seeds
 Interpolator INL (degrees)            3.91      3.47      6.96      pi
 Interpolator steps not positive       0         0         0         pi
 Interpolator output swing (mVppd)     465       322       547       pi
 ====================================  ========  ========  ========  ==================================
 
-The threshold DAC's fast figures come from a run of the same deck before the slicer's latch was
-changed, and the interpolator's from ``signoff run``. The slow-corner mux still misses its 70 ps budget for td with doubled wire loads (76.5 ps in the
+The threshold DAC steers a constant current between its outputs, so its common mode stays within
+3.1 mV of the summer's at the three corners whatever the code, and its range reaches at least 243 mV
+at every crossed case swept (``doc/notes/thdac.rst``). Its settling is the worse of a 100 LSB step and
+a sign flip at mid scale, loaded by a clocked slicer, against the 12.8 ns after which the logic adapts.
+The slow-corner mux still misses its 70 ps budget for td with doubled wire loads (76.5 ps in the
 summer-and-slicer bench) and its 25 ps budget for select to out at slow (35 to 38 ps). The tap-1
 loop closes all the same, with the margins below. The offset margin is the least over the ten
 slicers and 20 named seeds of each threshold DAC's reach, as the slicer sees it, less the path

@@ -64,6 +64,29 @@ Fast stalls named at the reference node
    therefore unchanged, and the fast stall stays open until the slicers' regeneration or the
    recovery from a failed step is dealt with.
 
+Crossing agreement lost at slow
+   With the redrawn threshold DAC and the 100-bit pulse fit, the slow lane (single-bench run
+   ``signoff sim signoff/rx.toml lane --corner slow --at wire=1``, 144 bits, schematic) crossed
+   with a spread of 0.1572 UI where the model, on the same codes and bits, gave 0.1250 UI: 20.51%
+   against the specification's 20%. Typical and fast gave 14.95% and 17.41%. An earlier slow run
+   on other trained codes gave 19.97%.
+
+   Comparing the 78 transitions one by one, the transistors cross 0.62 ps later than the model on
+   average (standard deviation 0.89 ps, at most 2.78 ps), and a straight-line fit of the lane's
+   offsets against the model's has a slope of 1.18 (even edge summer) and 1.22 (odd), with 0.75 to
+   0.80 ps left over. The typical run gives slopes of 1.11 and 1.12. Averaged over the transitions,
+   the lane's edge summer output sits 2 to 3.5 mV behind the model's from 8 to 20 ps after the edge
+   clock, lower on rising and higher on falling transitions, and within 1 mV of it 30 ps later.
+   Refitting the same pulse run with two more precursors moved the model's spread by 0.0006 UI.
+   The tail beyond 12 UI after the main cursor was not tried, because the fit keeps its cursors
+   inside the 32 settling bits and this channel's delay takes the rest of them.
+
+   The model builds the edge summer's output as a sum of shifted linear pulses, so a transition's
+   slope and the disturbance that the edge slicer's regeneration leaves on the summer output are
+   those of the average bit. No fix is made to the circuits for it; the row stays on
+   ``signoff/pending`` until the model takes the slicers' aperture and large-signal behaviour from
+   block benches.
+
 Channel
 -------
 

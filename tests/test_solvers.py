@@ -18,10 +18,12 @@ def test_block_decks_name_sparse_and_get_no_klu():
         assert spice.solver(deck_body(deck)) == ""
 
 
-def test_the_lane_takes_sparse_at_the_fast_process_alone():
+def test_the_lane_takes_gear_at_2_ps_at_the_fast_process_alone():
     state = {"pi": 0, "taps": {tap: 0 for tap in blocks.TAPS}, "thresholds": {name: 0 for name in blocks.THRESHOLDS}}
-    for corner, expected in (("fast", ".options sparse\n"), ("fast:temp=125,vdd=0.665", ".options sparse\n"),
-                             ("typical", ".options klu\n"), ("slow", ".options klu\n")):
-        deck = lane.lane_deck([1, 0] * 20, 1e-10, 4e-9, state, blocks.mismatch(), lane.lane_solver(corner))
+    for corner, gear, step in (("fast", True, "2.0e-12"), ("fast:temp=125,vdd=0.665", True, "2.0e-12"),
+                               ("typical", False, "4.0e-12"), ("slow", False, "4.0e-12")):
+        deck = lane.lane_deck([1, 0] * 20, 1e-10, 4e-9, state, blocks.mismatch(), lane.lane_settings(corner))
         body = deck_body(deck)
-        assert (spice.solver(body) or ".options sparse\n") == expected
+        assert (".options method=gear" in body) == gear
+        assert spice.solver(body) == ".options klu\n"
+        assert f"tran 1p 4.0000e-09 0 {step}" in body

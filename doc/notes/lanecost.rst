@@ -495,29 +495,33 @@ first 3 ns equal those of KLU within 1 uV, and the 2 ps step moves the summer ou
 by up to 7.8 mV and the clock edges by 0.41 ps. The typical offset deck of search step 3 took 28.6 s
 with KLU (8.0 s operating point) and 27.7 s with Sparse 1.3 (9.4 s).
 
-The settings chosen for each deck kind are these.
+From these trials Sparse 1.3 at 4 ps was first taken for the fast lane, at the lowest cost, and for
+the block decks at every corner. Taken at every corner, Sparse 1.3 would cost the typical lane 22%
+more transient time and about 25 s more operating point (5.55 against 4.54 s a UI over the first
+3 ns). The first clean-clone run with those settings, on the redrawn threshold DAC, stalled the fast
+lane again with Sparse 1.3 at 4 ps, at 7.91 of 19.16 ns ("timestep too small", reported at iref).
+So the fast lane takes gear integration and a 2 ps step with KLU, the setting with which every fast
+deck that stalled has run to its end, the two code sets above among them (1,452 s, 7.58 s a UI). On the
+stalling codes it moved the fast eye by 0.6 mV over the first 13.45 ns and the crossing spread by
+0.2 ps against the 4 ps runs, and the whole lane's eye by 1.3 mV against Sparse 1.3 at 4 ps. The settings are a fixed rule of the corner and the deck kind.
+With them, single-bench runs (``signoff sim signoff/rx.toml lane --at wire=1``) on the redrawn DAC ran
+the typical, slow and fast lanes once to their ends, at 4.06, 3.62 and 6.5 CPU s a UI; the fast one
+took 9,592 time points and 38,794 iterations. The 4 ps step at fast stays out of reach until the
+slicers' regeneration inside one step is dealt with.
 
 =========================  ==================================  ============================================
 Deck                       Setting                             Reason
 =========================  ==================================  ============================================
-Lane                       Sparse 1.3 at fast, KLU at the      Finished both fast code sets at the lowest
-                           other corners, trapezoidal, 4 ps    cost and moves no waveform
+Lane                       KLU, gear at 2 ps at fast,          The only setting tried that every stalled
+                           trapezoidal at 4 ps elsewhere       fast deck finished with; a third cheaper
+                                                               at the other corners
 Pulse, offset and          Sparse 1.3 at every corner,         Every operating point found by dynamic gmin
 threshold gain             trapezoidal, 4 ps                   stepping, where KLU lost or nearly lost them
 Interpolator law           KLU, trapezoidal, 3 ps (unchanged)  Holds no latch and never failed
 (``pi`` and ``law``)
 =========================  ==================================  ============================================
 
-The solver is a fixed rule of the corner. Its cost at fast is that of the table above, 1,426 s of
-transient (7.44 s a UI) and 47 s of operating point for the whole lane, where today's deck stops
-after 772 s. At typical the lane is unchanged, an offset deck takes as long as with KLU and the pulse
-deck saves 37 s of operating point against 25 s more transient. Taken at every corner, Sparse 1.3 would
-cost the typical lane 22% more transient time and about 25 s more operating point (5.55 against
-4.54 s a UI over the first 3 ns).
-
-The 2 ps step at fast, the other setting that finished both code sets, would be a step limit that
-follows the slicers' regeneration at fast. It costs about 8% more than Sparse 1.3 at fast, and it
-moves the fast eye by 4.7 mV and the crossing spread by 0.87 ps against today's. Taken at every
-corner it would cost the typical lane 66% more iterations (6.94 against 4.54 s a UI). With Sparse
-1.3 no figure moves by more than 1 mV or 0.5 ps at any corner. A step between 2 and 3 ps was not
+A trapezoidal 2 ps step at fast also finished both code sets. It moves the fast eye by 4.7 mV and
+the crossing spread by 0.87 ps against the 4 ps runs, and taken at every corner it would cost the
+typical lane 66% more iterations (6.94 against 4.54 s a UI). A step between 2 and 3 ps was not
 tried.
