@@ -48,7 +48,8 @@ Block results
 Every figure below is from the schematic: an ngspice run of the transistor netlist with the kit's
 BSIM-CMG models, estimated wire loads and junction areas. The bench named in each row made it, at the
 corner of its column, in the runs that made ``doc/crossed_corners.rst`` (``make crossed``) or, for the
-benches of ``signoff/rx.toml``, in ``signoff run``.
+benches of ``signoff/rx.toml`` (term, headroom, thdac_step, offset, pi), in the clean-clone run of
+``.ci/run`` on commit 0ac755d.
 
 ====================================  ========  ========  ========  ==================================
 Figure                                typical   slow      fast      bench
@@ -68,7 +69,7 @@ Threshold DAC LSB (mV)                2.00      2.03      1.99      bench/thdac_
 Threshold DAC range (mV)              +-254     +-258     +-253     bench/thdac_tb.sp
 Threshold DAC INL (LSB)               0.03      0.12      0.04      bench/thdac_tb.sp
 Threshold DAC settling to 1 LSB (ns)  6.76      7.75      5.16      thdac_step
-Offset calibration margin (mV)        27.4      21.5      29.8      offset, 20 seeds
+Offset calibration margin (mV)        29.5      32.1      32.9      offset, 20 seeds
 Interpolator INL (degrees)            3.91      3.47      6.96      pi
 Interpolator steps not positive       0         0         0         pi
 Interpolator output swing (mVppd)     465       322       547       pi
@@ -94,15 +95,18 @@ of -40 and 125 C where no temperature is named (bench headroom). The loop margin
 doubled wire loads from the summer-and-slicer bench: the tap-1 loop is T - td less the slicer's
 extra time from 10 mV down to 10 uV of input, g1 is T/2 + tcq - td and g2 is 1.5T - td. The
 demultiplexer figures are the least setup and hold over every retiming stage of the crossing bench
-(rx_clkdiv and six rx_demux), at doubled wire loads. All are from the schematic.
+(rx_clkdiv and six rx_demux), at doubled wire loads. All are from the schematic. The demultiplexer
+columns of the slow and fast rows come from the clean-clone run of ``.ci/run`` on commit 0ac755d, in
+which the error streams are launched by real slicers through the hold buffer; those of the other rows
+come from ``make crossed``, run before that change, and were not run again.
 
 =========================  ========  ========  ========  ========  ========  ========  ========  ========
 Case                       Headroom  Tap 1     g1        g2        Mux td    Select    Demux     Demux
                            (mV)      (ps)      (ps)      (ps)      (ps)      (ps)      setup     hold
 =========================  ========  ========  ========  ========  ========  ========  ========  ========
 typical                    35.2      35.0      22.4      94.2      55.8      27.5      85.9      47.9
-slow                       13.8      11.7      11.9      73.5      76.5      37.8      75.1      58.9
-fast                       47.8      48.6      28.2      106.6     43.4      20.5      91.6      27.9
+slow                       13.8      11.7      11.9      73.5      76.5      37.8      49.0      51.2
+fast                       47.8      48.6      28.2      106.6     43.4      20.5      75.6      27.7
 slow, -40 C                22.1      19.6      19.0      85.8      64.2      30.9      79.5      67.9
 fast, 125 C, 0.665 V       36.0      37.1      22.6      94.9      55.1      27.1      82.0      67.9
 slow, passives low         20.6      12.2      11.9      73.5      76.5      37.8      75.1      58.9
@@ -124,32 +128,37 @@ outputs, with every block of the data path and the clock path as transistors and
 seed (delvtrand of 10 mV sigma on one device of every input pair). Its codes, the interpolator code
 among them, are the ones that the logic trained on the model at the same corner (Icarus, 0 ppm), with
 the model's parameters from the same corner's block benches in the same command. These are schematic
-figures from the clean-clone ``signoff run`` on commit 8000228 (bench lane), each over 144 compared
-bits, the alignment bits included. The model's figures are taken on the same codes and bits.
+figures from the clean-clone run of ``.ci/run`` on commit 0ac755d (bench lane, in ``signoff run``),
+each over 144 compared bits, the alignment bits included. The model's figures are taken on the same
+codes and bits.
 
 =====================================  ===========  ========  ========  ========  =============
 Figure                                 limit        typical   slow      fast      slow, 2x wire
 =====================================  ===========  ========  ========  ========  =============
 PRBS7 bit errors (data, edge, error)   0            0         0         0         0
-Data eye height (mV)                   at least 50  180.3     184.7     142.0     188.2
-Model data eye height (mV)                          181.4     185.7     138.7     201.0
-Crossing spread (UI)                   at most 0.2  0.126     0.120     0.140     0.128
-Model crossing spread (UI)                          0.121     0.099     0.126     0.099
-Energy (pJ/bit)                        at most 3.0  0.71      0.52      0.95      0.53
+Data eye height (mV)                   at least 50  173.8     198.2     142.1     196.5
+Model data eye height (mV)                          175.1     200.5     138.7     195.9
+Crossing spread (UI)                   at most 0.2  0.127     0.157     0.174     0.120
+Model crossing spread (UI)                          0.108     0.125     0.143     0.100
+Crossing agreement (%)                 at most 20   15.0      20.5      17.4      16.5
+Energy (pJ/bit)                        at most 3.0  0.71      0.53      0.95      0.53
 Codes at full scale                    0            0         0         0         0
-Trained interpolator code                           57        52        0         51
-Error bits compared with the model                  80        79        83        79
-CPU time of the transient (s a UI)                  3.56      3.30      5.65      3.37
+Trained interpolator code                           57        52        0         52
+Error bits compared with the model                  81        79        83        78
+CPU time of the transient (s a UI)                  3.52      3.40      5.60      3.41
 =====================================  ===========  ========  ========  ========  =============
 
 Every data bit, every edge bit between two equal data bits and every compared error bit matched at
 every corner, with doubled wire loads too. Error bits are compared only where the model's level sits
 more than 30 mV from the trained error threshold, because the error slicer is trained onto one of the
-levels. The model's crossing spread is lower than the transistors' at slow (0.099 against 0.120 UI),
-which leaves the crossing agreement at 17% there, and at 23% with doubled wire loads, where no row
-holds it. The lane's transient costs more than the 2 CPU seconds a UI aimed at
-(``doc/notes/lanecost.rst``). Every lane and calibration transient runs with a step limit of 4 ps
-(the interpolator deck 3 ps), and none of them stalled at any corner.
+levels. The model's crossing spread is lower than the transistors' at every case, and at slow
+(0.125 against 0.157 UI) the crossing agreement is 20.5%, outside the specification's 20%. The row
+stands in ``signoff/pending``, and ``doc/design_notes.rst`` gives what was compared. With doubled
+wire loads it is 16.5%, where no row holds it. The lane's transient costs more than the 2 CPU
+seconds a UI aimed at (``doc/notes/lanecost.rst``). The lane transient runs with trapezoidal
+integration and a 4 ps step limit at typical and slow, and with gear integration and a 2 ps step
+limit at fast, where the 4 ps step stalled on the slicers' regeneration; the block decks run at 4 ps
+(the interpolator deck 3 ps). No deck stalled in that run.
 
 Logic and training
 ------------------
@@ -159,26 +168,26 @@ offset calibration with the summers' main pairs off, the tap-to-threshold scale,
 data LMS of the three error levels with h2 and h3, and the constrained edge LMS, then the locked flag.
 Its ports, word order, steps and registers are in ``doc/interfaces.rst``. The edge reference pattern
 and g0 come from the model's sweep of the eye-height optimum, with h2, h3 and the tap-1 thresholds
-recomputed at each phase: (-1, -1) with g0 = -3 at typical, (-1, -1) with g0 = +1 at slow and
+recomputed at each phase: (-1, -1) with g0 = -3 at typical, (-1, -1) with g0 = +2 at slow and
 (-1, +1) with g0 = 0 at fast. The reset value of the reference is (-1, -1).
 
 ==========================================  ===========  ========  ========  ========
 Figure (model)                              limit        typical   slow      fast
 ==========================================  ===========  ========  ========  ========
 Lock time, worst of 128 runs (us)           at most 30   24.83     24.83     24.83
-Locked phase from the optimum, worst (UI)   at most 0.1  0.063     0.064     0.084
-Eye height at the optimum (mV)                           187.4     204.9     152.4
+Locked phase from the optimum, worst (UI)   at most 0.1  0.056     0.057     0.084
+Eye height at the optimum (mV)                           187.2     204.8     152.4
 Lanes that lost lock after locking                       0         0         0
 ==========================================  ===========  ========  ========  ========
 
 Each lock run starts the logic at code 0 with the bits arriving from 0 to 63 codes of phase later,
 at +300 and -300 ppm, and runs to the locked flag and 1024 words more. The locked phase is the worst
 distance of any word after lock from the optimum, so the code's dither, the drift at 300 ppm and the
-interpolator's INL are all in it. These figures come from the model bench on commit 41961eb, with the
-block parameters of the clean-clone run on commit 8000228. The model assumes 1.0 mV rms of noise at
-every slicer input and 0.3 ps rms of jitter on every sampling edge, both until benches measure them.
-Once the logic is built, it runs about 0.3 million lane bits a CPU second with the logic in
-Verilator.
+interpolator's INL are all in it. These figures come from the model bench in the clean-clone run
+of ``.ci/run`` on commit 0ac755d, which measures its own block parameters at each corner. The model
+assumes 1.0 mV rms of noise at every slicer input and 0.3 ps rms of jitter on every sampling edge,
+both until benches measure them. Once the logic is built, the lock runs go at 0.13 to 0.16 million
+lane bits a CPU second with the logic in Verilator (``model_bits_per_second`` of that run).
 
 The logic bench runs 40 cases in Icarus around the model at the typical block parameters
 (``tests/cases/blocks_typical.json``): lock at +300 and -300 ppm, one cell bit and one code a step,
@@ -186,12 +195,12 @@ the mean phase error and the integral register at 300 ppm, the constraint on g1 
 thresholds read from the registers, the late fraction of every transition class, the trained error
 levels against the pulse, ``data[15:0]`` against the model's decisions, the PRBS checker, path
 offsets of 45 mV that calibration can't see, a slicer offset of 300 mV that calibration can't reach,
-edge ISI beyond the taps' reach, and register writes. On commit 41961eb none failed apart from the
+edge ISI beyond the taps' reach, and register writes. In the same clean-clone run none failed apart from the
 two listed misses in ``tb/misses``: the code dither at 300 ppm is 3.0 codes peak to peak in 256-word
 windows against the 2 planned. The reset test finds no unknown output after reset.
 
 .. image:: training_typical.png
    :alt: interpolator code, phase from the optimum and codes against time during training
 
-The training trace above is one lane on the model at typical and 0 ppm, from the lane bench's
-training on commit 41961eb with the block parameters of the clean-clone run.
+The training trace above is one lane on the model at typical and 0 ppm, from the typical lane
+bench's training in the same clean-clone run.

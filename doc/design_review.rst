@@ -235,7 +235,8 @@ that stand for them are in ``signoff/pending``.
        threshold LSB a corner, one tap LSB a summer kind and assumed noise and jitter.
      - Open. A pulse as long as the channel's tail, the slicer's aperture, each slicer's threshold
        against code, the tap law, noise from .noise and jitter from the clock-path bench.
-     - Pending (model:* rows and noise_jitter). Agreement on a long-run pattern is not yet run.
+     - Pending (model:* rows and noise_jitter). Agreement on a long-run pattern is not yet run. On
+       PRBS7 the crossing agreement is 20.5% at slow (rx:spec:crossing_agreement, pending).
    * - 25
      - major
      - The lock rows and the lane's training wrote the reference class and g0 chosen on that
@@ -272,7 +273,9 @@ that stand for them are in ``signoff/pending``.
        integration and a 2 ps step under a notice that quoted no failure. The fast lane stalled at
        13.46 of 19.16 ns at node iref, and only the rerun finished it.
      - Every transient of every deck prints sim_stop and sim_end, and a run missing either fails. No
-       deck is rerun, and a stall fails its bench with ngspice's own text.
+       deck is rerun, and a stall fails its bench with ngspice's own text. The fast lane takes gear
+       integration and a 2 ps step as a fixed rule of the corner, because the 4 ps step stalls there
+       on the slicers' regeneration, which is not removed (doc/notes/lanecost.rst).
      - Tests of the runner on a finished, a truncated, a stalled and a non-zero exit run
        (tests/test_spice.py). The lane at every corner with no rerun.
    * - 30

@@ -23,38 +23,39 @@ are plain ngspice decks driven by Python, and the measurements are Python.
 |---|---|---|---|---|---|---|
 | PRBS7 bit errors, data, edge and error bits | 0 | 0 | 0 | 0 | 0 | schematic, lane |
 | Bits compared | at least 127 | 144 | 144 | 144 | 144 | schematic, lane |
-| Data eye height at the slicer input | at least 50 mV | 180 mV | 185 mV | 142 mV | 188 mV | schematic, lane |
-| Crossing spread at the edge summers | at most 0.2 UI | 0.126 UI | 0.120 UI | 0.140 UI | 0.128 UI | schematic, lane |
-| Energy of the lane blocks | at most 3.0 pJ/bit | 0.71 pJ/bit | 0.52 pJ/bit | 0.95 pJ/bit | 0.53 pJ/bit | schematic, lane |
+| Data eye height at the slicer input | at least 50 mV | 174 mV | 198 mV | 142 mV | 197 mV | schematic, lane |
+| Crossing spread at the edge summers | at most 0.2 UI | 0.127 UI | 0.157 UI | 0.174 UI | 0.120 UI | schematic, lane |
+| Energy of the lane blocks | at most 3.0 pJ/bit | 0.71 pJ/bit | 0.53 pJ/bit | 0.95 pJ/bit | 0.53 pJ/bit | schematic, lane |
 | Codes at full scale | 0 | 0 | 0 | 0 | 0 | schematic, lane |
-| Eye height, model against transistors | at most 20% | 0.6% | 0.5% | 2.3% | 6.8% | model and schematic, lane |
-| Crossing spread, model against transistors | at most 20% | 4.5% | 17.1% | 10.2% | 23.2% | model and schematic, lane |
+| Eye height, model against transistors | at most 20% | 0.8% | 1.2% | 2.3% | 0.3% | model and schematic, lane |
+| Crossing spread, model against transistors | at most 20% | 15.0% | **20.5%, missed** | 17.4% | 16.5% | model and schematic, lane |
 | Lock time from any start code at +-300 ppm | at most 30 us | 24.83 us | 24.83 us | 24.83 us | | model, 128 lock runs |
-| Locked phase from the eye-height optimum | at most 0.1 UI | 0.063 UI | 0.064 UI | 0.084 UI | | model, 128 lock runs |
+| Locked phase from the eye-height optimum | at most 0.1 UI | 0.056 UI | 0.057 UI | 0.084 UI | | model, 128 lock runs |
 | Logic bench cases failed | 0 | 0 of 40 (2 listed misses) | | | | Icarus, around the model |
 | Logic outputs unknown after reset | 0 | 0 | | | | Icarus |
 | Return loss, 100 MHz to 5 GHz | at least 12 dB | 15.8 dB | 14.0 dB | 16.1 dB | | schematic, term |
 | Headroom, worse of -40 and 125 C | at least 0 mV | 35.2 mV | 13.8 mV | 47.8 mV | | schematic, headroom |
 | Interpolator INL | at most 15 degrees | 3.91 | 3.47 | 6.96 | 3.42 | schematic, pi |
 | Interpolator steps not positive | 0 | 0 | 0 | 0 | 0 | schematic, pi |
-| Offset calibration margin, 20 seeds | at least 0 mV | 27.4 mV | 21.5 mV | 29.8 mV | | schematic, offset |
+| Offset calibration margin, 20 seeds | at least 0 mV | 29.5 mV | 32.1 mV | 32.9 mV | | schematic, offset |
+| Threshold DAC settling to 1 LSB after a code step | at most 12.8 ns | 6.76 ns | 7.75 ns | 5.16 ns | 7.76 ns | schematic, thdac_step |
+| Setup and hold at the logic's capture edge (falling ck4) | at least 100 ps | | 335.9 / 461.0 ps | 366.1 / 430.8 ps | 326.4 / 470.9 ps | schematic, crossing |
 
-The logic trains the lane by itself from reset: offset calibration, tap scale, CDR acquisition, data
-LMS and the constrained edge LMS, then the locked flag, in 24.83 us at every corner and from every
-start code. The lane figures come from the clean-clone `signoff run signoff/rx.toml` on commit
-8000228, one transistor run a corner of PRBS7 through the 14 dB channel over 144 compared bits, on the
-codes and interpolator code that the logic trained on the model at the same corner (Icarus, 0 ppm).
-The lane also compares its error bits with the model's decisions away from the error threshold, and
-counts a mismatch as a bit error (none in 79 to 83 compared bits at every case). The agreement rows compare the model's
-eye and crossings with the transistors' on the same codes and bits. The lock rows come from the
-model bench (`bench/model.py`, 64 start codes at +300 and -300 ppm, 128 lock runs a corner, the
-logic in Verilator) on commit 41961eb with the block parameters of that clean-clone run. Commit
-41961eb drops the CDR's proportional step after acquisition, because the run on 8000228 put the fast
-corner's locked phase at 0.107 UI, and moves the trained interpolator codes by one at typical and
-fast. The model assumes 1.0 mV rms of noise at every slicer input and 0.3 ps rms of jitter on every
-sampling edge until benches measure them, and a rate from it is an estimate. The logic bench
-(`bench/logic.py`) runs its cases in Icarus at the typical block parameters in
-`tests/cases/blocks_typical.json`, and its two listed misses are the code dither at +-300 ppm, 3.0
+Every figure in the table comes from one clean-clone run of `.ci/run` (which runs `make test`, and
+in it `signoff run signoff/rx.toml`) on commit 0ac755d. The lane figures are one transistor run a
+corner of PRBS7 through the 14 dB channel over 144 compared bits, on the codes and interpolator code
+that the logic trained on the model at the same corner (Icarus, 0 ppm), with the model's parameters
+from the same corner's block benches in the same command. The lane also compares its error bits with
+the model's decisions away from the error threshold, and counts a mismatch as a bit error (none in 78
+to 83 compared bits at every case). The agreement rows compare the model's eye and crossings with the
+transistors' on the same codes and bits. The crossing agreement at slow misses the specification's
+20% (transistors 0.157 UI, model 0.125 UI), and stands in `signoff/pending` with its diagnosis in
+`doc/design_notes.rst`, so the verdict of `signoff run` is SIGNOFF OPEN, not PASS. The lock rows come from the
+model bench of the same run (`bench/model.py`, 64 start codes at +300 and -300 ppm, 128 lock runs a
+corner, the logic in Verilator). The model assumes 1.0 mV rms of noise at every slicer input and
+0.3 ps rms of jitter on every sampling edge until benches measure them, and a rate from it is an
+estimate. The logic bench (`bench/logic.py`) runs its cases in Icarus at the typical block parameters
+in `tests/cases/blocks_typical.json`, and its two listed misses are the code dither at +-300 ppm, 3.0
 codes peak to peak against the 2 planned (`tb/misses`). The flow rows stand in `signoff/pending`.
 Energy counts every lane block, the divider and demultiplexers included. The crossing agreement with
 doubled wire loads is printed, and no row holds it.
@@ -74,8 +75,8 @@ folded on the data clock.
 
 The training trace is one lane on the model at typical and 0 ppm: the interpolator code, the
 sampling phase from the eye-height optimum, and the thresholds and taps (h2 and g2 drawn four times
-larger), from reset to lock and after. It is the lane bench's training on commit 41961eb with the
-block parameters of the clean-clone run.
+larger), from reset to lock and after. It is the typical lane bench's training in the same
+clean-clone run, drawn from its training.json by `python3 bench/trace_plot.py`.
 
 A figure from the schematic is an ngspice transient of the transistor netlists with the kit's
 BSIM-CMG models, the corner's supply, temperature and passive spread, estimated wire loads and the
