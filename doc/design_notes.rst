@@ -77,6 +77,10 @@ Crossing agreement lost at slow
    0.80 ps left over. The typical run gives slopes of 1.11 and 1.12. Averaged over the transitions,
    the lane's edge summer output sits 2 to 3.5 mV behind the model's from 8 to 20 ps after the edge
    clock, lower on rising and higher on falling transitions, and within 1 mV of it 30 ps later.
+   The slopes at the crossings agree within 2.3% (3.46 against 3.54 mV/ps at slow), so the larger
+   spread is not a slower edge. With the edge taps taken at 0, 0.5, 1 and 1.5 times their trained
+   values, the model's offsets come closest to the lane's at 1 (0.89 ps left over, against 2.54,
+   1.56 and 1.24 ps), so the taps act in the lane as the model applies them.
    Refitting the same pulse run with two more precursors moved the model's spread by 0.0006 UI.
    The tail beyond 12 UI after the main cursor was not tried, because the fit keeps its cursors
    inside the 32 settling bits and this channel's delay takes the rest of them.
