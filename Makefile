@@ -1,7 +1,8 @@
 PYTHON ?= python3
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 CONFIG := signoff/rx.toml
 
-.PHONY: lane test unit signoff behavioural crossed model logic reset synth clean
+.PHONY: lane test unit signoff behavioural crossed model logic reset synth flow clean
 
 # the transistor lane at the typical corner, with its eye plot
 lane:
@@ -43,6 +44,12 @@ reset:
 synth:
 	mkdir -p build
 	yosys -q -l build/synth.log -p 'read_slang rtl/*.sv; synth -top rx_digital; check -assert; select -assert-none t:*latch* t:*LATCH*; tee -o build/synth_stat.txt stat'
+
+# the logic through the stock OpenROAD flow at slow and fast, and a picture of its layout
+flow:
+	rm -rf build/flow
+	$(PYTHON) flow/flow.py --folder build/flow
+	$(KLAYOUT_PYTHON) flow/layout_plot.py build/flow/results/asap7/rx_digital/base/6_final.gds build/layout_logic.png
 
 clean:
 	rm -rf build

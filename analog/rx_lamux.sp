@@ -1,6 +1,6 @@
 .subckt rx_lamux spp spn smp smn selp seln clk clkb dp dn r1p r1n r2p r2n vdd vss
 
-* select, one aoi22 a rail
+* select, an aoi22 on the p side
 Nplusp pickp spp plusp vss nmos_slvt l=20n nfin=6 asej={6*fin_area} adej={6*fin_area} psej={6*fin_perim+end_perim} pdej={6*fin_perim+end_perim} $ data on top, it arrives after the select
 Nselplusp plusp selp vss vss nmos_slvt l=20n nfin=6 asej={6*fin_area} adej={6*fin_area} psej={6*fin_perim+end_perim} pdej={6*fin_perim+end_perim}
 Nminusp pickp smp minusp vss nmos_slvt l=20n nfin=6 asej={6*fin_area} adej={6*fin_area} psej={6*fin_perim+end_perim} pdej={6*fin_perim+end_perim}
@@ -9,14 +9,17 @@ Npullselpp pullp selp vdd vdd pmos_slvt l=20n nfin=8 asej={8*fin_area} adej={8*f
 Npullplusp pullp spp vdd vdd pmos_slvt l=20n nfin=8 asej={8*fin_area} adej={8*fin_area} psej={8*fin_perim+end_perim} pdej={8*fin_perim+end_perim}
 Npullselnp pickp seln pullp vdd pmos_slvt l=20n nfin=8 asej={8*fin_area} adej={8*fin_area} psej={8*fin_perim+end_perim} pdej={8*fin_perim+end_perim}
 Npullminusp pickp smp pullp vdd pmos_slvt l=20n nfin=8 asej={8*fin_area} adej={8*fin_area} psej={8*fin_perim+end_perim} pdej={8*fin_perim+end_perim}
-Nplusn pickn spn plusn vss nmos_slvt l=20n nfin=6 asej={6*fin_area} adej={6*fin_area} psej={6*fin_perim+end_perim} pdej={6*fin_perim+end_perim}
-Nselplusn plusn selp vss vss nmos_slvt l=20n nfin=6 asej={6*fin_area} adej={6*fin_area} psej={6*fin_perim+end_perim} pdej={6*fin_perim+end_perim}
-Nminusn pickn smn minusn vss nmos_slvt l=20n nfin=6 asej={6*fin_area} adej={6*fin_area} psej={6*fin_perim+end_perim} pdej={6*fin_perim+end_perim}
-Nselminusn minusn seln vss vss nmos_slvt l=20n nfin=6 asej={6*fin_area} adej={6*fin_area} psej={6*fin_perim+end_perim} pdej={6*fin_perim+end_perim}
-Npullselpn pulln selp vdd vdd pmos_slvt l=20n nfin=8 asej={8*fin_area} adej={8*fin_area} psej={8*fin_perim+end_perim} pdej={8*fin_perim+end_perim}
-Npullplusn pulln spn vdd vdd pmos_slvt l=20n nfin=8 asej={8*fin_area} adej={8*fin_area} psej={8*fin_perim+end_perim} pdej={8*fin_perim+end_perim}
-Npullselnn pickn seln pulln vdd pmos_slvt l=20n nfin=8 asej={8*fin_area} adej={8*fin_area} psej={8*fin_perim+end_perim} pdej={8*fin_perim+end_perim}
-Npullminusn pickn smn pulln vdd pmos_slvt l=20n nfin=8 asej={8*fin_area} adej={8*fin_area} psej={8*fin_perim+end_perim} pdej={8*fin_perim+end_perim}
+* the n side in or-and form, the same choice while the selects are complementary, so that with both
+* selects low, as both outputs are at power-up, a zero in both n decisions still sets dn and the loop
+* cannot lock with every output low
+Nplusn pickn spn downn vss nmos_slvt l=20n nfin=6 asej={6*fin_area} adej={6*fin_area} psej={6*fin_perim+end_perim} pdej={6*fin_perim+end_perim}
+Nselminusn pickn seln downn vss nmos_slvt l=20n nfin=6 asej={6*fin_area} adej={6*fin_area} psej={6*fin_perim+end_perim} pdej={6*fin_perim+end_perim}
+Nminusn downn smn vss vss nmos_slvt l=20n nfin=6 asej={6*fin_area} adej={6*fin_area} psej={6*fin_perim+end_perim} pdej={6*fin_perim+end_perim}
+Nselplusn downn selp vss vss nmos_slvt l=20n nfin=6 asej={6*fin_area} adej={6*fin_area} psej={6*fin_perim+end_perim} pdej={6*fin_perim+end_perim}
+Npullselnn upplusn seln vdd vdd pmos_slvt l=20n nfin=8 asej={8*fin_area} adej={8*fin_area} psej={8*fin_perim+end_perim} pdej={8*fin_perim+end_perim}
+Npullplusn pickn spn upplusn vdd pmos_slvt l=20n nfin=8 asej={8*fin_area} adej={8*fin_area} psej={8*fin_perim+end_perim} pdej={8*fin_perim+end_perim}
+Npullselpn upminusn selp vdd vdd pmos_slvt l=20n nfin=8 asej={8*fin_area} adej={8*fin_area} psej={8*fin_perim+end_perim} pdej={8*fin_perim+end_perim}
+Npullminusn pickn smn upminusn vdd pmos_slvt l=20n nfin=8 asej={8*fin_area} adej={8*fin_area} psej={8*fin_perim+end_perim} pdej={8*fin_perim+end_perim}
 
 * hold latch, transparent while clk is high
 Npassholdp pickp clk holdp vss nmos_slvt l=20n nfin=4 asej={4*fin_area} adej={4*fin_area} psej={4*fin_perim+end_perim} pdej={4*fin_perim+end_perim}
@@ -78,9 +81,9 @@ C2 plusp vss {0.15f*wire}
 C3 minusp vss {0.15f*wire}
 C4 pullp vss {0.15f*wire}
 C5 pickn vss {0.15f*wire}
-C6 plusn vss {0.15f*wire}
-C7 minusn vss {0.15f*wire}
-C8 pulln vss {0.15f*wire}
+C6 downn vss {0.15f*wire}
+C7 upplusn vss {0.15f*wire}
+C8 upminusn vss {0.15f*wire}
 C9 holdp vss {0.15f*wire}
 C10 holdpup vss {0.15f*wire}
 C11 holdpdown vss {0.15f*wire}

@@ -4,6 +4,7 @@ import argparse
 import hashlib
 import json
 import os
+import re
 import resource
 import shlex
 import sys
@@ -14,7 +15,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from bench import pi_post, sources  # noqa: E402
+from bench import clkjitter_post, pi_post, sources  # noqa: E402
 from bench.sources import PERIOD, UI  # noqa: E402
 from model import codes, measure, spice  # noqa: E402
 
@@ -48,6 +49,10 @@ CLOCK_OF = {"sde": "ckd", "sdo": "ckdb", "sxe": "cke", "sxo": "ckeb"}
 PULSE_CLOCK_GUESS = 57.5e-12
 PULSE_CLOCK_TOLERANCE = 15e-12
 PULSE_CLOCK_RUNS = 2
+# the guess above holds for the 14 dB channel, whose own pulse peaks this long after the bit's start
+# (channel_peak); another channel moves the first clock and the settling bits by its extra delay
+PULSE_CLOCK_CHANNEL_PEAK = 1.976e-9
+CHANNEL_STOP = 6e-9
 
 FRONT_END = ["Xbias", "Xterm", "Xctle", "Xsde", "Xsdo", "Xsxe", "Xsxo"]
 SLICERS = ["Xsspe", "Xssme", "Xsee", "Xsspo", "Xssmo", "Xseo", "Xsxpe", "Xsxme", "Xsxpo", "Xsxmo"]
@@ -154,9 +159,61 @@ def slicer_clocks(stop, data_rise=57.5e-12):
     return "\n".join(lines) + "\n"
 
 
+# channel delay
+
+def channel_subckt(cells):
+    """The name of the one channel subcircuit (fr4_channel...) in a netlist."""
+    names = re.findall(r"^\.subckt\s+(fr4_channel\S*)", cells, re.M | re.I)
+    if len(names) != 1:
+        raise spice.SimulationError(f"the netlist holds {len(names)} channel subcircuits, not one")
+    return names[0]
+
+
+def channel_deck(channel, start):
+    """The channel alone from the bench transmitter's source and pads into 50 ohm and 200 fF per side, one bit."""
+    times, values = sources.pwl_points([sources.TX_SWING / 2, 0.0], start, UI, sources.TX_EDGE)
+    return f"""pulse of the channel alone
+{sources.pwl_source("chp", "chep", times, values)}
+{sources.pwl_source("chn", "chen", times, [-value for value in values])}
+Rchp chep txp 50
+Rchn chen txn 50
+Cchp txp 0 200f
+Cchn txn 0 200f
+Xch txp txn outp outn {channel}
+Rloadp outp 0 50
+Rloadn outn 0 50
+Cloadp outp 0 200f
+Cloadn outn 0 200f
+{spice.transient_control(CHANNEL_STOP, 2e-12, {"channel.txt": ["v(outp)-v(outn)"]}, save=["v(outp)", "v(outn)"])}"""
+
+
+def peak_time(time, wave):
+    """Time of a wave's largest value, from the parabola through its largest sample and their neighbours."""
+    if len(time) < 3 or not np.all(np.isfinite(wave)) or not np.all(np.diff(time) > 0):
+        raise spice.SimulationError("the channel's pulse is not a finite wave on a rising time axis")
+    index = int(np.argmax(wave))
+    if not 0 < index < len(time) - 1 or not wave[index] > 0:
+        raise spice.SimulationError("the channel's pulse has no positive peak inside its run")
+    offsets = time[index - 1:index + 2] - time[index]
+    curvature, slope, _ = np.polyfit(offsets, wave[index - 1:index + 2], 2)
+    return float(time[index] - slope / (2 * curvature)) if curvature < 0 else float(time[index])
+
+
+def channel_peak(run, folder, channel):
+    """Peak of the channel's own pulse after the bit's start at the transmitter."""
+    run(channel_deck(channel, TRANSMITTER_START), folder / "channel", "channel")
+    data = np.loadtxt(folder / "channel" / "channel.txt", ndmin=2)
+    if data.shape[1] != 2 or data.shape[0] < 10:
+        raise spice.SimulationError(f"{folder / 'channel' / 'channel.txt'}: no waveform")
+    peak = peak_time(data[:, 0], data[:, 1])
+    if peak > CHANNEL_STOP - 10 * UI:
+        raise spice.SimulationError(f"the channel's pulse peaks at {peak * 1e9:.3f} ns, too near the run's end")
+    return peak - TRANSMITTER_START
+
+
 # pulse response
 
-def pulse_deck(bits, start, stop, mismatches, cells, data_rise):
+def pulse_deck(bits, start, stop, mismatches, cells, data_rise, channel="fr4_channel"):
     """Front end and summers with every tap at zero, loaded by their slicers, which sample on running clocks.
 
     The slicers' kickback onto the summer outputs is in the fitted pulse, as it is in the lane."""
@@ -164,7 +221,7 @@ def pulse_deck(bits, start, stop, mismatches, cells, data_rise):
     return f"""pulse response of the front end
 {BLOCK_SOLVER}{supply()}
 {sources.transmitter(bits, start)}
-Xch txp txn padp padn fr4_channel
+Xch txp txn padp padn {channel}
 {slicer_clocks(stop, data_rise)}
 {sources.code_levels(code_bits(resting_state()))}
 {lane_instances(FRONT_END + SLICERS, nets, mismatches)}
@@ -177,28 +234,33 @@ Xth reg_tspe_7 reg_tspe_6 reg_tspe_5 reg_tspe_4 reg_tspe_3 reg_tspe_2 reg_tspe_1
 def fit_pulse(time, wave, bits, start):
     """p(t) on a 1 ps grid by least squares over every sampling phase of the UI.
 
-    The first estimate of the channel delay is the cursor with the largest correlation."""
+    The channel delay is the cursor with the largest correlation, searched over the bits sent before
+    the last PULSE_BITS, and the fit starts once the window's latest cursor has been sent."""
     symbols = np.where(np.asarray(bits) > 0, 1.0, -1.0)
     if not time[-1] >= start + (len(bits) - 1) * UI or not np.all(np.isfinite(wave)):
         raise spice.SimulationError("the pulse run ends before its last bit or is not finite")
     grid = np.arange(time[0], time[-1], STEP)
     uniform = np.interp(grid, time, wave)
-    first = SETTLE_BITS
+    search = max(SETTLE_BITS, len(bits) - PULSE_BITS)
     last = int((time[-1] - start) / UI) - 2
-    samples = np.arange(first, last)
 
-    def sampled(phase):
+    def sampled(phase, samples):
         return np.interp(start + samples * UI + phase, grid, uniform)
 
-    middle = sampled(UI / 2)
-    correlation = [abs(np.dot(middle - middle.mean(), symbols[samples - delay])) for delay in range(0, first)]
+    searched = np.arange(search, last)
+    middle = sampled(UI / 2, searched)
+    correlation = [abs(np.dot(middle - middle.mean(), symbols[searched - delay])) for delay in range(0, search)]
     delay = int(np.argmax(correlation))
-    cursors = [delay + cursor for cursor in PULSE_CURSORS if 0 <= delay + cursor < first]
+    cursors = [delay + cursor for cursor in PULSE_CURSORS if delay + cursor >= 0]
+    samples = np.arange(max(search, cursors[-1] + 1), last)
+    if len(samples) < 2 * len(cursors):
+        raise spice.SimulationError(f"the pulse run leaves {len(samples)} bits to fit after a channel delay "
+                                    f"of {delay} UI")
     phases = np.arange(0, UI, STEP)
     pulse = np.zeros((len(cursors), len(phases)))
     for column, phase in enumerate(phases):
         design = np.column_stack([symbols[samples - cursor] for cursor in cursors] + [np.ones(len(samples))])
-        solution, *_ = np.linalg.lstsq(design, sampled(phase), rcond=None)
+        solution, *_ = np.linalg.lstsq(design, sampled(phase, samples), rcond=None)
         pulse[:, column] = solution[:-1]
     times = np.concatenate([cursor * UI + phases for cursor in cursors])
     return times, pulse.reshape(-1)
@@ -227,14 +289,20 @@ def sampling_instant(times, values):
 
 
 def pulse_response(run, folder, mismatches, cells):
-    """The fitted pulse at the data and edge summers, with the data clock moved to the fitted instant once if need be."""
-    bits = measure.prbs7(SETTLE_BITS + PULSE_BITS)
+    """The fitted pulse at the data and edge summers, with the data clock moved to the fitted instant once if need be.
+
+    The channel's own delay, from a deck of the channel alone, moves the first data clock and the bits
+    sent before the fit from where they stand for the 14 dB channel. Both are rounded, so a channel
+    within half a picosecond of it runs the same deck."""
+    channel = channel_subckt(cells)
+    extra = channel_peak(run, folder, channel) - PULSE_CLOCK_CHANNEL_PEAK
+    bits = measure.prbs7(SETTLE_BITS + max(0, round(extra / UI)) + PULSE_BITS)
     start, stop = TRANSMITTER_START, TRANSMITTER_START + len(bits) * UI
-    next_rise = PULSE_CLOCK_GUESS
+    next_rise = (PULSE_CLOCK_GUESS + round(extra / STEP) * STEP) % PERIOD
     for attempt in range(PULSE_CLOCK_RUNS):
         data_rise = next_rise
         where = folder / ("pulse" if attempt == 0 else f"pulse{attempt}")
-        run(pulse_deck(bits, start, stop, mismatches, cells, data_rise), where, "pulse")
+        run(pulse_deck(bits, start, stop, mismatches, cells, data_rise, channel), where, "pulse")
         time, waves = vector_file(where / "pulse.txt")
         times, data = fit_pulse(time, waves[:, 0], bits, start)
         _, edge = fit_pulse(time, waves[:, 1], bits, start)
@@ -390,6 +458,14 @@ def interpolator_law(run, folder):
     return {"data": [float(value) for value in data], "edge": [float(value) for value in edge]}
 
 
+# sampling clock jitter
+
+def sampling_jitter(run, folder):
+    """rms random jitter of the worst sampling clock over the clock-path bench's codes (bench/clkjitter.sp)."""
+    run((ROOT / "bench" / "clkjitter.sp").read_text(), folder / "clkjitter", "clkjitter")
+    return clkjitter_post.figures(folder / "clkjitter")["rms_ps"] * 1e-12
+
+
 # blocks.json
 
 def check(blocks):
@@ -411,7 +487,7 @@ def check(blocks):
     if not isinstance(blocks, dict):
         raise ValueError("blocks: not a mapping")
     required = ["corner", "vdd", "ui_s", "transmitter_start_s", "clock_origin_s", "pulse", "tap_lsb_v",
-                "threshold_lsb_v", "offset_codes", "summer_offsets_v", "law_s", "mismatch_seed"]
+                "threshold_lsb_v", "offset_codes", "summer_offsets_v", "law_s", "mismatch_seed", "jitter_s"]
     if missing := [key for key in required if key not in blocks]:
         raise ValueError(f"blocks: no {', '.join(missing)}")
     for key in ("corner", "mismatch_seed"):
@@ -454,6 +530,7 @@ def check(blocks):
         numbers(values, f"law_s.{kind}", 64)
         if min(values) < 0 or max(values) >= PERIOD:
             raise ValueError(f"blocks: law_s.{kind} must lie in [0, {PERIOD}) s")
+    number(blocks["jitter_s"], "jitter_s", positive=True)
     if "slicer" in blocks:
         for key, value in blocks["slicer"].items():
             number(value, f"slicer.{key}", positive=True)
@@ -502,6 +579,7 @@ def measure_blocks(corner, folder, cells=None, wire=None, log=sys.stderr):
     mismatches = mismatch()
     pulse = pulse_response(run, folder, mismatches, cells)
     law = interpolator_law(run, folder)
+    jitter = sampling_jitter(run, folder)
     offsets, summer_offsets = search_thresholds(run, folder, mismatches)
     common_mode = summer_offsets.pop("common_mode")
     threshold_lsb = threshold_gain(run, folder, common_mode, cells)
@@ -510,7 +588,7 @@ def measure_blocks(corner, folder, cells=None, wire=None, log=sys.stderr):
               "clock_origin_s": CLOCK_ORIGIN, "pulse": pulse, "tap_lsb_v": tap_lsb, "threshold_lsb_v": threshold_lsb,
               "offset_codes": offsets, "summer_offsets_v": {name: float(value) for name, value in summer_offsets.items()},
               "summer_common_mode_v": float(common_mode), "law_s": law, "mismatch_seed": MISMATCH_SEED,
-              "cpu_s": cpu}
+              "jitter_s": jitter, "cpu_s": cpu}
     check(blocks)
     (folder / "blocks.json").write_text(json.dumps(blocks, indent=1))
     return blocks

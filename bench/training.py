@@ -18,11 +18,12 @@ class TrainingError(RuntimeError):
     pass
 
 
-def simulate(test, lanes, settings, folder, rtl=None, simulator="icarus", testcase=None):
+def simulate(test, lanes, settings, folder, rtl=None, simulator="icarus", testcase=None, build=None):
     """Build rx_lanes with LANES copies and run one cocotb test module; returns the failed tests' names.
 
     Every path is resolved first, because cocotb runs the test in the folder and would take a relative
-    path from there. The results of an earlier run of the same test are removed before it runs."""
+    path from there. The results of an earlier run of the same test are removed before it runs. build
+    is a Verilator build of the same lanes from verilator_build, run again in place of a new one."""
     folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     settings = {key: str(Path(value).resolve()) if key in ("blocks", "out") else value for key, value in settings.items()}
@@ -40,7 +41,7 @@ def simulate(test, lanes, settings, folder, rtl=None, simulator="icarus", testca
     environment = {"RX_BENCH_CONFIG": str(config),
                    "PYTHONPATH": os.pathsep.join(filter(None, [str(ROOT), os.environ.get("PYTHONPATH")]))}
     if simulator == "verilator":
-        run_verilator(test, lanes, sources, folder, environment, results, name, testcase)
+        run_verilator(test, lanes, sources, folder, environment, results, name, testcase, build)
     else:
         run_icarus(test, lanes, sources, folder, environment, results, name, testcase)
     return failed_tests(results)
@@ -91,10 +92,10 @@ def verilator_build(sources, lanes, folder):
     return build
 
 
-def run_verilator(test, lanes, sources, folder, environment, results, name, testcase):
+def run_verilator(test, lanes, sources, folder, environment, results, name, testcase, build=None):
     import find_libpython
 
-    build = verilator_build(sources, lanes, folder)
+    build = build or verilator_build(sources, lanes, folder)
     environment = {**os.environ, **environment, "LIBPYTHON_LOC": find_libpython.find_libpython(),
                    "PYGPI_PYTHON_BIN": sys.executable, "COCOTB_TOPLEVEL": "rx_lanes",
                    "COCOTB_TEST_MODULES": f"tb.{test}", "TOPLEVEL_LANG": "verilog",

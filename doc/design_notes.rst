@@ -14,6 +14,9 @@ Notes                  Contents
 ``offset.rst``         the offset bench over 20 named seeds
 ``lanecost.rst``       the lane's simulation cost and the start-up stall
 ``crossed.rst``        the crossed corners and their table
+``flow.rst``           the logic through the stock OpenROAD flow, its corners and constraints
+``clkjitter.rst``      the clock-path noise bench and the jitter that the model takes
+``stretch.rst``        the two stretch rows on the model
 =====================  ==============================================================================
 
 Lane and simulation
@@ -255,6 +258,20 @@ Look-ahead mux over its delay budget at slow
    rail and brings td at slow to 71 ps (see ``doc/notes/sumslice.rst``). Select to out is still
    35 ps at slow.
 
+Look-ahead loop locked with every output low
+   The even and odd data muxes select each other, and each took its select as two rails in an
+   AOI22 on both sides. With both select rails low, as every output is after power-up, both sides of
+   a mux pick a one, so both outputs stay low and the other mux sees two low selects in turn. The
+   state holds whatever the slicers decide. A typical lane whose digital supply ramps at the start
+   came up in it on one set of trained codes, and every data and edge bit read zero ("the first
+   received bits occur nowhere in sent"), while the summer eye was open. The lane runs before had
+   come up live by chance. The n side of rx_lamux is now an OAI22 of the same two selects, which
+   makes the same choice while they are complementary, and with both low it passes a zero of both n
+   decisions, so the loop leaves that state on the first zero. With both selects high the p side
+   follows either p decision and the n side is held at one, which the first zero also ends. A short
+   run of the failing deck with the new cell came up with both outputs high and was live from the
+   first bits of the pattern.
+
 Divider and demultiplexer
 -------------------------
 
@@ -332,6 +349,17 @@ Tap scale searched only one edge threshold
    and +127 by turns of 16 words during the step, so every tap input is a known run of ones or
    zeros. Both X thresholds then move 43 codes at typical, and the scale reads 1.34 to 1.44 against
    the 1.40 of the tap and threshold LSBs.
+
+Edge tap constraint too deep for the word clock
+   Through the stock flow at the slow corner, the edge LMS's tap update took 5.2 ns against the
+   1.6 ns word: the vote count, the candidate taps, their rounded codes, the product of g1, three
+   excess sums and the comparison that accepts the taps were one path, and the offset limits and
+   the X thresholds hung off the same product. On the super-low-threshold cells it was still 3.3 ns
+   before placement. The test now runs over a window of four words, one stage a word (the candidate
+   taps from the summed votes, their g1, their excess, the choice), and the taps move only in the
+   window's last word, so every stage sees the same present codes and each step is the sum of four
+   words' votes as before. g1 and the offset limits are registered, so the X thresholds follow a
+   tap code one word later. The logic bench gives 40 cases with the same two listed misses.
 
 Register writes lost in the reset synchroniser
    The first lock runs wrote the reference pattern and g0 right after the testbench released

@@ -1,6 +1,8 @@
 """Bit-by-bit model of the receiver lane, one ck8 word of every lane at a time."""
 
 import hashlib
+import json
+from pathlib import Path
 
 import numpy as np
 
@@ -15,7 +17,6 @@ CODE_KEYS = ("pi", "cal") + TAPS + THRESHOLDS
 TAP_LIMIT = 31
 THRESHOLD_LIMIT = 127
 NOISE_V = 1.0e-3
-JITTER_S = 0.3e-12
 PATHS = ("de", "do", "xe", "xo", "ee", "eo")
 SLOTS = np.arange(WORD_BITS)
 MIDDLE = (WORD_BITS - 1) / 2
@@ -64,11 +65,29 @@ def seeded_generator(name):
     return np.random.default_rng(int.from_bytes(hashlib.sha256(name.encode()).digest()[:8], "little"))
 
 
+def measured_jitter(params):
+    """rms jitter of the worst sampling clock, jitter_s of the block parameters (bench/clkjitter.sp)."""
+    if isinstance(params, blocks_module.Blocks):
+        raise ValueError("a Blocks object carries no jitter_s; give the block parameters themselves or jitter_s")
+    if isinstance(params, (str, Path)):
+        try:
+            params = json.loads(str(params) if str(params).lstrip().startswith("{") else Path(params).read_text())
+        except (OSError, json.JSONDecodeError) as error:
+            raise ValueError(f"block parameters: {error}") from error
+    if not isinstance(params, dict) or "jitter_s" not in params:
+        raise ValueError("the block parameters have no jitter_s, measured by bench/clkjitter.sp")
+    jitter = params["jitter_s"]
+    if isinstance(jitter, bool) or not isinstance(jitter, (int, float)) or not np.isfinite(jitter) or jitter <= 0:
+        raise ValueError(f"jitter_s = {jitter!r} is not a positive number")
+    return float(jitter)
+
+
 class Receiver:
     """Lanes of the receiver driven by one PRBS pattern, each with its own ppm offset and start code.
 
-    noise_v is the rms input-referred noise added at every slicer decision and jitter_s the rms jitter
-    of every sampling clock edge. Both are assumptions until benches measure them. path_offsets_v
+    noise_v is the rms input-referred noise added at every slicer decision, an assumption until a bench
+    measures it, and jitter_s the rms jitter of every sampling clock edge, by default the clock-path
+    bench's figure in the block parameters. path_offsets_v
     adds volts to what a slicer sees while the summer's main pair is on (calibration can't see it),
     slicer_offsets_v adds volts to a slicer's own offset (calibration sees it). Both take slicer names
     (spe ... xmo) or summer names (sde ... sxo, meaning its every slicer), each a scalar or one value
@@ -77,8 +96,10 @@ class Receiver:
     logic starts at code 0 then starts delay_s / 200 ps x 64 codes from its data)."""
 
     def __init__(self, params, lanes=1, ppm=0.0, start_code=0, seed="model lane noise", noise_v=NOISE_V,
-                 jitter_s=JITTER_S, pattern=None, path_offsets_v=None, slicer_offsets_v=None, optimum_s=None,
+                 jitter_s=None, pattern=None, path_offsets_v=None, slicer_offsets_v=None, optimum_s=None,
                  delay_s=0.0):
+        if jitter_s is None:
+            jitter_s = measured_jitter(params)
         self.blocks = blocks_module.load(params)
         blocks = self.blocks
         if int(lanes) != lanes or lanes < 1:

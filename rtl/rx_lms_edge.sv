@@ -86,18 +86,18 @@ module rx_lms_edge #(
   assign g3_code           = 6'((g3_acc + TAP_HALF) >>> HF);
 
   // thresholds of the present codes
+  // g1 is registered, so the X thresholds follow a tap code one word later and the product stays
+  // out of the threshold, offset and rail paths
   logic signed [11:0] g1_now, plus_now, minus_now;
-  logic [13:0]        excess_now;
 
-  always_comb begin
-    g1_now    = derived ? g1_of(g2_code, g3_code, r1_negative, r2_negative, scale, g0) : 12'sd0;
-    plus_now  = 12'(cal_plus) + 12'(offset_code) + g1_now;
-    minus_now = 12'(cal_minus) + 12'(offset_code) - g1_now;
-  end
+  always_ff @(posedge ck8 or negedge reset_n)
+    if (!reset_n) g1_now <= '0;
+    else          g1_now <= derived ? g1_of(g2_code, g3_code, r1_negative, r2_negative, scale, g0) : 12'sd0;
 
-  assign excess_now = 14'(excess(g1_now)) + 14'(excess(plus_now)) + 14'(excess(minus_now));
-  assign g1         = 10'(g1_now);
-  assign offset     = (offset_code > 127) ? 8'sd127 : (offset_code < -127) ? -8'sd127 : 8'(offset_code);
+  assign plus_now  = 12'(cal_plus) + 12'(offset_code) + g1_now;
+  assign minus_now = 12'(cal_minus) + 12'(offset_code) - g1_now;
+  assign g1        = 10'(g1_now);
+  assign offset    = (offset_code > 127) ? 8'sd127 : (offset_code < -127) ? -8'sd127 : 8'(offset_code);
 
   assign t_plus  = scale_mode ? 8'(search_plus_code) : clamp8(plus_now);
   assign t_minus = scale_mode ? 8'(search_minus_code) : clamp8(minus_now);
@@ -105,19 +105,25 @@ module rx_lms_edge #(
   assign g3      = (scale_mode || taps_zero) ? 6'sd0 : g3_code;
 
   // the offset loop saturates where either X threshold reaches full scale, and within +-254 codes
+  // the limits are registered, a word behind the thresholds
   acc_t offset_low, offset_high;
-  int   lowest, highest;
 
-  always_comb begin
-    lowest  = (int'(plus_now) < int'(minus_now)) ? int'(plus_now) : int'(minus_now);
-    highest = (int'(plus_now) > int'(minus_now)) ? int'(plus_now) : int'(minus_now);
-    lowest  = -127 - (lowest - int'(offset_code));
-    highest = 127 - (highest - int'(offset_code));
-    if (lowest < -254)  lowest = -254;
-    if (highest > 254)  highest = 254;
-    offset_low  = acc_t'(lowest * (1 << TF));
-    offset_high = acc_t'(highest * (1 << TF));
-  end
+  always_ff @(posedge ck8 or negedge reset_n)
+    if (!reset_n) begin
+      offset_low  <= '0;
+      offset_high <= '0;
+    end else begin : limits
+      int lowest, highest;
+
+      lowest  = (int'(plus_now) < int'(minus_now)) ? int'(plus_now) : int'(minus_now);
+      highest = (int'(plus_now) > int'(minus_now)) ? int'(plus_now) : int'(minus_now);
+      lowest  = -127 - (lowest - int'(offset_code));
+      highest = 127 - (highest - int'(offset_code));
+      if (lowest < -254)  lowest = -254;
+      if (highest > 254)  highest = 254;
+      offset_low  <= acc_t'(lowest * (1 << TF));
+      offset_high <= acc_t'(highest * (1 << TF));
+    end
 
   // tap scale: both searched thresholds sit 31 x scale from their calibrated codes
   logic signed [15:0] distance;
@@ -134,48 +140,86 @@ module rx_lms_edge #(
   assign tap_shift       = slow ? 3'd0 : 3'd2;
 
   // g2 and g3 move together only when g1 and both X thresholds stay in range, or come closer to it.
-  // This stays out of the clocked block, where it sends Yosys's ABC step into a run of hours.
-  acc_t               g2_next, g3_next;
-  logic signed [5:0]  g2_next_code, g3_next_code;
-  logic signed [11:0] g1_next;
-  logic [13:0]        excess_next;
-  logic               taps_accepted;
+  // The test takes a product and three sums, too deep for one word, so it runs over a window of
+  // four words: the votes of a window are summed, the candidate taps formed in slot 0, their g1 in
+  // slot 1 and the excess in slot 2, and the candidate is kept in slot 3. The taps do not move inside
+  // a window, so every stage sees the same present codes.
+  logic [1:0]         slot;
+  logic               adapt_votes, candidate_valid, taps_accepted;
+  acc_t               vote2, vote3, window2, window3;
+  acc_t               g2_candidate, g3_candidate;
+  logic signed [11:0] g1_candidate;
+  logic [13:0]        excess_candidate, excess_present;
+  logic signed [5:0]  g2_candidate_code, g3_candidate_code;
 
-  always_comb begin
-    g2_next       = g2_acc;
-    g3_next       = g3_acc;
-    g2_next_code  = g2_code;
-    g3_next_code  = g3_code;
-    g1_next       = g1_now;
-    excess_next   = excess_now;
-    taps_accepted = 1'b0;
-    if (adapt) begin : learn
+  assign g2_candidate_code = 6'((g2_candidate + TAP_HALF) >>> HF);
+  assign g3_candidate_code = 6'((g3_candidate + TAP_HALF) >>> HF);
+
+  // votes of the edges between unequal bits, a word late
+  always_ff @(posedge ck8 or negedge reset_n)
+    if (!reset_n) begin
+      vote2       <= '0;
+      vote3       <= '0;
+      adapt_votes <= 1'b0;
+    end else begin : votes
       logic [15:0] transitions, agree;
       logic [31:0] ballot;
 
-      // the taps learn from the edges between unequal bits
       transitions = PATH & (data_ext[18:3] ^ data_ext[19:4]);
       agree       = ~(edge_bits ^ data_ext[17:2]);
       ballot      = {transitions & agree, ~transitions | agree};
-      g2_next     = g2_acc + (acc_t'($countones(ballot) - 16) <<< tap_shift);
-      if (g2_next > TAP_LIMIT)       g2_next = TAP_LIMIT;
-      else if (g2_next < -TAP_LIMIT) g2_next = -TAP_LIMIT;
+      vote2       <= adapt ? acc_t'($countones(ballot) - 16) <<< tap_shift : '0;
 
       agree       = ~(edge_bits ^ data_ext[16:1]);
       ballot      = {transitions & agree, ~transitions | agree};
-      g3_next     = g3_acc + (acc_t'($countones(ballot) - 16) <<< tap_shift);
-      if (g3_next > TAP_LIMIT)       g3_next = TAP_LIMIT;
-      else if (g3_next < -TAP_LIMIT) g3_next = -TAP_LIMIT;
-
-      g2_next_code = 6'((g2_next + TAP_HALF) >>> HF);
-      g3_next_code = 6'((g3_next + TAP_HALF) >>> HF);
-      g1_next       = g1_of(g2_next_code, g3_next_code, r1_negative, r2_negative, scale, g0);
-      excess_next   = 14'(excess(g1_next))
-                    + 14'(excess(12'(cal_plus) + 12'(offset_code) + g1_next))
-                    + 14'(excess(12'(cal_minus) + 12'(offset_code) - g1_next));
-      taps_accepted = (excess_next == 0) || (excess_next < excess_now);
+      vote3       <= adapt ? acc_t'($countones(ballot) - 16) <<< tap_shift : '0;
+      adapt_votes <= adapt;
     end
-  end
+
+  always_ff @(posedge ck8 or negedge reset_n)
+    if (!reset_n) begin
+      slot             <= '0;
+      window2          <= '0;
+      window3          <= '0;
+      g2_candidate     <= '0;
+      g3_candidate     <= '0;
+      g1_candidate     <= '0;
+      excess_candidate <= '0;
+      excess_present   <= '0;
+      candidate_valid  <= 1'b0;
+    end else if (clear || taps_zero || !adapt_votes) begin
+      slot             <= '0;
+      window2          <= '0;
+      window3          <= '0;
+      candidate_valid  <= 1'b0;
+    end else begin : window
+      acc_t sum;
+
+      slot    <= slot + 2'd1;
+      window2 <= ((slot == 2'd0) ? '0 : window2) + vote2;
+      window3 <= ((slot == 2'd0) ? '0 : window3) + vote3;
+
+      case (slot)
+        2'd0: begin
+          sum = g2_acc + window2;
+          g2_candidate <= (sum > TAP_LIMIT) ? TAP_LIMIT : (sum < -TAP_LIMIT) ? -TAP_LIMIT : sum;
+          sum = g3_acc + window3;
+          g3_candidate <= (sum > TAP_LIMIT) ? TAP_LIMIT : (sum < -TAP_LIMIT) ? -TAP_LIMIT : sum;
+          candidate_valid <= 1'b1;
+        end
+        2'd1: g1_candidate <= g1_of(g2_candidate_code, g3_candidate_code, r1_negative, r2_negative, scale, g0);
+        2'd2: begin
+          excess_candidate <= 14'(excess(g1_candidate))
+                            + 14'(excess(12'(cal_plus) + 12'(offset_code) + g1_candidate))
+                            + 14'(excess(12'(cal_minus) + 12'(offset_code) - g1_candidate));
+          excess_present   <= 14'(excess(g1_now)) + 14'(excess(plus_now)) + 14'(excess(minus_now));
+        end
+        default: ;
+      endcase
+    end
+
+  assign taps_accepted = adapt && candidate_valid && slot == 2'd3
+                      && ((excess_candidate == 0) || (excess_candidate < excess_present));
 
   // a vote adds +1 for every chosen edge that agrees and -1 for every one that does not, which is the
   // count of ones in {chosen & agree, ~(chosen & ~agree)} less 16. data_ext[i + 3] is d(m + i) and
@@ -255,9 +299,9 @@ module rx_lms_edge #(
       if (taps_zero) begin
         g2_acc <= '0;
         g3_acc <= '0;
-      end else if (adapt && taps_accepted) begin
-        g2_acc <= g2_next;
-        g3_acc <= g3_next;
+      end else if (taps_accepted) begin
+        g2_acc <= g2_candidate;
+        g3_acc <= g3_candidate;
       end
     end
 

@@ -45,8 +45,8 @@ class Cases:
 
 async def start(dut, lanes, seed, writes=True, **options):
     config = settings()
-    params = blocks_module.load(config["blocks"])
-    receiver = Receiver(params, lanes, seed=seed, **options)
+    # the path, not a loaded Blocks, so that the receiver also reads the measured jitter_s
+    receiver = Receiver(config["blocks"], lanes, seed=seed, **options)
     cocotb.start_soon(Clock(dut.ck4, 800, unit="ps").start())
     session = Session(dut, receiver, lanes)
     await session.reset()

@@ -11,6 +11,8 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from bench import blocks, lane  # noqa: E402
+from model.receiver import Receiver  # noqa: E402
+from tests import model_cases  # noqa: E402
 
 PS = 1e-12
 UI = 100 * PS
@@ -36,7 +38,7 @@ def parameters(**changes):
              "summer_offsets_v": {name: 0.0 for name in blocks.SUMMERS},
              "law_s": {"data": [code * PERIOD / 64 for code in range(64)],
                        "edge": [(code * PERIOD / 64 + UI / 2) % PERIOD for code in range(64)]},
-             "mismatch_seed": blocks.MISMATCH_SEED}
+             "mismatch_seed": blocks.MISMATCH_SEED, "jitter_s": 0.5 * PS}
     found.update(changes)
     return found
 
@@ -68,6 +70,11 @@ def test_a_whole_set_passes():
     lambda given: given["summer_offsets_v"].pop("sxo"),
     lambda given: given.__setitem__("ui_s", 2 * UI),
     lambda given: given.__setitem__("mismatch_seed", ""),
+    lambda given: given.pop("jitter_s"),
+    lambda given: given.__setitem__("jitter_s", 0.0),
+    lambda given: given.__setitem__("jitter_s", -0.5 * PS),
+    lambda given: given.__setitem__("jitter_s", float("inf")),
+    lambda given: given.__setitem__("jitter_s", "0.5e-12"),
 ])
 def test_a_garbled_set_fails(garble):
     given = copy.deepcopy(parameters())
@@ -159,3 +166,26 @@ def test_given_codes_are_checked(tmp_path):
     (tmp_path / "codes.json").write_text(json.dumps(state))
     with pytest.raises(ValueError):
         lane.read_state(tmp_path / "codes.json")
+
+
+# the model's jitter from the block parameters
+
+def test_the_model_takes_the_measured_jitter(tmp_path):
+    given = model_cases.params() | {"jitter_s": 0.7 * PS}
+    assert Receiver(given).jitter_s == pytest.approx(0.7 * PS)
+    assert Receiver(write(tmp_path, given)).jitter_s == pytest.approx(0.7 * PS)
+    assert Receiver(given, jitter_s=0.0).jitter_s == 0.0
+
+
+@pytest.mark.parametrize("garble", [
+    lambda given: given.pop("jitter_s"),
+    lambda given: given.__setitem__("jitter_s", float("nan")),
+    lambda given: given.__setitem__("jitter_s", -0.3 * PS),
+])
+def test_the_model_refuses_parameters_without_a_jitter(garble):
+    given = model_cases.params()
+    garble(given)
+    with pytest.raises(ValueError):
+        Receiver(given)
+    with pytest.raises(ValueError):
+        Receiver(blocks.spice.ROOT / "tests" / "cases" / "none.json")

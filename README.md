@@ -91,6 +91,7 @@ make test     # the short tests, then signoff run on signoff/rx.toml
 make model    # the block benches and 128 lock runs on the model at typical
 make logic    # the logic's self-checking cases around the model, and its reset test
 make synth    # generic Yosys synthesis of the logic, failing on a latch or a loop
+make flow     # the logic through the stock OpenROAD flow at slow and fast, about 2 CPU hours
 make crossed  # every block's shortest bench at the crossed corners, about 2 CPU hours
 ```
 
@@ -110,6 +111,7 @@ are not met yet are listed with their reasons in `signoff/pending`, which CI pri
 | bench/ | ngspice decks, the block benches, the lane driver, the model and logic benches and the bench sources |
 | bench/behavioural/ | stand-ins with the blocks' ports, on which the lane driver was first closed; their demultiplexer word timing and divider phase are not the transistor cells' |
 | rtl/ | the logic, one module a file, top rx_digital |
+| flow/ | the OpenROAD flow's design configuration, timing constraints and repair step for the logic, the script that runs the stock flow and reads its reports, and the layout picture |
 | tb/ | the cocotb testbenches that close the logic's loops around the model, the Icarus reset test and the logic bench's listed misses |
 | model/ | the bit-by-bit model, the eye-height optimum and edge reference sweep, measurements, code words and the ngspice runner |
 | doc/ | block interfaces, the design review, design notes and plots |
