@@ -49,7 +49,7 @@ synth:
 flow:
 	rm -rf build/flow
 	$(PYTHON) flow/flow.py --folder build/flow
-	$(KLAYOUT_PYTHON) flow/layout_plot.py build/flow/results/asap7/rx_digital/base/6_final.gds build/layout_logic.png
+	$(KLAYOUT_PYTHON) flow/layout_plot.py build/flow/orfs/results/asap7/rx_digital/base/6_final.gds build/layout_logic.png
 
 clean:
 	rm -rf build

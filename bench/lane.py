@@ -182,6 +182,10 @@ Xch txp txn padp padn fr4_channel
 {sources.quadrature_clocks(stop, blocks.CLOCK_ORIGIN)}
 {sources.code_levels(blocks.code_bits(state))}
 {lane_instance(mismatches)}
+* the look-ahead loop has many DC solutions, and from zero the operating point failed at typical and
+* slow, so the solver starts the data muxes' outputs from a live state; it settles with all four high,
+* which the first zero of the pattern ends
+.nodeset v(xlane.dep)={{vdd}} v(xlane.den)=0 v(xlane.dop)={{vdd}} v(xlane.don)=0
 * logic inputs
 {chr(10).join(f"C{path}{index} {path}{index} 0 1f" for path in DEMUX_PATHS for index in range(4))}
 Cck4 ck4 0 2f

@@ -13,6 +13,7 @@ ROOT = Path(__file__).resolve().parents[1]
 CONFIG = ROOT / "flow" / "config.mk"
 CORNERS = ("slow", "fast")
 DESIGN = "asap7/rx_digital/base"
+WORK = "orfs"                  # the flow's own folder inside the run folder
 BIT_RATE = 10e9
 
 CORNER_LINE = re.compile(r"^corner (\w+) (max|min)$")
@@ -107,14 +108,15 @@ def corner_power(text):
     return found
 
 
-def run_flow(folder, cores):
-    """The stock flow from synthesis to the final report, with its work files in folder."""
+def run_flow(work, cores):
+    """The stock flow from synthesis to the final report, with its work files in a new folder."""
     flow_home = os.environ.get("FLOW_HOME")
     if not flow_home or not (Path(flow_home) / "Makefile").exists():
         raise FlowError("FLOW_HOME does not hold OpenROAD-flow-scripts")
-    command = ["make", "-C", flow_home, f"DESIGN_CONFIG={CONFIG}", f"WORK_HOME={folder}", f"NUM_CORES={cores}",
+    work.mkdir()
+    command = ["make", "-C", flow_home, f"DESIGN_CONFIG={CONFIG}", f"WORK_HOME={work}", f"NUM_CORES={cores}",
                "finish"]
-    with open(folder / "flow.log", "w") as log:
+    with open(work / "flow.log", "w") as log:
         done = subprocess.run(command, stdout=log, stderr=subprocess.STDOUT)
     if done.returncode:
         raise FlowError(f"the flow stopped with exit code {done.returncode} (flow.log)")
@@ -126,9 +128,9 @@ def read(path, what):
     return path.read_text()
 
 
-def figures(folder):
-    logs = folder / "logs" / DESIGN
-    reports = folder / "reports" / DESIGN
+def figures(work):
+    logs = work / "logs" / DESIGN
+    reports = work / "reports" / DESIGN
     slacks = corner_slacks(read(reports / "6_corners.rpt", "corner report"))
     found = {f"{kind}_slack_{corner}_ns": slacks[f"{kind}_{corner}"] / 1e3
              for corner in CORNERS for kind in ("setup", "hold")}
@@ -152,11 +154,12 @@ def main():
     args = parser.parse_args()
     folder = Path(args.folder or os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "flow").resolve()
     folder.mkdir(parents=True, exist_ok=True)
+    work = folder / WORK
     if not args.reports:
-        if any(folder.iterdir()):
-            raise FlowError(f"{folder} is not empty, and the flow would take up an earlier run's files")
-        run_flow(folder, args.cores)
-    for name, value in figures(folder).items():
+        if work.exists():
+            raise FlowError(f"{work} exists, and the flow would take up an earlier run's files")
+        run_flow(work, args.cores)
+    for name, value in figures(work).items():
         print(f"{name} = {value:.6g}")
     return 0
 

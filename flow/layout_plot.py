@@ -2,7 +2,7 @@
 """Picture of the routed logic from the flow's final GDS, for the datasheet.
 
 Runs under the Python that has the klayout module (PYTHON_EXE):
-    $PYTHON_EXE flow/layout_plot.py build/flow/results/asap7/rx_digital/base/6_final.gds doc/layout_logic.png"""
+    $PYTHON_EXE flow/layout_plot.py build/flow/orfs/results/asap7/rx_digital/base/6_final.gds doc/layout_logic.png"""
 
 import sys
 from pathlib import Path

@@ -1,4 +1,5 @@
 import json
+import os
 import subprocess
 import sys
 from pathlib import Path
@@ -119,9 +120,18 @@ def test_figures_fail_on_a_missing_report(tmp_path):
         flow.figures(tmp_path)
 
 
-def test_the_script_refuses_a_folder_with_other_files(tmp_path):
-    (tmp_path / "earlier.txt").write_text("x")
+def test_the_script_refuses_an_earlier_flow_folder(tmp_path):
+    (tmp_path / "orfs").mkdir()
     done = subprocess.run([sys.executable, str(ROOT / "flow" / "flow.py"), "--folder", str(tmp_path)],
                           capture_output=True, text=True)
     assert done.returncode == 1
-    assert "not empty" in done.stderr
+    assert "earlier run" in done.stderr
+
+
+def test_the_script_fails_without_the_flow(tmp_path):
+    (tmp_path / "header.spice").write_text("* given by signoff\n")
+    environment = {key: value for key, value in os.environ.items() if key != "FLOW_HOME"}
+    done = subprocess.run([sys.executable, str(ROOT / "flow" / "flow.py"), "--folder", str(tmp_path)],
+                          capture_output=True, text=True, env=environment)
+    assert done.returncode == 1
+    assert "FLOW_HOME" in done.stderr
