@@ -53,6 +53,10 @@ def summary(result):
             "slowest_lane": worst, "slowest_ppm": PPM[worst // starts]}
 
 
+class NotLocked(ValueError):
+    """A jitter run whose lane did not lock, or slipped a bit, so it has no recovered-clock jitter."""
+
+
 def clock_jitter(phases_s, ui=UI):
     """Peak-to-peak and rms spread in seconds of sampling instants about their mean phase.
 
@@ -67,7 +71,7 @@ def clock_jitter(phases_s, ui=UI):
     deviation = phases - phases.mean()
     spread = float(np.ptp(deviation))
     if spread >= ui / 2:
-        raise ValueError(f"sampling phases spread over {spread / ui:.2f} UI, so the lane was not locked")
+        raise NotLocked(f"sampling phases spread over {spread / ui:.2f} UI, so the lane was not locked")
     return {"pp_s": spread, "rms_s": float(np.sqrt(np.mean(deviation ** 2)))}
 
 
@@ -107,7 +111,7 @@ def recovered_jitter(blocks_path, choice, folder, simulator, build=None):
         result = locked_run(blocks_path, registers.reference_writes(choice) + extra, JITTER_SEED, JITTER_WORDS,
                             folder / f"jitter_{name}", simulator, build)
         if result["lock_time_us"][0] is None:
-            raise training.TrainingError(f"the lane with edge taps {name} did not lock on the model")
+            raise NotLocked(f"the lane with edge taps {name} did not lock on the model")
         found[name] = {**clock_jitter(result["phases_s"][0]), "lock_time_us": result["lock_time_us"][0],
                        "lost_lock_words": result["lost_lock_words"][0],
                        "ge2": result["final"]["ge2"][0], "ge3": result["final"]["ge3"][0]}
@@ -195,17 +199,26 @@ def main():
     # recovered clock jitter, edge taps adapted and held at zero
     before = cpu_seconds()
     build = single_lane(folder, args.simulator)
-    jitter = recovered_jitter(blocks_path, choice, folder, args.simulator, build)
-    for name in ("adapted", "zero"):
-        run = jitter[name]
-        print(f"jitter_{name}_pp_ps = {run['pp_s'] * 1e12:.4g}")
-        print(f"jitter_{name}_rms_ps = {run['rms_s'] * 1e12:.4g}")
-        print(f"jitter_{name}_lock_time_us = {run['lock_time_us']:.4g}")
-        print(f"jitter_{name}_lost_lock_words = {run['lost_lock_words']}")
-        print(f"jitter_{name}_ge2 = {run['ge2']}")
-        print(f"jitter_{name}_ge3 = {run['ge3']}")
-    print(f"jitter_words = {JITTER_WORDS}")
-    print(f"jitter_reduction_pct = {jitter['reduction_pct']:.4g}")
+    # a lane that does not lock has no recovered-clock jitter, so the stretch figure is left out and its
+    # row fails as missing, while the lock rows above keep their figures
+    try:
+        jitter = recovered_jitter(blocks_path, choice, folder, args.simulator, build)
+    except NotLocked as error:
+        print(f"error: recovered-clock jitter not measured: {error}", file=sys.stderr)
+        print("jitter_runs_locked = 0")
+        jitter = None
+    if jitter is not None:
+        for name in ("adapted", "zero"):
+            run = jitter[name]
+            print(f"jitter_{name}_pp_ps = {run['pp_s'] * 1e12:.4g}")
+            print(f"jitter_{name}_rms_ps = {run['rms_s'] * 1e12:.4g}")
+            print(f"jitter_{name}_lock_time_us = {run['lock_time_us']:.4g}")
+            print(f"jitter_{name}_lost_lock_words = {run['lost_lock_words']}")
+            print(f"jitter_{name}_ge2 = {run['ge2']}")
+            print(f"jitter_{name}_ge3 = {run['ge3']}")
+        print("jitter_runs_locked = 1")
+        print(f"jitter_words = {JITTER_WORDS}")
+        print(f"jitter_reduction_pct = {jitter['reduction_pct']:.4g}")
     print(f"cpu_s_jitter = {cpu_seconds() - before:.4g}")
 
     # bit errors over the 18 dB channel

@@ -42,6 +42,12 @@ equalization takes about 3 mW (Section IV-B). It reduces edge ISI at the CDR inp
 the recovered-clock jitter from 31.1 to 28.9 ps peak to peak (Section IV-B), on test channels of 8.5,
 16.5 and 24 dB at about 2 GHz.
 
+.. image:: channel_loss.png
+   :alt: insertion loss of the 14 dB and 18 dB channel models against frequency
+
+The channels are the project's own FR4 models (``channel/``), with 14 dB and 18 dB of loss at 5 GHz.
+The 14 dB channel carries every lane run, and the 18 dB channel the stretch row on the model.
+
 Block results
 -------------
 
@@ -49,7 +55,7 @@ Every figure below is from the schematic: an ngspice run of the transistor netli
 BSIM-CMG models, estimated wire loads and junction areas. The bench named in each row made it, at the
 corner of its column, in the runs that made ``doc/crossed_corners.rst`` (``make crossed``) or, for the
 benches of ``signoff/rx.toml`` (term, headroom, thdac_step, offset, pi), in the clean-clone run of
-``.ci/run`` on commit 0ac755d.
+``.ci/run`` on commit 2a73fa9.
 
 ====================================  ========  ========  ========  ==================================
 Figure                                typical   slow      fast      bench
@@ -85,6 +91,28 @@ loop closes all the same, with the margins below. The offset margin is the least
 slicers and 20 named seeds of each threshold DAC's reach, as the slicer sees it, less the path
 offset and half the summer's 340 mVppd swing.
 
+Clock-path jitter
+-----------------
+
+The random jitter of the sampling clocks comes from a noise analysis of the interpolator and both
+clock buffers, loaded by the slicers as in the lane (bench clkjitter, ``doc/notes/clkjitter.rst``).
+Each stage's own output noise over its slew at the crossing is summed in quadrature over the stages,
+at codes 0 and 8, on all four clocks. These are schematic figures from the clean-clone run of
+``.ci/run`` on commit 2a73fa9, and the model takes the figure of its corner as the rms jitter of every
+sampling edge.
+
+=====================================  ===========  ========  ========  ========
+Figure                                 limit        typical   slow      fast
+=====================================  ===========  ========  ========  ========
+Random jitter, worst clock (ps rms)    at most 0.3  0.50      0.70      0.40
+=====================================  ===========  ========  ========  ========
+
+The figure misses the 0.3 ps aimed at in every corner, and the row ``clock_jitter`` stands in
+``signoff/pending``. Code 8, the middle of a quadrant, is the worst, because the interpolator's
+output slews more slowly there at the first inverter's input, and that inverter's own devices give
+most of the rest. The integral runs over the whole band at the operating point, which is an upper
+bound for the inverters.
+
 Margins at every corner and crossed case
 ----------------------------------------
 
@@ -96,20 +124,21 @@ doubled wire loads from the summer-and-slicer bench: the tap-1 loop is T - td le
 extra time from 10 mV down to 10 uV of input, g1 is T/2 + tcq - td and g2 is 1.5T - td. The
 demultiplexer figures are the least setup and hold over every retiming stage of the crossing bench
 (rx_clkdiv and six rx_demux), at doubled wire loads. All are from the schematic. The demultiplexer
-columns of the slow and fast rows come from the clean-clone run of ``.ci/run`` on commit 0ac755d, in
-which the error streams are launched by real slicers through the hold buffer; those of the other rows
-come from ``make crossed``, run before that change, and were not run again.
+columns of the slow and fast rows, and the loop columns of the slow row and of slow with passives low,
+come from the clean-clone run of ``.ci/run`` on commit 2a73fa9, in which the error streams are
+launched by real slicers through the hold buffer and the mux's n side is the OAI22 form. The other
+figures come from ``make crossed``, run before those changes, and were not run again.
 
 =========================  ========  ========  ========  ========  ========  ========  ========  ========
 Case                       Headroom  Tap 1     g1        g2        Mux td    Select    Demux     Demux
                            (mV)      (ps)      (ps)      (ps)      (ps)      (ps)      setup     hold
 =========================  ========  ========  ========  ========  ========  ========  ========  ========
 typical                    35.2      35.0      22.4      94.2      55.8      27.5      85.9      47.9
-slow                       13.8      11.7      11.9      73.5      76.5      37.8      49.0      51.2
+slow                       13.8      11.7      11.8      73.4      76.6      38.3      49.0      51.2
 fast                       47.8      48.6      28.2      106.6     43.4      20.5      75.6      27.7
 slow, -40 C                22.1      19.6      19.0      85.8      64.2      30.9      79.5      67.9
 fast, 125 C, 0.665 V       36.0      37.1      22.6      94.9      55.1      27.1      82.0      67.9
-slow, passives low         20.6      12.2      11.9      73.5      76.5      37.8      75.1      58.9
+slow, passives low         20.6      12.1      11.8      73.4      76.6      38.3      75.1      58.9
 fast, passives high        37.9      48.5      28.2      106.7     43.4      21.5      91.6      27.9
 =========================  ========  ========  ========  ========  ========  ========  ========  ========
 
@@ -128,7 +157,7 @@ outputs, with every block of the data path and the clock path as transistors and
 seed (delvtrand of 10 mV sigma on one device of every input pair). Its codes, the interpolator code
 among them, are the ones that the logic trained on the model at the same corner (Icarus, 0 ppm), with
 the model's parameters from the same corner's block benches in the same command. These are schematic
-figures from the clean-clone run of ``.ci/run`` on commit 0ac755d (bench lane, in ``signoff run``),
+figures from the clean-clone run of ``.ci/run`` on commit 2a73fa9 (bench lane, in ``signoff run``),
 each over 144 compared bits, the alignment bits included. The model's figures are taken on the same
 codes and bits.
 
@@ -136,29 +165,53 @@ codes and bits.
 Figure                                 limit        typical   slow      fast      slow, 2x wire
 =====================================  ===========  ========  ========  ========  =============
 PRBS7 bit errors (data, edge, error)   0            0         0         0         0
-Data eye height (mV)                   at least 50  173.8     198.2     142.1     196.5
-Model data eye height (mV)                          175.1     200.5     138.7     195.9
-Crossing spread (UI)                   at most 0.2  0.127     0.157     0.174     0.120
-Model crossing spread (UI)                          0.108     0.125     0.143     0.100
-Crossing agreement (%)                 at most 20   15.0      20.5      17.4      16.5
+Data eye height (mV)                   at least 50  173.7     196.7     142.1     196.4
+Model data eye height (mV)                          175.1     195.8     138.7     195.9
+Crossing spread (UI)                   at most 0.2  0.127     0.145     0.149     0.118
+Model crossing spread (UI)                          0.108     0.112     0.129     0.098
+Crossing agreement (%)                 at most 20   14.8      22.9      13.9      17.1
 Energy (pJ/bit)                        at most 3.0  0.71      0.53      0.95      0.53
 Codes at full scale                    0            0         0         0         0
-Trained interpolator code                           57        52        0         52
-Error bits compared with the model                  81        79        83        78
-CPU time of the transient (s a UI)                  3.52      3.40      5.60      3.41
+Trained interpolator code                           57        53        0         52
+Error bits compared with the model                  81        78        83        80
+CPU time of the transient (s a UI)                  5.65      5.09      11.0      4.96
 =====================================  ===========  ========  ========  ========  =============
 
 Every data bit, every edge bit between two equal data bits and every compared error bit matched at
 every corner, with doubled wire loads too. Error bits are compared only where the model's level sits
 more than 30 mV from the trained error threshold, because the error slicer is trained onto one of the
 levels. The model's crossing spread is lower than the transistors' at every case, and at slow
-(0.125 against 0.157 UI) the crossing agreement is 20.5%, outside the specification's 20%. The row
+(0.112 against 0.145 UI) the crossing agreement is 22.9%, outside the specification's 20%. The row
 stands in ``signoff/pending``, and ``doc/design_notes.rst`` gives what was compared. With doubled
-wire loads it is 16.5%, where no row holds it. The lane's transient costs more than the 2 CPU
-seconds a UI aimed at (``doc/notes/lanecost.rst``). The lane transient runs with trapezoidal
+wire loads it is 17.1%, where no row holds it. The lane's transient costs more than the 2 CPU
+seconds a UI aimed at (``doc/notes/lanecost.rst``); in this run it shared the machine with the flow's
+eight router threads, which roughly doubled its CPU time against an uncontended run. The lane transient runs with trapezoidal
 integration and a 4 ps step limit at typical and slow, and with gear integration and a 2 ps step
 limit at fast, where the 4 ps step stalled on the slicers' regeneration; the block decks run at 4 ps
 (the interpolator deck 3 ps). No deck stalled in that run.
+
+.. image:: eye_typical.png
+   :alt: data eye at the even slicers of the typical lane
+
+The eye is the even data summer's output in the typical lane of the same run, on trained codes,
+folded on the data clock.
+
+.. image:: margin_typical.png
+   :alt: bit errors of the model against sampling phase and threshold offset on trained codes
+
+The margin scan holds the typical lane's trained codes fixed and moves the data clock over +-0.5 UI
+and the data thresholds over +-150 mV on the model, counting errors over 131,072 bits a step with
+1.0 mV rms of noise and 0.50 ps rms of clock jitter. It is an estimate from the model. On the codes
+of the typical lane in the same clean-clone run it is error-free over 0.86 UI of phase and
+168 mV of threshold. It was drawn by ``python3 bench/margin_plot.py`` from that run's
+``training.json`` and ``blocks.json``.
+
+.. image:: pi_law_typical.png
+   :alt: interpolator phase and INL against code for the data and edge slices
+
+The interpolator law is the pi bench's phase of the data and edge clocks against code, from the
+typical block parameters of the same run, drawn by ``python3 bench/law_plot.py``. Its INL is
+3.91 degrees.
 
 Logic and training
 ------------------
@@ -175,7 +228,7 @@ recomputed at each phase: (-1, -1) with g0 = -3 at typical, (-1, -1) with g0 = +
 Figure (model)                              limit        typical   slow      fast
 ==========================================  ===========  ========  ========  ========
 Lock time, worst of 128 runs (us)           at most 30   24.83     24.83     24.83
-Locked phase from the optimum, worst (UI)   at most 0.1  0.056     0.057     0.084
+Locked phase from the optimum, worst (UI)   at most 0.1  0.062     0.063     0.086
 Eye height at the optimum (mV)                           187.2     204.8     152.4
 Lanes that lost lock after locking                       0         0         0
 ==========================================  ===========  ========  ========  ========
@@ -184,10 +237,11 @@ Each lock run starts the logic at code 0 with the bits arriving from 0 to 63 cod
 at +300 and -300 ppm, and runs to the locked flag and 1024 words more. The locked phase is the worst
 distance of any word after lock from the optimum, so the code's dither, the drift at 300 ppm and the
 interpolator's INL are all in it. These figures come from the model bench in the clean-clone run
-of ``.ci/run`` on commit 0ac755d, which measures its own block parameters at each corner. The model
-assumes 1.0 mV rms of noise at every slicer input and 0.3 ps rms of jitter on every sampling edge,
-both until benches measure them. Once the logic is built, the lock runs go at 0.13 to 0.16 million
-lane bits a CPU second with the logic in Verilator (``model_bits_per_second`` of that run).
+of ``.ci/run`` on commit 2a73fa9, which measures its own block parameters at each corner. The model
+takes the rms jitter of every sampling edge from the clock-path bench of its corner (0.50, 0.70 and
+0.40 ps) and assumes 1.0 mV rms of noise at every slicer input until a bench measures it. Once the
+logic is built, the lock runs go at 0.11 to 0.13 million lane bits a CPU second with the logic in
+Verilator (``model_bits_per_second`` of that run, on a loaded machine).
 
 The logic bench runs 40 cases in Icarus around the model at the typical block parameters
 (``tests/cases/blocks_typical.json``): lock at +300 and -300 ppm, one cell bit and one code a step,
@@ -196,11 +250,75 @@ thresholds read from the registers, the late fraction of every transition class,
 levels against the pulse, ``data[15:0]`` against the model's decisions, the PRBS checker, path
 offsets of 45 mV that calibration can't see, a slicer offset of 300 mV that calibration can't reach,
 edge ISI beyond the taps' reach, and register writes. In the same clean-clone run none failed apart from the
-two listed misses in ``tb/misses``: the code dither at 300 ppm is 3.0 codes peak to peak in 256-word
-windows against the 2 planned. The reset test finds no unknown output after reset.
+two listed misses in ``tb/misses``: the code dither at 300 ppm is 2.75 and 2.77 codes peak to peak in
+256-word windows against the 2 planned. The reset test finds no unknown output after reset.
 
 .. image:: training_typical.png
    :alt: interpolator code, phase from the optimum and codes against time during training
 
 The training trace above is one lane on the model at typical and 0 ppm, from the typical lane
 bench's training in the same clean-clone run.
+
+Logic layout
+------------
+
+The logic is placed and routed by the machine's stock OpenROAD flow scripts on their asap7 platform
+(``flow/``, ``doc/notes/flow.rst``), synthesised on the slow Liberty and repaired and timed at the
+slow and fast corners of the kit's cells together, with 0.95 and 1.05 derates on cells and nets. The
+cells are the super-low-threshold set. The figures below come from the flow bench of the clean-clone
+run of ``.ci/run`` on commit 2a73fa9, read from the flow's own reports after detailed routing and
+extraction.
+
+=====================================  ===========  ========  ========
+Figure                                 limit        slow      fast
+=====================================  ===========  ========  ========
+Worst setup slack (ps)                 at least 0   55.2      294.5
+Worst hold slack (ps)                  at least 0   39.5      16.4
+Power at 625 MHz words (mW)                         56.4      73.0
+=====================================  ===========  ========  ========
+
+=====================================  =====================================
+Figure                                 routed logic
+=====================================  =====================================
+Routing violations                     0 (limit 0)
+Standard cells                         20,239
+Cell area                              2,236 um^2, 49% of the core
+=====================================  =====================================
+
+The power is the flow's vectorless estimate, with the tool's default activity on every input and
+register and ck4 at 1.25 GHz, so it is an estimate of the adaptation logic running at full rate, not a
+measurement. At about 5.6 pJ a received bit at slow it is several times the lane's analog energy,
+because every adaptation loop runs on every word. The logic bench and the model run the same RTL.
+
+.. image:: layout_logic.png
+   :alt: routed layout of rx_digital, metal 1 to metal 6
+
+The picture is the routed layout of the same run, metal 1 to metal 6, drawn by
+``$PYTHON_EXE flow/layout_plot.py`` from the flow's final GDS.
+
+Stretch rows
+------------
+
+Both stretch rows come from the model bench of the same clean-clone run, at each corner, on the block
+parameters that the bench measured itself (``doc/notes/stretch.rst``). They are printed and gate
+nothing.
+
+==========================================  ===========  ==========  ==========  ==========
+Figure (model)                              limit        typical     slow        fast
+==========================================  ===========  ==========  ==========  ==========
+Sampling jitter, edge taps adapted (ps pp)               7.59        10.94       6.59
+Sampling jitter, edge taps at zero (ps pp)               7.00        10.58       5.72
+Jitter reduction (%)                        at least 20  -8.5        -3.3        -15.2
+Bit errors over the 18 dB channel           0            0           0           0
+Eye height at the optimum, 18 dB (mV)                    125.1       139.6       99.8
+==========================================  ===========  ==========  ==========  ==========
+
+The jitter runs observe one lane for 4096 words (65,536 bits) after lock, trained once normally and
+once with the edge taps held at zero by the register override, from the same start and noise seed.
+The edge taps do not lower the sampling clock's jitter on the model: after lock both lanes move
+between two neighbouring interpolator codes, and the difference comes from where each locks on the
+interpolator law, not from the edge ISI. The published design's own reduction, from 31.1 to 28.9 ps
+peak to peak, is 7.1%. The 18 dB figures are estimates over 100,000 bits of one lane trained on the
+model with the 18 dB channel's pulse, with 1.0 mV rms of noise and the corner's measured clock jitter.
+They prove no error rate below about one in 10^5.
+

@@ -361,6 +361,14 @@ Edge tap constraint too deep for the word clock
    words' votes as before. g1 and the offset limits are registered, so the X thresholds follow a
    tap code one word later. The logic bench gives 40 cases with the same two listed misses.
 
+Interpolator fault judged without a value
+   With the interpolator fault applied, no lock run locks (lock time 35 us, phase 0.5 UI), and the
+   model bench then stopped in its recovered-clock jitter runs, whose lanes did not lock either. The
+   bench exited with an error, so it printed no lock figure and the fault counted as not caught. A
+   jitter run that does not lock now prints ``jitter_runs_locked = 0`` and leaves the stretch figure
+   out, so that stretch row fails as missing while the lock rows keep their figures. A simulation
+   that fails still stops the bench.
+
 Register writes lost in the reset synchroniser
    The first lock runs wrote the reference pattern and g0 right after the testbench released
    ``rst_n``, while the logic's two reset flops still held every register at its reset value. Every

@@ -110,3 +110,9 @@ def test_a_given_verilator_build_is_run_without_a_new_one(monkeypatch, tmp_path)
         assert training.simulate("test_jitter", 1, {}, tmp_path / name, simulator="verilator",
                                  build=tmp_path / "built") == []
     assert calls == [[str(tmp_path / "built" / "rx_lanes")]] * 2
+
+
+def test_a_slipped_lane_is_reported_as_not_locked():
+    from bench.model import NotLocked
+    with pytest.raises(NotLocked):
+        clock_jitter(np.array([-30, 10, 24]) * PS)

@@ -27,9 +27,11 @@ figure is the worst over both corners of each kind of check. The cells are the s
 (SLVT) set, because the edge LMS and the register read-back did not close at 625 MHz on the regular
 cells (``doc/design_notes.rst``).
 
-Timing repair runs once, after the clock tree: setup with a margin of 50 ps, then hold with a margin
-of 20 ps. The flow's repair after global routing is skipped, because the routed slack kept most of
-those margins and the repair after global routing cost about 6 CPU minutes for 0.7 ps.
+Timing repair runs once, after the clock tree (``repair.tcl``): setup with a margin of 50 ps, then
+hold with a margin of 20 ps. The flow's own repair after global routing is skipped. With the margins
+set after the clock tree, the routed logic keeps 55 ps of setup slack at slow and 16 ps of hold slack
+at fast, and a run with the stock repair at both steps (no margin for setup) ended with 68 ps and
+18 ps for about 3 CPU minutes more.
 
 Constraints
 -----------
@@ -54,3 +56,29 @@ inputs                     driven by the kit's BUFx2 cell
 
 The clock-as-data path from ck8 to the deserialiser's phase register is timed as a normal path: ck8
 changes about 400 ps before the falling edge of ck4 that samples it.
+
+Results
+-------
+
+From the flow bench of the clean-clone run of ``.ci/run`` on commit 2a73fa9, read from the flow's
+reports after detailed routing and extraction:
+
+=====================================  ==========  ==========
+Figure                                 slow        fast
+=====================================  ==========  ==========
+Worst setup slack (ps)                 55.2        294.5
+Worst hold slack (ps)                  39.5        16.4
+Power, vectorless (mW)                 56.4        73.0
+=====================================  ==========  ==========
+
+The routed logic has 20,239 cells on 2,236 um^2 (49% of the core) and no routing violation. After the
+clock tree, 89 endpoints missed setup against the 50 ps margin and 224 missed hold against the 20 ps
+margin; the repair inserted 15 buffers for setup and 661 for hold. The register port's inputs may
+change right at the ck8 edge while the clock tree delays the registers' clocks, so they need hold
+delay by construction. A run with the hold pass left out (the ``hold_repair`` fault) must fail the
+hold row at fast.
+
+The run cost 153 CPU minutes and 51 minutes of wall time with eight threads on a loaded machine; the
+detailed router takes about two thirds of it, and the pin access of global and detailed routing
+most of the rest. Each run of ``signoff run`` makes the flow twice, once for the rows and once for the
+fault.
