@@ -367,7 +367,11 @@ Interpolator fault judged without a value
    bench exited with an error, so it printed no lock figure and the fault counted as not caught. A
    jitter run that does not lock now prints ``jitter_runs_locked = 0`` and leaves the stretch figure
    out, so that stretch row fails as missing while the lock rows keep their figures. A simulation
-   that fails still stops the bench.
+   that fails still stops the bench. The first fix still printed its reason as an ``error:`` line,
+   and signoff voids a run that prints one, so the clean-clone CI of that commit again had no lock
+   figure under the fault. The reason now goes out as a ``warning:`` line; a ``signoff sim`` of the
+   model bench at typical on a copy with the fault printed lock_phase 0.5 UI, lock_time 35 us and
+   channel_18db 1282 errors, each judged as missed, and jitter_reduction as not measured.
 
 Register writes lost in the reset synchroniser
    The first lock runs wrote the reference pattern and g0 right after the testbench released
