@@ -2,7 +2,7 @@ PYTHON ?= python3
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 CONFIG := signoff/rx.toml
 
-.PHONY: lane test unit signoff behavioural crossed model logic reset synth flow clean
+.PHONY: lane test unit signoff behavioural crossed model logic reset synth flow patterns clean
 
 # the transistor lane at the typical corner, with its eye plot
 lane:
@@ -50,6 +50,11 @@ flow:
 	rm -rf build/flow
 	$(PYTHON) flow/flow.py --folder build/flow
 	$(KLAYOUT_PYTHON) flow/layout_plot.py build/flow/orfs/results/asap7/rx_digital/base/6_final.gds build/layout_logic.png
+
+# the transistor lane on the PRBS31 segment at typical, slow and fast, on trained codes, recorded with
+# its misses in doc/patterns.rst (about 40 CPU minutes a corner, three corners at once)
+patterns:
+	$(PYTHON) bench/patterns.py --folder build/patterns
 
 clean:
 	rm -rf build

@@ -1,4 +1,5 @@
-"""The transistor lane at one corner: block parameters, codes from them, then PRBS7 through pads and channel."""
+"""The transistor lane at one corner: block parameters, codes from them, then PRBS7 (or a PRBS31 segment)
+through pads and channel."""
 
 import argparse
 import json
@@ -18,6 +19,14 @@ from model import codes, measure, spice  # noqa: E402
 from model import figures as model_figures  # noqa: E402
 
 COMPARED_BITS = 135
+PATTERNS = ("prbs7", "prbs31")
+PRBS7_PERIOD = 127
+# the PRBS31 segment is cut from this many bits after the generator's all-ones seed, whose longest runs
+# (17 bits) are longer than any of PRBS7 (7 bits)
+PRBS31_SEARCH = 1 << 16
+# an aperiodic pattern is aligned on this many received bits, so that a 16-bit window repeated by
+# chance inside the segment cannot make the alignment ambiguous
+SEGMENT_WINDOW = 32
 ISI_SPAN = 12
 DEMUX_LATENCY = 1.4e-9         # bound on the time from a bit's sampling to its word at the demux outputs
 WORD = 8 * UI
@@ -115,6 +124,51 @@ def read_state(path):
     # out-of-range codes fail here, before any simulation
     blocks.code_bits(state)
     return state
+
+
+# sent patterns
+
+def runs(bits):
+    """Start and length of every run of equal bits."""
+    bits = np.asarray(bits)
+    if bits.ndim != 1 or bits.size == 0 or not np.all((bits == 0) | (bits == 1)):
+        raise ValueError("bits must be a non-empty 1-D array of 0 and 1")
+    starts = np.concatenate(([0], np.nonzero(np.diff(bits))[0] + 1))
+    return starts, np.diff(np.concatenate((starts, [bits.size])))
+
+
+def prbs31_segment(count, first, compared, search=PRBS31_SEARCH):
+    """count bits of PRBS31 whose compared bits, first to first + compared, hold its longest run in their middle.
+
+    The run is the longest of the first search bits after the seed that lies wholly inside them (the
+    earliest of equals). Returns the bits, the segment's offset in the sequence and the run's start and
+    length in the segment."""
+    if not 0 <= first < first + compared <= count:
+        raise ValueError(f"the compared bits {first} to {first + compared} do not lie inside {count} sent bits")
+    sequence = measure.prbs31(search)
+    starts, lengths = runs(sequence)
+    inner = (starts > 0) & (starts + lengths < sequence.size)
+    if not inner.any():
+        raise ValueError("the searched bits hold no whole run")
+    longest = int(np.flatnonzero(inner)[np.argmax(lengths[inner])])
+    if lengths[longest] > compared:
+        raise ValueError(f"the longest run ({lengths[longest]} bits) is longer than the compared bits")
+    offset = int(starts[longest] + lengths[longest] // 2) - (first + compared // 2)
+    if offset < 0:
+        raise ValueError("the longest run lies too near the seed to sit in the middle of the compared bits")
+    bits = measure.prbs31(offset + count)[offset:]
+    return bits, offset, int(starts[longest]) - offset, int(lengths[longest])
+
+
+def sent_bits(pattern, count, first, compared):
+    """The lane's sent bits and the period of the pattern (None for an aperiodic segment)."""
+    if pattern == "prbs7":
+        return measure.prbs7(count), PRBS7_PERIOD, {}
+    if pattern == "prbs31":
+        bits, offset, run_start, run_length = prbs31_segment(count, first, compared)
+        return bits, None, {"segment_offset": offset, "longest_run_start": run_start,
+                            "longest_run_bits": run_length}
+    raise ValueError(f"unknown pattern {pattern!r}; the lane sends {', '.join(PATTERNS)}")
 
 
 # the lane's own interpolator law
@@ -232,8 +286,10 @@ def eye_plot(path, time, signal, clock):
     plt.close(figure)
 
 
-def lane_figures(folder, bits, start, stop, vdd, first_compared):
-    """Bits, eye, crossings and energy of a finished lane run, with the codes it used."""
+def lane_figures(folder, bits, start, stop, vdd, first_compared, period=PRBS7_PERIOD):
+    """Bits, eye, crossings and energy of a finished lane run, with the codes it used.
+
+    period is that of the sent pattern, whose bits then repeat, or None for bits that do not."""
     saved = json.loads((folder / "codes.json").read_text())
     state, offsets, summer_offsets = saved["state"], saved["offsets"], saved["summer_offsets"]
     volts_per_code, instant = saved["threshold_volts_per_code"], saved["sampling_instant"]
@@ -248,9 +304,16 @@ def lane_figures(folder, bits, start, stop, vdd, first_compared):
     settled_words = int(np.searchsorted(instants, first_compared))
     error_bits = interleave(sampled["ee"], sampled["eo"])[settled_words * 8:]
     data, edges = data[settled_words * 8:], edges[settled_words * 8:]
-    offset = measure.align_offset(bits, data) % 127
-    errors, compared = measure.count_bit_errors(bits[:127], data, period=127)
-    sent = np.array([bits[(offset + index) % 127] for index in range(len(data) + 1)])
+    if period:
+        offset = measure.align_offset(bits, data) % period
+        errors, compared = measure.count_bit_errors(bits[:period], data, period=period)
+        sent = np.array([bits[(offset + index) % period] for index in range(len(data) + 1)])
+    else:
+        offset = measure.align_offset(bits, data, SEGMENT_WINDOW)
+        errors, compared = measure.count_bit_errors(bits, data, SEGMENT_WINDOW)
+        if offset + len(data) + 1 > len(bits):
+            raise ValueError(f"the lane decided {len(data)} bits from sent bit {offset}, more than were sent")
+        sent = np.asarray(bits[offset:offset + len(data) + 1])
     equal = np.nonzero(sent[:-2] == sent[1:-1])[0]
     edge_errors = int(np.sum(edges[equal] != sent[equal]))
 
@@ -304,18 +367,20 @@ def lane_figures(folder, bits, start, stop, vdd, first_compared):
             "_error_bits": error_bits, "_first_sent": offset}
 
 
-def error_mismatches(error_bits, first_sent, levels, thresholds, margin=ERROR_MARGIN):
+def error_mismatches(error_bits, first_sent, levels, thresholds, margin=ERROR_MARGIN, period=PRBS7_PERIOD):
     """Error slicer decisions of the lane that differ from the model's on the same bits.
 
     levels maps a sent bit's index to the model's tapped data level and thresholds gives the error
     threshold of each parity in volts. Only bits whose model level sits more than margin from that
-    threshold are compared, because the error slicer is trained onto one of the levels."""
+    threshold are compared, because the error slicer is trained onto one of the levels. With a
+    period, a decision is matched to the first bit of its phase in the pattern; without one, to its
+    own bit."""
     by_phase = {}
     for index, level in levels.items():
-        by_phase.setdefault(index % 127, (index, level))
+        by_phase.setdefault(index % period if period else index, (index, level))
     compared = mismatched = 0
     for position, decided in enumerate(error_bits):
-        phase = (first_sent + position) % 127
+        phase = (first_sent + position) % period if period else first_sent + position
         if phase not in by_phase:
             continue
         index, level = by_phase[phase]
@@ -339,6 +404,8 @@ def main():
     parser.add_argument("--behavioural", action="store_true", help="every block from bench/behavioural")
     parser.add_argument("--stand-in", default="", help="comma-separated cells taken from bench/behavioural")
     parser.add_argument("--channel", default=str(blocks.CHANNEL))
+    parser.add_argument("--pattern", choices=PATTERNS, default="prbs7",
+                        help="sent bits: PRBS7, or the PRBS31 segment with its longest run among the compared bits")
     parser.add_argument("--blocks", metavar="FILE", help="block parameters of an earlier run, in place of the block decks")
     parser.add_argument("--codes", metavar="FILE", help="run the lane on these codes (a state, or a file holding one)")
     parser.add_argument("--codes-only", action="store_true", help="stop once the codes are trained")
@@ -421,10 +488,13 @@ def main():
     # whole lane, long enough for the compared bits to clear the channel, the ISI span and the demux
     first_compared = start + instant + ISI_SPAN * UI + DEMUX_LATENCY
     stop = first_compared + COMPARED_BITS * UI + WORD + 2 * UI
-    bits = measure.prbs7(int(np.ceil((stop - start) / UI)))
+    count = int(np.ceil((stop - start) / UI))
+    bits, period, segment = sent_bits(args.pattern, count, ISI_SPAN, COMPARED_BITS)
+    for name, value in segment.items():
+        print(f"{name} = {value}")
     run(lane_deck(bits, start, stop, state, mismatches, lane_settings(args.corner)), folder / "lane", "lane")
     cpu = spice.transient_seconds((folder / "lane" / "lane.log").read_text())
-    figures = lane_figures(folder, bits, start, stop, vdd, first_compared)
+    figures = lane_figures(folder, bits, start, stop, vdd, first_compared, period)
 
     # the model on the same codes and bits
     window = (first_compared - DEMUX_LATENCY, stop - 4 * UI)
@@ -432,7 +502,7 @@ def main():
     thresholds = [(state["thresholds"][name] - parameters["offset_codes"][name]) * parameters["threshold_lsb_v"]
                   for name in ("ee", "eo")]
     mismatched, compared = error_mismatches(figures.pop("_error_bits"), figures.pop("_first_sent"),
-                                            model["data_levels"], thresholds)
+                                            model["data_levels"], thresholds, period=period)
     figures["error_bit_mismatches"] = mismatched
     figures["error_bits_compared"] = compared
     figures["bit_errors"] += mismatched

@@ -130,6 +130,17 @@ def test_error_bits_follow_the_alignment_of_the_data():
     assert error_mismatches([1, 0], 5, levels, [0.0, 0.0]) == (2, 2)
 
 
+def test_error_bits_of_an_aperiodic_pattern_are_matched_to_their_own_bit():
+    # bits 5 and 132 share a phase of PRBS7's period but not a level
+    levels = {5: -0.2, 132: 0.3}
+    assert error_mismatches([1], 132, levels, [0.0, 0.0], period=None) == (0, 1)
+    assert error_mismatches([0], 132, levels, [0.0, 0.0], period=None) == (1, 1)
+    # with the period, bit 132 takes the level of bit 5
+    assert error_mismatches([1], 132, levels, [0.0, 0.0]) == (1, 1)
+    # a bit the model has no level for is not compared
+    assert error_mismatches([1], 7, levels, [0.0, 0.0], period=None) == (0, 0)
+
+
 # checks of the logic bench
 
 from tb.checks import class_votes, stream_offset, unwrap_codes  # noqa: E402

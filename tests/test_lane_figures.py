@@ -10,7 +10,7 @@ sys.path.insert(0, str(ROOT))
 
 from bench import lane  # noqa: E402
 from bench.blocks import THRESHOLDS, TAPS  # noqa: E402
-from model.measure import prbs7  # noqa: E402
+from model.measure import prbs7, prbs31  # noqa: E402
 
 PS = 1e-12
 UI = 100 * PS
@@ -34,14 +34,18 @@ def clock(time, first_rise, period, high=None):
 
 
 def write_run(folder, clock_shift=0.0, swap_data=False, swap_edge=False, ck4_high=None, window=None,
-              ck4_inverted=False):
+              ck4_inverted=False, sent=None):
     """A lane run whose summers ramp straight from one bit's level to the next between sampling instants.
 
     With a window (start, stop) after the rising edge of ck4, the demultiplexer outputs hold their word's
     bits only inside it and the complement elsewhere."""
+    # the pattern repeats every 127 bits unless other sent bits are given, so the last words may hold
+    # bits sent after the run's end
+    sent = prbs7(len(BITS) + 64) if sent is None else sent
+    bits = sent[:len(BITS)]
     time = np.arange(0.0, STOP + 2 * PS, 2 * PS)
-    centres = START + INSTANT + UI * np.arange(len(BITS))
-    signal = np.interp(time, centres, LEVEL * (2 * BITS - 1.0))
+    centres = START + INSTANT + UI * np.arange(len(bits))
+    signal = np.interp(time, centres, LEVEL * (2 * bits - 1.0))
     waves = {"sdep": signal / 2, "sden": -signal / 2, "sdop": signal / 2, "sdon": -signal / 2,
              "sxep": signal / 2, "sxen": -signal / 2, "sxop": signal / 2, "sxon": -signal / 2, "idd": -CURRENT + 0 * time}
     origin = START + INSTANT + clock_shift
@@ -51,9 +55,7 @@ def write_run(folder, clock_shift=0.0, swap_data=False, swap_edge=False, ck4_hig
     if ck4_inverted:
         waves["ck4"] = VDD - waves["ck4"]
 
-    # word k holds bits 8k to 8k + 7 from 50 ps after its ck4 rising edge, edge x(n, n+1) as bit n + 1;
-    # the pattern repeats every 127 bits, so the last words hold bits sent after the run's end
-    sent = prbs7(len(BITS) + 64)
+    # word k holds bits 8k to 8k + 7 from 50 ps after its ck4 rising edge, edge x(n, n+1) as bit n + 1
     word = np.clip(((time - 50 * PS) // lane.WORD).astype(int), 0, None)
     first = 8 * word
     paths = {"de": 0, "do": 1, "xe": 1, "xo": 2, "ee": 0, "eo": 1}
@@ -166,3 +168,59 @@ def test_a_ck4_that_never_falls_fails():
     names = [f"{path}{index}" for path in lane.DEMUX_PATHS for index in range(4)]
     with pytest.raises(ValueError, match="ck4 falls"):
         lane.words(time, np.zeros((time.size, len(names))), names, np.full_like(time, VDD), VDD)
+
+
+# an aperiodic pattern
+
+SEGMENT = prbs31(len(BITS) + 64 + 4000)[4000:]
+
+
+def test_an_aperiodic_pattern_is_compared_bit_for_bit(tmp_path):
+    # the fake demultiplexers hold words past the run's end, so the sent bits go on past it
+    write_run(tmp_path, sent=SEGMENT)
+    found = lane.lane_figures(tmp_path, SEGMENT, START, STOP, VDD, FIRST_COMPARED, period=None)
+    assert found["bit_errors"] == 0 and found["data_errors"] == 0 and found["edge_errors"] == 0
+    assert found["bits_compared"] >= 127
+    assert found["eye_height_mv"] == pytest.approx(2e3 * LEVEL, abs=1.0)
+
+
+def test_an_aperiodic_pattern_read_as_prbs7_fails(tmp_path):
+    write_run(tmp_path, sent=SEGMENT)
+    with pytest.raises(ValueError, match="occur nowhere"):
+        lane.lane_figures(tmp_path, BITS, START, STOP, VDD, FIRST_COMPARED)
+
+
+def test_a_lane_that_decides_more_bits_than_were_sent_fails(tmp_path):
+    write_run(tmp_path, sent=SEGMENT)
+    with pytest.raises(ValueError, match="more than were sent|too few"):
+        lane.lane_figures(tmp_path, SEGMENT[:len(BITS) - 40], START, STOP, VDD, FIRST_COMPARED, period=None)
+
+
+def test_runs_of_a_known_pattern():
+    starts, lengths = lane.runs([1, 1, 0, 1, 1, 1, 0, 0])
+    assert list(starts) == [0, 2, 3, 6] and list(lengths) == [2, 1, 3, 2]
+    for broken in ([], [0, 2, 1], [[0, 1]]):
+        with pytest.raises(ValueError):
+            lane.runs(broken)
+
+
+def test_the_prbs31_segment_holds_its_longest_run_in_the_middle_of_the_compared_bits():
+    bits, offset, run_start, run_length = lane.prbs31_segment(200, 12, 135)
+    assert len(bits) == 200 and np.array_equal(bits, prbs31(offset + 200)[offset:])
+    assert run_length > 7                       # longer than any run of PRBS7
+    run = bits[run_start:run_start + run_length]
+    assert np.all(run == run[0]) and bits[run_start - 1] != run[0] and bits[run_start + run_length] != run[0]
+    assert 12 <= run_start and run_start + run_length <= 12 + 135
+    assert abs(run_start + run_length // 2 - (12 + 135 // 2)) <= 1
+    # it is the longest run of the segment's compared bits
+    starts, lengths = lane.runs(bits[12:12 + 135])
+    assert run_length == lengths.max()
+
+
+def test_a_segment_whose_compared_bits_lie_outside_it_fails():
+    with pytest.raises(ValueError, match="do not lie inside"):
+        lane.prbs31_segment(100, 12, 135)
+    with pytest.raises(ValueError, match="unknown pattern"):
+        lane.sent_bits("prbs9", 200, 12, 135)
+    bits, period, _ = lane.sent_bits("prbs7", 200, 12, 135)
+    assert period == 127 and np.array_equal(bits, prbs7(200))

@@ -108,6 +108,7 @@ make logic    # the logic's self-checking cases around the model, and its reset 
 make synth    # generic Yosys synthesis of the logic, failing on a latch or a loop
 make flow     # the logic through the stock OpenROAD flow at slow and fast, about 2 CPU hours
 make crossed  # every block's shortest bench at the crossed corners, about 2 CPU hours
+make patterns # the transistor lane on a PRBS31 segment at typical, slow and fast, recorded in doc/patterns.rst
 ```
 
 `bash .ci/run` installs what the project needs on a fresh machine and runs `make test`.
