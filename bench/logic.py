@@ -12,8 +12,6 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from bench import training  # noqa: E402
-from model import optimum  # noqa: E402
-from tb import registers  # noqa: E402
 
 BLOCKS = ROOT / "tests" / "cases" / "blocks_typical.json"
 SCENARIOS = {"registers_written": 1, "tracking": 2, "path_offsets": 1, "calibration_fails": 1, "clamp": 1}
@@ -66,8 +64,8 @@ def main():
     folder = Path(args.folder or os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "logic").resolve()
     folder.mkdir(parents=True, exist_ok=True)
 
-    choice = optimum.edge_reference(json.loads(Path(args.blocks).read_text()))
-    settings = {"blocks": args.blocks, "out": str(folder), "writes": registers.reference_writes(choice)}
+    # the logic trains on its reset edge reference and g0, as the lane and the lock runs do
+    settings = {"blocks": args.blocks, "out": str(folder), "writes": []}
     cases = []
     for scenario, lanes in SCENARIOS.items():
         if args.only and scenario not in args.only.split(","):

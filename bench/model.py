@@ -31,14 +31,16 @@ ERROR_SEED = "bit errors over the 18 dB channel"
 ERROR_BITS = 100_000
 
 
-def lock_settings(blocks_path, choice, folder, step=1):
-    """Every lane starts at code 0, so start code s is a lane whose bits arrive s codes of phase later."""
+def lock_settings(blocks_path, folder, step=1):
+    """Every lane starts at code 0, so start code s is a lane whose bits arrive s codes of phase later.
+
+    No register is written: the logic trains on its reset edge reference and g0, as a chip does."""
     starts = range(0, START_CODES, step)
     ppm = [value for value in PPM for _ in starts]
     delay = [code * PERIOD / START_CODES for _ in PPM for code in starts]
     return {"blocks": str(blocks_path), "ppm": ppm, "delay_s": delay, "seed": LOCK_SEED,
             "max_words": LIMIT_WORDS, "observe_words": OBSERVE_WORDS, "out": str(folder / "lock.json"),
-            "writes": registers.reference_writes(choice), "trace_every": 16}
+            "writes": [], "trace_every": 16}
 
 
 def summary(result):
@@ -103,12 +105,12 @@ def locked_run(blocks_path, writes, seed, words, folder, simulator, build=None):
     return json.loads((Path(folder) / "locked.json").read_text())
 
 
-def recovered_jitter(blocks_path, choice, folder, simulator, build=None):
+def recovered_jitter(blocks_path, folder, simulator, build=None):
     """Sampling jitter of one lane with the edge taps adapted and with them held at zero, from the same start."""
     zero = [(registers.CONTROL, registers.CONTROL_RESET | registers.CONTROL_EDGE_TAPS_ZERO)]
     found = {}
     for name, extra in (("adapted", []), ("zero", zero)):
-        result = locked_run(blocks_path, registers.reference_writes(choice) + extra, JITTER_SEED, JITTER_WORDS,
+        result = locked_run(blocks_path, extra, JITTER_SEED, JITTER_WORDS,
                             folder / f"jitter_{name}", simulator, build)
         if result["lock_time_us"][0] is None:
             raise NotLocked(f"the lane with edge taps {name} did not lock on the model")
@@ -137,9 +139,9 @@ def channel_18db(corner, folder, params, simulator, build=None):
     path.write_text(json.dumps(found, indent=1))
     times, data, _ = blocks.pulse_grid(found)
     instant, _ = blocks.sampling_instant(times, data)
+    # the lane trains on the reset reference and g0 here too; the model's own choice is printed beside them
     choice = optimum.edge_reference(found)
-    result = locked_run(path, registers.reference_writes(choice), ERROR_SEED, ERROR_BITS // 16, folder, simulator,
-                        build)
+    result = locked_run(path, [], ERROR_SEED, ERROR_BITS // 16, folder, simulator, build)
     if result["final"]["pk"][0] != 2:
         raise training.TrainingError(f"the logic set CTLE peaking {result['final']['pk'][0]} on the 18 dB channel, "
                                      "while its pulse was measured at 2")
@@ -176,7 +178,7 @@ def main():
     choice = optimum.edge_reference(params)
 
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    settings = lock_settings(blocks_path, choice, folder, args.code_step)
+    settings = lock_settings(blocks_path, folder, args.code_step)
     failed = training.simulate("test_lock", len(settings["ppm"]), settings, folder, simulator=args.simulator)
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu = after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
@@ -185,9 +187,14 @@ def main():
     result = json.loads((folder / "lock.json").read_text())
     figures = summary(result)
 
-    print(f"reference_r1 = {choice['reference'][0]}")
-    print(f"reference_r2 = {choice['reference'][1]}")
-    print(f"g0_code = {choice['g0']}")
+    # the lane trains on the reset setting; the class and g0 that the model would choose at this
+    # corner are printed beside it
+    print(f"reference_r1 = {registers.RESET_REFERENCE[0]}")
+    print(f"reference_r2 = {registers.RESET_REFERENCE[1]}")
+    print(f"g0_code = {registers.RESET_G0}")
+    print(f"model_reference_r1 = {choice['reference'][0]}")
+    print(f"model_reference_r2 = {choice['reference'][1]}")
+    print(f"model_g0_code = {choice['g0']}")
     print(f"optimum_eye_mv = {choice['eye_v'] * 1e3:.2f}")
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
@@ -203,7 +210,7 @@ def main():
     # row fails as missing, while the lock rows above keep their figures; signoff voids a run that prints
     # an error line, so the reason goes out as a warning and the lock figures stay judged
     try:
-        jitter = recovered_jitter(blocks_path, choice, folder, args.simulator, build)
+        jitter = recovered_jitter(blocks_path, folder, args.simulator, build)
     except NotLocked as error:
         print(f"warning: recovered-clock jitter not measured, jitter_reduction_pct left out: {error}",
               file=sys.stderr)
@@ -245,9 +252,9 @@ def main():
     print(f"pulse_clock_18db_ps = {lane['data_clock_s'] * 1e12:.4g}")
     print(f"pulse_clock_miss_18db_ps = {lane['clock_miss_s'] * 1e12:.3g}")
     print(f"optimum_eye_18db_mv = {lane['eye_v'] * 1e3:.2f}")
-    print(f"reference_r1_18db = {lane['reference'][0]}")
-    print(f"reference_r2_18db = {lane['reference'][1]}")
-    print(f"g0_code_18db = {lane['g0']}")
+    print(f"model_reference_r1_18db = {lane['reference'][0]}")
+    print(f"model_reference_r2_18db = {lane['reference'][1]}")
+    print(f"model_g0_code_18db = {lane['g0']}")
     print(f"cpu_s_18db = {cpu_seconds() - before:.4g}")
     return 0
 

@@ -131,17 +131,15 @@ LANE_OBSERVE = 256
 
 
 def train_lane(blocks_path, folder):
-    """The logic trained on the model at the lane's own clock phase and no ppm; the codes it ends on."""
-    from model import optimum
-    from tb import registers
+    """The logic trained on the model at the lane's own clock phase and no ppm; the codes it ends on.
+
+    No register is written, so the logic trains on its reset edge reference and g0, as a chip does."""
     from tb.lanes import TAPS, THRESHOLDS
 
     folder = Path(folder)
-    params = json.loads(Path(blocks_path).read_text())
-    choice = optimum.edge_reference(params)
     settings = {"blocks": str(blocks_path), "ppm": [0.0], "seed": LANE_SEED,
                 "max_words": LANE_WORDS, "observe_words": LANE_OBSERVE, "out": str(folder / "training.json"),
-                "writes": registers.reference_writes(choice), "trace_every": 16}
+                "writes": [], "trace_every": 16}
     failed = simulate("test_lock", 1, settings, folder)
     if failed:
         raise TrainingError(f"training failed: {', '.join(failed)}")

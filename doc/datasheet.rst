@@ -220,9 +220,12 @@ The logic (``rtl/``, top ``rx_digital``) trains the lane from reset with no regi
 offset calibration with the summers' main pairs off, the tap-to-threshold scale, CDR acquisition,
 data LMS of the three error levels with h2 and h3, and the constrained edge LMS, then the locked flag.
 Its ports, word order, steps and registers are in ``doc/interfaces.rst``. The edge reference pattern
-and g0 come from the model's sweep of the eye-height optimum, with h2, h3 and the tap-1 thresholds
-recomputed at each phase: (-1, -1) with g0 = -3 at typical, (-1, -1) with g0 = +2 at slow and
-(-1, +1) with g0 = 0 at fast. The reset value of the reference is (-1, -1).
+and g0 are the reset values of REFERENCE and TRIM, (-1, +1) with g0 = 0, at every corner: a chip does
+not know its corner, so the lock runs, the lane's training and the logic bench write neither. That
+setting was chosen from 128 lock runs at each corner with five single settings (``doc/design_notes.rst``,
+"One reference setting for every corner"). The class and g0 that the model's sweep of the eye-height
+optimum would choose at each corner differ ((-1, -1) with g0 = -3 at typical, (-1, -1) with g0 = +2 at
+slow, (-1, +1) with g0 = 0 at fast), and the model bench prints them beside the reset setting.
 
 ==========================================  ===========  ========  ========  ========
 Figure (model)                              limit        typical   slow      fast

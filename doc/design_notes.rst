@@ -403,3 +403,30 @@ Locked phase over the limit at fast
    proportional step and about 4 words of loop latency, with the interpolator's larger INL at fast
    on top. The proportional step now drops to 1/16 code once CDR_ACQ is over, which keeps the fast
    acquisition and cuts the dither to 3 codes. The fast corner then locked within 0.084 UI.
+
+One reference setting for every corner
+   The lock runs, the lane's training and the logic bench wrote the edge reference class and g0 that
+   the model chose on each corner's own block parameters ((-1, -1) and g0 = -3 at typical, (-1, -1)
+   and +2 at slow, (-1, +1) and 0 at fast), which a chip that does not know its corner cannot do.
+   The reset setting then was (-1, -1) with g0 = 0, and in the 128 lock runs on the block parameters
+   of the clean-clone run of 2a73fa9 it put the worst locked phase 0.076, 0.072 and 0.129 UI from the
+   optimum at typical, slow and fast: fast over the 0.1 UI limit, since that corner's (-1, -1)
+   transitions cross 4.7 ps before the optimum's edge. The same runs with other single settings
+   gave (worst phase at typical, slow and fast, in UI):
+
+   ===========================  ======  ======  ======
+   class and g0                 typ.    slow    fast
+   ===========================  ======  ======  ======
+   (-1, -1), g0 = -3            0.062   0.084   0.116
+   (-1, +1), g0 = 3             0.060   0.082   0.111
+   (-1, +1), g0 = 2             0.065   0.080   0.099
+   (-1, +1), g0 = 1             0.071   0.084   0.095
+   (-1, +1), g0 = 0             0.077   0.093   0.086
+   ===========================  ======  ======  ======
+
+   The reset setting is now (-1, +1) with g0 = 0, the lowest worst case of those tried, and no lane
+   run writes either register: the lock rows, the recovered-clock and 18 dB runs, the lane's
+   training and the logic bench all train on the reset values. The model bench still prints the
+   class and g0 that it would choose at the corner, as model_reference_r1, model_reference_r2 and
+   model_g0_code. The margin at slow is 0.007 UI, and a choice made by the logic itself on chip
+   would widen it; that is not built.

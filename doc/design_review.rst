@@ -9,8 +9,8 @@ settle what the waveforms suggested, and findings 17 to 20 from a reading of the
 short crossing and headroom runs. Findings 21 to 31 come from a reading of the trained lane (every
 netlist, the logic, the model, the benches and the typical waveforms of the clean-clone sign-off), with
 short benches at one corner and the lane and model run on cases the project had not run before. The
-last column names the test or run that covers each finding. Findings 24 to 27 are open, and the rows
-that stand for them are in ``signoff/pending``.
+last column names the test or run that covers each finding. Findings 24 and 26 are open, and the
+rows that stand for them are in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -151,7 +151,8 @@ that stand for them are in ``signoff/pending``.
        with a pulse fitted while the slicer clocks were stopped.
      - The model's sweep picks the reference class and its reset value. The lane runs at the code
        the logic's CDR found on the model, with the pulse fitted while the clocks run.
-     - Row lock_phase at every corner with the reset value of the reference (-1, -1), and the lane at
+     - Row lock_phase at every corner with the reset value of the reference ((-1, +1) with g0 = 0
+       since finding 25), and the lane at
        every corner on the codes and interpolator code that the logic trained on the model, with the
        pulse fitted while the sampling clocks run.
    * - 16
@@ -241,8 +242,13 @@ that stand for them are in ``signoff/pending``.
      - major
      - The lock rows and the lane's training wrote the reference class and g0 chosen on that
        corner's own block parameters, which a chip that does not know its corner cannot do.
-     - Open. One reset setting for every corner, or a choice made by the logic.
-     - Not covered yet. Row lock_phase still runs with the corner's own setting.
+     - One reset setting for every corner: (-1, +1) with g0 = 0, the lowest worst locked phase of
+       five single settings tried in 128 lock runs at each corner (doc/design_notes.rst, "One
+       reference setting for every corner"). No lane run writes REFERENCE or TRIM. A choice made by
+       the logic on chip is not built.
+     - Rows lock_phase and lock_time at every corner, the lane rows and the logic bench, all on the
+       reset values with no register write; a unit test holds tb/registers.py to the reset values
+       in rtl/rx_regs.sv.
    * - 26
      - moderate
      - The pulse fit's clock is placed by peak distortion while lock_phase and g0 use the eye height
@@ -255,8 +261,11 @@ that stand for them are in ``signoff/pending``.
      - The pulse fit keeps cursors below 32 UI and needs 11 UI after the sampling instant, and the
        pulse deck's first clock is placed for the 14 dB channel's delay, so a channel 1.3 UI longer
        fails with no main cursor.
-     - Open. The fit window and the first clock follow the measured channel delay.
-     - Pending (rx:spec:channel_18db).
+     - The fit window and the pulse deck's first clock follow the channel's delay, measured by a
+       short channel-alone deck; the 18 dB channel runs through the pulse deck, the model and the
+       training on the model.
+     - Stretch row channel_18db (bench model) at every corner: its pulse deck, training and 100,000
+       bits on the model; tests/test_pulse_window.py.
    * - 28
      - major
      - The lane and model benches, later runs and the fault copies read finished decks from a cache,

@@ -1,4 +1,4 @@
-"""Register addresses of rx_digital and the writes that set its edge reference."""
+"""Register addresses of rx_digital, the reset edge reference, and the writes that set another."""
 
 CONTROL = 0x00
 STATUS = 0x01
@@ -21,6 +21,10 @@ G1 = 0x34
 SCALE = 0x36
 
 CONTROL_RESET = 0x0201
+# reset values of REFERENCE and TRIM: the one edge reference class and g0 that the lane trains with at
+# every corner, since a chip does not know its corner (doc/design_notes.rst, "One reference setting")
+RESET_REFERENCE = (-1, 1)
+RESET_G0 = 0
 CONTROL_EDGE_TAPS_ZERO = 1 << 2
 CONTROL_FREEZE = 1 << 4
 CONTROL_CLEAR_ERRORS = 1 << 5
@@ -39,7 +43,7 @@ def reference_value(reference):
 
 
 def reference_writes(choice):
-    """Writes that set the reference pattern and g0 chosen on the model."""
+    """Writes that set a reference pattern and g0 other than the reset ones."""
     return [(REFERENCE, reference_value(choice["reference"])), (TRIM, int(choice["g0"]) & 0xFF)]
 
 

@@ -290,7 +290,7 @@ async def registers_written(dut):
     """A reference pattern and g0 other than their reset values, written after reset, read back."""
     cases = Cases("registers_written")
     session = await start(dut, int(dut.LANES.value), "logic bench register writes", writes=False)
-    written = {registers.REFERENCE: registers.reference_value((-1, 1)), registers.TRIM: 0x85}
+    written = {registers.REFERENCE: registers.reference_value((1, -1)), registers.TRIM: 0x85}
     for address, value in written.items():
         await session.write(address, value)
     values = await read_all(session, list(written))

@@ -1,3 +1,6 @@
+import re
+from pathlib import Path
+
 import numpy as np
 import pytest
 
@@ -5,6 +8,8 @@ from bench import logic, model, training
 from bench.lane import agreement_pct, error_mismatches
 from model import codes
 from tb import lanes, registers
+
+ROOT = Path(__file__).resolve().parents[1]
 
 
 # words and codes of rx_lanes
@@ -184,3 +189,12 @@ def test_listed_misses_need_a_reason(tmp_path):
 
 def test_the_committed_misses_are_readable():
     assert all(reason for reason in logic.listed_misses().values())
+
+
+def test_the_reset_reference_is_the_one_the_logic_resets_to():
+    text = (ROOT / "rtl" / "rx_regs.sv").read_text()
+    reset = text[text.index("if (!reset_n)"):text.index("end else")]
+    negative = {name: re.search(rf"{name}\s*<=\s*1'b([01]);", reset).group(1) == "1"
+                for name in ("r1_negative", "r2_negative")}
+    assert registers.RESET_REFERENCE == tuple(-1 if negative[name] else 1 for name in ("r1_negative", "r2_negative"))
+    assert re.search(r"\bg0\s*<=\s*'0;", reset) and registers.RESET_G0 == 0
