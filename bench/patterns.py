@@ -22,7 +22,7 @@ CHECKS = (("bit_errors", "bits", "max", 0),
           ("crossing_spread_ui", "UI", "max", 0.2),
           ("eye_agreement_pct", "%", "max", 10),
           ("crossing_agreement_pct", "%", "max", 10))
-SHOWN = ("longest_run_bits", "bits_compared", "data_errors", "edge_errors", "error_bit_mismatches",
+SHOWN = ("segment_offset", "longest_run_start", "longest_run_bits", "bits_compared", "data_errors", "edge_errors", "error_bit_mismatches",
          "model_eye_height_mv", "model_crossing_spread_ui", "code_pi", "cpu_s_per_ui")
 
 
@@ -62,10 +62,25 @@ def run_corner(corner, folder, python):
                "--pattern", PATTERN]
     with open(folder / "lane.out", "w") as out, open(folder / "lane.err", "w") as err:
         result = subprocess.run(command, cwd=ROOT, stdout=out, stderr=err)
-    text = (folder / "lane.out").read_text()
-    if result.returncode != 0:
-        tail = [line for line in (folder / "lane.err").read_text().splitlines() if line.strip()][-3:]
-        return {"error": f"exit {result.returncode}: " + " / ".join(tail)}
+    (folder / "lane.rc").write_text(f"{result.returncode}\n")
+    return read_corner(folder)
+
+
+def read_corner(folder):
+    """The figures of a finished lane run in folder, or why it has none.
+
+    A run whose exit code was not recorded, or was not zero, or whose output is not read, has none."""
+    try:
+        code = int((folder / "lane.rc").read_text())
+        text = (folder / "lane.out").read_text()
+    except (OSError, ValueError) as error:
+        return {"error": f"no finished run: {error}"}
+    if code != 0:
+        try:
+            lines = [line for line in (folder / "lane.err").read_text().splitlines() if line.strip()]
+        except OSError:
+            lines = []
+        return {"error": f"exit {code}: " + " / ".join(lines[-3:])}
     try:
         return {"figures": read_figures(text)}
     except ValueError as error:
@@ -73,7 +88,8 @@ def run_corner(corner, folder, python):
 
 
 def number(value):
-    return "missing" if value is None else f"{value:.4g}"
+    # six digits, so that a figure just past its limit never prints as the limit itself
+    return "missing" if value is None else f"{value:.6g}"
 
 
 def record(results, run_name):
@@ -113,6 +129,8 @@ def main():
     parser.add_argument("--record", default=str(ROOT / "doc" / "patterns.rst"))
     parser.add_argument("--run-name", default=None, help="how the record names this run")
     parser.add_argument("-j", "--jobs", type=int, default=int(os.environ.get("PATTERN_JOBS", "3")))
+    parser.add_argument("--record-only", action="store_true",
+                        help="write the record from the finished runs in the folder, and run nothing")
     args = parser.parse_args()
     folder = Path(args.folder).resolve()
     if args.jobs < 1:
@@ -122,9 +140,13 @@ def main():
         commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True)
         revision = commit.stdout.strip() if commit.returncode == 0 else "an unrecorded commit"
         run_name = f"make patterns on commit {revision}, {time.strftime('%Y-%m-%d')}"
-    with ThreadPoolExecutor(max_workers=args.jobs) as pool:
-        futures = {corner: pool.submit(run_corner, corner, folder / corner, sys.executable) for corner in CORNERS}
-        results = {corner: future.result() for corner, future in futures.items()}
+    if args.record_only:
+        results = {corner: read_corner(folder / corner) for corner in CORNERS}
+    else:
+        with ThreadPoolExecutor(max_workers=args.jobs) as pool:
+            futures = {corner: pool.submit(run_corner, corner, folder / corner, sys.executable)
+                       for corner in CORNERS}
+            results = {corner: future.result() for corner, future in futures.items()}
     text, misses = record(results, run_name)
     Path(args.record).write_text(text)
     print(text)

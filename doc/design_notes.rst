@@ -430,3 +430,20 @@ One reference setting for every corner
    class and g0 that it would choose at the corner, as model_reference_r1, model_reference_r2 and
    model_g0_code. The margin at slow is 0.007 UI, and a choice made by the logic itself on chip
    would widen it; that is not built.
+
+Late crossings after the long runs of PRBS31
+   ``make patterns`` on commit be8b4e6 ran the transistor lane at typical, slow and fast on the
+   PRBS31 segment that puts the longest run of the sequence's first 65,536 bits (28 ones, with runs
+   of 25, 22 and 19 beside it) among the 144 compared bits, on codes trained on the model with
+   PRBS7 (doc/patterns.rst). Every bit came through and the eye stayed open (154.1, 177.3 and
+   115.8 mV), but the crossing spread was 0.207, 0.200 and 0.239 UI against 0.2, and the model's
+   0.137, 0.130 and 0.164 UI, so the crossing agreement was 31 to 35 %. Sorting the lane's
+   crossings by the run before each transition (a short script on the lane's waveforms) shows
+   the cause: at typical the transitions after the runs of 22, 25 and 28 cross 0.138, 0.122 and
+   0.145 UI after the edge clock, those after runs of 1 to 6 bits -0.06 to +0.13 UI; at slow 0.185
+   to 0.200 UI against 0.00 to 0.19, and at fast 0.139 to 0.156 UI against -0.08 to +0.13. After a
+   long run the channel's slow tail has settled and the edge summer starts from its full DC
+   level, further from the threshold than any PRBS7 history leaves it, and the CTLE's single zero
+   does not flatten that tail. The model applies the pulse over 12 UI after the cursor only, so it
+   sees the same trend smaller. Not fixed: a low-frequency zero in the CTLE, or a longer pulse in
+   the model for the agreement, is the next step; both figures are on ``signoff/pending``.

@@ -236,8 +236,10 @@ rows that stand for them are in ``signoff/pending``.
        threshold LSB a corner, one tap LSB a summer kind and assumed noise and jitter.
      - Open. A pulse as long as the channel's tail, the slicer's aperture, each slicer's threshold
        against code, the tap law, noise from .noise and jitter from the clock-path bench.
-     - Pending (model:* rows and noise_jitter). Agreement on a long-run pattern is not yet run. On
-       PRBS7 the crossing agreement is 20.5% at slow (rx:spec:crossing_agreement, pending).
+     - Pending (model:* rows). ``make patterns`` runs the transistor lane on a PRBS31 segment with
+       runs of up to 28 bits at typical, slow and fast (doc/patterns.rst): no bit error, but crossing
+       spread 0.200 to 0.239 UI and crossing agreement 31 to 35 % (patterns:* on signoff/pending). On
+       PRBS7 the crossing agreement is 22.9 % at slow (rx:spec:crossing_agreement, pending).
    * - 25
      - major
      - The lock rows and the lane's training wrote the reference class and g0 chosen on that

@@ -54,3 +54,22 @@ def test_the_record_keeps_every_corner_and_every_miss():
     assert text.index("typical") < text.index("\nslow") < text.index("\nfast")
     clean, none = patterns.record({corner: {"figures": GOOD} for corner in patterns.CORNERS}, "a test run")
     assert none == [] and "None." in clean
+
+
+def test_a_figure_just_past_its_limit_does_not_print_as_the_limit():
+    text, misses = patterns.record({corner: {"figures": {**GOOD, "crossing_spread_ui": 0.200013}}
+                                    for corner in patterns.CORNERS}, "a test run")
+    assert "0.200013 UI" in text and misses[0] == "typical: crossing_spread_ui 0.200013 UI, at most 0.2 UI"
+
+
+def test_a_finished_run_is_read_back_and_an_unfinished_one_is_not(tmp_path):
+    (tmp_path / "lane.out").write_text("bit_errors = 0\neye_height_mv = 150\n")
+    assert "error" in patterns.read_corner(tmp_path)          # no exit code recorded
+    (tmp_path / "lane.rc").write_text("0\n")
+    assert patterns.read_corner(tmp_path) == {"figures": {"bit_errors": 0.0, "eye_height_mv": 150.0}}
+    (tmp_path / "lane.rc").write_text("1\n")
+    (tmp_path / "lane.err").write_text("running lane\nerror: timestep too small\n")
+    assert patterns.read_corner(tmp_path)["error"] == "exit 1: running lane / error: timestep too small"
+    (tmp_path / "lane.rc").write_text("0\n")
+    (tmp_path / "lane.out").write_text("bit_errors = none\n")
+    assert patterns.read_corner(tmp_path)["error"].startswith("output not read")
