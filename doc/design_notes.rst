@@ -444,6 +444,8 @@ Late crossings after the long runs of PRBS31
    to 0.200 UI against 0.00 to 0.19, and at fast 0.139 to 0.156 UI against -0.08 to +0.13. After a
    long run the channel's slow tail has settled and the edge summer starts from its full DC
    level, further from the threshold than any PRBS7 history leaves it, and the CTLE's single zero
-   does not flatten that tail. The model applies the pulse over 12 UI after the cursor only, so it
+   does not flatten that tail: in the typical pulse of the clean-clone run of e671cd7 the data
+   cursors 4 to 12 still sum to 19.7 mV (4.17 falling to 0.59 mV) against a main cursor of 110 mV,
+   and the taps cancel h2 and h3 only. The model applies the pulse over 12 UI after the cursor only, so it
    sees the same trend smaller. Not fixed: a low-frequency zero in the CTLE, or a longer pulse in
    the model for the agreement, is the next step; both figures are on ``signoff/pending``.
