@@ -55,7 +55,7 @@ Every figure below is from the schematic: an ngspice run of the transistor netli
 BSIM-CMG models, estimated wire loads and junction areas. The bench named in each row made it, at the
 corner of its column, in the runs that made ``doc/crossed_corners.rst`` (``make crossed``) or, for the
 benches of ``signoff/rx.toml`` (term, headroom, thdac_step, offset, pi), in the clean-clone run of
-``.ci/run`` on commit 2a73fa9.
+``.ci/run`` on commit fd79b29.
 
 ====================================  ========  ========  ========  ==================================
 Figure                                typical   slow      fast      bench
@@ -98,7 +98,7 @@ The random jitter of the sampling clocks comes from a noise analysis of the inte
 clock buffers, loaded by the slicers as in the lane (bench clkjitter, ``doc/notes/clkjitter.rst``).
 Each stage's own output noise over its slew at the crossing is summed in quadrature over the stages,
 at codes 0 and 8, on all four clocks. These are schematic figures from the clean-clone run of
-``.ci/run`` on commit 2a73fa9, and the model takes the figure of its corner as the rms jitter of every
+``.ci/run`` on commit fd79b29, and the model takes the figure of its corner as the rms jitter of every
 sampling edge.
 
 =====================================  ===========  ========  ========  ========
@@ -125,7 +125,7 @@ extra time from 10 mV down to 10 uV of input, g1 is T/2 + tcq - td and g2 is 1.5
 demultiplexer figures are the least setup and hold over every retiming stage of the crossing bench
 (rx_clkdiv and six rx_demux), at doubled wire loads. All are from the schematic. The demultiplexer
 columns of the slow and fast rows, and the loop columns of the slow row and of slow with passives low,
-come from the clean-clone run of ``.ci/run`` on commit 2a73fa9, in which the error streams are
+come from the clean-clone run of ``.ci/run`` on commit fd79b29, in which the error streams are
 launched by real slicers through the hold buffer and the mux's n side is the OAI22 form. The other
 figures come from ``make crossed``, run before those changes, and were not run again.
 
@@ -157,7 +157,7 @@ outputs, with every block of the data path and the clock path as transistors and
 seed (delvtrand of 10 mV sigma on one device of every input pair). Its codes, the interpolator code
 among them, are the ones that the logic trained on the model at the same corner (Icarus, 0 ppm), with
 the model's parameters from the same corner's block benches in the same command. These are schematic
-figures from the clean-clone run of ``.ci/run`` on commit 2a73fa9 (bench lane, in ``signoff run``),
+figures from the clean-clone run of ``.ci/run`` on commit fd79b29 (bench lane, in ``signoff run``),
 each over 144 compared bits, the alignment bits included. The model's figures are taken on the same
 codes and bits.
 
@@ -165,25 +165,27 @@ codes and bits.
 Figure                                 limit        typical   slow      fast      slow, 2x wire
 =====================================  ===========  ========  ========  ========  =============
 PRBS7 bit errors (data, edge, error)   0            0         0         0         0
-Data eye height (mV)                   at least 50  173.7     196.7     142.1     196.4
-Model data eye height (mV)                          175.1     195.8     138.7     195.9
-Crossing spread (UI)                   at most 0.2  0.127     0.145     0.149     0.118
-Model crossing spread (UI)                          0.108     0.112     0.129     0.098
-Crossing agreement (%)                 at most 20   14.8      22.9      13.9      17.1
+Data eye height (mV)                   at least 50  170.3     196.7     142.1     196.4
+Model data eye height (mV)                          170.9     195.8     138.7     195.9
+Crossing spread (UI)                   at most 0.2  0.132     0.129     0.149     0.118
+Model crossing spread (UI)                          0.101     0.107     0.129     0.090
+Crossing agreement (%)                 at most 20   23.1      17.1      13.9      23.4
 Energy (pJ/bit)                        at most 3.0  0.71      0.53      0.95      0.53
 Codes at full scale                    0            0         0         0         0
-Trained interpolator code                           57        53        0         52
-Error bits compared with the model                  81        78        83        80
-CPU time of the transient (s a UI)                  5.65      5.09      11.0      4.96
+Trained interpolator code                           59        53        0         52
+Error bits compared with the model                  78        78        83        78
+CPU time of the transient (s a UI)                  4.97      4.43      9.97      4.38
 =====================================  ===========  ========  ========  ========  =============
 
 Every data bit, every edge bit between two equal data bits and every compared error bit matched at
 every corner, with doubled wire loads too. Error bits are compared only where the model's level sits
 more than 30 mV from the trained error threshold, because the error slicer is trained onto one of the
-levels. The model's crossing spread is lower than the transistors' at every case, and at slow
-(0.112 against 0.145 UI) the crossing agreement is 22.9%, outside the specification's 20%. The row
+levels. The model's crossing spread is lower than the transistors' at every case, and at typical
+(0.101 against 0.132 UI) the crossing agreement is 23.1%, outside the specification's 20%. The row
 stands in ``signoff/pending``, and ``doc/design_notes.rst`` gives what was compared. With doubled
-wire loads it is 17.1%, where no row holds it. The lane's transient costs more than the 2 CPU
+wire loads it is 23.4%, where no row holds it. The lane trains on the reset edge reference at every
+corner; on the model's own corner choices, in the clean-clone run of 2a73fa9, the agreement was
+14.8% at typical and 22.9% at slow. The lane's transient costs more than the 2 CPU
 seconds a UI aimed at (``doc/notes/lanecost.rst``); in this run it shared the machine with the flow's
 eight router threads, which roughly doubled its CPU time against an uncontended run. The lane transient runs with trapezoidal
 integration and a 4 ps step limit at typical and slow, and with gear integration and a 2 ps step
@@ -202,8 +204,8 @@ folded on the data clock.
 The margin scan holds the typical lane's trained codes fixed and moves the data clock over +-0.5 UI
 and the data thresholds over +-150 mV on the model, counting errors over 131,072 bits a step with
 1.0 mV rms of noise and 0.50 ps rms of clock jitter. It is an estimate from the model. On the codes
-of the typical lane in the same clean-clone run it is error-free over 0.86 UI of phase and
-168 mV of threshold. It was drawn by ``python3 bench/margin_plot.py`` from that run's
+of the typical lane in the same clean-clone run it is error-free over 0.85 UI of phase and
+163 mV of threshold. It was drawn by ``python3 bench/margin_plot.py`` from that run's
 ``training.json`` and ``blocks.json``.
 
 .. image:: pi_law_typical.png
@@ -231,7 +233,7 @@ slow, (-1, +1) with g0 = 0 at fast), and the model bench prints them beside the 
 Figure (model)                              limit        typical   slow      fast
 ==========================================  ===========  ========  ========  ========
 Lock time, worst of 128 runs (us)           at most 30   24.83     24.83     24.83
-Locked phase from the optimum, worst (UI)   at most 0.1  0.062     0.063     0.086
+Locked phase from the optimum, worst (UI)   at most 0.1  0.076     0.093     0.086
 Eye height at the optimum (mV)                           187.2     204.8     152.4
 Lanes that lost lock after locking                       0         0         0
 ==========================================  ===========  ========  ========  ========
@@ -240,10 +242,10 @@ Each lock run starts the logic at code 0 with the bits arriving from 0 to 63 cod
 at +300 and -300 ppm, and runs to the locked flag and 1024 words more. The locked phase is the worst
 distance of any word after lock from the optimum, so the code's dither, the drift at 300 ppm and the
 interpolator's INL are all in it. These figures come from the model bench in the clean-clone run
-of ``.ci/run`` on commit 2a73fa9, which measures its own block parameters at each corner. The model
+of ``.ci/run`` on commit fd79b29, which measures its own block parameters at each corner. The model
 takes the rms jitter of every sampling edge from the clock-path bench of its corner (0.50, 0.70 and
 0.40 ps) and assumes 1.0 mV rms of noise at every slicer input until a bench measures it. Once the
-logic is built, the lock runs go at 0.11 to 0.13 million lane bits a CPU second with the logic in
+logic is built, the lock runs go at 0.12 to 0.13 million lane bits a CPU second with the logic in
 Verilator (``model_bits_per_second`` of that run, on a loaded machine).
 
 The logic bench runs 40 cases in Icarus around the model at the typical block parameters
@@ -253,7 +255,7 @@ thresholds read from the registers, the late fraction of every transition class,
 levels against the pulse, ``data[15:0]`` against the model's decisions, the PRBS checker, path
 offsets of 45 mV that calibration can't see, a slicer offset of 300 mV that calibration can't reach,
 edge ISI beyond the taps' reach, and register writes. In the same clean-clone run none failed apart from the
-two listed misses in ``tb/misses``: the code dither at 300 ppm is 2.75 and 2.77 codes peak to peak in
+two listed misses in ``tb/misses``: the code dither at 300 ppm is 3.06 and 2.93 codes peak to peak in
 256-word windows against the 2 planned. The reset test finds no unknown output after reset.
 
 .. image:: training_typical.png
@@ -269,15 +271,15 @@ The logic is placed and routed by the machine's stock OpenROAD flow scripts on t
 (``flow/``, ``doc/notes/flow.rst``), synthesised on the slow Liberty and repaired and timed at the
 slow and fast corners of the kit's cells together, with 0.95 and 1.05 derates on cells and nets. The
 cells are the super-low-threshold set. The figures below come from the flow bench of the clean-clone
-run of ``.ci/run`` on commit 2a73fa9, read from the flow's own reports after detailed routing and
+run of ``.ci/run`` on commit fd79b29, read from the flow's own reports after detailed routing and
 extraction.
 
 =====================================  ===========  ========  ========
 Figure                                 limit        slow      fast
 =====================================  ===========  ========  ========
-Worst setup slack (ps)                 at least 0   55.2      294.5
-Worst hold slack (ps)                  at least 0   39.5      16.4
-Power at 625 MHz words (mW)                         56.4      73.0
+Worst setup slack (ps)                 at least 0   55.9      294.3
+Worst hold slack (ps)                  at least 0   35.8      16.7
+Power at 625 MHz words (mW)                         56.5      73.3
 =====================================  ===========  ========  ========
 
 =====================================  =====================================
@@ -309,9 +311,9 @@ nothing.
 ==========================================  ===========  ==========  ==========  ==========
 Figure (model)                              limit        typical     slow        fast
 ==========================================  ===========  ==========  ==========  ==========
-Sampling jitter, edge taps adapted (ps pp)               7.59        10.94       6.59
-Sampling jitter, edge taps at zero (ps pp)               7.00        10.58       5.72
-Jitter reduction (%)                        at least 20  -8.5        -3.3        -15.2
+Sampling jitter, edge taps adapted (ps pp)               7.14        10.64       6.59
+Sampling jitter, edge taps at zero (ps pp)               7.29        8.72        5.72
+Jitter reduction (%)                        at least 20  2.0         -22.0       -15.2
 Bit errors over the 18 dB channel           0            0           0           0
 Eye height at the optimum, 18 dB (mV)                    125.1       139.6       99.8
 ==========================================  ===========  ==========  ==========  ==========

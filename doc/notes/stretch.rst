@@ -100,6 +100,11 @@ Lock time                                                 24.83 us              
 ``model.jitter_reduction_pct`` is -8.5%, so the jitter with the edge taps adapted is higher, and the
 row's 20% is not met.
 
+That run wrote the model's typical choice of edge reference, (-1, -1) with g0 = -3. Since the lane
+trains on the reset reference (-1, +1) with g0 = 0 at every corner, the clean-clone run of fd79b29
+gives 7.14 ps pp adapted against 7.29 ps pp at zero at typical (+2.0%), 10.64 against 8.72 ps at slow
+(-22.0%) and 6.59 against 5.72 ps at fast (-15.2%): the row is still not met.
+
 ========================================================  ==============================  ==============================
 Figure (typical)                                          14 dB channel                   18 dB channel
 ========================================================  ==============================  ==============================
