@@ -30,7 +30,7 @@ module rx_regs (
       prbs_clear   <= 1'b0;
       pk           <= 2'b10;
       // reference class (-1, +1) and g0 = 0 hold the locked phase within 0.1 UI at typical, slow and
-      // fast on the model (0.077, 0.093 and 0.086 UI), where no other class and g0 tried did
+      // fast on the model (0.077, 0.093 and 0.086 UI), the lowest worst case of five settings tried
       r1_negative  <= 1'b1;
       r2_negative  <= 1'b0;
       g0           <= '0;

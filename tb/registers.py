@@ -1,4 +1,4 @@
-"""Register addresses of rx_digital, the reset edge reference, and the writes that set another."""
+"""Register addresses of rx_digital and its reset edge reference."""
 
 CONTROL = 0x00
 STATUS = 0x01
@@ -22,7 +22,8 @@ SCALE = 0x36
 
 CONTROL_RESET = 0x0201
 # reset values of REFERENCE and TRIM: the one edge reference class and g0 that the lane trains with at
-# every corner, since a chip does not know its corner (doc/design_notes.rst, "One reference setting")
+# every corner, since a chip does not know its corner (doc/design_notes.rst, "One reference setting for
+# every corner")
 RESET_REFERENCE = (-1, 1)
 RESET_G0 = 0
 CONTROL_EDGE_TAPS_ZERO = 1 << 2
@@ -40,11 +41,6 @@ def reference_value(reference):
     if r1 not in (-1, 1) or r2 not in (-1, 1):
         raise ValueError(f"reference pattern {reference} is not a pair of +-1")
     return (r1 < 0) | ((r2 < 0) << 1)
-
-
-def reference_writes(choice):
-    """Writes that set a reference pattern and g0 other than the reset ones."""
-    return [(REFERENCE, reference_value(choice["reference"])), (TRIM, int(choice["g0"]) & 0xFF)]
 
 
 def signed(value, width=16):
