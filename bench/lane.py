@@ -21,8 +21,8 @@ from model import figures as model_figures  # noqa: E402
 COMPARED_BITS = 135
 PATTERNS = ("prbs7", "prbs31")
 PRBS7_PERIOD = 127
-# the PRBS31 segment is cut from this many bits after the generator's all-ones seed, whose longest runs
-# (17 bits) are longer than any of PRBS7 (7 bits)
+# the PRBS31 segment is cut from this many bits after the generator's all-ones seed; near that state the
+# sequence has runs of 19 to 28 bits, against 7 at most in PRBS7
 PRBS31_SEARCH = 1 << 16
 # an aperiodic pattern is aligned on this many received bits, so that a 16-bit window repeated by
 # chance inside the segment cannot make the alignment ambiguous
