@@ -15,9 +15,10 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from bench import clkjitter_post, pi_post, sources  # noqa: E402
+from bench import clkjitter_post, pi_post, sources, spice  # noqa: E402
 from bench.sources import PERIOD, UI  # noqa: E402
-from model import codes, measure, spice  # noqa: E402
+from model import codes  # noqa: E402
+from model.prbs import prbs7  # noqa: E402
 
 MISMATCH_SEED = "first lane mismatch"
 MISMATCH_SIGMA = 10e-3
@@ -296,7 +297,7 @@ def pulse_response(run, folder, mismatches, cells):
     within half a picosecond of it runs the same deck."""
     channel = channel_subckt(cells)
     extra = channel_peak(run, folder, channel) - PULSE_CLOCK_CHANNEL_PEAK
-    bits = measure.prbs7(SETTLE_BITS + max(0, round(extra / UI)) + PULSE_BITS)
+    bits = prbs7(SETTLE_BITS + max(0, round(extra / UI)) + PULSE_BITS)
     start, stop = TRANSMITTER_START, TRANSMITTER_START + len(bits) * UI
     next_rise = (PULSE_CLOCK_GUESS + round(extra / STEP) * STEP) % PERIOD
     for attempt in range(PULSE_CLOCK_RUNS):

@@ -11,7 +11,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
-from model.spice import failures, figures  # noqa: E402
+from bench.spice import failures, figures  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 CONFIG = "signoff/rx.toml"
@@ -272,7 +272,7 @@ def command_of(bench, case, out=None):
         for key, value in case.settings.items():
             command += ["--at", f"{key}={value:g}"]
         return command + (["-j", "1", "--out", str(out)] if out else [])
-    command = ["python3", "model/spice.py", bench.deck, "--corner", case.corner]
+    command = ["python3", "bench/spice.py", bench.deck, "--corner", case.corner]
     for key, value in case.settings.items():
         command += [f"--{key}", f"{value:g}"] if key in ("temp", "vdd") else ["--param", f"{key}={value:g}"]
     return command + (["--folder", str(out)] if out else [])
@@ -283,7 +283,7 @@ def run_folder(folder, bench, case):
 
 
 def logs_of(bench, out):
-    """The logs of each run: signoff's run.log and post.log in every run folder, or model/spice.py's own."""
+    """The logs of each run: signoff's run.log and post.log in every run folder, or bench/spice.py's own."""
     if bench.signoff:
         runs = sorted(path for path in (out / "spec" / bench.name).glob("*") if path.is_dir())
         return [[run / "run.log"] + ([run / "post.log"] if (run / "post.log.cmd").exists() else []) for run in runs]

@@ -10,7 +10,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from model.measure import prbs7  # noqa: E402
+from model.prbs import prbs7  # noqa: E402
 
 DECK = ROOT / "bench" / "crossing.sp"
 PERIOD = 200e-12

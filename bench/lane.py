@@ -12,10 +12,10 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from bench import blocks, sources, training  # noqa: E402
+from bench import blocks, measure, sources, spice, training  # noqa: E402
 from bench.blocks import CLOCK_OF, SUMMER_OF, THRESHOLDS, rising_edges, vector_file  # noqa: E402
 from bench.sources import PERIOD, UI  # noqa: E402
-from model import codes, measure, spice  # noqa: E402
+from model import codes, prbs  # noqa: E402
 from model import figures as model_figures  # noqa: E402
 
 COMPARED_BITS = 135
@@ -145,7 +145,7 @@ def prbs31_segment(count, first, compared, search=PRBS31_SEARCH):
     length in the segment."""
     if not 0 <= first < first + compared <= count:
         raise ValueError(f"the compared bits {first} to {first + compared} do not lie inside {count} sent bits")
-    sequence = measure.prbs31(search)
+    sequence = prbs.prbs31(search)
     starts, lengths = runs(sequence)
     inner = (starts > 0) & (starts + lengths < sequence.size)
     if not inner.any():
@@ -156,14 +156,14 @@ def prbs31_segment(count, first, compared, search=PRBS31_SEARCH):
     offset = int(starts[longest] + lengths[longest] // 2) - (first + compared // 2)
     if offset < 0:
         raise ValueError("the longest run lies too near the seed to sit in the middle of the compared bits")
-    bits = measure.prbs31(offset + count)[offset:]
+    bits = prbs.prbs31(offset + count)[offset:]
     return bits, offset, int(starts[longest]) - offset, int(lengths[longest])
 
 
 def sent_bits(pattern, count, first, compared):
     """The lane's sent bits and the period of the pattern (None for an aperiodic segment)."""
     if pattern == "prbs7":
-        return measure.prbs7(count), PRBS7_PERIOD, {}
+        return prbs.prbs7(count), PRBS7_PERIOD, {}
     if pattern == "prbs31":
         bits, offset, run_start, run_length = prbs31_segment(count, first, compared)
         return bits, None, {"segment_offset": offset, "longest_run_start": run_start,
@@ -333,7 +333,7 @@ def lane_figures(folder, bits, start, stop, vdd, first_compared, period=PRBS7_PE
             levels.append(np.interp(instant_clock, time, signal))
             truth.append(bits[index])
             selected.append(threshold_volts(plus if bits[index - 1] else minus))
-    eye = measure.eye_height(np.array(levels), np.array(truth), np.array(selected))
+    eye = model_figures.eye_height(np.array(levels), np.array(truth), np.array(selected))
     eye_plot(folder / "eye.png", time[window], waves[window, column["sdep"]] - waves[window, column["sden"]],
              rising_edges(time[window], waves[window, column["ckd"]], vdd / 2))
     for summer, plus, minus in (("sxe", "xpe", "xme"), ("sxo", "xpo", "xmo")):
@@ -346,13 +346,13 @@ def lane_figures(folder, bits, start, stop, vdd, first_compared, period=PRBS7_PE
                 continue
             near.append(instant_clock)
             thresholds.append(threshold_volts(plus if bits[index] else minus))
-        crossings = measure.crossing_times(time, signal, np.array(thresholds), np.array(near), UI)
+        crossings = model_figures.crossing_times(time, signal, np.array(thresholds), np.array(near), UI)
         offsets_edge += list(crossings - np.array(near))
     offsets_edge = np.array(offsets_edge)
     # a transition that never crosses within a UI of its edge clock spreads the crossings by a UI at least
     missing = int(np.sum(np.isnan(offsets_edge)))
-    spread = max(1.0, measure.crossing_spread_ui(offsets_edge[~np.isnan(offsets_edge)], UI)) if missing \
-        else measure.crossing_spread_ui(offsets_edge, UI)
+    spread = max(1.0, model_figures.crossing_spread_ui(offsets_edge[~np.isnan(offsets_edge)], UI)) if missing \
+        else model_figures.crossing_spread_ui(offsets_edge, UI)
 
     # every lane block draws from vdd, so its current over the settled run is the lane's energy
     steady = (first_compared - DEMUX_LATENCY, stop - 4 * UI)
@@ -439,7 +439,7 @@ def main():
 
     if args.short:
         state = json.loads((folder / "codes.json").read_text())["state"]
-        bits = measure.prbs7(int(np.ceil((args.short - start) / UI)) + 1)
+        bits = prbs.prbs7(int(np.ceil((args.short - start) / UI)) + 1)
         run(lane_deck(bits, start, args.short, state, mismatches, lane_settings(args.corner)), folder / "lane_short", "lane")
         cpu = spice.transient_seconds((folder / "lane_short" / "lane.log").read_text())
         print(f"cpu_s_per_ui = {cpu / (args.short / UI):.3g}")

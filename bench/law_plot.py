@@ -15,8 +15,8 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
+from bench import measure  # noqa: E402
 from model import blocks as blocks_module  # noqa: E402
-from model import measure  # noqa: E402
 
 STEP_DEG = 360.0 / blocks_module.CODES
 SLICES = (("data", "tab:blue"), ("edge", "tab:orange"))

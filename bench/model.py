@@ -12,8 +12,8 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from bench import blocks, training  # noqa: E402
-from model import optimum, spice  # noqa: E402
+from bench import blocks, spice, training  # noqa: E402
+from model import optimum  # noqa: E402
 from tb import registers  # noqa: E402
 
 START_CODES = 64

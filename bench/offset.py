@@ -11,9 +11,9 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from bench import blocks, sources  # noqa: E402
+from bench import blocks, sources, spice  # noqa: E402
 from bench.sources import PERIOD  # noqa: E402
-from model import codes, spice  # noqa: E402
+from model import codes  # noqa: E402
 
 SEEDS = [f"offset seed {index:02d}" for index in range(1, 21)]
 MISMATCH_SIGMA = 10e-3

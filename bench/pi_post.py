@@ -11,7 +11,8 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from model.measure import clock_phase_deg, crossing_times, inl_deg, nonmonotonic_steps  # noqa: E402
+from bench.measure import clock_phase_deg, inl_deg, nonmonotonic_steps  # noqa: E402
+from model.figures import crossing_times  # noqa: E402
 
 WAVES = "pi_wave.txt"
 SCHEDULE = "pi_schedule.txt"

@@ -11,7 +11,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
-from model.measure import worst_return_loss_db  # noqa: E402
+from bench.measure import worst_return_loss_db  # noqa: E402
 
 IMPEDANCE_FILE = "term_zin.txt"
 BAND = (100e6, 5e9)

@@ -11,7 +11,7 @@ from pathlib import Path
 import numpy as np
 from scipy.optimize import brentq, least_squares, nnls
 
-from model.spice import SimulationError, end_check, failures, figures
+from bench.spice import SimulationError, end_check, failures, figures
 
 SPEED_OF_LIGHT = 299792458.0
 REFERENCE_IMPEDANCE = 50.0

@@ -327,7 +327,7 @@ Leaky DAC switches at slow
 
 Calibration and lane transients stalled at their start
    After a gmin-stepped operating point, several transients at fast stopped in their first 50 ps
-   with "timestep too small". The ngspice runner (``model/spice.py``) reruns such a deck with gear
+   with "timestep too small". The ngspice runner (``bench/spice.py``) reruns such a deck with gear
    integration and a 2 ps step limit, which is slower but completes. At fast every lane transient
    stalled this way, with 8 to 24 Newton iterations a point. The cause was the 5 ps step limit: at
    fast and -40 C the slicers' latches regenerate well inside one step (behavioural slicers halved

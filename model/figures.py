@@ -1,13 +1,78 @@
-"""Eye height and crossing spread of the model on static codes and given bits, by the lane's definitions."""
+"""Eye height and crossing spread, as the lane and the model define them, and their values on the model
+at static codes and given bits."""
 
 import numpy as np
 
 from model import blocks as blocks_module
-from model import measure
+from model import inputs
 
 SLICERS = {"sde": ("spe", "sme"), "sdo": ("spo", "smo"), "sxe": ("xpe", "xme"), "sxo": ("xpo", "xmo")}
 TAP_OF = {"sde": ("he2", "he3"), "sdo": ("ho2", "ho3"), "sxe": ("ge2", "ge3"), "sxo": ("go2", "go3")}
 
+
+# definitions
+
+def eye_height(levels, bits, thresholds):
+    levels = inputs.values("levels", levels)
+    bits = inputs.bits("bits", bits)
+    inputs.same_length(("levels", levels), ("bits", bits))
+    thresholds = inputs.per_instant("thresholds", thresholds, levels.size)
+
+    ones = bits == 1
+    zeros = bits == 0
+    if not np.any(ones) or not np.any(zeros):
+        raise ValueError("eye height needs both ones and zeros")
+    margin = levels - thresholds
+    return float(np.min(margin[ones]) + np.min(-margin[zeros]))
+
+
+def crossing_times(time, v, threshold, near, window):
+    time = inputs.values("time", time)
+    v = inputs.values("v", v)
+    inputs.same_length(("time", time), ("v", v))
+    inputs.increasing("time", time)
+    if time.size < 2:
+        raise ValueError("time needs at least two samples")
+    near = inputs.values("near", near)
+    thresholds = inputs.per_instant("threshold", threshold, near.size)
+    window = inputs.scalar("window", window)
+    if window <= 0:
+        raise ValueError("window must be positive")
+
+    found = np.full(near.size, np.nan)
+    for index, (instant, level) in enumerate(zip(near, thresholds)):
+        # one sample either side of the window, so an interval that straddles its end counts
+        first = max(np.searchsorted(time, instant - window, side="left") - 1, 0)
+        last = min(np.searchsorted(time, instant + window, side="right") + 1, time.size)
+        t = time[first:last]
+        u = v[first:last] - level
+        if t.size < 2:
+            continue
+
+        above = u > 0
+        starts = np.flatnonzero(above[:-1] != above[1:])
+        if starts.size == 0:
+            continue
+        fraction = u[starts] / (u[starts] - u[starts + 1])
+        crossings = t[starts] + fraction * (t[starts + 1] - t[starts])
+        distance = np.abs(crossings - instant)
+        inside = distance <= window
+        if np.any(inside):
+            found[index] = crossings[inside][np.argmin(distance[inside])]
+    return found
+
+
+def crossing_spread_ui(offsets, ui):
+    offsets = inputs.values("offsets", offsets)
+    if offsets.size < 2:
+        raise ValueError("crossing spread needs at least two crossings")
+    ui = inputs.scalar("ui", ui)
+    if ui <= 0:
+        raise ValueError("ui must be positive")
+    return float((np.max(offsets) - np.min(offsets)) / ui)
+
+
+# the model at static codes
 
 def _state(state):
     try:
@@ -81,7 +146,7 @@ def lane_figures(params, state, bits, first, last, instant=None):
             selected.append(threshold(plus if bits[n - 1] else minus))
     if not levels:
         raise ValueError("no data clock edge falls inside the window")
-    eye = measure.eye_height(np.array(levels), np.array(truth), np.array(selected))
+    eye = eye_height(np.array(levels), np.array(truth), np.array(selected))
 
     # crossings of the selected edge threshold by the edge summer, within a UI of each edge clock
     edge_clocks = clock_edges(blocks, blocks.law_edge, pi, first, last)
@@ -102,14 +167,14 @@ def lane_figures(params, state, bits, first, last, instant=None):
         near = np.array(near)
         time = np.arange(near.min() - 2 * blocks.ui, near.max() + 2 * blocks.ui, blocks.pulse_step)
         wave = summer_output(blocks, "edge", symbols, time)
-        crossings = measure.crossing_times(time, wave, np.array(levels_x), near, blocks.ui)
+        crossings = crossing_times(time, wave, np.array(levels_x), near, blocks.ui)
         offsets += list(crossings - near)
     offsets = np.array(offsets)
     if offsets.size < 2:
         raise ValueError("fewer than two transitions fall inside the window")
     missing = int(np.sum(np.isnan(offsets)))
     found = offsets[~np.isnan(offsets)]
-    spread = max(1.0, measure.crossing_spread_ui(found, blocks.ui)) if missing \
-        else measure.crossing_spread_ui(found, blocks.ui)
+    spread = max(1.0, crossing_spread_ui(found, blocks.ui)) if missing \
+        else crossing_spread_ui(found, blocks.ui)
     return {"eye_height_mv": eye * 1e3, "crossing_spread_ui": spread, "crossings_missing": missing,
             "eye_samples": len(levels), "crossings": int(offsets.size), "data_levels": by_bit}

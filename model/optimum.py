@@ -3,14 +3,16 @@
 import numpy as np
 
 from model import blocks as blocks_module
-from model import codes, measure
+from model import codes
+from model.figures import crossing_times, eye_height
+from model.prbs import prbs7
 
 PATTERN_BITS = 127
 CLASSES = ((-1, -1), (-1, 1), (1, -1), (1, 1))
 
 
 def pattern_symbols(bits=None):
-    bits = measure.prbs7(PATTERN_BITS) if bits is None else np.asarray(bits)
+    bits = prbs7(PATTERN_BITS) if bits is None else np.asarray(bits)
     return np.where(bits > 0, 1.0, -1.0)
 
 
@@ -44,7 +46,7 @@ def eye_at(blocks, phase, symbols):
     levels -= taps["h3"] * blocks.tap_lsb["data"] * symbols[(n - 3) % count]
     t1 = taps["t1"] * blocks.threshold_lsb
     thresholds = np.where(symbols[(n - 1) % count] > 0, t1, -t1)
-    return measure.eye_height(levels, (symbols > 0).astype(int), thresholds)
+    return eye_height(levels, (symbols > 0).astype(int), thresholds)
 
 
 def eye_optimum(params, bits=None):
@@ -81,7 +83,7 @@ def class_crossings(blocks, symbols, near):
     instants = transitions * blocks.ui + near
     time = np.arange(instants.min() - blocks.ui, instants.max() + blocks.ui, blocks.pulse_step)
     wave = edge_waveform(blocks, symbols, time)
-    found = measure.crossing_times(time, wave, 0.0, instants, blocks.ui / 2)
+    found = crossing_times(time, wave, 0.0, instants, blocks.ui / 2)
     if np.any(np.isnan(found)):
         raise ValueError(f"{int(np.sum(np.isnan(found)))} transitions do not cross zero within half a UI")
     slope = np.gradient(wave, time)

@@ -7,7 +7,8 @@ from pathlib import Path
 import numpy as np
 
 from model import blocks as blocks_module
-from model import measure, optimum
+from model import optimum
+from model.prbs import prbs7
 
 WORD_BITS = 16
 HALF_BITS = 8
@@ -113,7 +114,7 @@ class Receiver:
         self.generator = seeded_generator(self.seed)
 
         # sent bits
-        pattern = measure.prbs7(127) if pattern is None else np.asarray(pattern)
+        pattern = prbs7(127) if pattern is None else np.asarray(pattern)
         if pattern.ndim != 1 or pattern.size < 4 or not np.all((pattern == 0) | (pattern == 1)):
             raise ValueError("pattern must be a 1-D array of 0 and 1, at least 4 bits")
         self.pattern = pattern.astype(np.int8)

@@ -7,7 +7,7 @@ import pytest
 
 from bench import crossed
 from bench.crossed import Case, Check, Result, cell, read_logs, row_checks, verdict, worst
-from model.spice import header
+from bench.spice import header
 
 ROOT = Path(__file__).resolve().parents[1]
 MARGIN = Check("front end", "headroom", "margin_mv", "margin", low=0)
@@ -162,7 +162,7 @@ def test_passive_cases_run_signoff_benches_at_corners_of_their_own():
     assert 'name = "slow_passives_low"' in config and "slow_cold" not in config
 
 
-# settings over a corner in model/spice.py
+# settings over a corner in bench/spice.py
 
 def test_header_keeps_the_corner_when_nothing_is_set():
     text = header("fast")
@@ -188,6 +188,6 @@ def test_header_refuses_a_garbled_setting():
 
 
 def test_spice_refuses_a_param_without_a_value():
-    done = subprocess.run([sys.executable, "model/spice.py", "bench/term.sp", "--param", "rfac"], cwd=ROOT,
+    done = subprocess.run([sys.executable, "bench/spice.py", "bench/term.sp", "--param", "rfac"], cwd=ROOT,
                           capture_output=True, text=True)
     assert done.returncode == 2 and "NAME=NUMBER" in done.stderr

@@ -10,7 +10,7 @@ sys.path.insert(0, str(ROOT))
 
 from bench import lane  # noqa: E402
 from bench.blocks import THRESHOLDS, TAPS  # noqa: E402
-from model.measure import prbs7, prbs31  # noqa: E402
+from model.prbs import prbs7, prbs31  # noqa: E402
 
 PS = 1e-12
 UI = 100 * PS

@@ -6,8 +6,8 @@ import numpy as np
 import pytest
 
 from bench import law_plot
+from bench.measure import inl_deg
 from model import blocks as blocks_module
-from model.measure import inl_deg
 
 TYPICAL = Path(__file__).resolve().parent / "cases" / "blocks_typical.json"
 CODES = np.arange(64)

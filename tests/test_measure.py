@@ -1,15 +1,14 @@
 import numpy as np
 import pytest
 
-from model.measure import (align_offset, clock_phase_deg, count_bit_errors, crossing_spread_ui, crossing_times,
-                           energy_pj_per_bit, eye_height, inl_deg, nonmonotonic_steps, prbs7, prbs31,
-                           return_loss_db, worst_return_loss_db, wrap_deg)
+from bench.measure import (align_offset, clock_phase_deg, count_bit_errors, energy_pj_per_bit, inl_deg,
+                           nonmonotonic_steps, return_loss_db, worst_return_loss_db, wrap_deg)
+from model.prbs import prbs7
 
 PS = 1e-12
 NS = 1e-9
 CODES = np.arange(64)
 IDEAL_LAW = CODES * 5.625
-ALTERNATING_SEED = 0x2AAAAAAA
 
 
 # return loss
@@ -198,105 +197,6 @@ def test_count_bit_errors_rejects_garbled_bits(received):
         count_bit_errors(prbs7(300), received)
 
 
-# eye
-
-@pytest.mark.parametrize("order", [[0, 1, 2, 3], [1, 0, 3, 2], [2, 3, 0, 1], [3, 2, 1, 0]])
-def test_eye_height_uses_each_selected_threshold(order):
-    levels = np.array([0.12, 0.08, -0.10, -0.05])
-    bits = np.array([1, 1, 0, 0])
-    thresholds = np.array([0.0, 0.03, 0.0, -0.02])
-    assert eye_height(levels[order], bits[order], thresholds[order]) == pytest.approx(0.08, abs=1e-12)
-    assert eye_height(levels[order], bits[order], 0.01) == pytest.approx(0.13, abs=1e-12)
-
-
-def test_eye_height_limited_by_either_level():
-    bits = [1, 1, 0, 0]
-    assert eye_height([0.10, 0.04, -0.10, -0.09], bits, 0.0) == pytest.approx(0.13, abs=1e-12)
-    assert eye_height([0.10, 0.09, -0.10, -0.04], bits, 0.0) == pytest.approx(0.13, abs=1e-12)
-
-
-def test_closed_eye_is_negative():
-    assert eye_height([0.02, 0.10, 0.05, -0.10], [1, 1, 0, 0], 0.0) == pytest.approx(-0.03, abs=1e-12)
-
-
-@pytest.mark.parametrize("levels, bits, thresholds", [
-    ([0.1, 0.1], [1, 1], 0.0),
-    ([-0.1, -0.1], [0, 0], 0.0),
-    ([0.1, -0.1, 0.1], [1, 0], 0.0),
-    ([0.1, np.nan], [1, 0], 0.0),
-    ([0.1, -0.1], [1, 0], [0.0, 0.0, 0.0]),
-    ([0.1, -0.1], [1, 0], [0.0, np.nan]),
-    ([0.1, -0.1], [1, -1], 0.0),
-    ([], [], 0.0),
-])
-def test_eye_height_rejects_bad_input(levels, bits, thresholds):
-    with pytest.raises(ValueError):
-        eye_height(levels, bits, thresholds)
-
-
-# crossings
-
-def piecewise(breakpoints_ps, levels, extra_ps):
-    time = np.unique(np.concatenate((breakpoints_ps, extra_ps))) * PS
-    return time, np.interp(time, np.array(breakpoints_ps) * PS, levels)
-
-
-def rising_and_falling():
-    # one rising edge through 50 ps and one falling through 150 ps, sampled unevenly
-    return piecewise([0, 40, 60, 140, 160, 200], [-1, -1, 1, 1, -1, -1], [3, 17, 45.5, 52.7, 58, 99, 143, 151.3, 171])
-
-
-def test_crossing_times_on_both_edges():
-    time, v = rising_and_falling()
-    near = np.array([48, 153]) * PS
-    assert crossing_times(time, v, 0.0, near, 20 * PS) == pytest.approx([50 * PS, 150 * PS], abs=1e-6 * PS)
-    assert crossing_times(time, v, 0.2, near, 20 * PS) == pytest.approx([52 * PS, 148 * PS], abs=1e-6 * PS)
-    assert crossing_times(time, v, [0.2, -0.4], near, 20 * PS) == pytest.approx([52 * PS, 154 * PS], abs=1e-6 * PS)
-
-
-def test_crossing_times_without_a_crossing_in_the_window():
-    time, v = rising_and_falling()
-    found = crossing_times(time, v, 0.0, np.array([48, 100]) * PS, 20 * PS)
-    assert found[0] == pytest.approx(50 * PS, abs=1e-6 * PS)
-    assert np.isnan(found[1])
-    assert np.isnan(crossing_times(time, v, 0.0, [75 * PS], 20 * PS)[0])
-
-
-def test_crossing_times_picks_the_nearest_of_several():
-    time, v = piecewise([0, 45, 55, 65, 75, 100], [-1, -1, 1, 1, -1, -1], [20, 61, 90])
-    near = np.array([58, 62]) * PS
-    assert crossing_times(time, v, 0.0, near, 20 * PS) == pytest.approx([50 * PS, 70 * PS], abs=1e-6 * PS)
-
-
-def test_crossing_between_samples_straddling_the_window_end():
-    time, v = piecewise([0, 100], [-1, 1], [])
-    assert crossing_times(time, v, 0.0, [45 * PS], 10 * PS)[0] == pytest.approx(50 * PS, abs=1e-6 * PS)
-    assert np.isnan(crossing_times(time, v, 0.0, [30 * PS], 10 * PS)[0])
-
-
-@pytest.mark.parametrize("time, v, threshold, near", [
-    ([0, 2e-12, 1e-12], [0, 1, -1], 0.0, [1e-12]),
-    ([0, 1e-12, 2e-12], [0, np.nan, -1], 0.0, [1e-12]),
-    ([0, 1e-12, 2e-12], [0, 1], 0.0, [1e-12]),
-    ([0, 1e-12, 2e-12], [0, 1, -1], [0.0, 0.0], [1e-12]),
-    ([0, 1e-12, 2e-12], [0, 1, -1], 0.0, [np.nan]),
-])
-def test_crossing_times_rejects_bad_input(time, v, threshold, near):
-    with pytest.raises(ValueError):
-        crossing_times(time, v, threshold, near, 1e-12)
-
-
-@pytest.mark.parametrize("offsets", [[3, -5, 1], [-5, 1, 3], [1, 3, -5]])
-def test_crossing_spread_in_either_order(offsets):
-    assert crossing_spread_ui(np.array(offsets) * PS, 100 * PS) == pytest.approx(0.08, abs=1e-12)
-
-
-@pytest.mark.parametrize("offsets", [[1e-12], [1e-12, np.nan], []])
-def test_crossing_spread_rejects_bad_input(offsets):
-    with pytest.raises(ValueError):
-        crossing_spread_ui(offsets, 100e-12)
-
-
 # clock phase
 
 def test_clock_phase_of_a_quarter_period_either_way():
@@ -359,42 +259,3 @@ def test_energy_of_a_ramp_with_window_ends_between_samples():
 def test_energy_rejects_bad_input(current, start, stop, bits):
     with pytest.raises(ValueError):
         energy_pj_per_bit([0.0, 1e-9, 2e-9], current, 0.7, start, stop, bits)
-
-
-# pattern generators
-
-def test_prbs7_period_and_balance():
-    bits = prbs7(400)
-    assert np.array_equal(bits[127:254], bits[:127])
-    assert all(not np.array_equal(bits[shift:shift + 127], bits[:127]) for shift in range(1, 127))
-    assert np.count_nonzero(bits[:127]) == 64
-
-
-def test_prbs7_recurrence_and_first_bits():
-    bits = prbs7(300)
-    assert np.array_equal(bits[7:], bits[1:-6] ^ bits[:-7])
-    assert "".join(map(str, bits[:16])) == "0000001000001100"
-    assert list(prbs7(8, seed=1)) == [0, 0, 0, 0, 0, 1, 1, 0]
-
-
-def test_prbs7_seeds_are_rotations():
-    reference = "".join(map(str, prbs7(127))) * 2
-    assert "".join(map(str, prbs7(127, seed=0x35))) in reference
-
-
-def test_prbs31_recurrence_and_first_bits():
-    bits = prbs31(2000, seed=ALTERNATING_SEED)
-    assert np.array_equal(bits[31:], bits[3:-28] ^ bits[:-31])
-    assert "".join(map(str, prbs31(64))) == "0" * 28 + "111" + "0" * 25 + "111111" + "00"
-    assert np.flatnonzero(prbs31(40, seed=1))[0] == 27
-
-
-@pytest.mark.parametrize("generator, seed", [(prbs7, 0), (prbs31, 0), (prbs7, 0x80), (prbs31, 2 ** 31), (prbs7, None)])
-def test_prbs_rejects_bad_seeds(generator, seed):
-    with pytest.raises(ValueError):
-        generator(10, seed=seed)
-
-
-def test_prbs_rejects_a_negative_count():
-    with pytest.raises(ValueError):
-        prbs7(-1)

@@ -8,8 +8,9 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from bench import blocks, lane  # noqa: E402
-from model import codes, measure, spice  # noqa: E402
+from bench import blocks, lane, spice  # noqa: E402
+from model import codes  # noqa: E402
+from model.prbs import prbs7  # noqa: E402
 
 PS = 1e-12
 UI = 100 * PS
@@ -70,7 +71,7 @@ def pulse_run(bits, delay=0.0, polarity=1.0, offset=0.02):
     return time, wave
 
 
-BITS = measure.prbs7(blocks.SETTLE_BITS + blocks.PULSE_BITS)
+BITS = prbs7(blocks.SETTLE_BITS + blocks.PULSE_BITS)
 
 
 @pytest.mark.parametrize("delay, polarity, first", [(0.0, 1.0, 17 * UI), (-5 * UI, 1.0, 12 * UI),

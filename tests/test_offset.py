@@ -9,8 +9,7 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from bench import offset  # noqa: E402
-from model import spice  # noqa: E402
+from bench import offset, spice  # noqa: E402
 
 VDD = 0.7
 

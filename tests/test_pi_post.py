@@ -9,8 +9,8 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "bench"))
 
 import pi_post  # noqa: E402
+from bench.measure import inl_deg  # noqa: E402
 from model.codes import interpolator_bits  # noqa: E402
-from model.measure import inl_deg  # noqa: E402
 
 PS = 1e-12
 PERIOD = 200 * PS

@@ -8,8 +8,8 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from bench import blocks  # noqa: E402
-from model import measure, spice  # noqa: E402
+from bench import blocks, spice  # noqa: E402
+from model.prbs import prbs7  # noqa: E402
 
 PS = 1e-12
 UI = 100 * PS
@@ -41,7 +41,7 @@ def write_vectors(path, time, columns):
 
 # fit window
 
-BITS = measure.prbs7(blocks.SETTLE_BITS + blocks.PULSE_BITS)
+BITS = prbs7(blocks.SETTLE_BITS + blocks.PULSE_BITS)
 
 
 @pytest.mark.parametrize("delay, first", [(0.0, 17 * UI), (130 * PS, 18 * UI), (400 * PS, 21 * UI)])
@@ -58,7 +58,7 @@ def test_the_window_follows_a_longer_channel(delay, first):
 
 def test_the_window_follows_a_delay_past_the_settling_bits():
     # 5 UI more settling bits, as the pulse deck sends for the 18 dB channel, and a delay of 6.3 UI
-    bits = measure.prbs7(blocks.SETTLE_BITS + 5 + blocks.PULSE_BITS)
+    bits = prbs7(blocks.SETTLE_BITS + 5 + blocks.PULSE_BITS)
     delay = 630 * PS
     times, values = blocks.fit_pulse(*pulse_run(bits, delay), bits, START)
     assert times[0] == pytest.approx(23 * UI)
@@ -67,7 +67,7 @@ def test_the_window_follows_a_delay_past_the_settling_bits():
 
 
 def test_a_run_too_short_for_its_delay_fails():
-    bits = measure.prbs7(60)
+    bits = prbs7(60)
     with pytest.raises(spice.SimulationError, match="bits to fit"):
         blocks.fit_pulse(*pulse_run(bits, 600 * PS), bits, START)
 
@@ -121,7 +121,7 @@ def fake_bench(tmp_path, extra):
             return {}
         stop = float(re.search(r"^tran 1p (\S+)", body, re.M)[1])
         rise = float(re.search(r"^Vckd ckds 0 pulse\(0 \{vdd\} (\S+)", body, re.M)[1]) + 7.5 * PS
-        bits = measure.prbs7(int(round((stop - START) / UI)))
+        bits = prbs7(int(round((stop - START) / UI)))
         decks.append({"rise": rise, "bits": len(bits)})
         time, wave = pulse_run(bits, extra)
         write_vectors(Path(where) / "pulse.txt", time, [wave, wave])

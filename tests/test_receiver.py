@@ -3,8 +3,9 @@ import json
 import numpy as np
 import pytest
 
-from model import blocks, measure
+from model import blocks
 from model.receiver import Receiver, demux_word, word_streams
+from model.prbs import prbs7
 from tests.model_cases import LINEAR_LAW, PS, UI, codes, params, rectangle
 
 RECTANGLE_MIDDLE = 1.55e-9
@@ -243,7 +244,7 @@ def test_missing_or_out_of_range_codes_raise():
 
 def test_prbs7_is_the_default_pattern():
     model = receiver(start_code=16)
-    assert np.array_equal(model.pattern, measure.prbs7(127))
+    assert np.array_equal(model.pattern, prbs7(127))
 
 
 def test_a_delay_moves_the_sampling_phase_back_by_the_delay_on_each_lane():

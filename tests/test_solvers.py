@@ -1,5 +1,4 @@
-from bench import blocks, lane
-from model import spice
+from bench import blocks, lane, spice
 
 
 def deck_body(deck):

@@ -1,7 +1,7 @@
 import pytest
 
-from model import spice
-from model.spice import SimulationError, solver, transient_seconds
+from bench import spice
+from bench.spice import SimulationError, solver, transient_seconds
 
 TRANSIENT = "lane\n.control\ntran 1p 2e-9 0 5p\nwrdata lane.txt v(a)\n.endc\n.end\n"
 REPORT = """Total analysis time (seconds) = 163.146

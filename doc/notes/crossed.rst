@@ -17,7 +17,7 @@ fast, passives high    fast     rfac = 1.15, cfac = 1.1
 ``make crossed`` runs ``bench/crossed.py``, which runs every block's shortest bench at the three
 locked corners and the four crossed cases, one ngspice at a time, and writes the table
 ``doc/crossed_corners.rst``. The term, headroom and pi decks run through ``signoff sim``, and the
-plain block decks through ``model/spice.py`` with ``--temp``, ``--vdd`` and ``--param``. A run that
+plain block decks through ``bench/spice.py`` with ``--temp``, ``--vdd`` and ``--param``. A run that
 fails, or a figure that is missing, is a failure in the table. ``--resume`` keeps every run that
 finished before, and ``--from-logs`` makes the table again from the run folders.
 
@@ -59,7 +59,7 @@ rx_ctle
 
 rx_slicer, fast hot low
    The slicer deck's own check stops the run: 10 mV of delvtrand on the inp device moves the
-   threshold by -11.33 mV, where the deck expects -10 +- 1 mV (``python3 model/spice.py
+   threshold by -11.33 mV, where the deck expects -10 +- 1 mV (``python3 bench/spice.py
    bench/slicer_tb.sp --corner fast --temp 125 --vdd 0.665``). The slicer decides in 24.9 ps at
    10 mV there. The offset bench measures each slicer's reach with its mismatch as the slicer sees
    it, so the larger sensitivity is carried into row offset_range at the locked corners. Not

@@ -85,7 +85,7 @@ operating point.
 Summer gain and swing
 ---------------------
 
-From the schematic, ``python3 model/spice.py bench/summer_tb.sp --corner CORNER`` (inputs at
+From the schematic, ``python3 bench/spice.py bench/summer_tb.sp --corner CORNER`` (inputs at
 ``vdd`` - 140 mV through 200 ohm, 25 uA of bias, taps at zero), data summer and edge summer:
 
 ===============================  ===============  ==============  ============  ===========
@@ -113,7 +113,7 @@ Threshold DAC common mode
 The threshold DAC steers a constant current between refp and refn, so its output common mode does
 not move with the code, and a slow loop centres it on a copy of the summer's reference. The DAC's
 output common mode less the summer output common mode, from the schematic sweep of
-``bench/thdac_tb.sp`` over every code (``python3 model/spice.py bench/thdac_tb.sp --corner CORNER``,
+``bench/thdac_tb.sp`` over every code (``python3 bench/spice.py bench/thdac_tb.sp --corner CORNER``,
 with ``--temp``, ``--vdd`` and ``--param`` for the crossed cases):
 
 =========================  ==============  ========================

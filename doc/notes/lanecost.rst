@@ -87,7 +87,7 @@ Every run took the same sign at every sampling clock as the reference.
 Settings of the lane decks
 --------------------------
 
-``model/spice.py`` adds ``.options klu`` to every deck that runs a transient, unless the deck names
+``bench/spice.py`` adds ``.options klu`` to every deck that runs a transient, unless the deck names
 its own solver or runs ``.noise``, which KLU breaks. Operating-point decks (the tap gain) keep
 Sparse 1.3, because an operating point can fail under KLU. The lane's transmitter and quadrature
 clocks are B sources of time with the same corners as before. The maximum step is 4 ps (it was
@@ -151,7 +151,7 @@ exactly 25 uA at 0.355 V, the typical operating point of iref. The node sits bet
 the bench a real source impedance but does not remove the stall.
 
 A transient that stalls is run once more with gear integration and a 2 ps step limit, now by
-``model/spice.py`` for every deck, and a rerun that stalls again fails. A transient whose operating
+``bench/spice.py`` for every deck, and a rerun that stalls again fails. A transient whose operating
 point fails under KLU (gmin and source stepping both fail) is first run once more with Sparse 1.3.
 Three of the eight threshold gain decks of the fast lane run need this. Their operating point
 failed under KLU and was found by Sparse 1.3 with dynamic gmin stepping. The gear rerun alone does
@@ -234,7 +234,7 @@ at typical, and every fast deck stalled within its first 1.1 ns. The fast stall 
 balanced latches, and none of these changes removes it. At typical the same ``.nodeset`` lines gave
 exactly the point and iteration counts of the deck without them, and the same waveforms within
 0.1 uV, so the typical operating point did not change either. None of the changes is kept, and the
-gear rerun in ``model/spice.py`` stays. The slow corner and the pulse and offset decks were not
+gear rerun in ``bench/spice.py`` stays. The slow corner and the pulse and offset decks were not
 tried on their own.
 
 Full lane runs
@@ -317,7 +317,7 @@ iterations than 5 ps at both corners. The waveforms were not compared with the 2
 against the clean-clone ``signoff run`` at 5 ps on the same design, the lane figures of the 4 ps
 ``signoff run`` moved by at most 4.9 mV of eye height (slow with doubled wire loads, 191 to 196 mV)
 and 0.007 UI of crossing spread, with no bit error at either. 3 ps is cheaper still at fast but
-dearer at typical, and one limit for every corner was kept. The gear rerun in ``model/spice.py``
+dearer at typical, and one limit for every corner was kept. The gear rerun in ``bench/spice.py``
 stays for a transient that still stalls.
 
 The whole lane driver was then run at 4 ps at typical, slow and fast (``python3 bench/lane.py
@@ -366,7 +366,7 @@ of either for simulation cost was not made. ``reltol=2e-3`` would save 12% and i
 Solver settings without reruns
 ------------------------------
 
-``model/spice.py`` no longer runs a stalled deck again with gear integration, nor a deck without
+``bench/spice.py`` no longer runs a stalled deck again with gear integration, nor a deck without
 an operating point again with Sparse 1.3. With the design at b607f7a, the fast lane transient
 then stopped at 13.46 ns and the offset deck of search step 3 at fast found no operating point.
 The runs below look for one setting for each deck kind, fixed before the run, with which every

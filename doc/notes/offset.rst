@@ -129,5 +129,5 @@ Prediction misses at slow
 
 Transient stalls at fast
    At fast a slicer run stopped with a time step too small on the gate node of a bias block, and with
-   gear integration at a 5 ps limit on a latch node. The ngspice runner (``model/spice.py``) reruns
+   gear integration at a 5 ps limit on a latch node. The ngspice runner (``bench/spice.py``) reruns
    such a run with gear integration and a 2 ps step limit, as it does for the lane.

@@ -338,7 +338,7 @@ PMOS and 2 NMOS fins, for which it moved it by 8.4 mV again. Attempt 2 keeps the
 fins. It moved the threshold by 9.9 mV in the same screening, and it is the design kept.
 
 At typical the slicer bench gives 33.7 uA per slicer with the decisions toggling, against 28.5 uA
-before (``python3 model/spice.py bench/slicer_tb.sp --corner typical``), so ten slicers take 52 uA
+before (``python3 bench/spice.py bench/slicer_tb.sp --corner typical``), so ten slicers take 52 uA
 more. The mux bench at typical gives 77.8 uA for the mux with its own slicers toggling, against 78.1
 uA before, from the same command with ``bench/lamux_tb.sp``.
 
@@ -353,7 +353,7 @@ Of the mux delay at slow with doubled wire loads, 38.8 ps are the slicer's clock
 is the mux's AOI gate, hold latch and output inverter. Select to out stays over its 25 ps budget at
 slow, at 37.9 ps with doubled wire loads.
 
-The block benches were rerun with the new slicer by ``python3 model/spice.py bench/slicer_tb.sp``
+The block benches were rerun with the new slicer by ``python3 bench/spice.py bench/slicer_tb.sp``
 and ``bench/lamux_tb.sp`` at each corner. The mux bench drives the mux from two of these slicers.
 
 .. list-table::

@@ -70,7 +70,7 @@ Results
 -------
 
 Every figure below is from the schematic. The static sweep is ``bench/thdac_tb.sp`` over all 255
-codes, run as ``python3 model/spice.py bench/thdac_tb.sp --corner CORNER``
+codes, run as ``python3 bench/spice.py bench/thdac_tb.sp --corner CORNER``
 with ``--temp``, ``--vdd`` and ``--param`` for the crossed cases. The CM figures are the DAC's output
 common mode less the summer's over every code. The supply current is the DAC's own ``vdd`` current.
 
@@ -109,7 +109,7 @@ fast, wire 2                5.30         0.62
 The deck first held six steps over 85 ns, with sign flips at 120, 57 and 1 as well, at 180 to 210
 CPU s a run. Every step settled within 8 words there too, 9.85 ns (10.25 ns at wire 2) being the
 slowest, at slow and -40 C (``--at temp=-40``), and 5.55 ns the slowest at fast, 125 C, 0.665 V.
-The earlier DAC in that deck at typical (run with ``model/spice.py``, its settled output at +1 taken
+The earlier DAC in that deck at typical (run with ``bench/spice.py``, its settled output at +1 taken
 as the mirror of -1, because that operating point failed) left four of the six steps more than
 1 LSB off at the end of their 14 ns, with up to 26.6 mV of error 8 words after the step. The deck
 now holds the two steps that the logic's training makes and the sign flip that stopped the earlier
@@ -120,7 +120,7 @@ Other benches
 
 The benches that hold rx_thdac were run again with the new DAC. The earlier DAC's offset figures are
 the datasheet's, and its summer-and-slicer and headroom figures come from the same decks run with
-``model/spice.py`` on a netlist that held the earlier DAC.
+``bench/spice.py`` on a netlist that held the earlier DAC.
 
 ====================================  ==========  ==========  ===========================================
 Figure                                Earlier     New         Run

@@ -127,11 +127,11 @@ are not met yet are listed with their reasons in `signoff/pending`, which CI pri
 |---|---|
 | analog/ | one block a file, and rx_lane.sp, the hierarchy of the lane |
 | channel/ | the FR4 channel ladders, their generator and the channel's physics |
-| bench/ | ngspice decks, the block benches, the lane driver, the model and logic benches and the bench sources |
+| bench/ | ngspice decks, the ngspice runner, the block benches, the lane driver, the model and logic benches, the bench sources and the waveform and bit-error measurements |
 | bench/behavioural/ | stand-ins with the blocks' ports, on which the lane driver was first closed; their demultiplexer word timing and divider phase are not the transistor cells' |
 | rtl/ | the logic, one module a file, top rx_digital |
 | flow/ | the OpenROAD flow's design configuration, timing constraints and repair step for the logic, the script that runs the stock flow and reads its reports, and the layout picture |
 | tb/ | the cocotb testbenches that close the logic's loops around the model, the Icarus reset test and the logic bench's listed misses |
-| model/ | the bit-by-bit model, the eye-height optimum and edge reference sweep, measurements, code words and the ngspice runner |
+| model/ | the bit-by-bit model, the PRBS patterns, the eye-height optimum and edge reference sweep, the eye height and crossing spread definitions, and code words |
 | doc/ | block interfaces, the design review, design notes and plots |
 | tests/ | short tests of the measurement code, generated block parameters in tests/cases/, and planted faults in tests/faults/ |
