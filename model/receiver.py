@@ -21,7 +21,6 @@ NOISE_V = 1.0e-3
 PATHS = ("de", "do", "xe", "xo", "ee", "eo")
 SLOTS = np.arange(WORD_BITS)
 MIDDLE = (WORD_BITS - 1) / 2
-SIGNS = np.array([-1.0, 1.0])
 SUMMER_BASE = np.array([0, 1])[:, None, None]
 SLICER_ROW = {name: row for row, name in enumerate(blocks_module.SLICERS)}
 PLUS = [SLICER_ROW["spe"], SLICER_ROW["spo"]]
@@ -29,7 +28,7 @@ MINUS = [SLICER_ROW["sme"], SLICER_ROW["smo"]]
 ERROR = [SLICER_ROW["ee"], SLICER_ROW["eo"]]
 XPLUS = [SLICER_ROW["xpe"], SLICER_ROW["xpo"]]
 XMINUS = [SLICER_ROW["xme"], SLICER_ROW["xmo"]]
-# slicer levels in the order S-, S+, E, X+, X-, each (even, odd)
+# slicer thresholds in the order S-, S+, E, X+, X-, each (even, odd)
 PARITY_COLUMNS = MINUS + PLUS + ERROR + XPLUS + XMINUS
 # taps in the order h2, h3, g2, g3, each (even, odd)
 TAP_ORDER = ("he2", "ho2", "he3", "ho3", "ge2", "go2", "ge3", "go3")
@@ -37,25 +36,6 @@ TAP_ROWS = [CODE_KEYS.index(name) for name in TAP_ORDER]
 CODE_LOW = np.array([[0], [0]] + [[-TAP_LIMIT]] * len(TAPS) + [[-THRESHOLD_LIMIT]] * len(THRESHOLDS))
 CODE_HIGH = np.array([[63], [1]] + [[TAP_LIMIT]] * len(TAPS) + [[THRESHOLD_LIMIT]] * len(THRESHOLDS))
 THRESHOLD_ROWS = [CODE_KEYS.index("t" + name) for name in blocks_module.SLICERS]
-# look-ahead state s = d(n-1) + 2 d(n-2) + 4 d(n-3), bits 1 for a decision of +1
-STATE = np.arange(8)
-STATE_WEIGHT = (1 << STATE).astype(float)
-# h2 d(n-2) and h3 d(n-3) over (d(n-3), d(n-2)), each -1 then +1
-TAP_D2 = SIGNS[None, :, None, None]
-TAP_D3 = SIGNS[:, None, None, None]
-
-
-def _next_states():
-    """State after two slots, from the state and the two slots' masks: index state + 8 (m0 + 256 m1)."""
-    state, first, second = np.meshgrid(STATE, np.arange(256), np.arange(256), indexing="ij")
-    for mask in (first, second):
-        state = ((state << 1) & 6) | ((mask >> state) & 1)
-    table = np.empty(8 * 256 * 256, dtype=np.int8)
-    table[STATE[:, None, None] + 8 * (first + 256 * second)] = state
-    return table
-
-
-NEXT_STATE = _next_states()
 # column of each demux bit in data[0:16], edge[16:32], error[32:48]
 DEMUX_ORDER = np.array([16 * stream + 8 * half + 2 * index + parity
                         for half in (0, 1) for stream, parity in ((0, 0), (0, 1), (1, 0), (1, 1), (2, 0), (2, 1))
@@ -81,6 +61,23 @@ def measured_jitter(params):
     if isinstance(jitter, bool) or not isinstance(jitter, (int, float)) or not np.isfinite(jitter) or jitter <= 0:
         raise ValueError(f"jitter_s = {jitter!r} is not a positive number")
     return float(jitter)
+
+
+def look_ahead(y, t_minus, t_plus, h2, h3, earlier, noise=0.0):
+    """Data decisions d(n) = sign(y(n) - T_sel(d(n-1)) - h2 d(n-2) - h3 d(n-3)) of a word, +1 or -1.
+
+    y, the thresholds, the taps and the noise are (lane, slot), and T_sel is S+ (t_plus) after a one
+    and S- (t_minus) after a zero. earlier holds d(n-3), d(n-2) and d(n-1) of the word's first slot."""
+    below = (y - t_minus + noise).T
+    above = (y - t_plus + noise).T
+    h2, h3 = h2.T, h3.T
+
+    # d[n] is slot n - 3, so that the three decisions before the word sit in d[0:3]
+    d = np.concatenate((earlier.T, np.empty(below.shape)))
+    for n in range(3, d.shape[0]):
+        sliced = np.where(d[n - 1] > 0, above[n - 3], below[n - 3])
+        d[n] = np.where(sliced > h2[n - 3] * d[n - 2] + h3[n - 3] * d[n - 3], 1.0, -1.0)
+    return d[3:].T
 
 
 class Receiver:
@@ -160,7 +157,6 @@ class Receiver:
         self.optimum = optimum.eye_optimum(blocks)["phase_s"] if optimum_s is None else float(optimum_s)
         self.word = 0
         # the transmitter has sent its pattern for ever, and decisions before the first word are zeros
-        self.history = np.zeros(self.lanes, dtype=np.int64)
         self.decisions = -np.ones((self.lanes, 3))
         self.sent = self.bit_index = self.phase_s = self.data_instants = self.edge_instants = self.levels = None
 
@@ -266,43 +262,29 @@ class Receiver:
         data_summer = main_pair[:, None] * (summed[:, 0] + moved[0] * summed[:, 2])
         edge_summer = main_pair[:, None] * (summed[:, 1] + moved[1] * summed[:, 3])
 
-        # every slicer's input offset less its threshold and every tap in volts, per slot: (kind, lane, slot)
-        level = (main_pair * self.path_volts - (codes[THRESHOLD_ROWS] * blocks.threshold_lsb
-                                                 + self.slicer_volts)).T
+        # every slicer's threshold less its input offset, and every tap, in volts: (lane, slot)
+        threshold = (codes[THRESHOLD_ROWS] * blocks.threshold_lsb + self.slicer_volts
+                     - main_pair * self.path_volts).T
         taps = codes[TAP_ROWS].T * self.tap_volts
-        per_parity = np.concatenate((level[:, PARITY_COLUMNS], taps), axis=1).reshape(lanes, 9, 1, 2)
-        minus, plus, error_level, xplus, xminus, h2, h3, g2, g3 = \
+        per_parity = np.concatenate((threshold[:, PARITY_COLUMNS], taps), axis=1).reshape(lanes, 9, 1, 2)
+        t_minus, t_plus, t_error, t_xplus, t_xminus, h2, h3, g2, g3 = \
             np.broadcast_to(per_parity.transpose(1, 0, 2, 3), (9, lanes, HALF_BITS, 2)).reshape(9, lanes, WORD_BITS)
 
-        # look-ahead: each slot's decision for every state (d(n-3), d(n-2), d(n-1)) as one bit of a
-        # mask, then a walk through the word two slots a step
-        speculative = np.stack((data_summer + minus, data_summer + plus)) + noise[0]
-        feedback = h2 * TAP_D2 + h3 * TAP_D3
-        decisions = (speculative[None, None, :] > feedback[:, :, None]).reshape(8, -1)
-        masks = (STATE_WEIGHT @ decisions).astype(np.int64).reshape(lanes, HALF_BITS, 2)
-        pairs = (masks[:, :, 0] + 256 * masks[:, :, 1]).T * 8
-        state = self.history
-        states = np.empty((HALF_BITS, lanes), dtype=np.int64)
-        for index in range(HALF_BITS):
-            state = np.take(NEXT_STATE, pairs[index] + state)
-            states[index] = state
-        self.history = state
-        decided = np.stack(((states >> 1) & 1, states & 1), axis=2).transpose(1, 0, 2).reshape(lanes, WORD_BITS)
-
-        data = 2.0 * decided - 1
+        # data slicers: loop-unrolled tap 1, h2 through the look-ahead mux and h3 fed back
+        data = look_ahead(data_summer, t_minus, t_plus, h2, h3, self.decisions, noise[0])
         older = np.concatenate((self.decisions, data), axis=1)
         self.decisions = older[:, -3:]
         d1, d2, d3 = older[:, 2:-1], older[:, 1:-2], older[:, :-3]
 
         # error slicer on the tapped data summer
         self.levels = data_summer - h2 * d2 - h3 * d3
-        error = self.levels + error_level + noise[1] > 0
+        error = self.levels - t_error + noise[1] > 0
 
         # edge (n, n+1): taps on d(n-1) and d(n-2), X+ or X- selected by d(n)
-        edge = edge_summer - g2 * d1 - g3 * d2 + np.where(decided > 0, xplus, xminus) + noise[2] > 0
+        edge = edge_summer - g2 * d1 - g3 * d2 - np.where(data > 0, t_xplus, t_xminus) + noise[2] > 0
 
         self.word += 1
-        streams = np.concatenate((decided, edge, error), axis=1)
+        streams = np.concatenate((data > 0, edge, error), axis=1)
         return streams[:, DEMUX_ORDER].astype(np.uint8)
 
     def assumptions(self):

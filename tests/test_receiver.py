@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from model import blocks
-from model.receiver import Receiver, demux_word, word_streams
+from model.receiver import Receiver, demux_word, look_ahead, word_streams
 from model.prbs import prbs7
 from tests.model_cases import LINEAR_LAW, PS, UI, codes, params, rectangle
 
@@ -120,10 +120,22 @@ def test_tap_1_selects_s_plus_after_a_one():
     model = receiver(start_code=16)
     assert all(np.all(word["data"] == 0) for word, _, _, _ in run(model, 4, **held))
     model = receiver(start_code=16)
-    model.history[:] = 7
     model.decisions[:] = 1.0
     assert all(np.all(word["data"] == 1) for word, _, _, _ in run(model, 4, **held))
 
+
+
+def test_look_ahead_decisions_follow_the_equation():
+    # S+ = +50 mV, S- = -50 mV, h2 = 20 mV and h3 = 10 mV. Lane 0 starts after a one and lane 1 after a
+    # zero, so the same y meets S+ in one lane where it meets S- in the other. Swapping S+ and S-,
+    # either tap's sign, the two taps or the sign of the noise changes the answer.
+    y = np.array([[0.055, -0.01, 0.03, -0.035]] * 2)
+    held = np.ones_like(y)
+    earlier = np.array([[-1.0, 1.0, 1.0], [-1.0, 1.0, -1.0]])
+    expected = [[-1, 1, -1, 1], [1, -1, 1, -1]]
+    assert look_ahead(y, -0.05 * held, 0.05 * held, 0.02 * held, 0.01 * held, earlier).tolist() == expected
+    noisy = look_ahead(y - 0.02, -0.05 * held, 0.05 * held, 0.02 * held, 0.01 * held, earlier, 0.02 * held)
+    assert noisy.tolist() == expected
 
 # offsets and calibration
 
