@@ -3,8 +3,9 @@ import json
 import numpy as np
 import pytest
 
-from model import blocks, measure
-from model.receiver import Receiver, demux_word, word_streams
+from model import blocks
+from model.receiver import Receiver, demux_word, look_ahead, word_streams
+from model.prbs import prbs7
 from tests.model_cases import LINEAR_LAW, PS, UI, codes, params, rectangle
 
 RECTANGLE_MIDDLE = 1.55e-9
@@ -119,10 +120,22 @@ def test_tap_1_selects_s_plus_after_a_one():
     model = receiver(start_code=16)
     assert all(np.all(word["data"] == 0) for word, _, _, _ in run(model, 4, **held))
     model = receiver(start_code=16)
-    model.history[:] = 7
     model.decisions[:] = 1.0
     assert all(np.all(word["data"] == 1) for word, _, _, _ in run(model, 4, **held))
 
+
+
+def test_look_ahead_decisions_follow_the_equation():
+    # S+ = +50 mV, S- = -50 mV, h2 = 20 mV and h3 = 10 mV. Lane 0 starts after a one and lane 1 after a
+    # zero, so the same y meets S+ in one lane where it meets S- in the other. Swapping S+ and S-,
+    # either tap's sign, the two taps or the sign of the noise changes the answer.
+    y = np.array([[0.055, -0.01, 0.03, -0.035]] * 2)
+    held = np.ones_like(y)
+    earlier = np.array([[-1.0, 1.0, 1.0], [-1.0, 1.0, -1.0]])
+    expected = [[-1, 1, -1, 1], [1, -1, 1, -1]]
+    assert look_ahead(y, -0.05 * held, 0.05 * held, 0.02 * held, 0.01 * held, earlier).tolist() == expected
+    noisy = look_ahead(y - 0.02, -0.05 * held, 0.05 * held, 0.02 * held, 0.01 * held, earlier, 0.02 * held)
+    assert noisy.tolist() == expected
 
 # offsets and calibration
 
@@ -243,7 +256,7 @@ def test_missing_or_out_of_range_codes_raise():
 
 def test_prbs7_is_the_default_pattern():
     model = receiver(start_code=16)
-    assert np.array_equal(model.pattern, measure.prbs7(127))
+    assert np.array_equal(model.pattern, prbs7(127))
 
 
 def test_a_delay_moves_the_sampling_phase_back_by_the_delay_on_each_lane():
