@@ -17,7 +17,7 @@ sys.path.insert(0, str(ROOT))
 
 from bench import clkjitter_post, pi_post, sources  # noqa: E402
 from bench.sources import PERIOD, UI  # noqa: E402
-from model import codes, measure, spice  # noqa: E402
+from model import codes, measure, optimum, spice  # noqa: E402
 
 MISMATCH_SEED = "first lane mismatch"
 MISMATCH_SIGMA = 10e-3
@@ -271,21 +271,22 @@ def pulse_at(times, values, instant):
 
 
 def sampling_instant(times, values):
-    """The data sampling instant after a bit's start with the widest eye once taps 1 to 3 are cancelled."""
+    """The data sampling instant after a bit's start, at the model's eye optimum, and the eye height there.
+
+    The instant must lie more than one UI after the fitted span's start and eleven before its end."""
     if not np.all(np.isfinite(values)):
         raise spice.SimulationError("the pulse response is not finite")
-    best, best_margin = None, -np.inf
-    peak = times[np.argmax(values)]
-    candidates = (np.abs(times - peak) < 0.6 * UI) & (times > times[0] + 2 * UI) & (times < times[-1] - 11 * UI)
-    for instant in times[candidates]:
-        main = pulse_at(times, values, instant)
-        residual = abs(pulse_at(times, values, instant - UI)) + abs(pulse_at(times, values, instant - 2 * UI))
-        residual += sum(abs(pulse_at(times, values, instant + k * UI)) for k in range(4, 11))
-        if main - residual > best_margin:
-            best, best_margin = instant, main - residual
-    if best is None:
+    try:
+        found = optimum.pulse_optimum(times, values, UI)
+    except ValueError as error:
+        raise spice.SimulationError(f"the pulse response has no sampling instant: {error}") from error
+    instant = found["phase_s"]
+    # the fit starts two cursors before the one with the strongest mid-bit sample, so the optimum can
+    # lie under two UI after its start (1.96 UI on the 18 dB channel); cursors outside the span count
+    # as zero, as in the model
+    if not times[0] + UI < instant < times[-1] - 11 * UI:
         raise spice.SimulationError("the pulse response has no main cursor inside the fitted span")
-    return best, best_margin
+    return instant, found["eye_v"]
 
 
 def pulse_response(run, folder, mismatches, cells):

@@ -256,8 +256,13 @@ rows that stand for them are in ``signoff/pending``.
      - The pulse fit's clock is placed by peak distortion while lock_phase and g0 use the eye height
        with rounded taps, 6 ps apart at typical, and rounding picks the optimum among phases within
        2 mV of each other.
-     - Open. One definition, with unrounded taps, at the centre of the phases within 2% of the best.
-     - Not covered yet.
+     - One definition in model/optimum.py, with unrounded taps, at the centre of the phases whose eye
+       is within 2% of the best. The pulse deck's data clock, the lane's interpolator code, g0, the
+       reference choice and the model's optimum all take it.
+     - tests/test_optimum.py, whose known plateau gives another answer for the argmax, a 20% window,
+       a window about the pulse's peak and rounded taps, and the sampling-instant tests of
+       tests/test_measure_blocks.py. Row lock_phase measures from this optimum, but it has not yet
+       been run through signoff on pulses fitted with the data clock at the new instant.
    * - 27
      - major
      - The pulse fit keeps cursors below 32 UI and needs 11 UI after the sampling instant, and the

@@ -71,10 +71,6 @@ class Blocks:
         grid = self.pulse_first + self.pulse_step * np.arange(values.size)
         return np.interp(after_start, grid, values, left=0.0, right=0.0)
 
-    def peak(self):
-        """Time after a bit's start of the data pulse's largest sample."""
-        return self.pulse_first + self.pulse_step * int(np.argmax(self.data_pulse))
-
 
 def load(source):
     """Blocks from a path, a JSON text already read, a dict or a Blocks."""

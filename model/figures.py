@@ -3,7 +3,7 @@
 import numpy as np
 
 from model import blocks as blocks_module
-from model import measure
+from model import measure, optimum
 
 SLICERS = {"sde": ("spe", "sme"), "sdo": ("spo", "smo"), "sxe": ("xpe", "xme"), "sxo": ("xpo", "xmo")}
 TAP_OF = {"sde": ("he2", "he3"), "sdo": ("ho2", "ho3"), "sxe": ("ge2", "ge3"), "sxo": ("go2", "go3")}
@@ -46,7 +46,7 @@ def lane_figures(params, state, bits, first, last, instant=None):
     """Eye height at the data slicers and crossing spread at the edge summers over the clock edges in (first, last).
 
     state holds pi, taps and thresholds as the lane's code file does, bits start at the transmitter's
-    start, and instant (after a bit's start, the data pulse's peak if not given) assigns each clock
+    start, and instant (after a bit's start, the eye optimum if not given) assigns each clock
     edge its bit. The data taps and the selecting decisions are the sent bits, as in an error-free run."""
     blocks = blocks_module.load(params)
     pi, taps, thresholds = _state(state)
@@ -56,7 +56,7 @@ def lane_figures(params, state, bits, first, last, instant=None):
     if not first < last:
         raise ValueError("first must be before last")
     symbols = np.where(bits > 0, 1.0, -1.0)
-    instant = blocks.peak() if instant is None else float(instant)
+    instant = optimum.eye_optimum(blocks)["phase_s"] if instant is None else float(instant)
 
     def threshold(name):
         return (thresholds[name] - blocks.offset_codes[name]) * blocks.threshold_lsb

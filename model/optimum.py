@@ -7,18 +7,12 @@ from model import codes, measure
 
 PATTERN_BITS = 127
 CLASSES = ((-1, -1), (-1, 1), (1, -1), (1, 1))
+WINDOW = 0.98                  # the optimum is the centre of the phases whose eye is this near the best
 
 
 def pattern_symbols(bits=None):
     bits = measure.prbs7(PATTERN_BITS) if bits is None else np.asarray(bits)
     return np.where(bits > 0, 1.0, -1.0)
-
-
-def _cursor_range(blocks, phase):
-    """Cursors k with phase + k UI inside the fitted span."""
-    low = int(np.ceil((blocks.pulse_first - phase) / blocks.ui))
-    high = int(np.floor((blocks.pulse_last - phase) / blocks.ui))
-    return np.arange(low, high + 1)
 
 
 def phase_codes(blocks, phase):
@@ -31,33 +25,91 @@ def phase_codes(blocks, phase):
     return {"h2": h2, "h3": h3, "t1": t1, "error": error}
 
 
-def eye_at(blocks, phase, symbols):
-    """Eye height over a periodic pattern, sampled at phase after each bit's start, the taps set from p(t)."""
-    cursors = _cursor_range(blocks, phase)
-    taps = phase_codes(blocks, phase)
+def _uniform_pulse(times, values, ui):
+    """First time, step and values of a pulse on a uniform grid, checked."""
+    try:
+        times = np.asarray(times, dtype=float)
+        values = np.asarray(values, dtype=float)
+        ui = float(ui)
+    except (TypeError, ValueError) as error:
+        raise ValueError("the pulse is not numeric") from error
+    if times.ndim != 1 or values.ndim != 1 or times.size != values.size or times.size < 2:
+        raise ValueError("the pulse needs times and values of one length, at least 2")
+    if not np.all(np.isfinite(times)) or not np.all(np.isfinite(values)):
+        raise ValueError("the pulse holds nan or inf")
+    if not np.isfinite(ui) or ui <= 0:
+        raise ValueError("the UI must be positive")
+    step = (times[-1] - times[0]) / (times.size - 1)
+    if not step > 0 or np.max(np.abs(times - times[0] - step * np.arange(times.size))) > 1e-3 * step:
+        raise ValueError("the pulse is not on a uniform, rising time grid")
+    if step > ui / 4:
+        raise ValueError(f"the pulse step of {step:.3g} s leaves fewer than 4 phases a UI")
+    if not np.max(values) > 0:
+        raise ValueError("the pulse has no positive main cursor")
+    return float(times[0]), float(step), values
+
+
+def _eye(grid, values, ui, symbols, phase):
+    """Eye height at phase with taps 2 and 3 and the tap-1 thresholds at their exact cursors."""
+    def cursor(k):
+        return float(np.interp(phase + k * ui, grid, values, left=0.0, right=0.0))
+
     count = symbols.size
     n = np.arange(count)
     levels = np.zeros(count)
-    for k in cursors:
-        levels += symbols[(n - k) % count] * blocks.pulse("data", phase + k * blocks.ui)
-    levels -= taps["h2"] * blocks.tap_lsb["data"] * symbols[(n - 2) % count]
-    levels -= taps["h3"] * blocks.tap_lsb["data"] * symbols[(n - 3) % count]
-    t1 = taps["t1"] * blocks.threshold_lsb
-    thresholds = np.where(symbols[(n - 1) % count] > 0, t1, -t1)
+    for k in range(int(np.floor((grid[0] - phase) / ui)), int(np.ceil((grid[-1] - phase) / ui)) + 1):
+        levels += symbols[(n - k) % count] * cursor(k)
+    levels -= cursor(2) * symbols[(n - 2) % count] + cursor(3) * symbols[(n - 3) % count]
+    thresholds = np.where(symbols[(n - 1) % count] > 0, cursor(1), -cursor(1))
     return measure.eye_height(levels, (symbols > 0).astype(int), thresholds)
 
 
-def eye_optimum(params, bits=None):
-    """The data phase after a bit's start with the largest eye height, on the pulse's own grid over one UI."""
-    blocks = blocks_module.load(params)
+def pulse_optimum(times, values, ui, bits=None):
+    """The data phase after a bit's start at the centre of the phases whose eye is within 2% of the best.
+
+    times and values are the data pulse on a uniform grid. The best is searched on that grid over one
+    UI about the pulse's peak, and the run of phases within 2% of it is followed past the search on
+    either side if it reaches an end, up to the ends of the pulse."""
+    first, step, values = _uniform_pulse(times, values, ui)
     symbols = pattern_symbols(bits)
-    peak = blocks.peak()
-    count = int(round(blocks.ui / blocks.pulse_step))
-    phases = peak + blocks.pulse_step * (np.arange(count) - count // 2)
-    heights = np.array([eye_at(blocks, phase, symbols) for phase in phases])
-    best = int(np.argmax(heights))
-    return {"phase_s": float(phases[best]), "eye_v": float(heights[best]),
-            "codes": phase_codes(blocks, phases[best]), "phases_s": phases, "eye_heights_v": heights}
+    grid = first + step * np.arange(values.size)
+    heights = {}
+
+    def height(index):
+        if index not in heights:
+            heights[index] = _eye(grid, values, ui, symbols, grid[index])
+        return heights[index]
+
+    count = int(round(ui / step))
+    peak = int(np.argmax(values))
+    searched = [index for index in peak + np.arange(count) - count // 2 if 0 <= index < values.size]
+    best = max(searched, key=height)
+    if not height(best) > 0:
+        raise ValueError(f"the eye is closed at every phase within half a UI of the pulse's peak "
+                         f"(best {height(best) * 1e3:.3g} mV)")
+
+    # a phase exactly at the limit counts as inside, so a tie on the grid does not hang on rounding
+    limit = WINDOW * height(best) * (1 - 1e-9)
+    low = high = best
+    while low > 0 and height(low - 1) >= limit:
+        low -= 1
+    while high < values.size - 1 and height(high + 1) >= limit:
+        high += 1
+    phase = first + step * (low + high) / 2
+    order = sorted(heights)
+    return {"phase_s": float(phase), "eye_v": _eye(grid, values, ui, symbols, phase),
+            "best_s": float(grid[best]), "best_eye_v": float(height(best)),
+            "window_s": (float(grid[low]), float(grid[high])),
+            "phases_s": grid[order], "eye_heights_v": np.array([heights[index] for index in order])}
+
+
+def eye_optimum(params, bits=None):
+    """pulse_optimum of a corner's data pulse, with the codes the logic would train to there."""
+    blocks = blocks_module.load(params)
+    grid = blocks.pulse_first + blocks.pulse_step * np.arange(blocks.data_pulse.size)
+    found = pulse_optimum(grid, blocks.data_pulse, blocks.ui, bits)
+    found["codes"] = phase_codes(blocks, found["phase_s"])
+    return found
 
 
 def edge_waveform(blocks, symbols, time):
@@ -134,7 +186,8 @@ def edge_reference(params, bits=None):
     reference, distance = choose_reference(crossings, optimum["phase_s"], spacing)
     g0 = trim_code(distance[reference], crossings[reference]["slope_v_per_s"], blocks.threshold_lsb)
     return {"reference": reference, "g0": g0, "distance_s": distance, "crossings": crossings,
-            "optimum_s": optimum["phase_s"], "eye_v": optimum["eye_v"], "spacing_s": spacing,
+            "optimum_s": optimum["phase_s"], "eye_v": optimum["eye_v"], "window_s": optimum["window_s"],
+            "best_s": optimum["best_s"], "best_eye_v": optimum["best_eye_v"], "spacing_s": spacing,
             "spacing_code": code}
 
 
@@ -150,6 +203,10 @@ def main(argv):
         return 1
     print(f"optimum_ps = {found['optimum_s'] * 1e12:.1f}")
     print(f"optimum_eye_mv = {found['eye_v'] * 1e3:.2f}")
+    print(f"window_first_ps = {found['window_s'][0] * 1e12:.1f}")
+    print(f"window_last_ps = {found['window_s'][1] * 1e12:.1f}")
+    print(f"best_ps = {found['best_s'] * 1e12:.1f}")
+    print(f"best_eye_mv = {found['best_eye_v'] * 1e3:.2f}")
     print(f"spacing_ps = {found['spacing_s'] * 1e12:.2f}")
     for (rho1, rho2), distance in found["distance_s"].items():
         crossing = found["crossings"][(rho1, rho2)]

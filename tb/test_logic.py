@@ -189,8 +189,8 @@ async def tracking(dut):
     params = blocks_module.load(settings()["blocks"])
     levels = await read_all(session, [registers.LEVEL_EVEN + k for k in range(3)])
     phase = float(np.mean(phases[:, 0]))
-    peak = session.receiver.optimum + phase
-    p0, p1 = (float(params.pulse("data", np.array([peak + k * UI]))[0]) for k in (0, 1))
+    sampled = session.receiver.optimum + phase
+    p0, p1 = (float(params.pulse("data", np.array([sampled + k * UI]))[0]) for k in (0, 1))
     summer = params.summer_offsets["sde"]
     expected = [(p0 + p1 + summer) / params.threshold_lsb, (p0 - p1 + summer) / params.threshold_lsb,
                 (-p0 - p1 + summer) / params.threshold_lsb]

@@ -9,7 +9,8 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from bench import blocks, lane  # noqa: E402
-from model import codes, measure, spice  # noqa: E402
+from model import codes, measure, optimum, spice  # noqa: E402
+from tests import model_cases  # noqa: E402
 
 PS = 1e-12
 UI = 100 * PS
@@ -103,21 +104,22 @@ def piecewise(knots):
 
 
 def test_the_instant_of_a_clean_triangle_is_its_peak():
-    # taps 1 to 3 take 40, 20 and 10 mV away, so the whole main cursor is left
+    # taps 1 to 3 take 40, 20 and 10 mV away, so the eye is twice the main cursor
     times, values = piecewise([(250, 0.0), (350, 0.1), (450, 0.04), (550, 0.02), (650, 0.01), (750, 0.0)])
-    instant, margin = blocks.sampling_instant(times, values)
+    instant, eye = blocks.sampling_instant(times, values)
     assert instant == pytest.approx(350 * PS)
-    assert margin == pytest.approx(0.1, abs=1e-9)
+    assert eye == pytest.approx(0.2, abs=1e-9)
 
 
 def test_a_pre_cursor_moves_the_instant_later():
-    # past the peak the main cursor falls 0.6 mV/ps and the two pre-cursors together 1.0 mV/ps, until
-    # the first crosses zero at 366.7 ps; at 366 ps the margin is 90.4 - 0.8 - 3.2 mV
+    # d ps past the peak the half eye is 80 + 0.4 d mV until the first pre-cursor crosses zero at
+    # 366.7 ps and 120 - 2 d mV after it, so the best phase on the grid is 366 ps (86.4 mV) and the
+    # phases within 2% of it run from 362 to 367 ps
     times, values = piecewise([(150, 0.0), (250, -0.02), (350, 0.1), (450, 0.04), (550, 0.02), (650, 0.01),
                                (750, 0.0)])
-    instant, margin = blocks.sampling_instant(times, values)
-    assert instant == pytest.approx(366 * PS)
-    assert margin == pytest.approx(0.0864, abs=1e-9)
+    instant, eye = blocks.sampling_instant(times, values)
+    assert instant == pytest.approx(364.5 * PS)
+    assert eye == pytest.approx(2 * (0.08 + 0.0004 * 14.5), abs=1e-9)
 
 
 @pytest.mark.parametrize("bump, best", [(730, 370), (770, 330)])
@@ -125,15 +127,37 @@ def test_the_instant_avoids_the_fourth_post_cursor(bump, best):
     # two equal peaks at 330 and 370 ps; a 30 mV post-cursor four UI after one of them leaves the other
     times, values = piecewise([(280, 0.0), (330, 0.1), (350, 0.06), (370, 0.1), (420, 0.0),
                                (bump - 15, 0.0), (bump, 0.03), (bump + 15, 0.0)])
-    instant, margin = blocks.sampling_instant(times, values)
+    instant, eye = blocks.sampling_instant(times, values)
     assert instant == pytest.approx(best * PS)
-    assert margin == pytest.approx(0.1, abs=1e-9)
+    assert eye == pytest.approx(0.2, abs=1e-9)
+
+
+def test_the_instant_is_the_model_optimum_of_the_same_pulse():
+    times, values = piecewise([(150, 0.0), (250, -0.02), (350, 0.1), (450, 0.04), (550, 0.02), (650, 0.01),
+                               (750, 0.0)])
+    given = model_cases.params(np.interp(model_cases.grid(), times + model_cases.FIRST, values))
+    found = optimum.eye_optimum(given)
+    instant, eye = blocks.sampling_instant(times, values)
+    assert instant + model_cases.FIRST == pytest.approx(found["phase_s"], abs=1e-18)
+    assert eye == pytest.approx(found["eye_v"], abs=1e-12)
 
 
 def test_a_short_or_non_finite_pulse_response_fails():
     times, values = piecewise([(250, 0.0), (350, 0.1), (450, 0.04), (550, 0.0)])
-    with pytest.raises(spice.SimulationError):
+    with pytest.raises(spice.SimulationError, match="inside the fitted span"):
         blocks.sampling_instant(times[:1200], values[:1200])
+    # the instant at 350 ps needs the span to start before 250 ps
+    assert blocks.sampling_instant(times[240:], values[240:])[0] == pytest.approx(350 * PS)
+    with pytest.raises(spice.SimulationError, match="inside the fitted span"):
+        blocks.sampling_instant(times[260:], values[260:])
+    # post-cursors four and five UI on, 60 mV each, against a 100 mV main cursor
+    closed = values + piecewise([(650, 0.0), (700, 0.06), (900, 0.06), (950, 0.0)])[1]
+    with pytest.raises(spice.SimulationError, match="closed"):
+        blocks.sampling_instant(times, closed)
+    with pytest.raises(spice.SimulationError, match="positive main cursor"):
+        blocks.sampling_instant(times, -values)
+    with pytest.raises(spice.SimulationError, match="uniform"):
+        blocks.sampling_instant(times ** 1.01, values)
     values[360] = np.nan
     with pytest.raises(spice.SimulationError):
         blocks.sampling_instant(times, values)
