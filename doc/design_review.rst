@@ -262,7 +262,10 @@ rows that stand for them are in ``signoff/pending``.
      - tests/test_optimum.py, whose known plateau gives another answer for the argmax, a 20% window,
        a window about the pulse's peak and rounded taps, and the sampling-instant tests of
        tests/test_measure_blocks.py. Row lock_phase measures from this optimum, but it has not yet
-       been run through signoff on pulses fitted with the data clock at the new instant.
+       been run through signoff. On the block parameters of the clean-clone run of fd79b29, whose
+       pulse decks' data clocks lie within the refit tolerance of the new instants, the 128 lock
+       runs a corner read 0.092, 0.098 and 0.103 UI at typical, slow and fast, so fast misses the
+       0.1 UI limit.
    * - 27
      - major
      - The pulse fit keeps cursors below 32 UI and needs 11 UI after the sampling instant, and the
