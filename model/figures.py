@@ -111,7 +111,7 @@ def lane_figures(params, state, bits, first, last, instant=None):
     """Eye height at the data slicers and crossing spread at the edge summers over the clock edges in (first, last).
 
     state holds pi, taps and thresholds as the lane's code file does, bits start at the transmitter's
-    start, and instant (after a bit's start, the data pulse's peak if not given) assigns each clock
+    start, and instant (after a bit's start, the eye optimum if not given) assigns each clock
     edge its bit. The data taps and the selecting decisions are the sent bits, as in an error-free run."""
     blocks = blocks_module.load(params)
     pi, taps, thresholds = _state(state)
@@ -121,7 +121,11 @@ def lane_figures(params, state, bits, first, last, instant=None):
     if not first < last:
         raise ValueError("first must be before last")
     symbols = np.where(bits > 0, 1.0, -1.0)
-    instant = blocks.peak() if instant is None else float(instant)
+    if instant is None:
+        # imported here because model.optimum takes its eye height and crossings from this module
+        from model import optimum
+        instant = optimum.eye_optimum(blocks)["phase_s"]
+    instant = float(instant)
 
     def threshold(name):
         return (thresholds[name] - blocks.offset_codes[name]) * blocks.threshold_lsb
