@@ -27,7 +27,11 @@ CLOCK_ORIGIN = 0.0             # I rises through its common mode here and every 
 CHANNEL = ROOT / "channel" / "fr4_14db.sp"
 SETTLE_BITS = 32
 PULSE_BITS = 100               # a 64-bit fit left the model's crossing spread about 4% short of the lane's
-PULSE_CURSORS = range(-2, 13)
+# the pulse is fitted over PULSE_CURSORS and kept through cursor 12 at least, and further until the
+# tail of either summer stays below TAIL_V
+PULSE_CURSORS = range(-2, 31)
+KEPT_CURSORS = 15
+TAIL_V = 1e-3
 # the block decks take Sparse 1.3, whose dynamic gmin stepping finds every operating point, where KLU
 # lost one offset deck at fast and found the typical pulse deck's only by source stepping
 BLOCK_SOLVER = ".options sparse\n"
@@ -267,6 +271,23 @@ def fit_pulse(time, wave, bits, start):
     return times, pulse.reshape(-1)
 
 
+def tail_end(times, *pulses):
+    """Samples of the fitted span to keep: cursors -2 to 12, and on until every later cursor of every
+    pulse stays below TAIL_V at every phase."""
+    cursors = len(times) // int(round(UI / STEP))
+    if cursors * int(round(UI / STEP)) != len(times) or cursors < KEPT_CURSORS:
+        raise spice.SimulationError("the fitted pulse is not whole cursors over the fitted span")
+    largest = np.max([np.abs(np.asarray(pulse)).reshape(cursors, -1).max(axis=1) for pulse in pulses], axis=0)
+    if not np.all(np.isfinite(largest)):
+        raise spice.SimulationError("the fitted pulse is not finite")
+    above = np.flatnonzero(largest >= TAIL_V)
+    kept = max(KEPT_CURSORS, int(above[-1]) + 2 if above.size else 0)
+    if kept >= cursors:
+        raise spice.SimulationError(f"the pulse's tail is still {largest[-1] * 1e3:.2f} mV at the fitted "
+                                    f"span's last cursor, above {TAIL_V * 1e3:g} mV")
+    return kept * int(round(UI / STEP))
+
+
 def pulse_at(times, values, instant):
     return float(np.interp(instant, times, values))
 
@@ -308,6 +329,8 @@ def pulse_response(run, folder, mismatches, cells):
         time, waves = vector_file(where / "pulse.txt")
         times, data = fit_pulse(time, waves[:, 0], bits, start)
         _, edge = fit_pulse(time, waves[:, 1], bits, start)
+        kept = tail_end(times, data, edge)
+        times, data, edge = times[:kept], data[:kept], edge[:kept]
         instant, _ = sampling_instant(times, data)
         # both data clocks run, so the data clock need only lie near the instant modulo a UI
         miss = (start + instant - data_rise + UI / 2) % UI - UI / 2

@@ -62,7 +62,7 @@ def test_the_window_follows_a_delay_past_the_settling_bits():
     delay = 630 * PS
     times, values = blocks.fit_pulse(*pulse_run(bits, delay), bits, START)
     assert times[0] == pytest.approx(23 * UI)
-    assert times[-1] == pytest.approx(38 * UI - PS)
+    assert times[-1] == pytest.approx((23 + len(blocks.PULSE_CURSORS)) * UI - PS)
     assert np.allclose(values, pulse(times, delay), rtol=0, atol=1e-7)
 
 
@@ -142,3 +142,45 @@ def test_the_first_clock_and_the_settling_bits_follow_the_channel(tmp_path, extr
     assert decks[0]["bits"] == bits
     assert found["data_clock_s"] == pytest.approx(rise, abs=1e-15)
     assert abs(found["clock_miss_s"]) <= blocks.PULSE_CLOCK_TOLERANCE
+
+
+# kept span
+
+def cursor_pulse(peaks_mv):
+    """A fitted span of whole cursors, each a half sine of the given peak in mV."""
+    phases = np.sin(np.pi * np.arange(100) / 100)
+    values = np.concatenate([peak * 1e-3 * phases for peak in peaks_mv])
+    return np.arange(values.size) * PS, values
+
+
+def test_a_short_tail_keeps_cursors_to_twelve():
+    times, values = cursor_pulse([0.1, 3, 100, 10, 5] + [0.5] * 28)
+    assert blocks.tail_end(times, values) == 15 * 100
+
+
+def test_a_long_tail_is_kept_until_it_stays_below_a_millivolt():
+    # cursor 18 (index 20) is the last at 1 mV or more, so the span runs to cursor 19
+    peaks = [0.1, 3, 100, 10, 5] + [2.0] * 16 + [0.9] * 12
+    times, values = cursor_pulse(peaks)
+    assert blocks.tail_end(times, values) == 22 * 100
+    assert blocks.tail_end(times, values * 0.4) == 15 * 100
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_the_longer_tail_of_the_two_summers_sets_the_span(order):
+    times, short = cursor_pulse([0.1, 3, 100, 10, 5] + [0.5] * 28)
+    _, long = cursor_pulse([0.1, 3, 100, 10, 5] + [0.5] * 17 + [-1.5] + [0.5] * 10)
+    pulses = (short, long) if order == 0 else (long, short)
+    assert blocks.tail_end(times, *pulses) == 24 * 100
+
+
+@pytest.mark.parametrize("fault", ["tail at the end", "not finite", "part of a cursor"])
+def test_a_tail_that_does_not_end_or_a_garbled_pulse_fails(fault):
+    times, values = cursor_pulse([0.1, 3, 100, 10, 5] + [1.5] * 28)
+    if fault == "not finite":
+        times, values = cursor_pulse([0.1, 3, 100, 10, 5] + [0.5] * 28)
+        values[2000] = np.nan
+    elif fault == "part of a cursor":
+        times, values = times[:-50], values[:-50]
+    with pytest.raises(spice.SimulationError):
+        blocks.tail_end(times, values)
