@@ -424,12 +424,28 @@ One reference setting for every corner
    (-1, +1), g0 = 0             0.077   0.093   0.086
    ===========================  ======  ======  ======
 
-   The reset setting is now (-1, +1) with g0 = 0, the lowest worst case of those tried, and no lane
+   The reset setting became (-1, +1) with g0 = 0, the lowest worst case of those tried, and no lane
    run writes either register: the lock rows, the recovered-clock and 18 dB runs, the lane's
    training and the logic bench all train on the reset values. The model bench still prints the
    class and g0 that it would choose at the corner, as model_reference_r1, model_reference_r2 and
-   model_g0_code. The margin at slow is 0.007 UI, and a choice made by the logic itself on chip
-   would widen it; that is not built.
+   model_g0_code.
+
+   The optimum then moved to one definition (unrounded taps, the centre of the phases whose eye is
+   within 2% of the best), 1.5, 0.5 and 2.0 ps earlier than the rounded-tap argmax at typical, slow
+   and fast. Measured from it, the same 128 lock runs on the same block parameters put (-1, +1) with
+   g0 = 0 at 0.092, 0.098 and 0.103 UI, fast over the limit, because every lock point now sits later
+   against the optimum. A larger g0 moves the lock point earlier:
+
+   ===========================  ======  ======  ======
+   (-1, +1), new optimum        typ.    slow    fast
+   ===========================  ======  ======  ======
+   g0 = 0                       0.092   0.098   0.103
+   g0 = 2                       0.080   0.085   0.086
+   g0 = 3                       0.072   0.087   0.091
+   ===========================  ======  ======  ======
+
+   The reset value of TRIM is now 2, so the worst case is 0.086 UI and the least margin 0.014 UI.
+   A choice made by the logic itself on chip would widen it; that is not built.
 
 Late crossings after the long runs of PRBS31
    ``make patterns`` on commit be8b4e6 ran the transistor lane at typical, slow and fast on the

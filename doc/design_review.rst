@@ -151,8 +151,8 @@ rows that stand for them are in ``signoff/pending``.
        with a pulse fitted while the slicer clocks were stopped.
      - The model's sweep picks the reference class and its reset value. The lane runs at the code
        the logic's CDR found on the model, with the pulse fitted while the clocks run.
-     - Row lock_phase at every corner with the reset value of the reference ((-1, +1) with g0 = 0
-       since finding 25), and the lane at
+     - Row lock_phase at every corner with the reset value of the reference ((-1, +1), with g0 = 2
+       since finding 26), and the lane at
        every corner on the codes and interpolator code that the logic trained on the model, with the
        pulse fitted while the sampling clocks run.
    * - 16
@@ -244,9 +244,9 @@ rows that stand for them are in ``signoff/pending``.
      - major
      - The lock rows and the lane's training wrote the reference class and g0 chosen on that
        corner's own block parameters, which a chip that does not know its corner cannot do.
-     - One reset setting for every corner: (-1, +1) with g0 = 0, the lowest worst locked phase of
-       five single settings tried in 128 lock runs at each corner (doc/design_notes.rst, "One
-       reference setting for every corner"). No lane run writes REFERENCE or TRIM. A choice made by
+     - One reset setting for every corner: (-1, +1), the class with the lowest worst locked phase of
+       the single settings tried in 128 lock runs at each corner, with g0 = 2 since the optimum's
+       new definition (finding 26, doc/design_notes.rst, "One reference setting for every corner"). No lane run writes REFERENCE or TRIM. A choice made by
        the logic on chip is not built.
      - Rows lock_phase and lock_time at every corner, the lane rows and the logic bench, all on the
        reset values with no register write; a unit test holds tb/registers.py to the reset values
@@ -261,11 +261,10 @@ rows that stand for them are in ``signoff/pending``.
        reference choice and the model's optimum all take it.
      - tests/test_optimum.py, whose known plateau gives another answer for the argmax, a 20% window,
        a window about the pulse's peak and rounded taps, and the sampling-instant tests of
-       tests/test_measure_blocks.py. Row lock_phase measures from this optimum, but it has not yet
-       been run through signoff. On the block parameters of the clean-clone run of fd79b29, whose
-       pulse decks' data clocks lie within the refit tolerance of the new instants, the 128 lock
-       runs a corner read 0.092, 0.098 and 0.103 UI at typical, slow and fast, so fast misses the
-       0.1 UI limit.
+       tests/test_measure_blocks.py. Row lock_phase measures from this optimum. On the block
+       parameters of the clean-clone run of fd79b29 the 128 lock runs a corner read 0.092, 0.098
+       and 0.103 UI at typical, slow and fast with g0 = 0, and 0.080, 0.085 and 0.086 UI with
+       g0 = 2, the reset value of TRIM since.
    * - 27
      - major
      - The pulse fit keeps cursors below 32 UI and needs 11 UI after the sampling instant, and the

@@ -277,7 +277,7 @@ Address    Name         Access  Reset    Contents
 0x02       THRESH_FULL  r       0        bit k set when threshold k is at +-127
 0x03       TAP_FULL     r       0        bit k set when tap k is at +-31
 0x04       REFERENCE    rw      0x0001   bit 0 r1, bit 1 r2, each set for -1; reset (-1, +1)
-0x05       TRIM         rw      0        g0 in threshold codes, two's complement in bits 7:0
+0x05       TRIM         rw      2        g0 in threshold codes, two's complement in bits 7:0
 0x06       PHASE        r       0        bits 15:10 interpolator code, bits 9:0 fraction
 0x07       INTEGRAL     r       0        integral register in 1/1024 code per word
 0x08       PRBS_ERRORS  r       0        bit errors counted while in sync, saturating at 0xffff

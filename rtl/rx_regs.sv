@@ -29,11 +29,11 @@ module rx_regs (
       freeze       <= 1'b0;
       prbs_clear   <= 1'b0;
       pk           <= 2'b10;
-      // reference class (-1, +1) and g0 = 0 hold the locked phase within 0.1 UI at typical, slow and
-      // fast on the model (0.077, 0.093 and 0.086 UI), the lowest worst case of five settings tried
+      // reference class (-1, +1) and g0 = 2 hold the locked phase within 0.1 UI at typical, slow and
+      // fast on the model (0.080, 0.085 and 0.086 UI), the lowest worst case of the settings tried
       r1_negative  <= 1'b1;
       r2_negative  <= 1'b0;
-      g0           <= '0;
+      g0           <= 8'sd2;
     end else begin
       restart    <= 1'b0;
       prbs_clear <= 1'b0;

@@ -25,7 +25,7 @@ CONTROL_RESET = 0x0201
 # every corner, since a chip does not know its corner (doc/design_notes.rst, "One reference setting for
 # every corner")
 RESET_REFERENCE = (-1, 1)
-RESET_G0 = 0
+RESET_G0 = 2
 CONTROL_EDGE_TAPS_ZERO = 1 << 2
 CONTROL_FREEZE = 1 << 4
 CONTROL_CLEAR_ERRORS = 1 << 5

@@ -195,4 +195,5 @@ def test_the_reset_reference_is_the_one_the_logic_resets_to():
     negative = {name: re.search(rf"{name}\s*<=\s*1'b([01]);", reset).group(1) == "1"
                 for name in ("r1_negative", "r2_negative")}
     assert registers.RESET_REFERENCE == tuple(-1 if negative[name] else 1 for name in ("r1_negative", "r2_negative"))
-    assert re.search(r"\bg0\s*<=\s*'0;", reset) and registers.RESET_G0 == 0
+    found = re.search(r"\bg0\s*<=\s*8'sd(\d+);", reset)
+    assert found and int(found.group(1)) == registers.RESET_G0 == 2
