@@ -82,3 +82,10 @@ The run cost 153 CPU minutes and 51 minutes of wall time with eight threads on a
 detailed router takes about two thirds of it, and the pin access of global and detailed routing
 most of the rest. Each run of ``signoff run`` makes the flow twice, once for the rows and once for the
 fault.
+
+A lower density does not make the router much cheaper. With ``CORE_UTILIZATION`` 30 and
+``PLACE_DENSITY`` 0.45 (against 45 and 0.60), on four threads, global placement took 209 CPU s
+against 552, global routing 650 against 890, and the clock tree 508 against 412, but the detailed
+router's pin access still took 7 CPU minutes and its first pass 25 (3,265 violations, against 30
+minutes and 3,612 violations at the present density). The run was stopped there, since the router's
+time follows the cell count more than the density, and the configuration was left as it is.
