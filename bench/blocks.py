@@ -458,6 +458,162 @@ def interpolator_law(run, folder):
     return {"data": [float(value) for value in data], "edge": [float(value) for value in edge]}
 
 
+# input-referred noise
+
+# the summer outputs' noise falls as one pole from about 45 GHz, so the sweep runs on to 10 THz, and a
+# sweep with more than 2% of its noise power past its end is refused
+NOISE_BAND_HZ = (1e6, 1e13)
+NOISE_POINTS_PER_DECADE = 20
+NOISE_TAIL_SHARE = 0.02
+# ngspice integrates the same spectrum in its own way, and the two totals must agree this well
+NOISE_TOTAL_AGREEMENT = 0.02
+NOISE_OUTPUTS = {"data": "v(sdep,sden)", "edge": "v(sxep,sxen)"}
+NOISE_LEVELS = {"one": 1, "zero": -1}
+NOISE_NOTE = "note: the noise figures are the summer outputs' alone, without the slicers' own noise"
+
+
+def noise_control(outputs, source, levels, band=NOISE_BAND_HZ, points=NOISE_POINTS_PER_DECADE):
+    """The .control tail of a noise deck: a sweep of every output (name -> vector) at every level
+    (name -> value of the deck's param level), its spectrum written to noise_NAME.txt and ngspice's
+    own total echoed as onoise_NAME, NAME being the level's name and the output's (one_data)."""
+    low, high = band
+    lines = [".control", "set wr_singlescale", "set wr_vecnames"]
+    for level, value in levels.items():
+        lines += [f"alterparam level = {value}", "reset"]
+        for output, vector in outputs.items():
+            name = f"{level}_{output}"
+            lines += [f"noise {vector} {source} dec {points} {low:g} {high:g}", "setplot noise1",
+                      f"wrdata noise_{name}.txt onoise_spectrum", "setplot noise2", "let total = onoise_total",
+                      f'echo "onoise_{name} = $&total"', "destroy all"]
+    return "\n".join(lines + [".endc", ".end", ""])
+
+
+def hold_deck(channel):
+    """The DC path of a transmitter held at a one: its source resistance, the channel and the termination."""
+    level = sources.TX_SWING / 2
+    return f"""transmitter held at a one
+Vdd vdd 0 {{vdd}}
+* the termination common mode moves the current by a few parts in a million from 0.3 to 0.55 V
+Vcm vcm 0 0.45
+Vtxp txep vcm {level:g}
+Vtxn txen vcm {-level:g}
+Rtxp txep txp 50
+Rtxn txen txn 50
+Xch txp txn padp padn {channel}
+Xterm padp padn vcm vdd 0 rx_term
+.control
+op
+let current = -i(vtxp)
+let pads = v(padp)-v(padn)
+echo "hold_current = $&current"
+echo "hold_pads = $&pads"
+.endc
+.end
+"""
+
+
+def hold_current(run, folder, channel):
+    """The current that a long run of ones drives through the channel into the termination."""
+    found = run(hold_deck(channel), folder / "noise_hold", "hold", expect=("hold_current", "hold_pads"))
+    if not (np.isfinite(found["hold_current"]) and found["hold_current"] > 0 and found["hold_pads"] > 0):
+        raise spice.SimulationError(f"a transmitter held at a one drives {found['hold_current']} A "
+                                    f"and {found['hold_pads']} V between the pads")
+    return found["hold_current"]
+
+
+def noise_deck(mismatches, cells, current, channel="fr4_channel"):
+    """The pulse deck's front end and loads at the operating point of a long run of one bit.
+
+    The coupling capacitors leave the pads at rest at DC, so a current between them, which no noise
+    sweep sees, sets the pads where a long run of ones or zeros holds them."""
+    nets = {**STATIC_DECISIONS, **{f"r{name}{side}": f"rth{side}" for name in THRESHOLDS for side in "pn"}}
+    clocks = "\n".join(f"V{name} {name} 0 0" for name in ("ckd", "ckdb", "cke", "ckeb"))
+    return f"""input noise of the front end
+{BLOCK_SOLVER}{supply()}
+.param level=1
+* bench transmitter; ac 1 on vtxp only names the noise input
+Vtxp txep 0 dc 0 ac 1
+Vtxn txen 0 dc 0
+Rtxp txep txsp 50
+Rtxn txen txsn 50
+Ctxpp txsp 0 200f
+Ctxpn txsn 0 200f
+Ctxap txsp txp 10n
+Ctxan txsn txn 10n
+Xch txp txn padp padn {channel}
+Ihold padn padp dc {{level*{current:.6g}}}
+* the slicers' clocks are held low, in reset, because held high the operating point leaves every latch
+* balanced at its metastable point; the slicers' own noise is not in the figures
+{clocks}
+{sources.code_levels(code_bits(resting_state()))}
+{lane_instances(FRONT_END + SLICERS, nets, mismatches)}
+* one threshold DAC at zero stands for the ten
+Xth reg_tspe_7 reg_tspe_6 reg_tspe_5 reg_tspe_4 reg_tspe_3 reg_tspe_2 reg_tspe_1 reg_tspe_0 rthp rthn ibdac vdd 0 rx_thdac
+{other_dac_diodes(cells, 9)}{noise_control(NOISE_OUTPUTS, "vtxp", NOISE_LEVELS)}"""
+
+
+def noise_spectrum(path, band=NOISE_BAND_HZ, points=NOISE_POINTS_PER_DECADE):
+    """Frequency and output noise density (V/sqrt(Hz)) of a sweep that wrdata wrote."""
+    path = Path(path)
+    try:
+        lines = path.read_text().splitlines()
+    except OSError as error:
+        raise spice.SimulationError(f"{path}: {error}") from error
+    if not lines or lines[0].split() != ["frequency", "onoise_spectrum"]:
+        raise spice.SimulationError(f"{path}: expected the columns frequency onoise_spectrum")
+    try:
+        table = np.loadtxt(lines[1:], ndmin=2)
+    except ValueError as error:
+        raise spice.SimulationError(f"{path}: {error}") from error
+    low, high = band
+    steps = int(np.floor(np.log10(high / low) * points + 1e-6))
+    if table.shape != (steps + 1, 2):
+        raise spice.SimulationError(f"{path}: {table.shape[0]} rows of {table.shape[1]} columns, "
+                                    f"not {steps + 1} rows of 2")
+    frequency, density = table[:, 0], table[:, 1]
+    if not np.all(np.isfinite(table)) or np.any(np.diff(frequency) <= 0) or np.any(density < 0):
+        raise spice.SimulationError(f"{path}: the sweep must rise and every density must be finite and not negative")
+    last = low * 10 ** (steps / points)
+    if not (np.isclose(frequency[0], low, rtol=1e-3) and np.isclose(frequency[-1], last, rtol=1e-3)):
+        raise spice.SimulationError(f"{path}: the sweep runs {frequency[0]:g} to {frequency[-1]:g} Hz, "
+                                    f"not {low:g} to {last:g}")
+    return frequency, density
+
+
+def rms_noise(path, band=NOISE_BAND_HZ, points=NOISE_POINTS_PER_DECADE):
+    """rms output noise (V) over the band of one sweep, refused when much of it lies past the band."""
+    frequency, density = noise_spectrum(path, band, points)
+    power = density ** 2
+    if clkjitter_post.tail_share(frequency, power) > NOISE_TAIL_SHARE:
+        raise spice.SimulationError(f"{path}: more than {100 * NOISE_TAIL_SHARE:.0f}% of the noise lies past "
+                                    f"{frequency[-1]:g} Hz")
+    return float(np.sqrt(clkjitter_post.band_power(frequency, power)))
+
+
+def noise_totals(folder, found, names):
+    """rms noise of each named sweep in folder, checked against ngspice's own total (onoise_NAME)."""
+    noise = {}
+    for name in names:
+        noise[name] = rms_noise(Path(folder) / f"noise_{name}.txt")
+        total = found.get(f"onoise_{name}", np.nan)
+        if not abs(total - noise[name]) <= NOISE_TOTAL_AGREEMENT * noise[name]:
+            raise spice.SimulationError(f"{folder}: the {name} sweep integrates to {noise[name]:.4g} V, "
+                                        f"ngspice's total is {total:.4g} V")
+    return noise
+
+
+def input_noise(run, folder, mismatches, cells):
+    """rms noise at the data and edge summer outputs, the worse of a long run of ones and of zeros."""
+    channel = channel_subckt(cells)
+    current = hold_current(run, folder, channel)
+    names = [f"{level}_{output}" for level in NOISE_LEVELS for output in NOISE_OUTPUTS]
+    where = folder / "noise"
+    found = run(noise_deck(mismatches, cells, current, channel), where, "noise",
+                expect=[f"onoise_{name}" for name in names])
+    noise = noise_totals(where, found, names)
+    return {output: max(noise[f"{level}_{output}"] for level in NOISE_LEVELS) for output in NOISE_OUTPUTS}
+
+
 # sampling clock jitter
 
 def sampling_jitter(run, folder):
@@ -487,7 +643,8 @@ def check(blocks):
     if not isinstance(blocks, dict):
         raise ValueError("blocks: not a mapping")
     required = ["corner", "vdd", "ui_s", "transmitter_start_s", "clock_origin_s", "pulse", "tap_lsb_v",
-                "threshold_lsb_v", "offset_codes", "summer_offsets_v", "law_s", "mismatch_seed", "jitter_s"]
+                "threshold_lsb_v", "offset_codes", "summer_offsets_v", "law_s", "mismatch_seed", "jitter_s",
+                "noise_v"]
     if missing := [key for key in required if key not in blocks]:
         raise ValueError(f"blocks: no {', '.join(missing)}")
     for key in ("corner", "mismatch_seed"):
@@ -531,6 +688,10 @@ def check(blocks):
         if min(values) < 0 or max(values) >= PERIOD:
             raise ValueError(f"blocks: law_s.{kind} must lie in [0, {PERIOD}) s")
     number(blocks["jitter_s"], "jitter_s", positive=True)
+    if not isinstance(blocks["noise_v"], dict) or sorted(blocks["noise_v"]) != ["data", "edge"]:
+        raise ValueError("blocks: noise_v must hold data and edge")
+    for kind, value in blocks["noise_v"].items():
+        number(value, f"noise_v.{kind}", positive=True)
     if "slicer" in blocks:
         for key, value in blocks["slicer"].items():
             number(value, f"slicer.{key}", positive=True)
@@ -580,6 +741,7 @@ def measure_blocks(corner, folder, cells=None, wire=None, log=sys.stderr):
     pulse = pulse_response(run, folder, mismatches, cells)
     law = interpolator_law(run, folder)
     jitter = sampling_jitter(run, folder)
+    noise = input_noise(run, folder, mismatches, cells)
     offsets, summer_offsets = search_thresholds(run, folder, mismatches)
     common_mode = summer_offsets.pop("common_mode")
     threshold_lsb = threshold_gain(run, folder, common_mode, cells)
@@ -588,7 +750,7 @@ def measure_blocks(corner, folder, cells=None, wire=None, log=sys.stderr):
               "clock_origin_s": CLOCK_ORIGIN, "pulse": pulse, "tap_lsb_v": tap_lsb, "threshold_lsb_v": threshold_lsb,
               "offset_codes": offsets, "summer_offsets_v": {name: float(value) for name, value in summer_offsets.items()},
               "summer_common_mode_v": float(common_mode), "law_s": law, "mismatch_seed": MISMATCH_SEED,
-              "jitter_s": jitter, "cpu_s": cpu}
+              "jitter_s": jitter, "noise_v": noise, "cpu_s": cpu}
     check(blocks)
     (folder / "blocks.json").write_text(json.dumps(blocks, indent=1))
     return blocks
@@ -606,6 +768,9 @@ def figures(blocks):
     found["threshold_lsb_mv"] = blocks["threshold_lsb_v"] * 1e3
     found["tap_lsb_mv"] = blocks["tap_lsb_v"]["data"] * 1e3
     found["edge_tap_lsb_mv"] = blocks["tap_lsb_v"]["edge"] * 1e3
+    # the summer output's noise, so the slicers' own noise is not in it
+    found["summer_noise_data_mv_rms"] = blocks["noise_v"]["data"] * 1e3
+    found["summer_noise_edge_mv_rms"] = blocks["noise_v"]["edge"] * 1e3
     for name, value in blocks["offset_codes"].items():
         found[f"offset_code_{name}"] = value
     for name, value in blocks["summer_offsets_v"].items():
@@ -645,6 +810,7 @@ def main():
         Path(args.out).write_text(json.dumps(stored, indent=1) + "\n")
     for name, value in figures(blocks).items():
         print(f"{name} = {value:.6g}")
+    print(NOISE_NOTE, file=sys.stderr)
     return 0
 
 

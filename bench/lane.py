@@ -481,7 +481,9 @@ def main():
         print(f"pulse_p{k}_mv = {p[k] * 1e3:.2f}")
     print(f"threshold_lsb_mv = {parameters['threshold_lsb_v'] * 1e3:.3f}")
     print(f"tap_lsb_mv = {parameters['tap_lsb_v']['data'] * 1e3:.3f}")
-    print(f"edge_tap_lsb_mv = {parameters['tap_lsb_v']['edge'] * 1e3:.3f}", flush=True)
+    print(f"edge_tap_lsb_mv = {parameters['tap_lsb_v']['edge'] * 1e3:.3f}")
+    print(f"noise_data_mv_rms = {parameters['noise_v']['data'] * 1e3:.3g}")
+    print(f"noise_edge_mv_rms = {parameters['noise_v']['edge'] * 1e3:.3g}", flush=True)
     if args.codes_only:
         return 0
 

@@ -8,7 +8,7 @@ The datasheet's doc/margin_typical.png is made from the typical lane run of `mak
 The codes stay as trained (no adaptation and no CDR). Each step of the phase scan is a lane of the
 model whose bits arrive that much earlier, and each step of the threshold scan adds that many volts
 to the four data slicers at the locked phase. Both count data errors against the bit that the locked
-clock samples, with the model's noise and the clock jitter of the block parameters."""
+clock samples, with the summer noise and the clock jitter of the block parameters."""
 
 import argparse
 import json
@@ -21,7 +21,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from model import blocks as blocks_module  # noqa: E402
-from model.receiver import CODE_KEYS, NOISE_V, Receiver, word_streams  # noqa: E402
+from model.receiver import CODE_KEYS, Receiver, word_streams  # noqa: E402
 
 SEED = "margin scan noise"
 WORDS = 8192
@@ -115,7 +115,7 @@ def count_errors(receiver, codes, words, reference):
     return errors
 
 
-def phase_scan(params, codes, phases_ui, words=WORDS, noise_v=NOISE_V, seed=SEED):
+def phase_scan(params, codes, phases_ui, words=WORDS, noise_v=None, seed=SEED):
     """Errors with the data clock moved by phases_ui from the trained code's phase; 0 must be a step."""
     blocks = blocks_module.load(params)
     phases_ui = np.asarray(phases_ui, dtype=float)
@@ -135,7 +135,7 @@ def phase_scan(params, codes, phases_ui, words=WORDS, noise_v=NOISE_V, seed=SEED
             "locked_from_optimum_ui": float(receiver.phase_s[reference, 0] / blocks.ui), **receiver.assumptions()}
 
 
-def voltage_scan(params, codes, offsets_v, words=WORDS, noise_v=NOISE_V, seed=SEED):
+def voltage_scan(params, codes, offsets_v, words=WORDS, noise_v=None, seed=SEED):
     """Errors at the trained code's phase with offsets_v added to the threshold of every data slicer."""
     offsets_v = np.asarray(offsets_v, dtype=float)
     receiver = Receiver(params, offsets_v.size, start_code=codes["pi"], seed=seed, noise_v=noise_v,
@@ -204,25 +204,26 @@ def main(argv=None):
                         help="block parameters that the codes were trained on, with jitter_s")
     parser.add_argument("--out", default="doc/margin_typical.png")
     parser.add_argument("--words", type=int, default=WORDS, help="16-bit words counted at every step")
-    parser.add_argument("--noise-mv", type=float, default=NOISE_V * 1e3, help="rms noise at every slicer")
+    parser.add_argument("--noise-mv", type=float,
+                        help="rms noise at every slicer, in place of the block parameters' noise_v")
     parser.add_argument("--run", help="name of the run in the title, by default the training file")
     args = parser.parse_args(argv)
     try:
-        if args.words < 1 or not args.noise_mv >= 0:
+        if args.words < 1 or (args.noise_mv is not None and not args.noise_mv >= 0):
             raise ValueError("--words must be at least 1 and --noise-mv at least 0")
+        noise_v = None if args.noise_mv is None else args.noise_mv * 1e-3
         params = json.loads(Path(args.blocks).read_text())
         codes = read_codes(args.training)
         check_same_blocks(params, args.training)
-        phase = phase_scan(params, codes, symmetric_grid(PHASE_SPAN_UI, PHASE_STEP_UI), args.words,
-                            args.noise_mv * 1e-3)
-        voltage = voltage_scan(params, codes, symmetric_grid(VOLTAGE_SPAN_V, VOLTAGE_STEP_V), args.words,
-                               args.noise_mv * 1e-3)
+        phase = phase_scan(params, codes, symmetric_grid(PHASE_SPAN_UI, PHASE_STEP_UI), args.words, noise_v)
+        voltage = voltage_scan(params, codes, symmetric_grid(VOLTAGE_SPAN_V, VOLTAGE_STEP_V), args.words, noise_v)
         phase_edges = error_free(phase["phases_ui"], phase["errors"])
         voltage_edges = error_free(voltage["offsets_v"], voltage["errors"])
         corner = blocks_module.load(params).corner
         title = (f"Model estimate, {corner} corner, codes of {args.run or run_label(args.training)} "
                  f"(pi {codes['pi']}) held fixed\n"
-                 f"PRBS7, {phase['bits']} bits a step, {phase['noise_v'] * 1e3:.1f} mV rms slicer noise, "
+                 f"PRBS7, {phase['bits']} bits a step, {phase['noise_v']['data'] * 1e3:.2f} mV rms data and "
+                 f"{phase['noise_v']['edge'] * 1e3:.2f} mV rms edge slicer noise, "
                  f"{phase['jitter_s'] * 1e12:.2f} ps rms clock jitter")
         plot(args.out, phase, voltage, phase_edges, voltage_edges, title)
     except (OSError, ValueError, KeyError, TypeError) as error:
@@ -230,7 +231,8 @@ def main(argv=None):
         return 1
 
     width = phase_edges[1] - phase_edges[0]
-    for name, value in (("bits_per_step", phase["bits"]), ("noise_mv", phase["noise_v"] * 1e3),
+    for name, value in (("bits_per_step", phase["bits"]), ("noise_data_mv", phase["noise_v"]["data"] * 1e3),
+                        ("noise_edge_mv", phase["noise_v"]["edge"] * 1e3),
                         ("jitter_ps", phase["jitter_s"] * 1e12), ("pi_code", codes["pi"]),
                         ("locked_from_optimum_ui", phase["locked_from_optimum_ui"]),
                         ("error_free_early_ui", phase_edges[0]), ("error_free_late_ui", phase_edges[1]),

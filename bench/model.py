@@ -124,7 +124,8 @@ def recovered_jitter(blocks_path, folder, simulator, build=None):
 def channel_18db(corner, folder, params, simulator, build=None):
     """Bit errors of one lane trained on the model with the 18 dB channel's pulse and the corner's other blocks.
 
-    Only the pulse deck sees the channel, so it alone runs again."""
+    Only the pulse deck runs again. The noise deck sees the channel too, but its figures moved by less
+    than 0.1% at typical on the 18 dB channel."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     cells = spice.netlist() + "\n" + CHANNEL_18DB.read_text()
@@ -198,7 +199,9 @@ def main():
     print(f"optimum_eye_mv = {choice['eye_v'] * 1e3:.2f}")
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
-    print(f"noise_mv_rms = {result['noise_v'] * 1e3:.3g}")
+    print(blocks.NOISE_NOTE, file=sys.stderr)
+    print(f"noise_data_mv_rms = {result['noise_v']['data'] * 1e3:.3g}")
+    print(f"noise_edge_mv_rms = {result['noise_v']['edge'] * 1e3:.3g}")
     print(f"jitter_ps_rms = {result['jitter_s'] * 1e12:.3g}")
     print(f"model_bits_per_second = {result['bits'] / max(cpu, 1e-9):.4g}")
     print(f"cpu_s_lock = {cpu:.4g}")
@@ -245,7 +248,8 @@ def main():
     if lane["lock_time_us"] is not None:
         print(f"lock_time_18db_us = {lane['lock_time_us']:.4g}")
     print(f"lost_lock_words_18db = {lane['lost_lock_words']}")
-    print(f"noise_18db_mv_rms = {lane['noise_v'] * 1e3:.3g}")
+    print(f"noise_data_18db_mv_rms = {lane['noise_v']['data'] * 1e3:.3g}")
+    print(f"noise_edge_18db_mv_rms = {lane['noise_v']['edge'] * 1e3:.3g}")
     print(f"jitter_18db_ps_rms = {lane['jitter_s'] * 1e12:.3g}")
     print(f"pulse_peak_18db_mv = {lane['pulse_peak_v'] * 1e3:.4g}")
     print(f"sampling_instant_18db_ps = {lane['sampling_instant_s'] * 1e12:.5g}")

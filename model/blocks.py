@@ -15,7 +15,7 @@ REQUIRED = ("corner", "vdd", "ui_s", "transmitter_start_s", "clock_origin_s", "p
 
 
 class Blocks:
-    """The pulse responses, code steps, offsets and interpolator law of one corner."""
+    """The pulse responses, code steps, offsets, interpolator law and summer noise of one corner."""
 
     def __init__(self, params):
         if not isinstance(params, dict):
@@ -61,6 +61,12 @@ class Blocks:
             if np.any(values < 0) or np.any(values >= self.period):
                 raise ValueError(f"law_s.{name} must lie in 0 to one clock period")
         self.spacing = np.mod(self.law_edge - self.law_data, self.period)
+
+        # rms noise at the data and edge summer outputs from .noise, None in a set without it
+        self.noise = None
+        if "noise_v" in params:
+            noise = _table("noise_v", params["noise_v"], ("data", "edge"))
+            self.noise = {name: _positive(f"noise_v.{name}", noise[name]) for name in ("data", "edge")}
 
         self.slicer = dict(params.get("slicer") or {})
         self.mismatch_seed = params.get("mismatch_seed")

@@ -16,7 +16,6 @@ THRESHOLDS = ("tspe", "tsme", "tee", "tspo", "tsmo", "teo", "txpe", "txme", "txp
 CODE_KEYS = ("pi", "cal") + TAPS + THRESHOLDS
 TAP_LIMIT = 31
 THRESHOLD_LIMIT = 127
-NOISE_V = 1.0e-3
 PATHS = ("de", "do", "xe", "xo", "ee", "eo")
 SLOTS = np.arange(WORD_BITS)
 MIDDLE = (WORD_BITS - 1) / 2
@@ -85,9 +84,10 @@ def measured_jitter(params):
 class Receiver:
     """Lanes of the receiver driven by one PRBS pattern, each with its own ppm offset and start code.
 
-    noise_v is the rms input-referred noise added at every slicer decision, an assumption until a bench
-    measures it, and jitter_s the rms jitter of every sampling clock edge, by default the clock-path
-    bench's figure in the block parameters. path_offsets_v
+    noise_v is the rms noise added at every slicer decision, by default the noise deck's figures in the
+    block parameters (the data summer's at the data and error slicers, the edge summer's at the edge
+    slicers), or one number for all of them, or a mapping of data and edge. jitter_s is the rms jitter
+    of every sampling clock edge, by default the clock-path bench's figure. path_offsets_v
     adds volts to what a slicer sees while the summer's main pair is on (calibration can't see it),
     slicer_offsets_v adds volts to a slicer's own offset (calibration sees it). Both take slicer names
     (spe ... xmo) or summer names (sde ... sxo, meaning its every slicer), each a scalar or one value
@@ -95,7 +95,7 @@ class Receiver:
     sends a lane's bits that much later, which stands for a channel of another length (a lane whose
     logic starts at code 0 then starts delay_s / 200 ps x 64 codes from its data)."""
 
-    def __init__(self, params, lanes=1, ppm=0.0, start_code=0, seed="model lane noise", noise_v=NOISE_V,
+    def __init__(self, params, lanes=1, ppm=0.0, start_code=0, seed="model lane noise", noise_v=None,
                  jitter_s=None, pattern=None, path_offsets_v=None, slicer_offsets_v=None, optimum_s=None,
                  delay_s=0.0):
         if jitter_s is None:
@@ -105,10 +105,21 @@ class Receiver:
         if int(lanes) != lanes or lanes < 1:
             raise ValueError("lanes must be a positive whole number")
         self.lanes = int(lanes)
-        self.noise_v = float(noise_v)
+        if noise_v is None:
+            if blocks.noise is None:
+                raise ValueError("the block parameters have no noise_v, measured by the noise deck of bench/blocks.py")
+            noise_v = blocks.noise
+        if not isinstance(noise_v, dict):
+            noise_v = {"data": noise_v, "edge": noise_v}
+        try:
+            self.noise_v = {name: float(noise_v[name]) for name in ("data", "edge")}
+        except (KeyError, TypeError, ValueError) as error:
+            raise ValueError(f"noise_v must be a number or hold data and edge: {error!r}") from error
         self.jitter_s = float(jitter_s)
-        if self.noise_v < 0 or self.jitter_s < 0:
+        if not all(np.isfinite(value) and value >= 0 for value in self.noise_v.values()) or self.jitter_s < 0:
             raise ValueError("noise and jitter must not be negative")
+        # the draws are data, error and edge, so the data summer's figure scales the first two
+        self.noise_scale = np.array([self.noise_v["data"], self.noise_v["data"], self.noise_v["edge"]])[:, None, None]
         self.seed = str(seed)
         self.generator = seeded_generator(self.seed)
 
@@ -241,7 +252,7 @@ class Receiver:
         clock = first_clock[:, None] + SLOTS * blocks.ui
         random = self.generator.standard_normal((5, lanes, WORD_BITS))
         jitter = random[:2] * self.jitter_s
-        noise = random[2:] * self.noise_v
+        noise = random[2:] * self.noise_scale
         self.data_instants = clock + jitter[0]
         self.edge_instants = self.data_instants + (spacing[:, None] + jitter[1] - jitter[0])
 
@@ -305,7 +316,7 @@ class Receiver:
         return streams[:, DEMUX_ORDER].astype(np.uint8)
 
     def assumptions(self):
-        return {"noise_v": self.noise_v, "jitter_s": self.jitter_s, "seed": self.seed}
+        return {"noise_v": dict(self.noise_v), "jitter_s": self.jitter_s, "seed": self.seed}
 
 
 def demux_word(data, edge, error):

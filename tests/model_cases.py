@@ -40,6 +40,7 @@ def params(data=None, edge=None, law_data=None, law_edge=None, first=FIRST):
         "summer_offsets_v": {"sde": 0.0, "sdo": 0.0, "sxe": 0.0, "sxo": 0.0},
         "law_s": {"data": list(law_data), "edge": list(law_edge)},
         "slicer": {}, "mismatch_seed": "first lane mismatch", "jitter_s": 0.3e-12,
+        "noise_v": {"data": 1e-3, "edge": 1e-3},
     }
 
 
