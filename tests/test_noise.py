@@ -9,8 +9,7 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from bench import blocks  # noqa: E402
-from model import spice  # noqa: E402
+from bench import blocks, spice  # noqa: E402
 from model.receiver import Receiver, seeded_generator, word_streams  # noqa: E402
 from tests import model_cases  # noqa: E402
 
