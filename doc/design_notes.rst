@@ -444,8 +444,11 @@ One reference setting for every corner
    g0 = 3                       0.072   0.087   0.091
    ===========================  ======  ======  ======
 
-   The reset value of TRIM is now 2, so the worst case is 0.086 UI and the least margin 0.014 UI.
-   A choice made by the logic itself on chip would widen it; that is not built.
+   The reset value of TRIM is now 2. With the summer noise measured by .noise (2.3 mV rms at
+   typical, 2.5 at slow and 1.9 at fast, where 1 mV had been assumed) and the pulse fitted over 32 UI,
+   block parameters measured again at each corner put the 128 lock runs at 0.079, 0.091 and
+   0.095 UI, so the least margin is 0.005 UI, at fast. A choice made by the logic itself on chip
+   would widen it; that is not built.
 
 Late crossings after the long runs of PRBS31
    ``make patterns`` on commit be8b4e6 ran the transistor lane at typical, slow and fast on the

@@ -30,7 +30,7 @@ module rx_regs (
       prbs_clear   <= 1'b0;
       pk           <= 2'b10;
       // reference class (-1, +1) and g0 = 2 hold the locked phase within 0.1 UI at typical, slow and
-      // fast on the model (0.080, 0.085 and 0.086 UI), the lowest worst case of the settings tried
+      // fast on the model (0.079, 0.091 and 0.095 UI), the lowest worst case of the settings tried
       r1_negative  <= 1'b1;
       r2_negative  <= 1'b0;
       g0           <= 8'sd2;
