@@ -157,7 +157,7 @@ outputs, with every block of the data path and the clock path as transistors and
 seed (delvtrand of 10 mV sigma on one device of every input pair). Its codes, the interpolator code
 among them, are the ones that the logic trained on the model at the same corner (Icarus, 0 ppm), with
 the model's parameters from the same corner's block benches in the same command. These are schematic
-figures from the clean-clone run of ``.ci/run`` on commit fd79b29 (bench lane, in ``signoff run``),
+figures from the clean-clone run of ``.ci/run`` on commit dab6507 (bench lane, in ``signoff run``),
 each over 144 compared bits, the alignment bits included. The model's figures are taken on the same
 codes and bits.
 
@@ -165,29 +165,31 @@ codes and bits.
 Figure                                 limit        typical   slow      fast      slow, 2x wire
 =====================================  ===========  ========  ========  ========  =============
 PRBS7 bit errors (data, edge, error)   0            0         0         0         0
-Data eye height (mV)                   at least 50  170.3     196.7     142.1     196.4
-Model data eye height (mV)                          170.9     195.8     138.7     195.9
-Crossing spread (UI)                   at most 0.2  0.132     0.129     0.149     0.118
-Model crossing spread (UI)                          0.101     0.107     0.129     0.090
-Crossing agreement (%)                 at most 20   23.1      17.1      13.9      23.4
+Data eye height (mV)                   at least 50  177.2     196.7     148.1     196.4
+Model data eye height (mV)                          179.4     195.8     148.5     195.9
+Crossing spread (UI)                   at most 0.2  0.134     0.148     0.139     0.123
+Model crossing spread (UI)                          0.106     0.121     0.133     0.099
+Eye agreement (%)                      at most 20   1.2       0.5       0.3       0.3
+Crossing agreement (%)                 at most 20   20.9      18.2      4.2       19.7
 Energy (pJ/bit)                        at most 3.0  0.71      0.53      0.95      0.53
 Codes at full scale                    0            0         0         0         0
-Trained interpolator code                           59        53        0         52
-Error bits compared with the model                  78        78        83        78
-CPU time of the transient (s a UI)                  4.97      4.43      9.97      4.38
+Trained interpolator code                           58        53        63        52
+Error bits compared with the model                  78        79        85        77
+CPU time of the transient (s a UI)                  6.04      5.73      11.5      5.82
 =====================================  ===========  ========  ========  ========  =============
 
 Every data bit, every edge bit between two equal data bits and every compared error bit matched at
 every corner, with doubled wire loads too. Error bits are compared only where the model's level sits
 more than 30 mV from the trained error threshold, because the error slicer is trained onto one of the
 levels. The model's crossing spread is lower than the transistors' at every case, and at typical
-(0.101 against 0.132 UI) the crossing agreement is 23.1%, outside the specification's 20%. The row
-stands in ``signoff/pending``, and ``doc/design_notes.rst`` gives what was compared. With doubled
-wire loads it is 23.4%, where no row holds it. The lane trains on the reset edge reference at every
-corner; on the model's own corner choices, in the clean-clone run of 2a73fa9, the agreement was
-14.8% at typical and 22.9% at slow. The lane's transient costs more than the 2 CPU
+(0.106 against 0.134 UI) the crossing agreement is 20.9%, outside the specification's 20%. The row
+stands in ``signoff/pending``, and ``doc/design_notes.rst`` gives what was compared. The project's
+own rows hold both agreements to 10% at every case, doubled wire loads included: the eye agreement
+meets it everywhere, and the crossing agreement misses it at typical, slow and with doubled wire
+loads (on ``signoff/pending``). The lane trains on the reset edge reference at every corner. The lane's transient costs more than the 2 CPU
 seconds a UI aimed at (``doc/notes/lanecost.rst``); in this run it shared the machine with the flow's
-eight router threads, which roughly doubled its CPU time against an uncontended run. The lane transient runs with trapezoidal
+eight router threads and with other block decks, which roughly doubled its CPU time against an
+uncontended run. The lane transient runs with trapezoidal
 integration and a 4 ps step limit at typical and slow, and with gear integration and a 2 ps step
 limit at fast, where the 4 ps step stalled on the slicers' regeneration; the block decks run at 4 ps
 (the interpolator deck 3 ps). No deck stalled in that run.
@@ -204,9 +206,10 @@ folded on the data clock.
 The margin scan holds the typical lane's trained codes fixed and moves the data clock over +-0.5 UI
 and the data thresholds over +-150 mV on the model, counting errors over 131,072 bits a step with
 1.0 mV rms of noise and 0.50 ps rms of clock jitter. It is an estimate from the model. On the codes
-of the typical lane in the same clean-clone run it is error-free over 0.85 UI of phase and
+of the typical lane in the clean-clone run of fd79b29 it is error-free over 0.85 UI of phase and
 163 mV of threshold. It was drawn by ``python3 bench/margin_plot.py`` from that run's
-``training.json`` and ``blocks.json``.
+``training.json`` and ``blocks.json``, before the model took its noise from the summers' noise
+analysis, and was not drawn again on the run of dab6507.
 
 .. image:: pi_law_typical.png
    :alt: interpolator phase and INL against code for the data and edge slices
@@ -222,19 +225,21 @@ The logic (``rtl/``, top ``rx_digital``) trains the lane from reset with no regi
 offset calibration with the summers' main pairs off, the tap-to-threshold scale, CDR acquisition,
 data LMS of the three error levels with h2 and h3, and the constrained edge LMS, then the locked flag.
 Its ports, word order, steps and registers are in ``doc/interfaces.rst``. The edge reference pattern
-and g0 are the reset values of REFERENCE and TRIM, (-1, +1) with g0 = 0, at every corner: a chip does
+and g0 are the reset values of REFERENCE and TRIM, (-1, +1) with g0 = 2, at every corner: a chip does
 not know its corner, so the lock runs, the lane's training and the logic bench write neither. That
-setting was chosen from 128 lock runs at each corner with five single settings (``doc/design_notes.rst``,
+setting was chosen from 128 lock runs at each corner with single settings (``doc/design_notes.rst``,
 "One reference setting for every corner"). The class and g0 that the model's sweep of the eye-height
-optimum would choose at each corner differ ((-1, -1) with g0 = -3 at typical, (-1, -1) with g0 = +2 at
-slow, (-1, +1) with g0 = 0 at fast), and the model bench prints them beside the reset setting.
+optimum would choose at each corner differ ((-1, -1) with g0 = 1 at typical, 5 at slow and -2 at
+fast), and the model bench prints them beside the reset setting. The optimum has one definition
+everywhere, with h2, h3 and the tap-1 thresholds unrounded, at the centre of the phases whose eye is
+within 2% of the best.
 
 ==========================================  ===========  ========  ========  ========
 Figure (model)                              limit        typical   slow      fast
 ==========================================  ===========  ========  ========  ========
 Lock time, worst of 128 runs (us)           at most 30   24.83     24.83     24.83
-Locked phase from the optimum, worst (UI)   at most 0.1  0.076     0.093     0.086
-Eye height at the optimum (mV)                           187.2     204.8     152.4
+Locked phase from the optimum, worst (UI)   at most 0.1  0.079     0.091     0.095
+Eye height at the optimum (mV)                           184.7     202.9     151.2
 Lanes that lost lock after locking                       0         0         0
 ==========================================  ===========  ========  ========  ========
 
@@ -242,11 +247,12 @@ Each lock run starts the logic at code 0 with the bits arriving from 0 to 63 cod
 at +300 and -300 ppm, and runs to the locked flag and 1024 words more. The locked phase is the worst
 distance of any word after lock from the optimum, so the code's dither, the drift at 300 ppm and the
 interpolator's INL are all in it. These figures come from the model bench in the clean-clone run
-of ``.ci/run`` on commit fd79b29, which measures its own block parameters at each corner. The model
+of ``.ci/run`` on commit dab6507, which measures its own block parameters at each corner. The model
 takes the rms jitter of every sampling edge from the clock-path bench of its corner (0.50, 0.70 and
-0.40 ps) and assumes 1.0 mV rms of noise at every slicer input until a bench measures it. Once the
-logic is built, the lock runs go at 0.12 to 0.13 million lane bits a CPU second with the logic in
-Verilator (``model_bits_per_second`` of that run, on a loaded machine).
+0.40 ps) and the rms noise at its data and edge slicers from a noise analysis of the summer outputs
+(2.26 and 2.23 mV at typical, 2.47 and 2.44 at slow, 1.94 and 1.92 at fast), which leaves out the
+slicers' own noise. Once the logic is built, the lock runs go at 0.12 to 0.13 million lane bits a CPU
+second with the logic in Verilator (``model_bits_per_second`` of that run, on a loaded machine).
 
 The logic bench runs 40 cases in Icarus around the model at the typical block parameters
 (``tests/cases/blocks_typical.json``): lock at +300 and -300 ppm, one cell bit and one code a step,
@@ -255,7 +261,7 @@ thresholds read from the registers, the late fraction of every transition class,
 levels against the pulse, ``data[15:0]`` against the model's decisions, the PRBS checker, path
 offsets of 45 mV that calibration can't see, a slicer offset of 300 mV that calibration can't reach,
 edge ISI beyond the taps' reach, and register writes. In the same clean-clone run none failed apart from the
-two listed misses in ``tb/misses``: the code dither at 300 ppm is 3.06 and 2.93 codes peak to peak in
+two listed misses in ``tb/misses``: the code dither at 300 ppm is 3.19 and 3.04 codes peak to peak in
 256-word windows against the 2 planned. The reset test finds no unknown output after reset.
 
 .. image:: training_typical.png
@@ -311,11 +317,11 @@ nothing.
 ==========================================  ===========  ==========  ==========  ==========
 Figure (model)                              limit        typical     slow        fast
 ==========================================  ===========  ==========  ==========  ==========
-Sampling jitter, edge taps adapted (ps pp)               7.14        10.64       6.59
-Sampling jitter, edge taps at zero (ps pp)               7.29        8.72        5.72
-Jitter reduction (%)                        at least 20  2.0         -22.0       -15.2
+Sampling jitter, edge taps adapted (ps pp)               9.74        8.84        6.64
+Sampling jitter, edge taps at zero (ps pp)               7.29        10.87       7.00
+Jitter reduction (%)                        at least 20  -33.7       18.7        5.1
 Bit errors over the 18 dB channel           0            0           0           0
-Eye height at the optimum, 18 dB (mV)                    125.1       139.6       99.8
+Eye height at the optimum, 18 dB (mV)                    125.1       139.5       99.0
 ==========================================  ===========  ==========  ==========  ==========
 
 The jitter runs observe one lane for 4096 words (65,536 bits) after lock, trained once normally and
@@ -324,6 +330,6 @@ The edge taps do not lower the sampling clock's jitter on the model: after lock 
 between two neighbouring interpolator codes, and the difference comes from where each locks on the
 interpolator law, not from the edge ISI. The published design's own reduction, from 31.1 to 28.9 ps
 peak to peak, is 7.1%. The 18 dB figures are estimates over 100,000 bits of one lane trained on the
-model with the 18 dB channel's pulse, with 1.0 mV rms of noise and the corner's measured clock jitter.
+model with the 18 dB channel's pulse, with the corner's measured summer noise and clock jitter.
 They prove no error rate below about one in 10^5.
 

@@ -9,8 +9,8 @@ settle what the waveforms suggested, and findings 17 to 20 from a reading of the
 short crossing and headroom runs. Findings 21 to 31 come from a reading of the trained lane (every
 netlist, the logic, the model, the benches and the typical waveforms of the clean-clone sign-off), with
 short benches at one corner and the lane and model run on cases the project had not run before. The
-last column names the test or run that covers each finding. Findings 24 and 26 are open, and the
-rows that stand for them are in ``signoff/pending``.
+last column names the test or run that covers each finding. Finding 24 is partly built, and the
+rows that stand for it are in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -234,12 +234,17 @@ rows that stand for them are in ``signoff/pending``.
        later than the model's, and crossing agreement is 22 to 26% (4.8% on PRBS7 with the same
        codes). The pulse is fitted and applied over 12 UI, and the model has no aperture, one
        threshold LSB a corner, one tap LSB a summer kind and assumed noise and jitter.
-     - Open. A pulse as long as the channel's tail, the slicer's aperture, each slicer's threshold
-       against code, the tap law, noise from .noise and jitter from the clock-path bench.
+     - Partly built. The pulse is fitted over 32 UI and kept until the tail of both summers stays
+       below 1 mV, the model's noise comes from a noise analysis of the summer outputs, and its clock
+       jitter from the clock-path bench. The slicer's aperture and each slicer's threshold and tap
+       against code are not taken yet.
      - Pending (model:* rows). ``make patterns`` runs the transistor lane on a PRBS31 segment with
        runs of up to 28 bits at typical, slow and fast (doc/patterns.rst): no bit error, but crossing
-       spread 0.200 to 0.239 UI and crossing agreement 31 to 35 % (patterns:* on signoff/pending). On
-       PRBS7 the crossing agreement is 22.9 % at slow (rx:spec:crossing_agreement, pending).
+       spread 0.200 to 0.239 UI and crossing agreement 31 to 35 % (patterns:* on signoff/pending),
+       recorded before the measured noise and the longer pulse. On PRBS7 the project's rows hold
+       both agreements to 10% at every lane case: in the clean-clone run of dab6507 the crossing
+       agreement was 20.9, 18.2 and 4.2 % at typical, slow and fast and 19.7 % with doubled wire
+       loads (rx:spec:crossing_agreement and rx:spec:crossing_agreement_10pct, pending).
    * - 25
      - major
      - The lock rows and the lane's training wrote the reference class and g0 chosen on that

@@ -23,15 +23,17 @@ are plain ngspice decks driven by Python, and the measurements are Python.
 |---|---|---|---|---|---|---|
 | PRBS7 bit errors, data, edge and error bits | 0 | 0 | 0 | 0 | 0 | schematic, lane |
 | Bits compared | at least 127 | 144 | 144 | 144 | 144 | schematic, lane |
-| Data eye height at the slicer input | at least 50 mV | 170 mV | 197 mV | 142 mV | 196 mV | schematic, lane |
-| Crossing spread at the edge summers | at most 0.2 UI | 0.132 UI | 0.129 UI | 0.149 UI | 0.118 UI | schematic, lane |
+| Data eye height at the slicer input | at least 50 mV | 177 mV | 197 mV | 148 mV | 196 mV | schematic, lane |
+| Crossing spread at the edge summers | at most 0.2 UI | 0.134 UI | 0.148 UI | 0.139 UI | 0.123 UI | schematic, lane |
 | Energy of the lane blocks | at most 3.0 pJ/bit | 0.71 pJ/bit | 0.53 pJ/bit | 0.95 pJ/bit | 0.53 pJ/bit | schematic, lane |
 | Codes at full scale | 0 | 0 | 0 | 0 | 0 | schematic, lane |
-| Eye height, model against transistors | at most 20% | 0.4% | 0.5% | 2.4% | 0.3% | model and schematic, lane |
-| Crossing spread, model against transistors | at most 20% | **23.1%, missed** | 17.1% | 13.9% | 23.4% (no row) | model and schematic, lane |
+| Eye height, model against transistors | at most 20% | 1.2% | 0.5% | 0.3% | 0.3% | model and schematic, lane |
+| Eye height, model against transistors (project) | at most 10% | 1.2% | 0.5% | 0.3% | 0.3% | model and schematic, lane |
+| Crossing spread, model against transistors | at most 20% | **20.9%, missed** | 18.2% | 4.2% | 19.7% (no row) | model and schematic, lane |
+| Crossing spread, model against transistors (project) | at most 10% | **20.9%, missed** | **18.2%, missed** | 4.2% | **19.7%, missed** | model and schematic, lane |
 | Lock time from any start code at +-300 ppm | at most 30 us | 24.83 us | 24.83 us | 24.83 us | | model, 128 lock runs |
-| Locked phase from the eye-height optimum | at most 0.1 UI | 0.076 UI | 0.093 UI | 0.086 UI | | model, 128 lock runs |
-| Recovered-clock jitter reduction by the edge taps (stretch) | at least 20% | **2.0%, missed** | **-22.0%, missed** | **-15.2%, missed** | | model, 65,536 bits a run |
+| Locked phase from the eye-height optimum | at most 0.1 UI | 0.079 UI | 0.091 UI | 0.095 UI | | model, 128 lock runs |
+| Recovered-clock jitter reduction by the edge taps (stretch) | at least 20% | **-33.7%, missed** | **18.7%, missed** | **5.1%, missed** | | model, 65,536 bits a run |
 | Bit errors over the 18 dB channel (stretch) | 0 | 0 of 100,000 | 0 of 100,000 | 0 of 100,000 | | model estimate |
 | Logic bench cases failed | 0 | 0 of 40 (2 listed misses) | | | | Icarus, around the model |
 | Logic outputs unknown after reset | 0 | 0 | | | | Icarus |
@@ -48,35 +50,39 @@ are plain ngspice decks driven by Python, and the measurements are Python.
 | Setup and hold at the logic's capture edge (falling ck4) | at least 100 ps | | 335.9 / 461.0 ps | 366.1 / 430.8 ps | 326.4 / 470.9 ps | schematic, crossing |
 
 Every figure in the table comes from one clean-clone run of `.ci/run` (which runs `make test`, and in
-it `signoff run signoff/rx.toml`) on commit fd79b29, which ended SIGNOFF OPEN. The lane figures are one
+it `signoff run signoff/rx.toml`) on commit dab6507, which ended SIGNOFF_VERDICT. The lane figures are one
 transistor run a corner of PRBS7 through the 14 dB channel over 144 compared bits, on the codes and
 interpolator code that the logic trained on the model at the same corner (Icarus, 0 ppm, no register
 write), with the model's parameters from the same corner's block benches in the same command. The lane
 also compares its error bits with the model's decisions away from the error threshold, and counts a
-mismatch as a bit error (none in 78 to 83 compared bits at every case). The agreement rows compare the
-model's eye and crossings with the transistors' on the same codes and bits. The crossing agreement at
-typical misses the specification's 20% (transistors 0.132 UI, model 0.101 UI), the sampling clocks'
-random jitter misses the 0.3 ps aimed at, and both stand in `signoff/pending` with their diagnosis
-(`doc/design_notes.rst`, `doc/notes/clkjitter.rst`), so `signoff run` can at best end SIGNOFF OPEN, not
-PASS. The logic trains on the reset edge reference (-1, +1) with g0 = 0 at every corner, since a chip
-does not know its corner (`doc/design_notes.rst`, "One reference setting for every corner"); on the
-model's own corner choices the previous clean-clone run (2a73fa9) had crossing agreement 14.8, 22.9 and
-13.9% and locked phase 0.062, 0.063 and 0.086 UI. The lock rows and the stretch rows come from the model
-bench of the same run (`bench/model.py`, 64 start codes at +300 and -300 ppm, 128 lock runs a corner,
-the logic in Verilator, then two lanes for the jitter and one lane on the 18 dB channel). The model
-takes the clock jitter of its corner from the clock-path bench (0.50, 0.70 and 0.40 ps rms) and assumes
-1.0 mV rms of noise at every slicer input, and a rate from it is an estimate. The stretch rows gate
-nothing: the edge taps do not lower the recovered clock's jitter on the model by the 20% aimed at
-(`doc/notes/stretch.rst`). The logic bench (`bench/logic.py`) runs its cases in Icarus at the typical
-block parameters in `tests/cases/blocks_typical.json`, and its two listed misses are the code dither at
-+-300 ppm, 3.06 and 2.93 codes peak to peak against the 2 planned (`tb/misses`). The flow rows come from
-the flow bench of the same run (`flow/flow.py`, the stock OpenROAD flow scripts on the asap7 platform,
-with the slow and fast cell views in one run), read from the flow's own reports after detailed routing;
-its routed logic has 20,239 cells on 2,236 um^2. On the PRBS31 segment of `make patterns`, whose runs
-reach 28 bits, the lane passes every bit at typical, slow and fast, but its crossing spread reaches
-0.207, 0.200 and 0.239 UI against 0.2 (`doc/patterns.rst`, on `signoff/pending`).
-Energy counts every lane block, the divider and demultiplexers included. The crossing agreement with
-doubled wire loads is printed, and no row holds it.
+mismatch as a bit error (none in 77 to 85 compared bits at every case). The agreement rows compare the
+model's eye and crossings with the transistors' on the same codes and bits, against the
+specification's 20% and the project's own 10%. The crossing agreement misses 20% at typical
+(transistors 0.134 UI, model 0.106 UI) and 10% at typical, slow and with doubled wire loads, the sampling
+clocks' random jitter misses the 0.3 ps aimed at, and all of them stand in `signoff/pending` with their
+diagnosis (`doc/design_notes.rst`, `doc/notes/clkjitter.rst`), so `signoff run` can at best end
+SIGNOFF OPEN, not PASS. The logic trains on the reset edge reference (-1, +1) with g0 = 2 at every
+corner, since a chip does not know its corner (`doc/design_notes.rst`, "One reference setting for every
+corner"). The eye-height optimum that the locked phase is measured from has one definition everywhere:
+with unrounded taps, the centre of the phases whose eye is within 2% of the best. The lock rows and the
+stretch rows come from the model bench of the same run (`bench/model.py`, 64 start codes at +300 and
+-300 ppm, 128 lock runs a corner, the logic in Verilator, then two lanes for the jitter and one lane on
+the 18 dB channel). The model takes the clock jitter of its corner from the clock-path bench (0.50,
+0.70 and 0.40 ps rms) and the noise at its slicers from a noise analysis of the data and edge summer
+outputs (2.26, 2.47 and 1.94 mV rms at the data summers; the slicers' own noise is not in it), and a
+rate from it is an estimate. The stretch rows gate nothing: the edge taps do not lower the recovered
+clock's jitter on the model by the 20% aimed at (`doc/notes/stretch.rst`). The logic bench
+(`bench/logic.py`) runs its cases in Icarus at the typical block parameters in
+`tests/cases/blocks_typical.json`, and its two listed misses are the code dither at +-300 ppm, 3.19 and
+3.04 codes peak to peak against the 2 planned (`tb/misses`). The flow rows come from the flow bench of
+the same run (`flow/flow.py`, the stock OpenROAD flow scripts on the asap7 platform, with the slow and
+fast cell views in one run), read from the flow's own reports after detailed routing; its routed logic
+has FLOW_CELLS cells on FLOW_AREA um^2. On the PRBS31 segment of `make patterns` (recorded on commit
+be8b4e6, before the measured noise and the new optimum), whose runs reach 28 bits, the lane passes
+every bit at typical, slow and fast, but its crossing spread reaches 0.207, 0.200 and 0.239 UI against
+0.2 (`doc/patterns.rst`, on `signoff/pending`).
+Energy counts every lane block, the divider and demultiplexers included. With doubled wire loads the
+specification's crossing agreement is printed and held by no row; the project's 10% row holds it.
 
 The project's own rows hold the front end's headroom, the interpolator and the tap-1 loop at the
 crossed cases that the specification's ranges allow (slow at -40 C, fast at 125 C and 0.665 V, and
