@@ -5,6 +5,8 @@ from pathlib import Path
 
 import numpy as np
 
+from model import inputs
+
 CODES = 64
 SLICERS = ("spe", "sme", "ee", "spo", "smo", "eo", "xpe", "xme", "xpo", "xmo")
 SUMMERS = ("sde", "sdo", "sxe", "sxo")
@@ -98,13 +100,7 @@ def load(source):
 def _number(name, value):
     if isinstance(value, bool):
         raise ValueError(f"{name} is not a number")
-    try:
-        number = float(value)
-    except (TypeError, ValueError) as error:
-        raise ValueError(f"{name} is not a number") from error
-    if not np.isfinite(number):
-        raise ValueError(f"{name} is nan or inf")
-    return number
+    return inputs.scalar(name, value)
 
 
 def _positive(name, value):
