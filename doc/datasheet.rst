@@ -205,11 +205,10 @@ folded on the data clock.
 
 The margin scan holds the typical lane's trained codes fixed and moves the data clock over +-0.5 UI
 and the data thresholds over +-150 mV on the model, counting errors over 131,072 bits a step with
-1.0 mV rms of noise and 0.50 ps rms of clock jitter. It is an estimate from the model. On the codes
-of the typical lane in the clean-clone run of fd79b29 it is error-free over 0.85 UI of phase and
-163 mV of threshold. It was drawn by ``python3 bench/margin_plot.py`` from that run's
-``training.json`` and ``blocks.json``, before the model took its noise from the summers' noise
-analysis, and was not drawn again on the run of dab6507.
+the measured summer noise (2.26 mV rms at the data slicers) and 0.50 ps rms of clock jitter. It is an
+estimate from the model. On the codes of the typical lane in the clean-clone run of dab6507 it is
+error-free over 0.85 UI of phase and 159 mV of threshold. It was drawn by
+``python3 bench/margin_plot.py`` from that run's ``training.json`` and ``blocks.json``.
 
 .. image:: pi_law_typical.png
    :alt: interpolator phase and INL against code for the data and edge slices
