@@ -276,15 +276,15 @@ The logic is placed and routed by the machine's stock OpenROAD flow scripts on t
 (``flow/``, ``doc/notes/flow.rst``), synthesised on the slow Liberty and repaired and timed at the
 slow and fast corners of the kit's cells together, with 0.95 and 1.05 derates on cells and nets. The
 cells are the super-low-threshold set. The figures below come from the flow bench of the clean-clone
-run of ``.ci/run`` on commit fd79b29, read from the flow's own reports after detailed routing and
+run of ``.ci/run`` on commit dab6507, read from the flow's own reports after detailed routing and
 extraction.
 
 =====================================  ===========  ========  ========
 Figure                                 limit        slow      fast
 =====================================  ===========  ========  ========
-Worst setup slack (ps)                 at least 0   55.9      294.3
-Worst hold slack (ps)                  at least 0   35.8      16.7
-Power at 625 MHz words (mW)                         56.5      73.3
+Worst setup slack (ps)                 at least 0   63.8      295.0
+Worst hold slack (ps)                  at least 0   39.4      18.3
+Power at 625 MHz words (mW)                         56.6      73.3
 =====================================  ===========  ========  ========
 
 =====================================  =====================================
@@ -292,7 +292,7 @@ Figure                                 routed logic
 =====================================  =====================================
 Routing violations                     0 (limit 0)
 Standard cells                         20,239
-Cell area                              2,236 um^2, 49% of the core
+Cell area                              2,237 um^2, 49% of the core
 =====================================  =====================================
 
 The power is the flow's vectorless estimate, with the tool's default activity on every input and

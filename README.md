@@ -37,8 +37,8 @@ are plain ngspice decks driven by Python, and the measurements are Python.
 | Bit errors over the 18 dB channel (stretch) | 0 | 0 of 100,000 | 0 of 100,000 | 0 of 100,000 | | model estimate |
 | Logic bench cases failed | 0 | 0 of 40 (2 listed misses) | | | | Icarus, around the model |
 | Logic outputs unknown after reset | 0 | 0 | | | | Icarus |
-| Worst setup slack of the routed logic, 5% derate | at least 0 ns | | 0.056 ns | 0.294 ns | | OpenROAD flow, routed |
-| Worst hold slack of the routed logic, 5% derate | at least 0 ns | | 0.036 ns | 0.017 ns | | OpenROAD flow, routed |
+| Worst setup slack of the routed logic, 5% derate | at least 0 ns | | 0.064 ns | 0.295 ns | | OpenROAD flow, routed |
+| Worst hold slack of the routed logic, 5% derate | at least 0 ns | | 0.039 ns | 0.018 ns | | OpenROAD flow, routed |
 | Routing violations of the logic | 0 | 0 | | | | OpenROAD flow, routed |
 | Return loss, 100 MHz to 5 GHz | at least 12 dB | 15.8 dB | 14.0 dB | 16.1 dB | | schematic, term |
 | Headroom, worse of -40 and 125 C | at least 0 mV | 35.2 mV | 13.8 mV | 47.8 mV | | schematic, headroom |
@@ -77,7 +77,7 @@ clock's jitter on the model by the 20% aimed at (`doc/notes/stretch.rst`). The l
 3.04 codes peak to peak against the 2 planned (`tb/misses`). The flow rows come from the flow bench of
 the same run (`flow/flow.py`, the stock OpenROAD flow scripts on the asap7 platform, with the slow and
 fast cell views in one run), read from the flow's own reports after detailed routing; its routed logic
-has FLOW_CELLS cells on FLOW_AREA um^2. On the PRBS31 segment of `make patterns` (recorded on commit
+has 20,239 cells on 2,237 um^2. On the PRBS31 segment of `make patterns` (recorded on commit
 be8b4e6, before the measured noise and the new optimum), whose runs reach 28 bits, the lane passes
 every bit at typical, slow and fast, but its crossing spread reaches 0.207, 0.200 and 0.239 UI against
 0.2 (`doc/patterns.rst`, on `signoff/pending`).
