@@ -55,7 +55,7 @@ Every figure below is from the schematic: an ngspice run of the transistor netli
 BSIM-CMG models, estimated wire loads and junction areas. The bench named in each row made it, at the
 corner of its column, in the runs that made ``doc/crossed_corners.rst`` (``make crossed``) or, for the
 benches of ``signoff/rx.toml`` (term, headroom, thdac_step, offset, pi), in the clean-clone run of
-``.ci/run`` on commit fd79b29.
+``.ci/run`` on commit fd79b29; the run of dab6507 gave every one of these figures again unchanged.
 
 ====================================  ========  ========  ========  ==================================
 Figure                                typical   slow      fast      bench
@@ -98,7 +98,7 @@ The random jitter of the sampling clocks comes from a noise analysis of the inte
 clock buffers, loaded by the slicers as in the lane (bench clkjitter, ``doc/notes/clkjitter.rst``).
 Each stage's own output noise over its slew at the crossing is summed in quadrature over the stages,
 at codes 0 and 8, on all four clocks. These are schematic figures from the clean-clone run of
-``.ci/run`` on commit fd79b29, and the model takes the figure of its corner as the rms jitter of every
+``.ci/run`` on commit fd79b29, given again unchanged by the run of dab6507, and the model takes the figure of its corner as the rms jitter of every
 sampling edge.
 
 =====================================  ===========  ========  ========  ========
@@ -125,7 +125,7 @@ extra time from 10 mV down to 10 uV of input, g1 is T/2 + tcq - td and g2 is 1.5
 demultiplexer figures are the least setup and hold over every retiming stage of the crossing bench
 (rx_clkdiv and six rx_demux), at doubled wire loads. All are from the schematic. The demultiplexer
 columns of the slow and fast rows, and the loop columns of the slow row and of slow with passives low,
-come from the clean-clone run of ``.ci/run`` on commit fd79b29, in which the error streams are
+come from the clean-clone run of ``.ci/run`` on commit fd79b29 (unchanged in the run of dab6507), in which the error streams are
 launched by real slicers through the hold buffer and the mux's n side is the OAI22 form. The other
 figures come from ``make crossed``, run before those changes, and were not run again.
 
