@@ -50,7 +50,14 @@ are plain ngspice decks driven by Python, and the measurements are Python.
 | Setup and hold at the logic's capture edge (falling ck4) | at least 100 ps | | 335.9 / 461.0 ps | 366.1 / 430.8 ps | 326.4 / 470.9 ps | schematic, crossing |
 
 Every figure in the table comes from one clean-clone run of `.ci/run` (which runs `make test`, and in
-it `signoff run signoff/rx.toml`) on commit dab6507, which ended SIGNOFF_VERDICT. The lane figures are one
+it `signoff run signoff/rx.toml`) on commit dab6507. Its spec stage ended OPEN, 58 of 62 items met and
+the four misses all on `signoff/pending`, and three of its four planted faults were caught; the
+fourth, hold_repair, which runs the whole flow again, stopped at signoff's 60-minute limit while a
+second clean-clone run shared the machine, so that run ended SIGNOFF FAIL. A faults-only run (`signoff run signoff/rx.toml --only faults`) on a
+clean clone of commit 3b174e4, whose code differs from dab6507 only in a shared input check, caught
+termination_legs, edge_constraint_sign and pi_quadrant again (locked phase 0.500 UI under the last);
+its hold_repair flow had not finished when this was written, so no run of these commits has caught
+hold_repair yet. The lane figures are one
 transistor run a corner of PRBS7 through the 14 dB channel over 144 compared bits, on the codes and
 interpolator code that the logic trained on the model at the same corner (Icarus, 0 ppm, no register
 write), with the model's parameters from the same corner's block benches in the same command. The lane
