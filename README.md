@@ -55,9 +55,9 @@ the four misses all on `signoff/pending`, and three of its four planted faults w
 fourth, hold_repair, which runs the whole flow again, stopped at signoff's 60-minute limit while a
 second clean-clone run shared the machine, so that run ended SIGNOFF FAIL. A faults-only run (`signoff run signoff/rx.toml --only faults`) on a
 clean clone of commit 3b174e4, whose code differs from dab6507 only in a shared input check, caught
-termination_legs, edge_constraint_sign and pi_quadrant again (locked phase 0.500 UI under the last);
-its hold_repair flow had not finished when this was written, so no run of these commits has caught
-hold_repair yet. The lane figures are one
+termination_legs, edge_constraint_sign and pi_quadrant again (locked phase 0.500 UI under the last),
+and hold_repair, whose flow gave a hold slack of -146 ps at fast; its clean rerun of every row had
+not finished when this was written. The lane figures are one
 transistor run a corner of PRBS7 through the 14 dB channel over 144 compared bits, on the codes and
 interpolator code that the logic trained on the model at the same corner (Icarus, 0 ppm, no register
 write), with the model's parameters from the same corner's block benches in the same command. The lane
