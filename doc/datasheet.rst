@@ -245,8 +245,10 @@ Lanes that lost lock after locking                       0         0         0
 Each lock run starts the logic at code 0 with the bits arriving from 0 to 63 codes of phase later,
 at +300 and -300 ppm, and runs to the locked flag and 1024 words more. The locked phase is the worst
 distance of any word after lock from the optimum, so the code's dither, the drift at 300 ppm and the
-interpolator's INL are all in it. These figures come from the model bench in the clean-clone run
-of ``.ci/run`` on commit dab6507, which measures its own block parameters at each corner. The model
+interpolator's INL are all in it. These figures hold for the I/Q clocks of the interfaces document.
+With sine clocks of the same amplitude the interpolator's INL rises at fast, and the locked phase at
+fast fails the 0.1 UI limit on the model. The figures come from the model bench in the clean-clone
+run of ``.ci/run`` on commit dab6507, which measures its own block parameters at each corner. The model
 takes the rms jitter of every sampling edge from the clock-path bench of its corner (0.50, 0.70 and
 0.40 ps) and the rms noise at its data and edge slicers from a noise analysis of the summer outputs
 (2.26 and 2.23 mV at typical, 2.47 and 2.44 at slow, 1.94 and 1.92 at fast), which leaves out the

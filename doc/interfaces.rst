@@ -33,6 +33,8 @@ dp/dn, r1p/r1n, r2p/r2n    rx_lamux          CMOS, complementary
 PI dp/dn, ep/en            rx_pi             CML, at least 300 mVppd differential at slow
 ck, ckb                    rx_clkbuf         CMOS rail to rail, 5 GHz, complementary
 ck2, ck4, ck8              rx_clkdiv         CMOS, 2.5 GHz, 1.25 GHz and 625 MHz
+ip, in, qp, qn             bench             5 GHz, 400 mVppd differential trapezoids with 20 ps edges about 0.45 V, from
+                                             50 ohm per side
 code bits                  logic (static)    0 or vdd
 =========================  ================  ============================================================================
 

@@ -13,7 +13,7 @@ are plain ngspice decks driven by Python, and the measurements are Python.
                                           ├─ rx_sum_data odd  ─ S+ S- E ─ rx_lamux ─┤ decisions and
                                           ├─ rx_sum_edge 90   ─ X+ X-   ─ rx_lamux ─┤ retimed copies
                                           └─ rx_sum_edge 270  ─ X+ X-   ─ rx_lamux ─┘ fed back as taps
- bench I/Q 5 GHz ─ rx_pi (data and edge slices) ─ rx_clkbuf x2 ─ slicers, muxes, rx_clkdiv
+ bench I/Q 5 GHz, 400 mVppd trapezoids, 20 ps edges ─ rx_pi (data and edge slices) ─ rx_clkbuf x2 ─ slicers, muxes, rx_clkdiv
  rx_demux x6 (data, edge and error of each path) ─ 24 bits at 1.25 GHz
 ```
 
